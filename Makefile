@@ -1,0 +1,69 @@
+# ------------------------------------------------------------------------------
+# Makefile
+# Builds the kits' cells and runs the tests and sign-off.
+# ------------------------------------------------------------------------------
+
+SHELL   := bash
+PYTHON  := .venv/bin/python
+KITS    := sky130
+TOOLS   := magic netgen klayout ngspice signoff
+RINGED  := meksc_mim_6x6 meksc_mim_12x12 meksc_guard_ring
+CONFIG  := signoff/tree_pump_sky130_ci.toml
+
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+
+.PHONY: all tools venv build check-rings test clean
+.DELETE_ON_ERROR:
+
+all: tools build
+
+# ------------------------------------------------------------------------------
+# Tools and kits
+# ------------------------------------------------------------------------------
+
+tools:
+	@for tool in $(TOOLS); do \
+	  command -v $$tool > /dev/null || { echo "make: missing tool: $$tool is not on PATH"; exit 1; }; \
+	done
+	@test -d "$(PDK_ROOT)/sky130A/libs.tech" || { echo "make: missing PDK: sky130A is not under PDK_ROOT=$(PDK_ROOT)"; exit 1; }
+
+# ------------------------------------------------------------------------------
+# Virtual environment
+# ------------------------------------------------------------------------------
+
+venv: .venv/meksc.stamp
+
+# The stamp is written last, so an install that broke off is redone.
+.venv/meksc.stamp: pyproject.toml
+	rm -f $@
+	test -x $(PYTHON) || python3 -m venv .venv
+	$(PYTHON) -m pip install --quiet --upgrade pip
+	$(PYTHON) -m pip install --quiet -e '.[test]'
+	touch $@
+
+# ------------------------------------------------------------------------------
+# Layouts and netlists
+# ------------------------------------------------------------------------------
+
+build: | .venv/meksc.stamp
+	@for kit in $(KITS); do \
+	  $(PYTHON) -m meksc.build --kit $$kit --out build/$$kit || exit 1; \
+	done
+
+check-rings: | .venv/meksc.stamp
+	@status=0; for cell in $(RINGED); do \
+	  $(PYTHON) -m meksc.checks.rings build/sky130/gds/$$cell.gds $$cell || status=1; \
+	done; exit $$status
+
+# ------------------------------------------------------------------------------
+# Tests and sign-off
+# ------------------------------------------------------------------------------
+
+test: all
+	$(PYTHON) -m pytest -q
+	signoff run $(CONFIG) | tee build/signoff.log
+	@tail -n 1 build/signoff.log | grep -q '^SIGNOFF \(PASS\|OPEN\)'
+
+clean:
+	rm -rf build

@@ -1,0 +1,361 @@
+# ------------------------------------------------------------------------------
+# meksc.checks.rings
+# Dummy MiM ring and device guard ring check.
+# ------------------------------------------------------------------------------
+
+import argparse
+import os
+import sys
+from collections import Counter
+
+import klayout.db as db
+
+
+# ------------------------------------------------------------------------------
+# Layers
+# ------------------------------------------------------------------------------
+
+LAYERS = {
+    "nwell":  (64, 20),
+    "diff":   (65, 20),
+    "tap":    (65, 44),
+    "poly":   (66, 20),
+    "licon1": (66, 44),
+    "li1":    (67, 20),
+    "mcon":   (67, 44),
+    "met1":   (68, 20),
+    "via":    (68, 44),
+    "met2":   (69, 20),
+    "via2":   (69, 44),
+    "met3":   (70, 20),
+    "via3":   (70, 44),
+    "met4":   (71, 20),
+    "capm":   (89, 44),
+    "nsdm":   (93, 44),
+    "psdm":   (94, 20),
+}
+
+METALS          = ("li1", "met1", "met2", "met3", "met4")
+LABEL_PURPOSES  = (5, 16)
+GROUND          = "VSS"
+SUPPLIES        = ("VDD",)
+
+
+class RingCheckError(Exception):
+    """The check could not run on the given file or cell."""
+
+
+# ------------------------------------------------------------------------------
+# Layout and nets
+# ------------------------------------------------------------------------------
+
+def _flat_copy(gds_path, cell_name):
+    if not os.path.isfile(gds_path):
+        raise RingCheckError(f"{gds_path}: no such file")
+    source = db.Layout()
+    try:
+        source.read(gds_path)
+    except RuntimeError as error:
+        raise RingCheckError(f"{gds_path}: unreadable GDS ({error})") from None
+    cell = source.cell(cell_name)
+    if cell is None:
+        raise RingCheckError(f"{gds_path}: no cell named {cell_name}")
+
+    layout = db.Layout()
+    layout.dbu = source.dbu
+    top = layout.create_cell(cell_name)
+    top.copy_tree(cell)
+    top.flatten(True)
+    return layout, top
+
+
+class _Nets:
+    """Label names of the nets that a shape is on."""
+
+    def __init__(self, layout, top):
+        l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+        drawn = {name: l2n.make_layer(layout.layer(*LAYERS[name]), name)
+                 for name in LAYERS}
+
+        # Split via3 so a via on capm does not short the top plate to met3.
+        derived = {
+            "sd":        drawn["diff"] - drawn["poly"],
+            "ptap":      drawn["tap"] & drawn["psdm"],
+            "ntap":      drawn["tap"] & drawn["nsdm"],
+            "via3_cap":  drawn["via3"] & drawn["capm"],
+            "via3_met":  drawn["via3"] - drawn["capm"],
+        }
+        for name, region in derived.items():
+            l2n.register(region, name)
+        self.layers = {**drawn, **derived}
+        stack = (
+            ("sd", "licon1"), ("ptap", "licon1"), ("ntap", "licon1"),
+            ("poly", "licon1"), ("licon1", "li1"),
+            ("li1", "mcon"), ("mcon", "met1"),
+            ("met1", "via"), ("via", "met2"),
+            ("met2", "via2"), ("via2", "met3"),
+            ("met3", "via3_met"), ("via3_met", "met4"),
+            ("capm", "via3_cap"), ("via3_cap", "met4"),
+        )
+        for name in self.layers:
+            l2n.connect(self.layers[name])
+        for lower, upper in stack:
+            l2n.connect(self.layers[lower], self.layers[upper])
+
+        for metal in METALS:
+            number = LAYERS[metal][0]
+            for purpose in LABEL_PURPOSES:
+                label = f"{metal}_label_{purpose}"
+                texts = l2n.make_text_layer(layout.layer(number, purpose), label)
+                l2n.connect(self.layers[metal], texts)
+
+        l2n.extract_netlist()
+        self.l2n = l2n
+        self.circuit = l2n.netlist().circuit_by_name(top.name)
+        self.cache = {}
+
+    def names(self, layer, region):
+        if layer not in self.cache:
+            nets = self.circuit.each_net() if self.circuit else []
+            shapes = ((net, self.l2n.shapes_of_net(net, self.layers[layer], True))
+                      for net in nets)
+            self.cache[layer] = [(net.name, found) for net, found in shapes
+                                 if not found.is_empty()]
+        names = set()
+        for name, shapes in self.cache[layer]:
+            if not shapes.interacting(region).is_empty():
+                names.update(name.split(",") if name else ["unnamed net"])
+        return names
+
+
+def _shown(names):
+    return ", ".join(sorted(names)) if names else "no net"
+
+
+def _um(layout, point):
+    def value(v):
+        return f"{v * layout.dbu:.3f}".rstrip("0").rstrip(".")
+    return f"({value(point.x)}, {value(point.y)})"
+
+
+def _flat(layout, top, name):
+    return db.Region(top.begin_shapes_rec(layout.layer(*LAYERS[name])))
+
+
+# ------------------------------------------------------------------------------
+# MiM array and its dummy ring
+# ------------------------------------------------------------------------------
+
+def _along(lo, hi, ref_lo, ref_hi, side, pitch):
+    if side < 0:
+        return hi <= ref_lo and ref_lo - lo <= pitch
+    if side > 0:
+        return lo >= ref_hi and hi - ref_hi <= pitch
+    return 2 * lo <= ref_lo + ref_hi <= 2 * hi
+
+
+def _placed(box, ref, sx, sy, pitch):
+    return (_along(box.left, box.right, ref.left, ref.right, sx, pitch[0])
+            and _along(box.bottom, box.top, ref.bottom, ref.top, sy, pitch[1]))
+
+
+def _pitch(starts, fallback):
+    steps = [b - a for a, b in zip(starts, starts[1:])]
+    return min(steps) if steps else fallback
+
+
+def _mim(layout, top, nets):
+    boxes = [polygon.bbox() for polygon in _flat(layout, top, "capm").merged().each()]
+    narrow = min(min(box.width(), box.height()) for box in boxes)
+    full = [box for box in boxes if min(box.width(), box.height()) >= 2 * narrow]
+    if not full:
+        return ["no dummy ring around the MiM array"], ""
+    size = Counter((box.width(), box.height()) for box in full).most_common(1)[0][0]
+    units = [box for box in boxes if (box.width(), box.height()) == size]
+    dummies = [box for box in boxes if (box.width(), box.height()) != size]
+
+    cols = sorted({box.left for box in units})
+    rows = sorted({box.bottom for box in units})
+    pitch_x = _pitch(cols, None)
+    pitch_y = _pitch(rows, pitch_x)
+    pitch_x = pitch_x or pitch_y or 2 * max(size)
+    pitch_y = pitch_y or pitch_x
+    pitch = (pitch_x, pitch_y)
+    grid = {(rows.index(box.bottom), cols.index(box.left)): box for box in units}
+
+    # Ring positions use the unit grid, row 0 at the bottom, col 0 at the left.
+    wanted = []
+    for col in range(len(cols)):
+        column = sorted(row for row, c in grid if c == col)
+        if column:
+            wanted.append(((column[0] - 1, col), "bottom side", grid[column[0], col], 0, -1))
+            wanted.append(((column[-1] + 1, col), "top side", grid[column[-1], col], 0, 1))
+    for row in range(len(rows)):
+        line = sorted(c for r, c in grid if r == row)
+        if line:
+            wanted.append(((row, line[0] - 1), "left side", grid[row, line[0]], -1, 0))
+            wanted.append(((row, line[-1] + 1), "right side", grid[row, line[-1]], 1, 0))
+    array = db.Box()
+    for box in units:
+        array += box
+    for sy, row, vertical in ((-1, -1, "bottom"), (1, len(rows), "top")):
+        for sx, col, horizontal in ((-1, -1, "left"), (1, len(cols), "right")):
+            wanted.append(((row, col), f"{vertical}-{horizontal} corner", array, sx, sy))
+
+    findings = []
+    position = {}
+    for (row, col), side, ref, sx, sy in wanted:
+        found = [box for box in dummies if _placed(box, ref, sx, sy, pitch)]
+        if not found:
+            findings.append(f"ring unit missing at ({row}, {col}), {side}")
+        for box in found:
+            position.setdefault(box, f"({row}, {col})")
+
+    for box in dummies:
+        capm = nets.names("capm", db.Region(box))
+        met3 = nets.names("met3", db.Region(box))
+        if GROUND not in capm or GROUND not in met3:
+            where = position.get(box, _um(layout, box.p1) + " um")
+            findings.append(f"dummy at {where} not tied to {GROUND} "
+                            f"(capm on {_shown(capm)}, met3 on {_shown(met3)})")
+    return findings, f"{len(units)} units, {len(dummies)} dummies on {GROUND}"
+
+
+# ------------------------------------------------------------------------------
+# Device guard rings
+# ------------------------------------------------------------------------------
+
+def _hull(polygon):
+    return db.Region(db.Polygon(list(polygon.each_point_hull())))
+
+
+def _holes(polygon):
+    region = db.Region()
+    for index in range(polygon.holes()):
+        region.insert(db.Polygon(list(polygon.each_point_hole(index))))
+    return region
+
+
+def _innermost(rings, region):
+    around = [ring for ring in rings if not region.inside(_holes(ring)).is_empty()]
+    return min(around, key=lambda ring: _hull(ring).area(), default=None)
+
+
+def _enclosed(rings, region):
+    bounds = db.Box()
+    for ring in rings:
+        bounds += ring.bbox()
+    return bounds.contains(region.bbox().p1) and bounds.contains(region.bbox().p2)
+
+
+def _guards(layout, top, nets, supplies):
+    flat = {name: _flat(layout, top, name) for name in
+            ("nwell", "diff", "tap", "poly", "nsdm", "psdm")}
+    gates = (flat["poly"] & flat["diff"]).merged()
+    ptap = (flat["tap"] & flat["psdm"]).merged()
+    ntap = (flat["tap"] & flat["nsdm"] & flat["nwell"]).merged()
+    p_rings = [polygon for polygon in ptap.each() if polygon.holes()]
+    n_rings = [polygon for polygon in ntap.each() if polygon.holes()]
+    wanted = " or ".join(supplies)
+
+    findings = []
+    groups = {}
+    open_gates = []
+    bare_gates = []
+    for gate in gates.each():
+        region = db.Region(gate)
+        ring = _innermost(p_rings, region)
+        if ring is not None:
+            groups.setdefault(ring, []).append(gate)
+        elif _enclosed(ptap.each(), region):
+            open_gates.append(gate)
+        else:
+            bare_gates.append(gate)
+    for kind, loose in (("p+ ring open (gap)", open_gates), ("no guard ring", bare_gates)):
+        if loose:
+            first = _um(layout, loose[0].bbox().p1)
+            findings.append(f"{kind}, {len(loose)} gates not enclosed, first at {first}")
+
+    for ring in groups:
+        where = _um(layout, ring.bbox().p1)
+        names = nets.names("ptap", db.Region(ring))
+        if GROUND not in names:
+            findings.append(f"p+ ring at {where} not tied to {GROUND} (on {_shown(names)})")
+
+        hull = _hull(ring)
+        well = _innermost(n_rings, hull)
+        if well is None:
+            kind = "n-well ring open (gap)" if _enclosed(ntap.each(), hull) else "no n-well ring"
+            findings.append(f"{kind} around the p+ ring at {where}")
+            continue
+        names = nets.names("ntap", db.Region(well))
+        if not names & set(supplies):
+            findings.append(f"n-well ring at {_um(layout, well.bbox().p1)} "
+                            f"not tied to {wanted} (on {_shown(names)})")
+
+    gate_count = sum(len(members) for members in groups.values())
+    summary = (f"{gate_count} gates in {len(groups)} p+ rings on {GROUND}, "
+               f"inside n-well rings on {wanted}")
+    return findings, summary
+
+
+# ------------------------------------------------------------------------------
+# Check
+# ------------------------------------------------------------------------------
+
+def judge(gds_path, cell_name, supplies=SUPPLIES):
+    """Findings and a pass summary for one cell."""
+    layout, top = _flat_copy(gds_path, cell_name)
+    has_capm = not _flat(layout, top, "capm").is_empty()
+    has_gates = not (_flat(layout, top, "poly") & _flat(layout, top, "diff")).is_empty()
+    if not has_capm and not has_gates:
+        return ["nothing to judge (no capm, no gates)"], ""
+
+    try:
+        nets = _Nets(layout, top)
+        parts = []
+        if has_capm:
+            parts.append(_mim(layout, top, nets))
+        if has_gates:
+            parts.append(_guards(layout, top, nets, tuple(supplies)))
+    except RuntimeError as error:
+        raise RingCheckError(f"{gds_path}: {cell_name}: {error}") from None
+    findings = [finding for found, _ in parts for finding in found]
+    summary = "; ".join(text for _, text in parts)
+    return findings, summary
+
+
+def check(gds_path, cell_name, supplies=SUPPLIES):
+    """List of findings, empty when the cell passes."""
+    return judge(gds_path, cell_name, supplies)[0]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m meksc.checks.rings",
+                                     description="Dummy MiM ring and guard ring check.")
+    parser.add_argument("gds")
+    parser.add_argument("cells", nargs="+", metavar="CELL")
+    parser.add_argument("--supply", action="append", metavar="NAME",
+                        help="n-well ring net, repeatable (default VDD)")
+    args = parser.parse_args(argv)
+    supplies = tuple(args.supply or SUPPLIES)
+
+    status = 0
+    for cell in args.cells:
+        try:
+            findings, summary = judge(args.gds, cell, supplies)
+        except RingCheckError as error:
+            print(f"rings: error: {error}", file=sys.stderr)
+            status = 2
+            continue
+        for finding in findings:
+            print(f"rings: {cell} fail: {finding}")
+        if findings:
+            status = max(status, 1)
+        else:
+            print(f"rings: {cell} pass ({summary})")
+    return status
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,75 @@
+# ------------------------------------------------------------------------------
+# meksc.layout.guard_ring
+# p+ tap ring and n-well ring around a device group.
+# ------------------------------------------------------------------------------
+
+from .drawing import snap
+from .switch import draw_switch
+
+
+def ring(drawing, kind, outer, width):
+    """A closed tap ring of the given width inside the box outer; returns the inner box."""
+    rule = drawing.rules
+    left, bottom, right, top = outer
+    inner = (left + width, bottom + width, right - width, top - width)
+    select = "psdm" if kind == "p" else "nsdm"
+    enclose = rule["sd_enclose"]
+    for box in _sides(outer, inner):
+        drawing.box("tap", *box)
+    for box in _sides((left - enclose, bottom - enclose, right + enclose, top + enclose),
+                      (inner[0] + enclose, inner[1] + enclose, inner[2] - enclose, inner[3] - enclose)):
+        drawing.box(select, *box)
+
+    # contacts along each side, li and met1 over the ring
+    margin = rule["tap_licon_enclose"]
+    for box in _sides(outer, inner):
+        drawing.licons(*box, margin)
+    for box in _sides(outer, inner):
+        drawing.box("li1", *box)
+    for box in _sides(outer, inner):
+        drawing.mcons(*box, 0.06)
+        drawing.box("met1", *box)
+    return inner
+
+
+def _sides(outer, inner):
+    left, bottom, right, top = outer
+    return [(left, bottom, right, inner[1]), (left, inner[3], right, top),
+            (left, inner[1], inner[0], inner[3]), (inner[2], inner[1], right, inner[3])]
+
+
+def draw_guard_ring(drawing, params, group):
+    """The group's switch, inside a p+ ring tied to its VSS rail, inside an n-well ring on VDD."""
+    rule = drawing.rules
+    outline = draw_switch(group, params.group)
+    drawing.place(group)
+
+    width, clear = params.tap, rule["ring_clear"]
+    p_outer = (outline.nwell[0] - clear - width, -clear - width,
+               outline.nwell[2] + clear + width, outline.nwell[3] + clear + width)
+    ring(drawing, "p", p_outer, width)
+
+    # tie the p+ ring to the switch's VSS rail on met1
+    rail_y = rule["tap_height"] / 2
+    drawing.box("met1", p_outer[0], rail_y - 0.15, 0.0, rail_y + 0.15)
+    drawing.box("met1", outline.width, rail_y - 0.15, p_outer[2], rail_y + 0.15)
+
+    # n-well ring on VDD, its tap inside the well
+    gap, well = rule["nwell_space"], rule["nwell_enclose"]
+    n_outer = (p_outer[0] - gap - width - well, p_outer[1] - gap - width - well,
+               p_outer[2] + gap + width + well, p_outer[3] + gap + width + well)
+    tap_outer = (n_outer[0] + well, n_outer[1] + well, n_outer[2] - well, n_outer[3] - well)
+    ring(drawing, "n", tap_outer, width)
+    well_inner = (tap_outer[0] + width + well, tap_outer[1] + width + well,
+                  tap_outer[2] - width - well, tap_outer[3] - width - well)
+    for box in _sides(n_outer, well_inner):
+        drawing.box("nwell", *box)
+
+    # tie the n-well ring to VDD through met2 over the p+ ring
+    vdd_y = outline.labels["VDD"][2]
+    drawing.met1_to_met2(outline.width - 0.5, snap(vdd_y - 0.2), outline.width - 0.1, snap(vdd_y + 0.2))
+    drawing.box("met2", outline.width - 0.5, snap(vdd_y - 0.2), tap_outer[2], snap(vdd_y + 0.2))
+    drawing.met1_to_met2(tap_outer[2] - width, snap(vdd_y - 0.2), tap_outer[2], snap(vdd_y + 0.2))
+
+    labels = dict(outline.labels)
+    return labels

@@ -1,0 +1,44 @@
+# meksc
+
+meksc generates on-chip switched-capacitor step-up converters for harvesting sensor nodes. One set of Hdl21 generators and klayout.db drawings gives the schematic netlist and the layout of each cell from the same parameters. The first block is the two-stage tree pump `meksc_tree_pump`, which raises the 0.6 V of a micro-scale PV cell towards 1.8 V at a 5 MHz clock.
+
+## 1 Setting up
+
+Two commands set up and check the project from a clean clone.
+
+| Command     | What it does |
+|-------------|--------------|
+| `make`      | Checks the tools and kits, creates the venv `.venv` if it is missing (hdl21 7.0.0, sky130-hdl21, ihp-hdl21 and klayout from PyPI), and builds every layout and netlist from source into `build/KIT/gds` and `build/KIT/spice`. |
+| `make test` | Runs the pytest suite, then `signoff run signoff/tree_pump_sky130_ci.toml` on what was just built, and fails when sign-off fails. |
+
+`make` stops with an error that names a missing tool, or a kit that is not under `PDK_ROOT`. Each built file is written under a temporary name and renamed when complete. SKY130 is the only kit built so far. The SG13G2 adapter stands on the pending list.
+
+## 2 Tools
+
+The project needs the tools below on `PATH`, and the process kits under `PDK_ROOT` (default `/opt/pdk`).
+
+| Tool      | Used for |
+|-----------|----------|
+| python3   | 3.11, for the venv |
+| magic     | extraction, Magic's DRC rules |
+| netgen    | LVS |
+| klayout   | the kit's DRC deck |
+| ngspice   | benches |
+| signoff   | the project's sign-off |
+
+## 3 Sign-off
+
+Sign-off is the command `signoff`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list `signoff/pending`, with its reason. The limits are the specification's, in `signoff/*.limits.toml`, which are copies of the locked tables and must not be edited.
+
+## 4 Layout of the repository
+
+The repository holds the sources below.
+
+| Path            | Contents |
+|-----------------|----------|
+| meksc/          | the library: kits, primitives, layout, checks, build |
+| benches/        | ngspice decks |
+| signoff/        | sign-off configurations, locked limits, pending list |
+| tests/          | pytest, with tests/cases/ and tests/fixtures/ |
+| tests/faults/   | the fault patches |
+| doc/            | design review table, run times |
