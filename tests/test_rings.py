@@ -10,7 +10,7 @@ import sys
 import klayout.db as db
 import pytest
 
-from meksc.checks.rings import LAYERS, RingCheckError, check
+from meksc.checks.rings import KIT, LAYERS, RingCheckError, check
 
 ROOT    = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 GARBLED = os.path.join(ROOT, "tests", "cases", "garbled.gds")
@@ -32,7 +32,7 @@ def _shapes(cell, name):
 
 def _label(cell, metal, text, x, y):
     layout = cell.layout()
-    cell.shapes(layout.layer(LAYERS[metal][0], 5)).insert(db.Text(text, db.Trans(x, y)))
+    cell.shapes(layout.layer(*KIT.labels[metal])).insert(db.Text(text, db.Trans(x, y)))
 
 
 def _frame(outer, width):
@@ -226,7 +226,7 @@ def test_closed_guard_rings_pass(tmp_path):
 
 def test_p_ring_gap_fails(tmp_path):
     findings = check(_write(draw_group(p_gap=True), tmp_path), "group")
-    assert findings == ["p+ ring open (gap), 1 gates not enclosed, first at (1.425, 0)"]
+    assert findings == ["p+ ring open (gap), 1 gate not enclosed, first at (1.425, 0)"]
 
 
 def test_n_ring_gap_fails(tmp_path):
@@ -236,7 +236,7 @@ def test_n_ring_gap_fails(tmp_path):
 
 def test_no_guard_ring_fails(tmp_path):
     findings = check(_write(draw_group(p_ring=False, n_ring=False), tmp_path), "group")
-    assert findings == ["no guard ring, 1 gates not enclosed, first at (1.425, 0)"]
+    assert findings == ["no guard ring, 1 gate not enclosed, first at (1.425, 0)"]
 
 
 def test_no_n_well_ring_fails(tmp_path):
@@ -257,6 +257,12 @@ def test_n_ring_on_wrong_net_fails(tmp_path):
 def test_unlabelled_p_ring_fails(tmp_path):
     findings = check(_write(draw_group(p_net=None), tmp_path), "group")
     assert findings == ["p+ ring at (-3, -3) not tied to VSS (on unnamed net)"]
+
+
+def test_pin_texts_name_nets(tmp_path):
+    layout = draw_group()
+    layout.move_layer(layout.layer(*KIT.labels["li1"]), layout.layer(*KIT.pins["li1"]))
+    assert check(_write(layout, tmp_path), "group") == []
 
 
 def test_other_supply_passes_when_given(tmp_path):
@@ -336,8 +342,8 @@ def test_cli_supply_option(tmp_path):
     assert _run(path, "group").returncode == 1
     result = _run(path, "group", "--supply", "VPWR")
     assert result.returncode == 0
-    assert result.stdout == ("rings: group pass (1 gates in 1 p+ rings on VSS, "
-                             "inside n-well rings on VPWR)\n")
+    assert result.stdout == ("rings: group pass (1 gate in 1 p+ ring on VSS, "
+                             "each inside an n-well ring on VPWR)\n")
 
 
 @pytest.mark.parametrize("case", ["absent", "nocell", "garbled"])
@@ -349,3 +355,98 @@ def test_cli_unusable_input_exits_2(tmp_path, case):
     assert result.returncode == 2
     assert result.stderr.startswith("rings: error: ")
     assert result.stdout == ""
+
+
+# ------------------------------------------------------------------------------
+# Cells drawn by meksc.layout
+# ------------------------------------------------------------------------------
+
+def _draw_real(tmp_path, name):
+    from meksc.layout import draw
+    from meksc.primitives.params import CELLS
+
+    path = str(tmp_path / f"{name}.gds")
+    draw(KIT, CELLS[name], path)
+    return path
+
+
+def _edit_top(path, edit):
+    """Apply edit to the top cell of the GDS at path, write a copy beside it."""
+    layout = db.Layout()
+    layout.read(path)
+    top = layout.top_cell()
+    edit(layout, top)
+    copy = path.replace(".gds", "_edited.gds")
+    layout.write(copy)
+    return copy, top.name
+
+
+def _region(layout, top, *names):
+    region = db.Region(top.begin_shapes_rec(layout.layer(*LAYERS[names[0]])))
+    for name in names[1:]:
+        region &= db.Region(top.begin_shapes_rec(layout.layer(*LAYERS[name])))
+    return region.merged()
+
+
+@pytest.mark.parametrize("name", ["meksc_mim_6x6", "meksc_mim_12x12", "meksc_guard_ring"])
+def test_real_cell_passes(tmp_path, name):
+    assert check(_draw_real(tmp_path, name), name) == []
+
+
+@pytest.mark.parametrize("name", ["meksc_mim_6x6", "meksc_mim_12x12"])
+@pytest.mark.parametrize("side", ["bottom", "right"])
+def test_real_mim_without_one_dummy_fails(tmp_path, name, side):
+    from meksc.primitives.params import CELLS
+
+    def drop_dummy(layout, top):
+        capm = layout.layer(*LAYERS["capm"])
+        narrow = round(CELLS[name].dummy / layout.dbu)
+        sides = []
+        for shape in top.each_shape(capm):
+            short, long = sorted((shape.bbox().width(), shape.bbox().height()))
+            if short <= narrow < long:
+                sides.append(shape)
+        assert sides, "no dummy capm shape in the top cell"
+        if side == "bottom":
+            shape = min(sides, key=lambda shape: shape.bbox().bottom)
+        else:
+            shape = max(sides, key=lambda shape: shape.bbox().left)
+        top.shapes(capm).erase(shape)
+
+    copy, cell = _edit_top(_draw_real(tmp_path, name), drop_dummy)
+    findings = check(copy, cell)
+    assert len(findings) == 1
+    assert findings[0].startswith("ring unit missing at ")
+    assert findings[0].endswith(f", {side} side")
+
+
+def _cut_ring(kind):
+    from meksc.primitives.params import CELLS
+
+    def cut(layout, top):
+        select = "psdm" if kind == "p" else "nsdm"
+        rings = [polygon for polygon in _region(layout, top, "tap", select).each() if polygon.holes()]
+        assert rings, f"no closed {kind} tap ring in the cell"
+        outer = max(rings, key=lambda polygon: polygon.bbox().area()).bbox()
+        width = round(CELLS["meksc_guard_ring"].tap / layout.dbu)
+        middle = outer.center().x
+        gap = db.Region(db.Box(middle - 150, outer.bottom - 100, middle + 150, outer.bottom + width + 100))
+        tap = layout.layer(*LAYERS["tap"])
+        remaining = db.Region(top.shapes(tap)) - gap
+        top.shapes(tap).clear()
+        top.shapes(tap).insert(remaining)
+    return cut
+
+
+def test_real_guard_ring_with_cut_p_ring_fails(tmp_path):
+    copy, cell = _edit_top(_draw_real(tmp_path, "meksc_guard_ring"), _cut_ring("p"))
+    findings = check(copy, cell)
+    assert len(findings) == 1
+    assert findings[0].startswith("p+ ring open (gap), ")
+
+
+def test_real_guard_ring_with_cut_n_well_ring_fails(tmp_path):
+    copy, cell = _edit_top(_draw_real(tmp_path, "meksc_guard_ring"), _cut_ring("n"))
+    findings = check(copy, cell)
+    assert len(findings) == 1
+    assert findings[0].startswith("n-well ring open (gap) around the p+ ring at ")

@@ -10,35 +10,21 @@ from collections import Counter
 
 import klayout.db as db
 
+from ..kits import get_kit
+
 
 # ------------------------------------------------------------------------------
 # Layers
 # ------------------------------------------------------------------------------
 
-LAYERS = {
-    "nwell":  (64, 20),
-    "diff":   (65, 20),
-    "tap":    (65, 44),
-    "poly":   (66, 20),
-    "licon1": (66, 44),
-    "li1":    (67, 20),
-    "mcon":   (67, 44),
-    "met1":   (68, 20),
-    "via":    (68, 44),
-    "met2":   (69, 20),
-    "via2":   (69, 44),
-    "met3":   (70, 20),
-    "via3":   (70, 44),
-    "met4":   (71, 20),
-    "capm":   (89, 44),
-    "nsdm":   (93, 44),
-    "psdm":   (94, 20),
-}
-
-METALS          = ("li1", "met1", "met2", "met3", "met4")
-LABEL_PURPOSES  = (5, 16)
-GROUND          = "VSS"
-SUPPLIES        = ("VDD",)
+KIT         = get_kit("sky130")
+LAYERS      = KIT.layers
+METALS      = ("li1", "met1", "met2", "met3", "met4")
+CONDUCTORS  = ("diff", "tap", "poly", "licon1", "li1", "mcon", "met1", "via",
+               "met2", "via2", "met3", "via3", "met4", "capm")
+IMPLANTS    = ("nwell", "nsdm", "psdm")
+GROUND      = "VSS"
+SUPPLIES    = ("VDD",)
 
 
 class RingCheckError(Exception):
@@ -75,7 +61,7 @@ class _Nets:
     def __init__(self, layout, top):
         l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
         drawn = {name: l2n.make_layer(layout.layer(*LAYERS[name]), name)
-                 for name in LAYERS}
+                 for name in CONDUCTORS + IMPLANTS}
 
         # Split via3 so a via on capm does not short the top plate to met3.
         derived = {
@@ -98,15 +84,14 @@ class _Nets:
             ("capm", "via3_cap"), ("via3_cap", "met4"),
         )
         for name in self.layers:
-            l2n.connect(self.layers[name])
+            if name not in IMPLANTS:
+                l2n.connect(self.layers[name])
         for lower, upper in stack:
             l2n.connect(self.layers[lower], self.layers[upper])
 
         for metal in METALS:
-            number = LAYERS[metal][0]
-            for purpose in LABEL_PURPOSES:
-                label = f"{metal}_label_{purpose}"
-                texts = l2n.make_text_layer(layout.layer(number, purpose), label)
+            for kind, table in (("label", KIT.labels), ("pin", KIT.pins)):
+                texts = l2n.make_text_layer(layout.layer(*table[metal]), f"{metal}_{kind}")
                 l2n.connect(self.layers[metal], texts)
 
         l2n.extract_netlist()
@@ -126,6 +111,10 @@ class _Nets:
             if not shapes.interacting(region).is_empty():
                 names.update(name.split(",") if name else ["unnamed net"])
         return names
+
+
+def _count(number, word):
+    return f"{number} {word}" if number == 1 else f"{number} {word}s"
 
 
 def _shown(names):
@@ -174,6 +163,7 @@ def _mim(layout, top, nets):
     units = [box for box in boxes if (box.width(), box.height()) == size]
     dummies = [box for box in boxes if (box.width(), box.height()) != size]
 
+    # unit grid
     cols = sorted({box.left for box in units})
     rows = sorted({box.bottom for box in units})
     pitch_x = _pitch(cols, None)
@@ -202,6 +192,7 @@ def _mim(layout, top, nets):
         for sx, col, horizontal in ((-1, -1, "left"), (1, len(cols), "right")):
             wanted.append(((row, col), f"{vertical}-{horizontal} corner", array, sx, sy))
 
+    # ring units present
     findings = []
     position = {}
     for (row, col), side, ref, sx, sy in wanted:
@@ -211,6 +202,7 @@ def _mim(layout, top, nets):
         for box in found:
             position.setdefault(box, f"({row}, {col})")
 
+    # ring units on VSS
     for box in dummies:
         capm = nets.names("capm", db.Region(box))
         met3 = nets.names("met3", db.Region(box))
@@ -218,7 +210,7 @@ def _mim(layout, top, nets):
             where = position.get(box, _um(layout, box.p1) + " um")
             findings.append(f"dummy at {where} not tied to {GROUND} "
                             f"(capm on {_shown(capm)}, met3 on {_shown(met3)})")
-    return findings, f"{len(units)} units, {len(dummies)} dummies on {GROUND}"
+    return findings, f"{_count(len(units), 'unit')}, {len(dummies)} dummies on {GROUND}"
 
 
 # ------------------------------------------------------------------------------
@@ -258,6 +250,7 @@ def _guards(layout, top, nets, supplies):
     n_rings = [polygon for polygon in ntap.each() if polygon.holes()]
     wanted = " or ".join(supplies)
 
+    # gates and their p+ rings
     findings = []
     groups = {}
     open_gates = []
@@ -274,8 +267,9 @@ def _guards(layout, top, nets, supplies):
     for kind, loose in (("p+ ring open (gap)", open_gates), ("no guard ring", bare_gates)):
         if loose:
             first = _um(layout, loose[0].bbox().p1)
-            findings.append(f"{kind}, {len(loose)} gates not enclosed, first at {first}")
+            findings.append(f"{kind}, {_count(len(loose), 'gate')} not enclosed, first at {first}")
 
+    # ring nets and n-well rings
     for ring in groups:
         where = _um(layout, ring.bbox().p1)
         names = nets.names("ptap", db.Region(ring))
@@ -294,8 +288,8 @@ def _guards(layout, top, nets, supplies):
                             f"not tied to {wanted} (on {_shown(names)})")
 
     gate_count = sum(len(members) for members in groups.values())
-    summary = (f"{gate_count} gates in {len(groups)} p+ rings on {GROUND}, "
-               f"inside n-well rings on {wanted}")
+    summary = (f"{_count(gate_count, 'gate')} in {_count(len(groups), 'p+ ring')} "
+               f"on {GROUND}, each inside an n-well ring on {wanted}")
     return findings, summary
 
 

@@ -1,0 +1,378 @@
+.. ------------------------------------------------------------------------------
+.. doc/design_review.rst
+.. Review findings of the tree pump and their coverage.
+.. ------------------------------------------------------------------------------
+
+=======================
+Tree pump design review
+=======================
+
+1 First review
+==============
+
+1.1 State of the design
+-----------------------
+
+Of the tree pump, only the SKY130 primitives exist so far. They are the
+complementary switch with its bulk tie, the unit-MiM arrays of 6 x 6 and
+12 x 12 units with a dummy ring of narrow grounded units over an li shield, and
+the guard ring. Their DRC, LVS and extraction are the cell rows of
+``signoff run signoff/tree_pump_sky130_ci.toml``, and
+``python -m meksc.checks.rings`` checks their dummy and guard rings. The ring
+check was run on both MiM arrays on 2026-12-22 and passed, with 28 dummy units
+on VSS around the 6 x 6 array and 52 around the 12 x 12 array.
+
+The converter, the load, trim, phases and startup benches of the meksc
+architecture, Section 6.2, the calibration search, the device voltage check and
+the trim weight check of Section 6.4 do not exist yet. Every finding that
+depends on them therefore names the bench or check that will cover it, and
+that bench or check has not run.
+
+1.2 Findings
+------------
+
+The table below holds one row per finding of the tree pump design review, R0
+to R11, with the failing case, its severity, the fix and what covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Coverage
+   * - R0
+     - With an unloaded output of 1.79 V and 12 kOhm at the calibrated code,
+       the 20 uA output sits on the 1.55 V window edge, so a better pump could
+       not be trimmed into the window if both rows used the same code.
+     - serious
+     - The output resistance row is measured at code 15. The value at the
+       calibrated code is printed as the stretch row
+       output_resistance_calibrated.
+     - The load bench (rout_kohm) and the trim bench (rout_trim_kohm). Not
+       run yet, no converter exists.
+   * - R1
+     - A drive rail rectified from X2 follows its loaded peak of 1.60 to
+       1.63 V, which leaves SG13G2 HV NMOS switches without overdrive at
+       ss_cold and pushes the output resistance past 12 kOhm.
+     - serious
+     - VHI comes from VDD on SKY130 and from a VDD-fed doubler at 2 VDD on
+       SG13G2. The wells of S1 and S2 follow the higher terminal.
+     - The load bench at ss_cold on both kits. Not run yet.
+   * - R2
+     - HV switches on SG13G2 need 1.1 to 1.5 pF of gate, and driving it costs
+       17 to 23 uW, which drops the efficiency at 20 uA to 49 to 56 percent.
+     - serious
+     - LV devices where the node voltages allow, HV only on the X2 nodes,
+       switches sized from the exact charge-transfer expression, and a gate
+       budget per kit. The SG13G2 schematic shows its efficiency at the three
+       CI corners before its layout starts.
+     - The trim bench (eta_20u_pct) on the SG13G2 schematic. Not run yet, the
+       SG13G2 adapter does not exist. Case 2.1 below moves S0 and the stage-1
+       trim switches to HV, so this budget must be shown with that class set.
+   * - R3
+     - With VHI precharged by a PMOS diode, S0 and the pull-ups pass about
+       0.25 V, the pump never takes over, and benches that start near steady
+       state still pass a dead converter.
+     - serious
+     - VHI comes from VDD, so the drivers run before the pump. The binding row
+       starts_from_empty requires 1.53 V after 50 us from all nodes at 0 V.
+     - The startup bench (vout_end) at every corner. Not run yet.
+   * - R4
+     - At 1.2 V trim logic on SG13G2 a stage-2 tie PMOS leaks when it should
+       block, and an enabled NMOS passes only about 0.3 V, which loses half
+       the trim range.
+     - serious
+     - TRIM[3:0] is level-shifted once, statically, to the switch gate
+       levels. The stage-2 trim and tie switches are HV with wells on VHI.
+     - Code 15 by the load bench and code 0 by the startup bench, both at
+       every CI corner including ff_hot. The review names the trim bench, but
+       that bench runs at the calibrated code only. Not run yet.
+   * - R5
+     - At VIN = 0.72 V with no load, X2, VOUT and the reservoir reach 2.16 V,
+       above the 1.95 V rating of the SKY130 01v8 devices.
+     - serious
+     - An output limiter stops the clock near 1.85 V. Until it exists, the
+       SKY130 case at 0.72 V stays pending and the datasheet rates SKY130 to
+       VIN = 0.65 V. Case 2.2 below shows that a 1.85 V limiter is not enough.
+     - The device voltage check at VIN = 0.72 V. Not written yet.
+   * - R6
+     - With the trim bits reversed, the MSB-first search still lands 3 to
+       35 mV low, inside the window, so the fault goes unseen by the trimmed
+       output row.
+     - serious
+     - The trim weight check counts the units that each TRIM bit switches in
+       the extracted netlist and expects 2^k. The miss on vout_trimmed is
+       listed.
+     - The trim weight check, run against the reversed-weights fault. Not
+       written yet.
+   * - R7
+     - With the flying capacitance halved, efficiency stays near 69 percent
+       and passes.
+     - moderate
+     - The fault is caught by output_resistance and vout_trimmed, and the
+       miss on efficiency is listed.
+     - The load and trim benches under the fault patch. Not run yet.
+   * - R8
+     - At about 8 us of simulated time per steady-state point, CI fits 60
+       minutes on 2 cores only at about 3.2 s per simulated microsecond, on a
+       netlist 20 times larger than the toy.
+     - serious
+     - Three Monte Carlo samples in CI, searches and sweeps that continue one
+       transient with a bench-side preset of VOUT, and each fault on its
+       cheapest catching row. The step times are kept in doc/runtime.md.
+     - The first extracted converter, which measures the cost of one
+       simulated microsecond. Not measured yet.
+   * - R9
+     - On SG13G2 the reservoir needs full-fill density and a ring of full
+       dummy units around a 12 x 12 array costs 52 units, which put the total
+       at 120,000 to 126,000 um2.
+     - moderate
+     - The reservoir is its own cell, and the dummy ring uses narrow units
+       from the start.
+     - Both SKY130 MiM arrays already use dummy units 3 um wide, as the
+       extracted 6 x 6 netlist shows, and the ring check passes on them. The
+       area row needs the converter layout, and SG13G2 is not drawn. Not
+       measured yet.
+   * - R10
+     - With a 20 uA load the start-up bench settles at 1.50 V, below 90
+       percent of the unloaded output, so t90 never happens.
+     - moderate
+     - The startup bench runs unloaded at code 0 from all nodes at 0 V and
+       measures t90 against its own final value.
+     - The startup bench (t90_us). Not run yet.
+   * - R11
+     - About 1.5 percent bottom-plate parasitic to the li shield and 2.5 uW of
+       delay chains and level shifters put SKY130 near 65 to 70 percent
+       rather than 74.
+     - moderate
+     - The loss budget of the meksc architecture, Section 3.4, carries these
+       figures, and the efficiency is compared once with it.
+     - The extracted 6 x 6 array gives 0.294 pF from BOT to the li shield
+       against 24.0 pF of units, 1.2 percent (signoff extraction of
+       meksc_mim_6x6, 2026-12-22, and an AC run of its schematic netlist at
+       tt). The efficiency comparison needs the trim bench. Not run yet.
+
+2 Second review
+===============
+
+A second review of the plan raised three cases. None of the parts concerned is
+built yet, so each case ends in a rule that the part must keep and a pending
+row. Each case was shown by one study deck under benches/studies/, run once at
+one corner on 2026-12-22. The decks are study toys with ideal sources and are
+not signed off. They run from benches/studies/ with PDK=ihp-sg13g2 and
+PDK_ROOT=/opt/pdk, because the .spiceinit of that folder loads the SG13G2
+devices, and each uses one ngspice thread.
+
+The cases and their state are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 42 20 30
+
+   * - Case
+     - Part
+     - Status
+     - Study
+   * - 2.1
+     - S0 and the stage-1 trim and tie switches on SG13G2
+     - not built yet
+     - benches/studies/x1_peak_sg13g2.sp
+   * - 2.2
+     - Output limiter and bottom-plate drivers on SKY130
+     - not built yet
+     - benches/studies/x2_peak_limiter.sp
+   * - 2.3
+     - Non-overlap gap of the phase generator, phases bench
+     - not built yet
+     - benches/studies/gap_definition.sp
+
+2.1 Stage-1 device class on SG13G2
+----------------------------------
+
+The meksc architecture, Section 2.2, makes S0 and the stage-1 trim switches LV
+on SG13G2 because their terminals stay at or below 1.2 V. That holds at
+VIN = 0.60 V only. X1 rises to 2 VIN on every cycle, so S0, with its drain on
+X1 and its bulk on VSS, passes the 1.32 V LV rating from VIN = 0.66 V.
+
+The study is one stage-1 branch. C1 is 22 pF of cmim with its bottom plate
+driven between VSS and VIN, and S0 is an sg13_lv_nmos (W 20 um, L 0.13 um)
+from VIN to X1 with its gate driven between 0 and 1.2 V, so the gate itself
+stays inside the LV rating. The figures below come from the run of
+benches/studies/x1_peak_sg13g2.sp at tt, 2026-12-22.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 16 18 18 16
+
+   * - VIN (V)
+     - X1 peak (V)
+     - X1 low (V)
+     - S0 drain to bulk (V)
+     - S0 drain to source (V)
+     - S0 drain to gate (V)
+   * - 0.60
+     - 1.199
+     - 0.600
+     - 1.199
+     - 0.599
+     - 1.199
+   * - 0.66
+     - 1.319
+     - 0.660
+     - 1.319
+     - 0.659
+     - 1.319
+   * - 0.72
+     - 1.439
+     - 0.720
+     - 1.439
+     - 0.719
+     - 1.439
+
+C1 charges fully to VIN in each low phase, so X1 reaches the whole 2 VIN. The
+branch runs unloaded. The loaded toy of case 2.2 gives the same 1.44 V X1 peak
+at 40.8 uA as with no load, since C1 recharges before each rising edge.
+
+The rule is that device classes on SG13G2 are chosen at VIN = 0.72 V. S0 and
+the stage-1 trim and tie switches are HV, with the reason written beside them
+in the generator, and the device voltage check runs on SG13G2 at VIN = 0.72 V
+as well as at 0.60 V. A bottom-plate clamp as in case 2.2 would not keep the
+LV class, because X1 still reaches 0.72 + 0.61 = 1.33 V there.
+
+2.2 Output limiter and the SKY130 rating
+----------------------------------------
+
+The limiter of the meksc architecture, Section 3.6, stops the clock when VOUT
+passes about 1.85 V. Under load X2 peaks near (VOUT + V0)/2, and V0 is 2.16 V
+at VIN = 0.72 V. With VOUT between 1.80 and 1.85 V, X2 goes past the 1.95 V
+rating on every cycle while the limiter never trips.
+
+The study is a behavioural toy of both branches. The switches are ideal with
+100 Ohm on, each flying capacitor is 22 pF, VOUT carries 100 pF, the clock is
+5 MHz with 5 ns gaps, VIN is 0.72 V, and an ideal current sink sets VOUT. The
+figures below come from the run of benches/studies/x2_peak_limiter.sp,
+2026-12-22. The toy has no process corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 20 22 22
+
+   * - Plate high level (V)
+     - Load (uA)
+     - VOUT mean (V)
+     - X2 peak (V)
+     - X1 peak (V)
+   * - 0.72
+     - 40.8
+     - 1.800
+     - 1.975
+     - 1.440
+   * - 0.72
+     - 35.1
+     - 1.850
+     - 2.000
+     - 1.440
+   * - 0.72
+     - 0
+     - 2.160
+     - 2.160
+     - 1.440
+   * - 0.61
+     - 40.8
+     - 1.580
+     - 1.755
+     - 1.330
+   * - 0.61
+     - 0
+     - 1.940
+     - 1.940
+     - 1.330
+
+With the plates at VIN, X2 exceeds the rating at VOUT = 1.80 V, well before
+the limiter would act. With the plate high level clamped at 0.61 V, the
+highest node is 1.94 V with no load. That leaves 10 mV to the rating, and
+each millivolt of clamp error appears twice at X2, so the clamp level must be
+held within 5 mV of its value over corners and temperature, or set lower. At
+VIN = 0.60 V the clamp does not act, so the binding rows are unchanged.
+
+The rule is that every SKY130 bottom-plate driver has its high level clamped
+to about 0.61 V, so that X2, VOUT and the reservoir stay below
+0.72 + 2 x 0.61 = 1.94 V. The device voltage check runs at VIN = 0.72 V both
+loaded and unloaded.
+
+2.3 Definition of the non-overlap gap
+-------------------------------------
+
+The meksc architecture, Section 3.7, measures the gap from one gate crossing
+10 percent of its swing toward off to the other crossing 10 percent toward on.
+A slow opening edge and a fast closing edge can then read a passing gap while
+both switches conduct. In the example, S2's gate rises from 0 to 1.8 V in
+6 ns and S1's gate falls in 0.5 ns, crossing 10 percent toward on at 1.7 ns.
+
+The study drives two gates with those ramps. Two pfet_01v8 (W 8 um,
+L 0.15 um) in series lead from a 1.6 V node through S2 and S1 into a 1.2 V
+node, with both wells on 1.6 V. The second run moves S1's edge so that it
+comes 1 ns after S2's 90 percent point. The figures below come from the run
+of benches/studies/gap_definition.sp at tt, 2026-12-22.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 14 14 16 14 14
+
+   * - S1 edge starts (ns)
+     - Gap from 10 percent (ns)
+     - Gap from 90 percent (ns)
+     - S2 gate as S1 is on (V)
+     - Charge back to 1.2 V (pC)
+     - Peak back current (uA)
+     - Reading
+   * - 1.65
+     - 1.1
+     - -3.7
+     - 0.63
+     - 0.030
+     - 65
+     - overlap passes
+   * - 6.35
+     - 5.8
+     - 1.0
+     - 1.80
+     - -0.004
+     - 3.9
+     - no path
+
+In the first run S2 still has 0.97 V of gate drive when S1 is fully on, and
+charge flows back from the 1.6 V node. The second run shows only S1's gate
+feedthrough. Net of that feedthrough, the first run returns 0.034 pC per edge,
+about 1.7 percent of the 2 pC that a branch delivers in its half period at
+20 uA. Lower thresholds at ff_hot will return more. That corner was not run.
+
+The rule is that the gap starts when the opening switch's gate has completed
+90 percent of its swing toward off and ends when the closing switch's gate
+passes 10 percent toward on. It is taken as the least over all opposing
+switch gates in each branch, and the phases bench reports gap_ns by this rule.
+
+2.4 Pending rows
+----------------
+
+Each case stands in the pending list as the row below until its part is built
+and checked.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 66
+
+   * - Row
+     - Reason
+   * - meksc:study:x1_peak_sg13g2
+     - not built yet, the SG13G2 adapter is not written, and S0 and the
+       stage-1 trim and tie switches must be HV there
+   * - meksc:study:x2_peak_limiter
+     - not built yet, the SKY130 bottom-plate drivers with a 0.61 V high
+       level and the device voltage check at 0.72 V do not exist
+   * - meksc:study:gap_definition
+     - not built yet, the phase generator and the phases bench that measure
+       the gap from the 90 percent point do not exist

@@ -1,0 +1,164 @@
+# ------------------------------------------------------------------------------
+# meksc.build
+# Netlists and layouts of the primitive cells for a kit.
+# ------------------------------------------------------------------------------
+
+import argparse
+import os
+import shutil
+import sys
+import tempfile
+from pathlib import Path
+
+import hdl21 as h
+
+from meksc.kits import KITS, get_kit
+from meksc.primitives import params as cell_params
+from meksc.primitives.guard_ring import guard_ring
+from meksc.primitives.mim_array import mim_array
+from meksc.primitives.params import GuardRingParams, MimArrayParams, SwitchParams
+from meksc.primitives.switch import switch
+
+
+GENERATORS = {
+    SwitchParams:    switch,
+    MimArrayParams:  mim_array,
+    GuardRingParams: guard_ring,
+}
+
+
+class BuildError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Cells
+# ------------------------------------------------------------------------------
+
+def module_for(params, kit):
+    """Hdl21 module of one cell, from its parameters."""
+    generator = GENERATORS.get(type(params))
+    if generator is None:
+        raise BuildError(f"no schematic generator for {type(params).__name__}")
+    return generator(params, kit)
+
+
+def select_cells(names=None):
+    if not names:
+        return dict(cell_params.CELLS)
+    unknown = [name for name in names if name not in cell_params.CELLS]
+    if unknown:
+        raise BuildError(f"unknown cell {', '.join(unknown)}, the cells are: {', '.join(cell_params.CELLS)}")
+    return {name: cell_params.CELLS[name] for name in names}
+
+
+def write_netlist(module, path):
+    """Write `module` and the subcircuits below it as SPICE, atomically."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    staging = path.parent / f".{path.name}.{os.getpid()}.partial"
+    try:
+        with open(staging, "x") as file:
+            h.netlist(module, file, fmt="spice")
+        os.replace(staging, path)
+    except BaseException:
+        staging.unlink(missing_ok=True)
+        raise
+    return path
+
+
+def layout_drawer():
+    import meksc.layout
+    draw = getattr(meksc.layout, "draw", None)
+    if draw is None:
+        raise BuildError("meksc.layout has no draw function, no layout can be built")
+    return draw
+
+
+def write_layout(draw, kit, params, path):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+
+    # The drawer may pick the stream format from the suffix, so the staged
+    # file keeps the real name inside a hidden directory.
+    staging = Path(tempfile.mkdtemp(prefix=f".{path.name}.", suffix=".partial", dir=path.parent))
+    try:
+        staged = staging / path.name
+        draw(kit, params, staged)
+        if not staged.is_file() or staged.stat().st_size == 0:
+            raise BuildError(f"meksc.layout.draw wrote no GDS for {params.name}")
+        os.replace(staged, path)
+    finally:
+        shutil.rmtree(staging, ignore_errors=True)
+    return path
+
+
+# ------------------------------------------------------------------------------
+# Build
+# ------------------------------------------------------------------------------
+
+def outputs(out, name):
+    return (Path(out) / "spice" / f"{name}.spice", Path(out) / "gds" / f"{name}.gds")
+
+
+def build(kit, out, cells=None, log=print):
+    # Every cell is built into a staging directory first. Only when all of them
+    # are whole do they replace the old files; on a failure the chosen cells'
+    # old files are removed too, so that no stale cell looks finished.
+    out = Path(out)
+    chosen = select_cells(cells)
+
+    log(f"kit:     {kit.name}")
+    log(f"devices: {kit.report()}")
+
+    out.mkdir(parents=True, exist_ok=True)
+    staging = Path(tempfile.mkdtemp(prefix=".build.", suffix=".partial", dir=out))
+    try:
+        draw = layout_drawer()
+        for name, params in chosen.items():
+            spice, gds = outputs(staging, name)
+            try:
+                write_netlist(module_for(params, kit), spice)
+                write_layout(draw, kit, params, gds)
+            except Exception as error:
+                raise BuildError(f"cell {name}: {type(error).__name__}: {error}") from error
+
+        written = []
+        for name in chosen:
+            for staged, path in zip(outputs(staging, name), outputs(out, name)):
+                path.parent.mkdir(parents=True, exist_ok=True)
+                os.replace(staged, path)
+                written.append(path)
+                log(f"wrote    {path}")
+        return written
+
+    except BaseException:
+        for name in chosen:
+            for path in outputs(out, name):
+                path.unlink(missing_ok=True)
+        raise
+
+    finally:
+        shutil.rmtree(staging, ignore_errors=True)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m meksc.build", description="Build the meksc primitive cells for a kit.")
+    parser.add_argument("--kit",   required=True, help=f"kit name, one of {', '.join(KITS)}")
+    parser.add_argument("--out",   required=True, type=Path, help="output directory")
+    parser.add_argument("--cells", nargs="+", metavar="CELL", help="cells to build, all by default")
+    arguments = parser.parse_args(argv)
+
+    try:
+        kit = get_kit(arguments.kit)
+        build(kit, arguments.out, arguments.cells)
+    except Exception as error:
+        print(f"build failed: {type(error).__name__}: {error}", file=sys.stderr)
+        return 1
+
+    print("build complete")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

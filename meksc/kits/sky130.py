@@ -1,0 +1,185 @@
+# ------------------------------------------------------------------------------
+# meksc.kits.sky130
+# SKY130 devices and layers for the generators.
+# ------------------------------------------------------------------------------
+
+import importlib
+from dataclasses import dataclass, field
+
+from . import fallback
+
+
+# ------------------------------------------------------------------------------
+# Device path
+# ------------------------------------------------------------------------------
+
+PATHS = ("pdk", "fallback")
+
+
+def detect_path():
+    """Return "pdk" when the sky130_hdl21 package imports, else "fallback"."""
+    try:
+        importlib.import_module("sky130_hdl21")
+        importlib.import_module("sky130_hdl21.primitives")
+    except ImportError:
+        return "fallback"
+    return "pdk"
+
+
+DEFAULT_PATH = detect_path()
+
+
+# ------------------------------------------------------------------------------
+# Tables
+# ------------------------------------------------------------------------------
+
+DEVICES = {
+    "nfet_01v8": "sky130_fd_pr__nfet_01v8",
+    "pfet_01v8": "sky130_fd_pr__pfet_01v8",
+    "mim":       "sky130_fd_pr__cap_mim_m3_1",
+}
+
+LAYERS = {
+    "nwell":  (64, 20),
+    "diff":   (65, 20),
+    "tap":    (65, 44),
+    "poly":   (66, 20),
+    "licon1": (66, 44),
+    "npc":    (95, 20),
+    "nsdm":   (93, 44),
+    "psdm":   (94, 20),
+    "li1":    (67, 20),
+    "mcon":   (67, 44),
+    "met1":   (68, 20),
+    "via":    (68, 44),
+    "met2":   (69, 20),
+    "via2":   (69, 44),
+    "met3":   (70, 20),
+    "via3":   (70, 44),
+    "met4":   (71, 20),
+    "capm":   (89, 44),
+}
+
+LABEL_PURPOSE = 5
+PIN_PURPOSE   = 16
+PURPOSES      = {"label": LABEL_PURPOSE, "pin": PIN_PURPOSE}
+
+METALS = ("li1", "met1", "met2", "met3", "met4")
+
+LABELS = {metal: (LAYERS[metal][0], LABEL_PURPOSE) for metal in METALS}
+PINS   = {metal: (LAYERS[metal][0], PIN_PURPOSE) for metal in METALS}
+
+# Drawing rules in um. Several carry margin over the kit's minimum (bar_space,
+# plate_space, ring_clear) so that the drawings stay clean in both decks.
+
+RULES = {
+    "sd_column":          0.33,
+    "sd_enclose":         0.125,
+    "poly_endcap":        0.13,
+    "bar_gap":            0.2,
+    "bar_height":         0.33,
+    "bar_space":          0.6,
+    "poly_licon_enclose": 0.05,
+    "npc_enclose":        0.1,
+    "licon":              0.17,
+    "licon_space":        0.17,
+    "diff_licon_enclose": 0.06,
+    "tap_height":         0.41,
+    "tap_licon_enclose":  0.12,
+    "nwell_enclose":      0.18,
+    "nwell_space":        0.6,
+    "mcon":               0.17,
+    "mcon_space":         0.19,
+    "via":                0.15,
+    "via_space":          0.17,
+    "via2":               0.2,
+    "via2_space":         0.2,
+    "via3":               0.2,
+    "via3_space":         0.2,
+    "capm_space":         0.84,
+    "capm_in_met3":       0.14,
+    "capm_via3_enclose":  0.14,
+    "plate_space":        1.2,
+    "ring_tie":           1.0,
+    "via3_field":         4.0,
+    "ring_clear":         0.7,
+}
+
+
+# ------------------------------------------------------------------------------
+# Adapter
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Sky130Kit:
+    """SKY130 adapter. Equal adapters (same path) give the same generated modules."""
+
+    path: str = DEFAULT_PATH
+    name: str = field(default="sky130", init=False)
+
+    devices  = DEVICES
+    layers   = LAYERS
+    purposes = PURPOSES
+    labels   = LABELS
+    pins     = PINS
+    rules    = RULES
+
+    def __post_init__(self):
+        if self.path not in PATHS:
+            raise ValueError(f"kit sky130: unknown device path {self.path!r}, expected one of {', '.join(PATHS)}")
+        if self.path == "pdk" and detect_path() != "pdk":
+            raise ImportError("kit sky130: device path 'pdk' asked for, but sky130_hdl21 cannot be imported")
+
+    def layer(self, name, purpose="drawing"):
+        tables = {"drawing": self.layers, "label": self.labels, "pin": self.pins}
+        if purpose not in tables:
+            raise KeyError(f"kit sky130: unknown layer purpose {purpose!r}")
+        if name not in tables[purpose]:
+            raise KeyError(f"kit sky130: no {purpose} layer {name!r}")
+        return tables[purpose][name]
+
+    # Devices
+
+    def nmos(self, w, l):
+        if self.path == "pdk":
+            import sky130_hdl21
+            from sky130_hdl21 import primitives
+            return primitives.NMOS_1p8V_STD(sky130_hdl21.Sky130MosParams(w=w, l=l, nf=1, m=1))
+        return fallback.NFET_01V8(fallback.MosParams(w=w, l=l, nf=1))
+
+    def pmos(self, w, l):
+        if self.path == "pdk":
+            import sky130_hdl21
+            from sky130_hdl21 import primitives
+            return primitives.PMOS_1p8V_STD(sky130_hdl21.Sky130MosParams(w=w, l=l, nf=1, m=1))
+        return fallback.PFET_01V8(fallback.MosParams(w=w, l=l, nf=1))
+
+    def mim(self, w, l):
+        """MiM capacitor call with plates p (top, capm) and n (bottom, met3)."""
+        if self.path == "pdk":
+            import sky130_hdl21
+            from sky130_hdl21 import primitives
+            return primitives.MIM_M3(sky130_hdl21.Sky130MimParams(w=w, l=l))
+        return fallback.CAP_MIM_M3_1(fallback.MimParams(w=w, l=l))
+
+    # Report
+
+    def report(self):
+        if self.path == "pdk":
+            import sky130_hdl21
+            version = getattr(sky130_hdl21, "__version__", None) or _distribution_version("sky130-hdl21")
+            return f"kit sky130, devices from the Hdl21 PDK package sky130_hdl21 {version}"
+        reason = "" if detect_path() == "pdk" else ", sky130_hdl21 cannot be imported"
+        return f"kit sky130, devices from the fallback SPICE wrappers{reason}"
+
+
+def _distribution_version(name):
+    from importlib import metadata
+    try:
+        return metadata.version(name)
+    except metadata.PackageNotFoundError:
+        return "(version unknown)"
+
+
+Kit = Sky130Kit
+KIT = Sky130Kit()

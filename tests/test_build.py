@@ -1,0 +1,161 @@
+# ------------------------------------------------------------------------------
+# tests.test_build
+# Build command, report and atomic outputs.
+# ------------------------------------------------------------------------------
+
+import os
+import subprocess
+import sys
+
+import hdl21 as h
+import pytest
+
+from meksc import build as builder
+from meksc.kits import get_kit
+from meksc.primitives.params import CELLS
+
+from spice_reader import read_netlist
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+
+def _run(*arguments):
+    return subprocess.run([sys.executable, "-m", "meksc.build", *arguments], cwd=ROOT,
+                          capture_output=True, text=True, timeout=600)
+
+
+def _leftovers(out):
+    return [path for path in out.rglob("*") if ".partial" in path.name]
+
+
+# ------------------------------------------------------------------------------
+# Command
+# ------------------------------------------------------------------------------
+
+def test_unknown_kit_exits_nonzero(tmp_path):
+    result = _run("--kit", "nokit", "--out", str(tmp_path / "out"))
+    assert result.returncode != 0
+    assert "nokit" in result.stderr and "sky130" in result.stderr
+    assert not (tmp_path / "out").exists()
+
+
+def test_unknown_cell_exits_nonzero(tmp_path):
+    result = _run("--kit", "sky130", "--out", str(tmp_path / "out"), "--cells", "meksc_switch", "nocell")
+    assert result.returncode != 0
+    assert "nocell" in result.stderr
+
+
+def test_full_build_writes_every_cell(tmp_path):
+    out = tmp_path / "out"
+    result = _run("--kit", "sky130", "--out", str(out))
+    assert result.returncode == 0, result.stderr
+    assert "sky130_hdl21" in result.stdout
+    for cell, params in CELLS.items():
+        spice, gds = out / "spice" / f"{cell}.spice", out / "gds" / f"{cell}.gds"
+        assert read_netlist(spice)[cell].ports == params.ports
+        assert gds.stat().st_size > 0
+        assert str(spice) in result.stdout and str(gds) in result.stdout
+    assert _leftovers(out) == []
+
+
+# ------------------------------------------------------------------------------
+# Layout step
+# ------------------------------------------------------------------------------
+
+def _draw_stub(kit, params, path):
+    with open(path, "wb") as file:
+        file.write(b"stub " + params.name.encode())
+
+
+def test_report_and_files_with_layout_stub(tmp_path, monkeypatch):
+    monkeypatch.setattr(builder, "layout_drawer", lambda: _draw_stub)
+    lines = []
+    written = builder.build(get_kit("sky130"), tmp_path, log=lines.append)
+
+    assert lines[0] == "kit:     sky130"
+    assert "sky130_hdl21" in lines[1]
+    assert len(written) == 2 * len(CELLS)
+    for cell in CELLS:
+        for path in (tmp_path / "spice" / f"{cell}.spice", tmp_path / "gds" / f"{cell}.gds"):
+            assert path in written
+            assert any(str(path) in line for line in lines)
+    assert _leftovers(tmp_path) == []
+
+
+def test_fallback_report(tmp_path, monkeypatch):
+    monkeypatch.setattr(builder, "layout_drawer", lambda: _draw_stub)
+    lines = []
+    builder.build(get_kit("sky130", path="fallback"), tmp_path, cells=["meksc_switch"], log=lines.append)
+    assert "fallback" in lines[1]
+
+
+def test_missing_drawer_fails(tmp_path, monkeypatch):
+    import meksc.layout
+    monkeypatch.delattr(meksc.layout, "draw")
+    with pytest.raises(builder.BuildError, match="no draw function"):
+        builder.build(get_kit("sky130"), tmp_path, cells=["meksc_switch"], log=lambda line: None)
+    assert not (tmp_path / "gds").exists() and not (tmp_path / "spice").exists()
+
+
+def test_failed_cell_removes_stale_files(tmp_path, monkeypatch):
+    for path in builder.outputs(tmp_path, "meksc_switch") + builder.outputs(tmp_path, "meksc_mim_6x6"):
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text("old build\n")
+
+    def draw(kit, params, path):
+        if params.name == "meksc_mim_6x6":
+            raise RuntimeError("drawing broke")
+        _draw_stub(kit, params, path)
+
+    monkeypatch.setattr(builder, "layout_drawer", lambda: draw)
+    with pytest.raises(builder.BuildError, match="meksc_mim_6x6"):
+        builder.build(get_kit("sky130"), tmp_path, cells=["meksc_switch", "meksc_mim_6x6"], log=lambda line: None)
+    for path in builder.outputs(tmp_path, "meksc_switch") + builder.outputs(tmp_path, "meksc_mim_6x6"):
+        assert not path.exists()
+    assert _leftovers(tmp_path) == []
+
+
+def test_raising_drawer_fails_and_leaves_no_gds(tmp_path, monkeypatch):
+    def draw(kit, params, path):
+        with open(path, "wb") as file:
+            file.write(b"half")
+        raise RuntimeError("drawing broke")
+
+    monkeypatch.setattr(builder, "layout_drawer", lambda: draw)
+    with pytest.raises(builder.BuildError, match="meksc_switch.*drawing broke"):
+        builder.build(get_kit("sky130"), tmp_path, cells=["meksc_switch"], log=lambda line: None)
+    assert not (tmp_path / "gds" / "meksc_switch.gds").exists()
+    assert _leftovers(tmp_path) == []
+
+
+def test_silent_drawer_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(builder, "layout_drawer", lambda: lambda kit, params, path: None)
+    with pytest.raises(builder.BuildError, match="no GDS"):
+        builder.build(get_kit("sky130"), tmp_path, cells=["meksc_switch"], log=lambda line: None)
+    assert not (tmp_path / "gds" / "meksc_switch.gds").exists()
+
+
+def test_failed_netlist_leaves_no_file(tmp_path, monkeypatch):
+    def netlist(module, file, fmt):
+        file.write(".SUBCKT meksc_switch\n")
+        raise RuntimeError("netlister broke")
+
+    monkeypatch.setattr(h, "netlist", netlist)
+    with pytest.raises(RuntimeError, match="netlister broke"):
+        builder.write_netlist(h.Module(name="meksc_switch"), tmp_path / "meksc_switch.spice")
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_old_netlist_survives_a_failed_rewrite(tmp_path, monkeypatch):
+    path = tmp_path / "meksc_switch.spice"
+    path.write_text("previous\n")
+
+    def netlist(module, file, fmt):
+        file.write("partial")
+        raise RuntimeError("netlister broke")
+
+    monkeypatch.setattr(h, "netlist", netlist)
+    with pytest.raises(RuntimeError):
+        builder.write_netlist(h.Module(name="meksc_switch"), path)
+    assert path.read_text() == "previous\n"
+    assert _leftovers(tmp_path) == []
