@@ -151,9 +151,11 @@ to R11, with the failing case, its severity, the fix and what covers it.
      - The loss budget of the meksc architecture, Section 3.4, carries these
        figures, and the efficiency is compared once with it.
      - The extracted 6 x 6 array gives 0.294 pF from BOT to the li shield
-       against 24.0 pF of units, 1.2 percent (signoff extraction of
-       meksc_mim_6x6, 2026-12-22, and an AC run of its schematic netlist at
-       tt). The efficiency comparison needs the trim bench. Not run yet.
+       against 24.0 pF of units, 1.2 percent. The parasitic comes from the
+       extraction of meksc_mim_6x6 in
+       ``signoff run signoff/tree_pump_sky130_ci.toml`` on 2026-12-22, the
+       unit total from an AC run of its schematic netlist at tt on the same
+       day. The efficiency comparison needs the trim bench. Not run yet.
 
 2 Second review
 ===============

@@ -3,10 +3,9 @@
 # Guard-ringed switch schematic generator.
 # ------------------------------------------------------------------------------
 
-from typing import Any
-
 import hdl21 as h
 
+from .cell import build_params, named_module, ported_module
 from .params import GuardRingParams
 from .switch import switch
 
@@ -15,20 +14,13 @@ from .switch import switch
 # Generator
 # ------------------------------------------------------------------------------
 
-# Hdl21 generators take a single paramclass, so the cell parameters and the
-# kit travel together in this one.
-@h.paramclass
-class GuardRingBuild:
-    params = h.Param(dtype=GuardRingParams, desc="Cell parameters")
-    kit    = h.Param(dtype=Any,             desc="Kit adapter")
+GuardRingBuild = build_params(GuardRingParams)
 
 
 @h.generator
 def GuardRing(build: GuardRingBuild) -> h.Module:
     params, kit = build.params, build.kit
-    module = h.Module(name=params.name)
-    for port in params.ports:
-        module.add(h.Port(), name=port)
+    module = ported_module(params)
 
     # The rings are taps only and carry no devices
     group = switch(params.group, kit)
@@ -39,9 +31,4 @@ def GuardRing(build: GuardRingBuild) -> h.Module:
 
 
 def guard_ring(params: GuardRingParams, kit) -> h.Module:
-    """Guard-ring module named `params.name`, ports in `params.ports` order."""
-    module = GuardRing(GuardRingBuild(params=params, kit=kit))
-
-    # Hdl21 appends a parameter digest to generated names
-    module.name = params.name
-    return module
+    return named_module(GuardRing, GuardRingBuild, params, kit)

@@ -3,10 +3,9 @@
 # Unit-MiM array schematic generator.
 # ------------------------------------------------------------------------------
 
-from typing import Any
-
 import hdl21 as h
 
+from .cell import build_params, named_module, ported_module
 from .params import MimArrayParams
 
 
@@ -14,20 +13,13 @@ from .params import MimArrayParams
 # Generator
 # ------------------------------------------------------------------------------
 
-# Hdl21 generators take a single paramclass, so the cell parameters and the
-# kit travel together in this one.
-@h.paramclass
-class MimArrayBuild:
-    params = h.Param(dtype=MimArrayParams, desc="Cell parameters")
-    kit    = h.Param(dtype=Any,            desc="Kit adapter")
+MimArrayBuild = build_params(MimArrayParams)
 
 
 @h.generator
 def MimArray(build: MimArrayBuild) -> h.Module:
     params, kit = build.params, build.kit
-    module = h.Module(name=params.name)
-    for port in params.ports:
-        module.add(h.Port(), name=port)
+    module = ported_module(params)
 
     unit, dummy = params.unit, params.dummy
 
@@ -56,9 +48,4 @@ def MimArray(build: MimArrayBuild) -> h.Module:
 
 
 def mim_array(params: MimArrayParams, kit) -> h.Module:
-    """MiM array module named `params.name`, ports in `params.ports` order."""
-    module = MimArray(MimArrayBuild(params=params, kit=kit))
-
-    # Hdl21 appends a parameter digest to generated names
-    module.name = params.name
-    return module
+    return named_module(MimArray, MimArrayBuild, params, kit)

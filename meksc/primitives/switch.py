@@ -3,10 +3,9 @@
 # Complementary switch schematic generator.
 # ------------------------------------------------------------------------------
 
-from typing import Any
-
 import hdl21 as h
 
+from .cell import build_params, named_module, ported_module
 from .params import SwitchParams
 
 
@@ -14,20 +13,13 @@ from .params import SwitchParams
 # Generator
 # ------------------------------------------------------------------------------
 
-# Hdl21 generators take a single paramclass, so the cell parameters and the
-# kit travel together in this one.
-@h.paramclass
-class SwitchBuild:
-    params = h.Param(dtype=SwitchParams, desc="Cell parameters")
-    kit    = h.Param(dtype=Any,          desc="Kit adapter")
+SwitchBuild = build_params(SwitchParams)
 
 
 @h.generator
 def Switch(build: SwitchBuild) -> h.Module:
     params, kit = build.params, build.kit
-    module = h.Module(name=params.name)
-    for port in params.ports:
-        module.add(h.Port(), name=port)
+    module = ported_module(params)
 
     for finger in range(params.fingers_n):
         device = kit.nmos(w=params.finger_n, l=params.length)
@@ -41,9 +33,4 @@ def Switch(build: SwitchBuild) -> h.Module:
 
 
 def switch(params: SwitchParams, kit) -> h.Module:
-    """Switch module named `params.name`, ports in `params.ports` order."""
-    module = Switch(SwitchBuild(params=params, kit=kit))
-
-    # Hdl21 appends a parameter digest to generated names
-    module.name = params.name
-    return module
+    return named_module(Switch, SwitchBuild, params, kit)

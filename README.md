@@ -11,7 +11,9 @@ Two commands set up and check the project from a clean clone.
 | `make`      | Checks the tools and kits, creates the venv `.venv` if it is missing (hdl21 7.0.0, sky130-hdl21, ihp-hdl21 and klayout from PyPI), and builds every layout and netlist from source into `build/KIT/gds` and `build/KIT/spice`. |
 | `make test` | Runs the pytest suite, then `signoff run signoff/tree_pump_sky130_ci.toml` on what was just built, and fails when sign-off fails. |
 
-`make` stops with an error that names a missing tool, or a kit that is not under `PDK_ROOT`. Each built file is written under a temporary name and renamed when complete. SKY130 is the only kit built so far. The SG13G2 adapter stands on the pending list.
+`make` stops with an error that names a missing tool, or a kit that is not under `PDK_ROOT`. The cells of a kit are built in a staging folder and replace the old files only when all of them are whole. When one cell fails, the old files of every cell in that build are removed, so that no stale cell looks finished. SKY130 is the only kit built so far. The SG13G2 adapter stands on the pending list.
+
+`make check-rings` runs the ring rule check of `meksc.checks.rings` on the built MiM arrays and guard ring. It fails when a MiM array lacks a complete dummy ring on VSS or a device group lacks a closed guard ring tied to its net.
 
 ## 2 Tools
 
@@ -25,6 +27,7 @@ The project needs the tools below on `PATH`, and the process kits under `PDK_ROO
 | klayout   | the kit's DRC deck |
 | ngspice   | benches |
 | signoff   | the project's sign-off |
+| patch     | applying the fault patches in a copy |
 
 ## 3 Sign-off
 
@@ -42,3 +45,4 @@ The repository holds the sources below.
 | tests/          | pytest, with tests/cases/ and tests/fixtures/ |
 | tests/faults/   | the fault patches |
 | doc/            | design review table, run times |
+| benches/studies/ | study decks of the plan review, not signed off |
