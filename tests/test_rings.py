@@ -13,7 +13,7 @@ import pytest
 from meksc.checks.rings import KIT, LAYERS, RingCheckError, check
 
 ROOT    = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-GARBLED = os.path.join(ROOT, "tests", "cases", "garbled.gds")
+GARBLED = os.path.join(ROOT, "tests", "cases", "garbled_gds.txt")
 
 UNIT    = 18100     # dbu, main unit side
 DUMMY   = 3000      # dbu, ring unit width

@@ -144,14 +144,14 @@ class Sky130Kit:
         if self.path == "pdk":
             import sky130_hdl21
             from sky130_hdl21 import primitives
-            return primitives.NMOS_1p8V_STD(sky130_hdl21.Sky130MosParams(w=w, l=l, nf=1, m=1))
+            return primitives.NMOS_1p8V_STD(sky130_hdl21.Sky130MosParams(w=w, l=l, nf=1))
         return fallback.NFET_01V8(fallback.MosParams(w=w, l=l, nf=1))
 
     def pmos(self, w, l):
         if self.path == "pdk":
             import sky130_hdl21
             from sky130_hdl21 import primitives
-            return primitives.PMOS_1p8V_STD(sky130_hdl21.Sky130MosParams(w=w, l=l, nf=1, m=1))
+            return primitives.PMOS_1p8V_STD(sky130_hdl21.Sky130MosParams(w=w, l=l, nf=1))
         return fallback.PFET_01V8(fallback.MosParams(w=w, l=l, nf=1))
 
     def mim(self, w, l):
