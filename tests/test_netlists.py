@@ -172,22 +172,18 @@ def test_size_within_tolerance_passes(netlists, tmp_path):
     assert _problems(near, "meksc_switch") == []
 
 
-def test_missing_dummy_fails(netlists, tmp_path):
-    bad = _tampered(netlists["fallback", "meksc_mim_6x6"], tmp_path / "bad.spice",
-                    r"xdummy_top_left\n\+ VSS VSS \n\+ \S+\n\+ [^\n]*\n", "")
-    assert _problems(bad, "meksc_mim_6x6")
+TAMPERS = {
+    "missing_dummy":      ("fallback", "meksc_mim_6x6", r"xdummy_top_left\n\+ VSS VSS \n\+ \S+\n\+ [^\n]*\n", ""),
+    "dummy_on_top_plate": ("fallback", "meksc_mim_6x6", r"(xdummy_top_left\n\+ )VSS VSS", r"\1TOP VSS"),
+    "wrong_model":        ("pdk",      "meksc_switch",  r"sky130_fd_pr__pfet_01v8", "sky130_fd_pr__pfet_01v8_lvt"),
+}
 
 
-def test_dummy_on_top_plate_fails(netlists, tmp_path):
-    bad = _tampered(netlists["fallback", "meksc_mim_6x6"], tmp_path / "bad.spice",
-                    r"(xdummy_top_left\n\+ )VSS VSS", r"\1TOP VSS")
-    assert _problems(bad, "meksc_mim_6x6")
-
-
-def test_wrong_model_fails(netlists, tmp_path):
-    bad = _tampered(netlists["pdk", "meksc_switch"], tmp_path / "bad.spice",
-                    r"sky130_fd_pr__pfet_01v8", "sky130_fd_pr__pfet_01v8_lvt")
-    assert _problems(bad, "meksc_switch")
+@pytest.mark.parametrize("case", TAMPERS)
+def test_tampered_netlist_fails(netlists, tmp_path, case):
+    path, cell, pattern, replacement = TAMPERS[case]
+    bad = _tampered(netlists[path, cell], tmp_path / "bad.spice", pattern, replacement)
+    assert _problems(bad, cell)
 
 
 def test_swapped_ports_fail(netlists, tmp_path):
