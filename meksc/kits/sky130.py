@@ -69,8 +69,8 @@ METALS = ("li1", "met1", "met2", "met3", "met4")
 LABELS = {metal: (LAYERS[metal][0], LABEL_PURPOSE) for metal in METALS}
 PINS   = {metal: (LAYERS[metal][0], PIN_PURPOSE) for metal in METALS}
 
-# Drawing rules in um. Several carry margin over the kit's minimum (bar_space,
-# plate_space, ring_clear) so that the drawings stay clean in both decks.
+# Drawing rules in um. They are not all the kit's minimum values. The drawings
+# pass both DRC decks of signoff at these values, so change one only with a run.
 
 RULES = {
     "sd_column":          0.33,
