@@ -1,6 +1,6 @@
 # ------------------------------------------------------------------------------
 # meksc.build
-# Netlists and layouts of the primitive cells for a kit.
+# Netlists and layouts of a kit's cells.
 # ------------------------------------------------------------------------------
 
 import argparse
@@ -12,11 +12,13 @@ from pathlib import Path
 
 import hdl21 as h
 
+from meksc.blocks.tree_pump import TreePumpParams, tree_pump
 from meksc.kits import KITS, get_kit
 from meksc.primitives import params as cell_params
 from meksc.primitives.guard_ring import guard_ring
 from meksc.primitives.mim_array import mim_array
-from meksc.primitives.params import GuardRingParams, MimArrayParams, SwitchParams
+from meksc.primitives.params import GuardRingParams, MimArrayParams, ReservoirParams, SwitchParams
+from meksc.primitives.reservoir import reservoir
 from meksc.primitives.switch import switch
 
 
@@ -24,7 +26,17 @@ GENERATORS = {
     SwitchParams:    switch,
     MimArrayParams:  mim_array,
     GuardRingParams: guard_ring,
+    TreePumpParams:  tree_pump,
+    ReservoirParams: reservoir,
 }
+
+# Cells with a schematic and no layout yet
+SCHEMATICS = {
+    "meksc_tree_pump": TreePumpParams(),
+    "meksc_reservoir": ReservoirParams(),
+}
+
+ALL_CELLS = {**cell_params.CELLS, **SCHEMATICS}
 
 
 class BuildError(RuntimeError):
@@ -45,11 +57,11 @@ def module_for(params, kit):
 
 def select_cells(names=None):
     if not names:
-        return dict(cell_params.CELLS)
-    unknown = [name for name in names if name not in cell_params.CELLS]
+        return dict(ALL_CELLS)
+    unknown = [name for name in names if name not in ALL_CELLS]
     if unknown:
-        raise BuildError(f"unknown cell {', '.join(unknown)}, the cells are: {', '.join(cell_params.CELLS)}")
-    return {name: cell_params.CELLS[name] for name in names}
+        raise BuildError(f"unknown cell {', '.join(unknown)}, the cells are: {', '.join(ALL_CELLS)}")
+    return {name: ALL_CELLS[name] for name in names}
 
 
 def write_netlist(module, path):
@@ -98,7 +110,10 @@ def write_layout(draw, kit, params, path):
 # ------------------------------------------------------------------------------
 
 def outputs(out, name):
-    return (Path(out) / "spice" / f"{name}.spice", Path(out) / "gds" / f"{name}.gds")
+    spice = Path(out) / "spice" / f"{name}.spice"
+    if name in SCHEMATICS:
+        return (spice,)
+    return (spice, Path(out) / "gds" / f"{name}.gds")
 
 
 def build(kit, out, cells=None, log=print):
@@ -116,10 +131,13 @@ def build(kit, out, cells=None, log=print):
     try:
         draw = layout_drawer()
         for name, params in chosen.items():
-            spice, gds = outputs(staging, name)
+            spice, *gds = outputs(staging, name)
             try:
                 write_netlist(module_for(params, kit), spice)
-                write_layout(draw, kit, params, gds)
+                if name in SCHEMATICS:
+                    log(f"note:    {name} has a schematic and no layout yet")
+                    continue
+                write_layout(draw, kit, params, gds[0])
             except Exception as error:
                 raise BuildError(f"cell {name}: {type(error).__name__}: {error}") from error
 
@@ -143,7 +161,7 @@ def build(kit, out, cells=None, log=print):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m meksc.build", description="Build the meksc primitive cells for a kit.")
+    parser = argparse.ArgumentParser(prog="python -m meksc.build", description="Build the meksc cells for a kit.")
     parser.add_argument("--kit",   required=True, help=f"kit name, one of {', '.join(KITS)}")
     parser.add_argument("--out",   required=True, type=Path, help="output directory")
     parser.add_argument("--cells", nargs="+", metavar="CELL", help="cells to build, all by default")

@@ -106,6 +106,31 @@ RULES = {
 }
 
 
+# Switch on-resistance times width, ohm um, by role and corner. Each role is
+# biased as the switch conducts in the converter (gate at VDD, bulk as wired)
+# with 10 mV across. From benches/hand/switch_resistance.sp, w = 10 um.
+
+SWITCH_OHM_UM = {
+    "tt":      {"s0": 1533, "s1":  7071, "s2": 3789, "up": 1371, "down": 761},
+    "ss_cold": {"s0": 1572, "s1": 11169, "s2": 4218, "up": 1365, "down": 672},
+    "ff_hot":  {"s0": 1752, "s1":  5277, "s2": 3422, "up": 1603, "down": 972},
+}
+
+# MiM plate capacitance at the typical corner, from the kit's model of
+# sky130_fd_pr__cap_mim_m3_1 (camimc, cpmimc and the met3 bias m3_dw)
+
+MIM = {
+    "area":      2.0e-15,       # F/um2
+    "perimeter": 0.19e-15,      # F/um
+    "bias":      -0.025,        # um on each side length
+}
+
+MIN_WIDTH = 0.42                # um, the width the drawings accept
+
+# Gate oxide capacitance of nfet_01v8, from its model's toxe of 4.148 nm
+GATE_FARAD_PER_UM2 = 8.33e-15
+
+
 # ------------------------------------------------------------------------------
 # Adapter
 # ------------------------------------------------------------------------------
@@ -123,6 +148,16 @@ class Sky130Kit:
     labels   = LABELS
     pins     = PINS
     rules    = RULES
+
+    switch_ohm_um = SWITCH_OHM_UM
+    min_width     = MIN_WIDTH
+    gate_farad_per_um2 = GATE_FARAD_PER_UM2
+    drive_rail    = "VDD"       # PMOS gates turn off at VDD
+
+    def mim_farad(self, w, l):
+        """Typical capacitance of one MiM of w x l um."""
+        w, l = w + MIM["bias"], l + MIM["bias"]
+        return MIM["area"] * w * l + MIM["perimeter"] * 2 * (w + l)
 
     def __post_init__(self):
         if self.path not in PATHS:

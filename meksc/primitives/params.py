@@ -73,6 +73,120 @@ class GuardRingParams:
 
 
 # ------------------------------------------------------------------------------
+# Logic gates
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class GateParams:
+    """Static CMOS gate in the VDD domain."""
+
+    name:   str   = "meksc_inverter"
+    inputs: int   = 1           # 1 is an inverter, 2 a NAND
+    wn:     float = 0.42        # um
+    wp:     float = 0.84        # um
+    length: float = 0.15        # um
+
+    @property
+    def ports(self):
+        names = ("A", "B")[:self.inputs]
+        return (*names, "Y", "VDD", "VSS")
+
+
+def gate(inputs, wn, wp, length=0.15):
+    """Gate parameters with a name made from the kind and sizes."""
+    kind = "inverter" if inputs == 1 else f"nand{inputs}"
+    size = "_".join(f"{value:g}".replace(".", "p") for value in (wn, wp, length))
+    return GateParams(name=f"meksc_{kind}_{size}", inputs=inputs, wn=wn, wp=wp, length=length)
+
+
+# ------------------------------------------------------------------------------
+# Non-overlapping two-phase generator
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class PhaseGeneratorParams:
+    """Cross-coupled NANDs, a delay chain in each feedback path, tapered drivers."""
+
+    name:          str   = "meksc_phase_generator"
+    logic_wn:      float = 0.42                 # um, input buffer and NANDs
+    logic_wp:      float = 0.84
+    delay_stages:  int   = 8                    # inverters in each feedback chain
+    delay_wn:      float = 0.42
+    delay_wp:      float = 0.42
+    delay_length:  float = 1.0                  # um, long channel for a slow stage
+    driver_wn:     tuple = (0.84, 3.0)          # um, tapered driver stages after the first
+    driver_wp:     tuple = (1.68, 6.0)
+
+    ports = ("CLK", "P1", "P1B", "P2", "P2B", "VDD", "VSS")
+
+    def __post_init__(self):
+        # An odd chain inverts the feedback and holds both NANDs high
+        if self.delay_stages < 0 or self.delay_stages % 2:
+            raise ValueError(f"{self.name}: delay_stages must be even and not negative, "
+                             f"got {self.delay_stages}")
+
+
+# ------------------------------------------------------------------------------
+# Bottom-plate driver
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class PlateDriverParams:
+    """NMOS pull-up from VIN and NMOS pull-down to VSS on one bottom plate."""
+
+    name:   str   = "meksc_plate_driver"
+    up:     float = 2.0             # um
+    down:   float = 2.0             # um
+    length: float = 0.15            # um
+
+    ports = ("OUT", "UP", "DOWN", "VIN", "VSS")
+
+
+# ------------------------------------------------------------------------------
+# Flying capacitor with its trim bank
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class FlyingCapParams:
+    """Main units plus a binary bank of the same unit, switched on the bottom plate."""
+
+    name:            str   = "meksc_flying_cap"
+    main_units:      int   = 19
+    trim_bits:       int   = 4
+    unit:            float = MimArrayParams.unit   # um, side of one unit
+    enable_per_unit: float = 0.15                  # um of enable NMOS for each unit
+    tie_width:       float = 0.42                  # um, tie PMOS of each bit
+    length:          float = 0.15                  # um
+
+    @property
+    def trim_units(self):
+        return 2 ** self.trim_bits - 1
+
+    def units(self, code):
+        return self.main_units + code
+
+    ports = ("TOP", "BOT", "TRIM", "VDD", "VSS")
+
+
+# ------------------------------------------------------------------------------
+# Output reservoir
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class ReservoirParams:
+    """nfet_01v8 gate capacitance with unit MiMs stacked above, VOUT to VSS."""
+
+    name:       str   = "meksc_reservoir"
+    mos_units:  int   = 27
+    mos_width:  float = 20.0        # um
+    mos_length: float = 20.0        # um
+    mim_units:  int   = 24
+    unit:       float = MimArrayParams.unit
+
+    ports = ("VOUT", "VSS")
+
+
+# ------------------------------------------------------------------------------
 # Cells built for each kit
 # ------------------------------------------------------------------------------
 

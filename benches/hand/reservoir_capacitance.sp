@@ -1,0 +1,20 @@
+* ------------------------------------------------------------------------------
+* benches/hand/reservoir_capacitance.sp
+* Small-signal capacitance of the reservoir at 1.5 V.
+* ------------------------------------------------------------------------------
+
+* Not a signoff bench. tests/test_hand_figures.py adds the kit's models and the
+* reservoir netlist after the title line.
+
+vbias   vout    0    dc 1.5 ac 1
+xres    vout    0    meksc_reservoir
+
+.control
+set num_threads = 1
+ac lin 1 1meg 1meg
+let c_pf = -imag(i(vbias)) / (2 * pi * 1e6) * 1e12
+let c_pf = c_pf[0]
+echo "c_pf = $&c_pf"
+.endc
+
+.end

@@ -1,0 +1,51 @@
+* ------------------------------------------------------------------------------
+* benches/startup.sp
+* Start from all nodes at 0 V, code 0, no load.
+* ------------------------------------------------------------------------------
+
+.param vlogic = 1.8
+.param code   = 0
+
+* ------------------------------------------------------------------------------
+* Supplies, clock and code
+* ------------------------------------------------------------------------------
+
+* VIN and VDD rise together over 1 us; the clock starts once VDD is up
+vin     vin     0    pwl(0 0 1u {vdd})
+vlogic  vlogic  0    pwl(0 0 1u {vlogic})
+vclk    clk     0    pulse(0 {vlogic} 1u 1n 1n 99n 200n)
+
+vtrim3  trim3   0    {vlogic * (floor(code / 8) - 2 * floor(code / 16))}
+vtrim2  trim2   0    {vlogic * (floor(code / 4) - 2 * floor(code / 8))}
+vtrim1  trim1   0    {vlogic * (floor(code / 2) - 2 * floor(code / 4))}
+vtrim0  trim0   0    {vlogic * (code - 2 * floor(code / 2))}
+
+* ------------------------------------------------------------------------------
+* Converter and reservoir
+* ------------------------------------------------------------------------------
+
+xdut    vin vout vlogic 0 clk trim3 trim2 trim1 trim0  meksc_tree_pump
+xres    vout 0  meksc_reservoir
+
+* ------------------------------------------------------------------------------
+* Run
+* ------------------------------------------------------------------------------
+
+* vout_end is the mean over the last cycle before 50 us. t90_us is the first
+* time VOUT reaches 90 percent of vout_end.
+
+.control
+set num_threads = 1
+
+tran 5n 50u uic
+
+meas tran vout_last avg v(vout) from=49.8u to=50u
+let vout_end = vout_last
+let level    = 0.9 * vout_end
+meas tran t90 when v(vout)=$&level rise=1
+let t90_us   = t90 * 1e6
+echo "vout_end = $&vout_end"
+echo "t90_us = $&t90_us"
+.endc
+
+.end

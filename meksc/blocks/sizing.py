@@ -1,0 +1,125 @@
+# ------------------------------------------------------------------------------
+# meksc.blocks.sizing
+# Switch sizes from the charge-transfer expression.
+# ------------------------------------------------------------------------------
+
+import math
+from dataclasses import dataclass
+
+
+# Each branch has three charge paths. The first charges C1 from VIN, the
+# second moves charge from C1 into C2 (the two in series), the third from C2
+# into VOUT. Every path carries half the output charge once a period.
+
+PATHS = {
+    "charge":   ("s0", "down1"),
+    "transfer": ("up1", "s1", "down2"),
+    "deliver":  ("up2", "s2"),
+}
+
+ROLES = {"s0": "s0", "s1": "s1", "s2": "s2", "up1": "up", "up2": "up", "down1": "down", "down2": "down"}
+
+SIZING_CORNER = "ss_cold"
+
+
+@dataclass(frozen=True)
+class SwitchSizes:
+    """Widths in um of the switches and bottom-plate drivers of one branch."""
+
+    s0:     float
+    s1:     float
+    s2:     float
+    up1:    float
+    down1:  float
+    up2:    float
+    down2:  float
+    bulk:   float = 0.84        # um, each well switch of S1 and S2
+    length: float = 0.15        # um
+
+    def width(self, device):
+        return getattr(self, device)
+
+
+# ------------------------------------------------------------------------------
+# Charge transfer
+# ------------------------------------------------------------------------------
+
+def settling(period, tau):
+    """Fraction of a step left after one half period with time constant tau."""
+    return math.exp(-period / (2 * tau))
+
+
+def cap_factor(period, tau_in, tau_out):
+    """Output resistance of one flying capacitor over its slow-switching part.
+
+    The capacitor charges through one path and discharges through another,
+    each for half a period. With equal time constants this is the plan's
+    coth(T / (4 R C)).
+    """
+    charge, discharge = settling(period, tau_in), settling(period, tau_out)
+    return (1 - charge * discharge) / ((1 - charge) * (1 - discharge))
+
+
+def path_time_constants(resistance, capacitance):
+    """Time constant of each path, from path resistances and one cap's value."""
+    return {
+        "charge":   resistance["charge"] * capacitance,
+        "transfer": resistance["transfer"] * capacitance / 2,
+        "deliver":  resistance["deliver"] * capacitance,
+    }
+
+
+def output_resistance(resistance, capacitance, frequency):
+    """Rout of the two-branch pump, four equal capacitors of `capacitance`.
+
+    Each capacitor carries half the output charge, so its slow-switching
+    part is 1 / (4 C f) and the four add to 4 / (C_total f).
+    """
+    period = 1 / frequency
+    tau = path_time_constants(resistance, capacitance)
+    slow = 1 / (4 * capacitance * frequency)
+    first  = slow * cap_factor(period, tau["charge"], tau["transfer"])
+    second = slow * cap_factor(period, tau["transfer"], tau["deliver"])
+    return 2 * (first + second)
+
+
+def path_resistances(sizes, ohm_um):
+    """Series resistance of each charge path, from the widths and a role table."""
+    return {path: sum(ohm_um[ROLES[device]] / sizes.width(device) for device in devices)
+            for path, devices in PATHS.items()}
+
+
+# ------------------------------------------------------------------------------
+# Sizing
+# ------------------------------------------------------------------------------
+
+def path_budget(capacitance, frequency, excess):
+    """Path resistances that leave each capacitor at (1 + excess) of its slow part."""
+    period = 1 / frequency
+    tau = period / (2 * math.log((2 + excess) / excess))
+    return {"charge": tau / capacitance, "transfer": 2 * tau / capacitance, "deliver": tau / capacitance}
+
+
+def switch_sizes(kit, capacitance, frequency, excess, length=0.15):
+    """Widths that meet the path budget at the sizing corner.
+
+    Within a path the resistance is shared in proportion to the square root
+    of each role's ohm um, which gives the least total width.
+    """
+    ohm_um = kit.switch_ohm_um[SIZING_CORNER]
+    budget = path_budget(capacitance, frequency, excess)
+
+    widths = {}
+    for path, devices in PATHS.items():
+        weights = {device: math.sqrt(ohm_um[ROLES[device]]) for device in devices}
+        total = sum(weights.values())
+        for device in devices:
+            resistance = budget[path] * weights[device] / total
+            widths[device] = device_width(kit, ohm_um[ROLES[device]], resistance)
+
+    return SwitchSizes(length=length, **widths)
+
+
+def device_width(kit, ohm_um, resistance):
+    """Width for `resistance`, rounded up to 0.01 um and at least the kit's minimum."""
+    return max(kit.min_width, math.ceil(100 * ohm_um / resistance) / 100)

@@ -1,0 +1,79 @@
+# ------------------------------------------------------------------------------
+# meksc.primitives.phase_generator
+# Non-overlapping two-phase generator with tapered drivers.
+# ------------------------------------------------------------------------------
+
+import hdl21 as h
+
+from .cell import build_params, named_module, ported_module
+from .logic import gate_module
+from .params import PhaseGeneratorParams, gate
+
+
+# ------------------------------------------------------------------------------
+# Generator
+# ------------------------------------------------------------------------------
+
+PhaseGeneratorBuild = build_params(PhaseGeneratorParams)
+
+
+@h.generator
+def PhaseGenerator(build: PhaseGeneratorBuild) -> h.Module:
+    params, kit = build.params, build.kit
+    module = ported_module(params)
+    supply = dict(VDD=module.VDD, VSS=module.VSS)
+
+    logic    = gate_module(gate(1, params.logic_wn, params.logic_wp), kit)
+    nand     = gate_module(gate(2, params.logic_wn, params.logic_wp), kit)
+    delay    = gate_module(gate(1, params.delay_wn, params.delay_wp, params.delay_length), kit)
+    drivers  = [gate_module(gate(1, wn, wp), kit) for wn, wp in zip(params.driver_wn, params.driver_wp)]
+
+    def node(name):
+        return module.add(h.Signal(), name=name)
+
+    # Clock buffer
+    clock_bar = node("clock_bar")
+    clock     = node("clock")
+    module.add(logic(A=module.CLK, Y=clock_bar, **supply), name="buffer0")
+    module.add(logic(A=clock_bar, Y=clock, **supply), name="buffer1")
+
+    # Cross-coupled NANDs, each fed back through the other's delay chain
+    def chain(source, prefix):
+        for stage in range(params.delay_stages):
+            target = node(f"{prefix}_node{stage}")
+            module.add(delay(A=source, Y=target, **supply), name=f"{prefix}_stage{stage}")
+            source = target
+        return source
+
+    first, second = node("first"), node("second")
+    first_late  = chain(first, "delay1")
+    second_late = chain(second, "delay2")
+    module.add(nand(A=clock, B=second_late, Y=first, **supply), name="nand1")
+    module.add(nand(A=clock_bar, B=first_late, Y=second, **supply), name="nand2")
+
+    # Tapered drivers, three inversions to P and two to its complement
+    def drive(source, true, complement, prefix):
+        inverted = node(f"{prefix}_inverted")
+        module.add(logic(A=source, Y=inverted, **supply), name=f"{prefix}_true0")
+        stages = [inverted]
+        for index, driver in enumerate(drivers):
+            last = index == len(drivers) - 1
+            target = true if last else node(f"{prefix}_true{index + 1}")
+            module.add(driver(A=stages[-1], Y=target, **supply), name=f"{prefix}_true{index + 1}")
+            stages.append(target)
+
+        source_bar = source
+        for index, driver in enumerate(drivers):
+            last = index == len(drivers) - 1
+            target = complement if last else node(f"{prefix}_bar{index}")
+            module.add(driver(A=source_bar, Y=target, **supply), name=f"{prefix}_bar{index}")
+            source_bar = target
+
+    drive(first, module.P1, module.P1B, "phase1")
+    drive(second, module.P2, module.P2B, "phase2")
+
+    return module
+
+
+def phase_generator(params: PhaseGeneratorParams, kit) -> h.Module:
+    return named_module(PhaseGenerator, PhaseGeneratorBuild, params, kit)

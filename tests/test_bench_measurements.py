@@ -1,0 +1,298 @@
+# ------------------------------------------------------------------------------
+# tests.test_bench_measurements
+# Bench control code against ideal stand-in cells.
+# ------------------------------------------------------------------------------
+
+import math
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT    = Path(__file__).resolve().parent.parent
+CASES   = ROOT / "tests" / "cases"
+
+VIN     = 0.6       # V, as the sign-off tool sets vdd
+TIMEOUT = 120       # s per run
+
+FIGURE  = re.compile(r"^(\w+) = (\S+)$")
+PARAM   = re.compile(r"^(\.param\s+)(\w+)(\s*=\s*)\S+\s*$", re.IGNORECASE)
+TROUBLE = re.compile(r"error|warning", re.IGNORECASE)
+
+
+class RunError(RuntimeError):
+    pass
+
+
+class FigureError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+def stand_in(name, tmp_path, **values):
+    """Copy of a stand-in with some of its .param values replaced."""
+    lines = []
+    for line in (CASES / name).read_text().splitlines():
+        match = PARAM.match(line)
+        if match and match.group(2) in values:
+            line = match.group(1) + match.group(2) + match.group(3) + str(values.pop(match.group(2)))
+        lines.append(line)
+    if values:
+        raise KeyError(f"{name} has no .param {', '.join(values)}")
+
+    path = tmp_path / name
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def run(deck, cells, tmp_path):
+    """Output of a bench deck with the stand-in cells after its title line."""
+    lines = (ROOT / "benches" / deck).read_text().splitlines()
+    text = "\n".join([lines[0], f".param vdd={VIN}", f".include {cells}", *lines[1:]]) + "\n"
+    path = tmp_path / deck
+    path.write_text(text)
+
+    try:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=tmp_path, capture_output=True,
+                                text=True, timeout=TIMEOUT)
+    except subprocess.TimeoutExpired:
+        raise RunError(f"ngspice ran past {TIMEOUT} s on {deck}") from None
+    if result.returncode != 0:
+        raise RunError(f"ngspice failed on {deck}: {result.stderr[-400:]}")
+
+    # ngspice drops a bad instance line with only a warning and runs on
+    trouble = [line.strip() for line in result.stderr.splitlines() if TROUBLE.search(line)]
+    if trouble:
+        raise RunError(f"ngspice complained on {deck}: {trouble[:3]}")
+    return result.stdout
+
+
+def figures(text, names):
+    """Figures printed as a whole line 'name = number'. A missing, repeated or unreadable one raises."""
+    found = {}
+
+    # splitlines also splits on the bare CR that ends ngspice's progress
+    # line, which otherwise shares a line with the next output
+    for line in text.splitlines():
+        match = FIGURE.match(line.strip())
+        if not match or match.group(1) not in names:
+            continue
+        name, value = match.groups()
+        if name in found:
+            raise FigureError(f"figure {name} printed twice")
+        try:
+            found[name] = float(value)
+        except ValueError:
+            raise FigureError(f"figure {name} is not a number: {value!r}") from None
+
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise FigureError(f"no figure {', '.join(missing)} in the output")
+    return found
+
+
+# ------------------------------------------------------------------------------
+# Reader
+# ------------------------------------------------------------------------------
+
+def test_reader_takes_whole_lines():
+    text = ("vout_last           =  1.799908e+00 from=  4.980000e-05 to=  5.000000e-05\n"
+            " Reference value :  5.62985e-06\rvout_end = 1.79991\n")
+    assert figures(text, ["vout_end"]) == {"vout_end": 1.79991}
+    with pytest.raises(FigureError, match="no figure vout_last"):
+        figures(text, ["vout_last"])
+
+
+def test_reader_fails_on_missing_figure():
+    with pytest.raises(FigureError, match="no figure rout_kohm"):
+        figures("load: VOUT not settled at 1E-05 A within 8 blocks\n", ["rout_kohm"])
+
+
+def test_reader_fails_on_repeated_figure():
+    with pytest.raises(FigureError, match="twice"):
+        figures("gap_ns = 1.2\ngap_ns = 1.5\n", ["gap_ns"])
+
+
+def test_reader_fails_on_garbled_figure():
+    with pytest.raises(FigureError, match="not a number"):
+        figures("gap_ns = $&gap_ns\n", ["gap_ns"])
+
+
+def test_stand_in_fails_on_unknown_param(tmp_path):
+    with pytest.raises(KeyError, match="pump_volt"):
+        stand_in("stand_in_linear_pump.spice", tmp_path, pump_volt=1.8)
+
+
+# ------------------------------------------------------------------------------
+# Load bench, linear pump
+# ------------------------------------------------------------------------------
+
+LOAD = ["vout_10u", "vout_30u", "rout_kohm"]
+
+
+@pytest.mark.parametrize("ohm, vout_10u, vout_30u, rout_kohm", [
+    ("10k", 1.70, 1.50, 10.0),
+    ("5k",  1.75, 1.65, 5.0),
+], ids=["10k", "5k"])
+def test_load_reads_linear_resistance(tmp_path, ohm, vout_10u, vout_30u, rout_kohm):
+    cells = stand_in("stand_in_linear_pump.spice", tmp_path, pump_ohm=ohm)
+    found = figures(run("load.sp", cells, tmp_path), LOAD)
+
+    # 3 x 0.6 V behind the resistance
+    assert found["vout_10u"] == pytest.approx(vout_10u, abs=1e-3)
+    assert found["vout_30u"] == pytest.approx(vout_30u, abs=1e-3)
+    assert found["rout_kohm"] == pytest.approx(rout_kohm, rel=0.005)
+
+
+# ------------------------------------------------------------------------------
+# Load bench, settling threshold
+# ------------------------------------------------------------------------------
+
+# A ramp of slope s moves the mean of each 2 us block by s * 2 us, here
+# 1.1 mV and 0.9 mV.
+
+def test_load_fails_on_ramp_just_over_threshold(tmp_path):
+    cells = stand_in("stand_in_ramp_pump.spice", tmp_path, ramp_slope=550)
+    output = run("load.sp", cells, tmp_path)
+
+    assert "load: VOUT not settled at 1E-05 A within 8 blocks" in output
+    with pytest.raises(FigureError, match="no figure vout_10u, vout_30u, rout_kohm"):
+        figures(output, LOAD)
+
+
+def test_load_settles_on_ramp_just_under_threshold(tmp_path):
+    cells = stand_in("stand_in_ramp_pump.spice", tmp_path, ramp_slope=450)
+    output = run("load.sp", cells, tmp_path)
+
+    # Point after the second block, its mean at 3 us
+    assert "not settled" not in output
+    assert figures(output, LOAD)["vout_10u"] == pytest.approx(1.70 + 450 * 3e-6, abs=1e-5)
+
+
+# ------------------------------------------------------------------------------
+# Load bench, block limit
+# ------------------------------------------------------------------------------
+
+# The first step's blocks run from t = 0, block n over 2(n-1) to 2n us. A
+# ramp of 5 mV per block that goes flat 1 us into block 7 leaves 0.625 mV
+# between blocks 7 and 8 and 4.375 mV between blocks 6 and 7, so the point
+# is the eighth block, the last allowed. Going flat two blocks later moves
+# that pair to blocks 8 and 9.
+
+RAMP = 2500     # V/s, 5 mV per block
+
+
+def test_load_settles_in_eighth_block(tmp_path):
+    cells = stand_in("stand_in_ramp_pump.spice", tmp_path, ramp_slope=RAMP, ramp_stop="13u")
+    found = figures(run("load.sp", cells, tmp_path), LOAD)
+
+    # Block 8 all flat, block 7 would read 1.731875
+    assert found["vout_10u"] == pytest.approx(1.70 + RAMP * 13e-6, abs=1e-5)
+
+
+def test_load_fails_in_ninth_block(tmp_path):
+    cells = stand_in("stand_in_ramp_pump.spice", tmp_path, ramp_slope=RAMP, ramp_stop="15u")
+    output = run("load.sp", cells, tmp_path)
+
+    assert "load: VOUT not settled at 1E-05 A within 8 blocks" in output
+    with pytest.raises(FigureError):
+        figures(output, LOAD)
+
+
+# The first step settles after two flat blocks at 4 us, the preset runs to
+# 4.1 us, and the second step's blocks run from there. The same ramp started
+# at 4.1 us lands on the same blocks of the second step.
+
+def test_load_second_step_settles_in_eighth_block(tmp_path):
+    cells = stand_in("stand_in_ramp_pump.spice", tmp_path, ramp_slope=RAMP, ramp_begin="4.1u",
+                     ramp_stop="17.1u")
+    found = figures(run("load.sp", cells, tmp_path), LOAD)
+
+    assert found["vout_10u"] == pytest.approx(1.70, abs=1e-5)
+    assert found["vout_30u"] == pytest.approx(1.70 + RAMP * 13e-6, abs=1e-5)
+
+
+def test_load_second_step_fails_in_ninth_block(tmp_path):
+    cells = stand_in("stand_in_ramp_pump.spice", tmp_path, ramp_slope=RAMP, ramp_begin="4.1u",
+                     ramp_stop="19.1u")
+    output = run("load.sp", cells, tmp_path)
+
+    assert "load: VOUT not settled at 3E-05 A within 8 blocks" in output
+    with pytest.raises(FigureError):
+        figures(output, LOAD)
+
+
+# ------------------------------------------------------------------------------
+# Phases bench
+# ------------------------------------------------------------------------------
+
+# Edges are 1 ns linear, so a closing gate crosses its threshold 0.1 ns into
+# its edge and an opening gate 0.9 ns in. Each gap below is the earliest
+# closing crossing less the latest opening crossing, in ns of the cycle.
+
+def gap(tmp_path, **edges):
+    cells = stand_in("stand_in_phase_pump.spice", tmp_path, **edges)
+    return figures(run("phases.sp", cells, tmp_path), ["gap_ns"])["gap_ns"]
+
+
+def test_gap_rising_edge_smaller_pmos_late(tmp_path):
+    found = gap(tmp_path,
+                ph2_off="202n",  ph2b_off="203n",  ph1_on="5n",     ph1b_on="6n",
+                ph1_off="102n",  ph1b_off="104n",  ph2_on="107n",   ph2b_on="108n")
+
+    # Rising 5.1 - 3.9, falling 107.1 - 104.9
+    assert found == pytest.approx(1.2, abs=0.02)
+
+
+def test_gap_falling_edge_smaller_nmos_late(tmp_path):
+    found = gap(tmp_path,
+                ph2_off="204n",  ph2b_off="202n",  ph1_on="8n",     ph1b_on="7n",
+                ph1_off="103n",  ph1b_off="102n",  ph2_on="106.3n", ph2b_on="105.3n")
+
+    # Rising 7.1 - 4.9, falling 105.4 - 103.9
+    assert found == pytest.approx(1.5, abs=0.02)
+
+
+def test_gap_negative_on_overlap(tmp_path):
+    found = gap(tmp_path,
+                ph2_off="204n",  ph2b_off="203n",  ph1_on="5n",     ph1b_on="3n",
+                ph1_off="102n",  ph1b_off="104n",  ph2_on="107n",   ph2b_on="108n")
+
+    # Rising 3.1 - 4.9, falling 107.1 - 104.9
+    assert found == pytest.approx(-1.8, abs=0.02)
+
+
+# ------------------------------------------------------------------------------
+# Startup bench
+# ------------------------------------------------------------------------------
+
+def test_startup_reads_rc_charge(tmp_path):
+    cells = stand_in("stand_in_linear_pump.spice", tmp_path, pump_ohm="50k")
+    found = figures(run("startup.sp", cells, tmp_path), ["vout_end", "t90_us"])
+
+    tau   = 50e3 * 100e-12
+    rise  = 1e-6
+    final = 3 * VIN
+
+    # VIN ramps over 1 us, so past the ramp VOUT = final * (1 - k exp(-t / tau))
+    k = tau / rise * (math.exp(rise / tau) - 1)
+    vout_end = final * (1 - k * tau * (math.exp(-49.8e-6 / tau) - math.exp(-50e-6 / tau)) / 0.2e-6)
+    t90_us = tau * math.log(final * k / (final - 0.9 * vout_end)) * 1e6
+
+    assert t90_us == pytest.approx(12.02, abs=0.01)
+    assert found["vout_end"] == pytest.approx(vout_end, abs=1e-3)
+    assert found["t90_us"] == pytest.approx(t90_us, rel=0.02)
+
+
+# ------------------------------------------------------------------------------
+# Garbled stand-in
+# ------------------------------------------------------------------------------
+
+def test_garbled_stand_in_fails(tmp_path):
+    cells = stand_in("stand_in_garbled_pump.spice", tmp_path)
+    with pytest.raises(RunError, match="not a valid resistor"):
+        run("load.sp", cells, tmp_path)

@@ -1,0 +1,218 @@
+# ------------------------------------------------------------------------------
+# tests.test_converter_netlists
+# Ports, devices and connections of the converter netlists.
+# ------------------------------------------------------------------------------
+
+import re
+
+import pytest
+
+from meksc.blocks.tree_pump import TreePumpParams
+from meksc.build import SCHEMATICS, module_for, write_netlist
+from meksc.kits import get_kit
+from meksc.primitives.params import PhaseGeneratorParams
+
+from spice_reader import TOLERANCE, compare, flatten, number, read_netlist, signature, size
+
+NFET       = "sky130_fd_pr__nfet_01v8"
+PFET       = "sky130_fd_pr__pfet_01v8"
+MIM        = "sky130_fd_pr__cap_mim_m3_1"
+FLYING_CAP = "meksc_flying_cap"
+
+PATHS = ("pdk", "fallback")
+
+BUILDS = {
+    "meksc_tree_pump": SCHEMATICS["meksc_tree_pump"],
+    "meksc_reservoir": SCHEMATICS["meksc_reservoir"],
+    "no_delay":        TreePumpParams(phases=PhaseGeneratorParams(delay_stages=0)),
+}
+
+PORTS = {
+    "meksc_tree_pump": ("VIN", "VOUT", "VDD", "VSS", "CLK", "TRIM_3", "TRIM_2", "TRIM_1", "TRIM_0"),
+    "meksc_reservoir": ("VOUT", "VSS"),
+}
+
+# Model and the two channel nets of each power switch, inside a branch
+SWITCHES = {
+    "s0": (NFET, "VIN", "X1"),
+    "s1": (PFET, "X1",  "X2"),
+    "s2": (PFET, "X2",  "VOUT"),
+}
+
+
+# ------------------------------------------------------------------------------
+# Netlists
+# ------------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def netlists(tmp_path_factory):
+    """Written SPICE of every build for both device paths, by (path, build)."""
+    out = tmp_path_factory.mktemp("converter")
+    written = {}
+    for path in PATHS:
+        kit = get_kit("sky130", path=path)
+        for name, params in BUILDS.items():
+            written[path, name] = write_netlist(module_for(params, kit), out / path / f"{name}.spice")
+    return written
+
+
+def devices_of(netlists, path, build):
+    return flatten(read_netlist(netlists[path, build]), BUILDS[build].name)
+
+
+def flying_caps(subcircuits, cell):
+    """Port nets of each flying capacitor in `cell`, by instance path."""
+    # Without its definition the flying capacitor flattens as a leaf
+    above = {name: subcircuit for name, subcircuit in subcircuits.items() if name != FLYING_CAP}
+    ports = subcircuits[FLYING_CAP].ports
+    return {device.path: dict(zip(ports, device.nets))
+            for device in flatten(above, cell) if device.model == FLYING_CAP}
+
+
+def channel(device):
+    return {device.nets[0], device.nets[2]}
+
+
+def units_per_bit(devices, top, bottom):
+    """Trim units of one flying capacitor, counted by the TRIM bit that enables them."""
+    plates = {device.nets[1] for device in devices if device.model == MIM and device.nets[1] != bottom}
+    counts = {}
+    for plate in plates:
+        enables = [device for device in devices if device.model == NFET and channel(device) == {plate, bottom}]
+        ties    = [device for device in devices if device.model == PFET and channel(device) == {plate, top}]
+        assert len(enables) == 1 and len(ties) == 1, plate
+
+        gate = enables[0].nets[1]
+        assert ties[0].nets[1] == gate, plate
+
+        bit = int(re.fullmatch(r"TRIM_(\d+)", gate).group(1))
+        units = sum(device.model == MIM and device.nets == (top, plate) for device in devices)
+        counts[bit] = counts.get(bit, 0) + units
+    return counts
+
+
+# ------------------------------------------------------------------------------
+# Ports
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("path", PATHS)
+@pytest.mark.parametrize("cell", list(PORTS))
+def test_port_order(netlists, path, cell):
+    assert read_netlist(netlists[path, cell])[cell].ports == PORTS[cell]
+
+
+# ------------------------------------------------------------------------------
+# Flying capacitors
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("path", PATHS)
+def test_flying_capacitor_units(netlists, path):
+    params = BUILDS["meksc_tree_pump"].capacitor
+    subcircuits = read_netlist(netlists[path, "meksc_tree_pump"])
+    devices = flatten(subcircuits, "meksc_tree_pump")
+    caps = flying_caps(subcircuits, "meksc_tree_pump")
+    assert sorted(caps) == ["xa.xc1", "xa.xc2", "xb.xc1", "xb.xc2"]
+
+    for name, nets in caps.items():
+        inside = [device for device in devices if device.path.startswith(name + ".")]
+        units = [device for device in inside if device.model == MIM]
+        top, bottom = nets["TOP"], nets["BOT"]
+
+        assert all(size(device) == pytest.approx((params.unit, params.unit), abs=TOLERANCE) for device in units)
+        assert all(device.nets[0] == top for device in units), name
+        assert sum(device.nets == (top, bottom) for device in units) == params.main_units
+
+        counts = units_per_bit(inside, top, bottom)
+        assert counts == {bit: 2 ** bit for bit in range(params.trim_bits)}, name
+        assert len(units) == params.main_units + sum(counts.values())
+
+
+# ------------------------------------------------------------------------------
+# Switch sizes
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("path", PATHS)
+def test_power_switch_widths(netlists, path):
+    sizes = TreePumpParams().resolved(get_kit("sky130", path=path)).sizes
+    devices = devices_of(netlists, path, "meksc_tree_pump")
+
+    for branch in ("xa", "xb"):
+        def net(name):
+            return name if name in ("VIN", "VOUT") else f"{branch}.{name}"
+
+        for role, (model, first, second) in SWITCHES.items():
+            found = [size(device) for device in devices
+                     if device.model == model and channel(device) == {net(first), net(second)}]
+            assert found == [pytest.approx((sizes.width(role), sizes.length), abs=TOLERANCE)], (branch, role)
+
+
+@pytest.mark.parametrize("path", PATHS)
+@pytest.mark.parametrize("build", list(BUILDS))
+def test_no_device_below_minimum_width(netlists, path, build):
+    kit = get_kit("sky130", path=path)
+    for device in devices_of(netlists, path, build):
+        assert size(device)[0] >= kit.min_width - TOLERANCE, device.path
+
+
+# ------------------------------------------------------------------------------
+# Phase generator
+# ------------------------------------------------------------------------------
+
+def delay_inverters(devices, length):
+    """Devices of the phase generator with channel `length`, grouped by parent instance."""
+    groups = {}
+    for device in devices:
+        if device.path.startswith("xphases.") and abs(size(device)[1] - length) <= TOLERANCE:
+            groups.setdefault(device.path.rsplit(".", 1)[0], []).append(device)
+    return groups
+
+
+@pytest.mark.parametrize("path", PATHS)
+@pytest.mark.parametrize("build", ["meksc_tree_pump", "no_delay"])
+def test_delay_chain(netlists, path, build):
+    phases = BUILDS[build].phases
+    groups = delay_inverters(devices_of(netlists, path, build), phases.delay_length)
+    assert len(groups) == 2 * phases.delay_stages
+
+    for name, pair in groups.items():
+        assert sorted(device.model for device in pair) == [NFET, PFET], name
+        assert len({device.nets[0] for device in pair}) == 1, name
+        assert len({device.nets[1] for device in pair}) == 1, name
+
+
+# ------------------------------------------------------------------------------
+# Reservoir
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("path", PATHS)
+def test_reservoir_devices(netlists, path):
+    params = BUILDS["meksc_reservoir"]
+    expected = ([(NFET, ("VSS", "VOUT", "VSS", "VSS"), params.mos_width, params.mos_length)] * params.mos_units
+                + [(MIM, ("VOUT", "VSS"), params.unit, params.unit)] * params.mim_units)
+    assert compare(expected, signature(devices_of(netlists, path, "meksc_reservoir"))) == []
+
+
+# ------------------------------------------------------------------------------
+# Multipliers
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("path", PATHS)
+@pytest.mark.parametrize("build", list(BUILDS))
+def test_no_multipliers(netlists, path, build):
+    subcircuits = read_netlist(netlists[path, build])
+
+    # The reader flattens a subcircuit instance once whatever its multiplier
+    for subcircuit in subcircuits.values():
+        for instance in subcircuit.instances:
+            if instance.model in subcircuits:
+                assert not {"m", "mult", "mf"} & set(instance.params), f"{subcircuit.name}.{instance.name}"
+
+    for device in flatten(subcircuits, BUILDS[build].name):
+        for key in ("nf", "m", "mult", "mf"):
+            assert number(device.params.get(key, "1")) == 1, device.path
+
+
+@pytest.mark.parametrize("stages", [-2, 3])
+def test_odd_or_negative_delay_chain_is_refused(stages):
+    with pytest.raises(ValueError, match="delay_stages"):
+        PhaseGeneratorParams(delay_stages=stages)

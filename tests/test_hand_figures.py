@@ -1,0 +1,166 @@
+# ------------------------------------------------------------------------------
+# tests.test_hand_figures
+# Bench figures at tt against hand calculations.
+# ------------------------------------------------------------------------------
+
+import os
+import re
+import subprocess
+
+import pytest
+
+from meksc.blocks.sizing import output_resistance, path_resistances
+from meksc.blocks.tree_pump import TreePumpParams
+from meksc.kits import get_kit
+from meksc.primitives.params import PhaseGeneratorParams, ReservoirParams, gate
+
+ROOT      = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CONFIG    = "signoff/tree_pump_sky130_ci.toml"
+PDK_ROOT  = os.environ.get("PDK_ROOT", "/opt/pdk")
+MODELS    = os.path.join(PDK_ROOT, "sky130A", "libs.tech", "combined", "sky130.lib.spice")
+NETLIST   = os.path.join(ROOT, "build", "sky130", "spice", "meksc_tree_pump.spice")
+RESERVOIR = os.path.join(ROOT, "build", "sky130", "spice", "meksc_reservoir.spice")
+
+CORNERS   = {"tt": ("tt", 27), "ss_cold": ("ss", -40), "ff_hot": ("ff", 125)}
+
+FIGURE    = re.compile(r"^(\w+) = (\S+)$")
+
+
+class FigureError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Reading figures
+# ------------------------------------------------------------------------------
+
+def figures(text, names):
+    """Figures printed as 'name = number'. A missing or unreadable one raises."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line.strip())
+        if match and match.group(1) in names:
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise FigureError(f"figure {match.group(1)} is not a number: {match.group(2)!r}")
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise FigureError(f"no figure {', '.join(missing)} in the output")
+    return found
+
+
+def study(deck, corner, tmp_path, replace=None, include=()):
+    """Run a plain deck at a corner, with the models after its title line."""
+    process, temperature = CORNERS[corner]
+    lines = open(os.path.join(ROOT, deck)).read().splitlines()
+    head = [f".lib {MODELS} {process}", f".temp {temperature}"] + [f".include {path}" for path in include]
+    text = "\n".join([lines[0], *head, *lines[1:]]) + "\n"
+    for old, new in (replace or {}).items():
+        text = text.replace(old, new)
+
+    path = tmp_path / f"{corner}.sp"
+    path.write_text(text)
+    result = subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path, capture_output=True,
+                            text=True, timeout=300)
+    if result.returncode != 0:
+        raise FigureError(f"ngspice failed on {deck}: {result.stderr[-400:]}")
+    return result.stdout
+
+
+# ------------------------------------------------------------------------------
+# Benches at tt, run by signoff on the schematic
+# ------------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def bench_logs(tmp_path_factory):
+    out = tmp_path_factory.mktemp("signoff")
+    result = subprocess.run(["signoff", "sim", CONFIG, "load", "phases", "--corner", "tt", "--schematic",
+                             "--samples", "0", "--out", str(out), "-j", "2"],
+                            cwd=ROOT, capture_output=True, text=True, timeout=1800)
+    logs = {}
+    for bench in ("load", "phases"):
+        log = out / "spec" / bench / "tt" / "run.log"
+        assert log.is_file(), f"signoff sim wrote no log for {bench}:\n{result.stdout[-2000:]}"
+        logs[bench] = log.read_text()
+    return logs
+
+
+def test_output_resistance_against_hand(bench_logs):
+    kit = get_kit("sky130")
+    params = TreePumpParams().resolved(kit)
+    capacitance = params.flying_farad(kit, params.capacitor.trim_units)
+
+    # Slow part, four capacitors each carrying half the output charge
+    slow = 4 / (4 * capacitance * params.frequency)
+
+    resistance = path_resistances(params.sizes, kit.switch_ohm_um["tt"])
+    hand = output_resistance(resistance, capacitance, params.frequency)
+    assert slow < hand < 1.5 * slow
+
+    measured = figures(bench_logs["load"], ["rout_kohm"])["rout_kohm"] * 1e3
+    assert 0.75 < measured / hand < 1.35, f"measured {measured:.0f} ohm, hand {hand:.0f} ohm"
+
+
+def test_gap_against_stage_delay(bench_logs, tmp_path):
+    phases = PhaseGeneratorParams()
+    stage = gate(1, phases.delay_wn, phases.delay_wp, phases.delay_length).name
+    output = study("benches/hand/delay_stage.sp", "tt", tmp_path, replace={"STAGE": stage}, include=[NETLIST])
+    chain = phases.delay_stages * figures(output, ["stage_ns"])["stage_ns"]
+
+    measured = figures(bench_logs["phases"], ["gap_ns"])["gap_ns"]
+    assert 0.6 < measured / chain < 1.5, f"gap {measured} ns, chain {chain} ns"
+
+
+# ------------------------------------------------------------------------------
+# Reservoir against its oxide and MiM plates
+# ------------------------------------------------------------------------------
+
+def test_reservoir_against_hand(tmp_path):
+    kit, params = get_kit("sky130"), ReservoirParams()
+    gates = params.mos_units * params.mos_width * params.mos_length * kit.gate_farad_per_um2
+    plates = params.mim_units * kit.mim_farad(params.unit, params.unit)
+    hand = gates + plates
+
+    output = study("benches/hand/reservoir_capacitance.sp", "tt", tmp_path, include=[RESERVOIR])
+    measured = figures(output, ["c_pf"])["c_pf"] * 1e-12
+
+    # Inversion and poly depletion keep the gate a few percent under Cox
+    assert 0.85 < measured / hand < 1.05, f"measured {measured:.3e} F, hand {hand:.3e} F"
+    assert measured > 95e-12
+
+
+# ------------------------------------------------------------------------------
+# Kit switch table against its study deck
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("corner", list(CORNERS))
+def test_switch_table_matches_study(corner, tmp_path):
+    table = get_kit("sky130").switch_ohm_um[corner]
+    output = study("benches/hand/switch_resistance.sp", corner, tmp_path)
+    measured = figures(output, list(table))
+    for role, value in table.items():
+        assert measured[role] == pytest.approx(value, rel=0.01), role
+
+
+# ------------------------------------------------------------------------------
+# Reader
+# ------------------------------------------------------------------------------
+
+def test_reader_takes_named_figures():
+    assert figures("x = 1\nrout_kohm = 9.5\n", ["rout_kohm"]) == {"rout_kohm": 9.5}
+
+
+def test_reader_fails_on_missing_figure():
+    with pytest.raises(FigureError, match="no figure gap_ns"):
+        figures("load: VOUT not settled\n", ["gap_ns"])
+
+
+def test_reader_fails_on_garbled_figure():
+    with pytest.raises(FigureError, match="not a number"):
+        figures("gap_ns = 3.9.1\n", ["gap_ns"])
+
+
+def test_study_fails_on_a_broken_deck(tmp_path):
+    with pytest.raises(FigureError):
+        study("tests/cases/garbled_netlist.spice", "tt", tmp_path)

@@ -33,16 +33,31 @@ The project needs the tools below on `PATH`, and the process kits under `PDK_ROO
 
 Sign-off is the command `signoff`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list `signoff/pending`, with its reason. The limits are the specification's, in `signoff/*.limits.toml`, which are copies of the locked tables and must not be edited.
 
-## 4 Layout of the repository
+## 4 Benches
+
+The benches are plain ngspice decks that `signoff` runs on the converter `meksc_tree_pump` with the reservoir `meksc_reservoir` on VOUT, at each corner of the table. VIN comes from the corner's supply and VDD is 1.8 V. The benches of the converter are listed below.
+
+| Bench                | Conditions                                         | Prints                          |
+|----------------------|----------------------------------------------------|---------------------------------|
+| benches/load.sp      | code 15, 10 uA then 30 uA in one transient         | vout_10u, vout_30u, rout_kohm   |
+| benches/phases.sp    | code 8, 20 uA, one cycle after VOUT settles        | gap_ns                          |
+| benches/startup.sp   | all nodes at 0 V, code 0, no load, 50 us           | vout_end, t90_us                |
+
+A steady-state point is taken when the mean VOUT of two successive blocks of ten cycles differs by less than 1 mV. A point that needs more than eight blocks prints no figure, and its row fails. `signoff sim signoff/tree_pump_sky130_ci.toml BENCH --corner tt --schematic` runs one bench while designing.
+
+The decks under benches/hand/ are not sign-off benches. The tests in tests/test_hand_figures.py run them in ngspice to compare bench figures with hand calculations.
+
+## 5 Layout of the repository
 
 The repository holds the sources below.
 
 | Path            | Contents |
 |-----------------|----------|
-| meksc/          | the library: kits, primitives, layout, checks, build |
+| meksc/          | the library: kits, primitives, blocks, layout, checks, build |
 | benches/        | ngspice decks |
 | signoff/        | sign-off configurations, locked limits, pending list |
 | tests/          | pytest, with tests/cases/ and tests/fixtures/ |
 | tests/faults/   | the fault patches |
 | doc/            | design review table, run times |
+| benches/hand/   | decks behind the hand calculations of the tests |
 | benches/studies/ | study decks of the plan review, not signed off |
