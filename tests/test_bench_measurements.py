@@ -10,22 +10,19 @@ from pathlib import Path
 
 import pytest
 
+from figures import FigureError, figures
+
 ROOT    = Path(__file__).resolve().parent.parent
 CASES   = ROOT / "tests" / "cases"
 
 VIN     = 0.6       # V, as the sign-off tool sets vdd
 TIMEOUT = 120       # s per run
 
-FIGURE  = re.compile(r"^(\w+) = (\S+)$")
 PARAM   = re.compile(r"^(\.param\s+)(\w+)(\s*=\s*)\S+\s*$", re.IGNORECASE)
 TROUBLE = re.compile(r"error|warning", re.IGNORECASE)
 
 
 class RunError(RuntimeError):
-    pass
-
-
-class FigureError(RuntimeError):
     pass
 
 
@@ -69,30 +66,6 @@ def run(deck, cells, tmp_path):
     if trouble:
         raise RunError(f"ngspice complained on {deck}: {trouble[:3]}")
     return result.stdout
-
-
-def figures(text, names):
-    """Figures printed as a whole line 'name = number'. A missing, repeated or unreadable one raises."""
-    found = {}
-
-    # splitlines also splits on the bare CR that ends ngspice's progress
-    # line, which otherwise shares a line with the next output
-    for line in text.splitlines():
-        match = FIGURE.match(line.strip())
-        if not match or match.group(1) not in names:
-            continue
-        name, value = match.groups()
-        if name in found:
-            raise FigureError(f"figure {name} printed twice")
-        try:
-            found[name] = float(value)
-        except ValueError:
-            raise FigureError(f"figure {name} is not a number: {value!r}") from None
-
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise FigureError(f"no figure {', '.join(missing)} in the output")
-    return found
 
 
 # ------------------------------------------------------------------------------

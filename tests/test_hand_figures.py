@@ -4,7 +4,6 @@
 # ------------------------------------------------------------------------------
 
 import os
-import re
 import subprocess
 
 import pytest
@@ -13,6 +12,8 @@ from meksc.blocks.sizing import output_resistance, path_resistances
 from meksc.blocks.tree_pump import TreePumpParams
 from meksc.kits import get_kit
 from meksc.primitives.params import PhaseGeneratorParams, ReservoirParams, gate
+
+from figures import FigureError, figures
 
 ROOT      = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CONFIG    = "signoff/tree_pump_sky130_ci.toml"
@@ -23,32 +24,10 @@ RESERVOIR = os.path.join(ROOT, "build", "sky130", "spice", "meksc_reservoir.spic
 
 CORNERS   = {"tt": ("tt", 27), "ss_cold": ("ss", -40), "ff_hot": ("ff", 125)}
 
-FIGURE    = re.compile(r"^(\w+) = (\S+)$")
-
-
-class FigureError(RuntimeError):
-    pass
-
 
 # ------------------------------------------------------------------------------
-# Reading figures
+# Runs
 # ------------------------------------------------------------------------------
-
-def figures(text, names):
-    """Figures printed as 'name = number'. A missing or unreadable one raises."""
-    found = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line.strip())
-        if match and match.group(1) in names:
-            try:
-                found[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise FigureError(f"figure {match.group(1)} is not a number: {match.group(2)!r}")
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise FigureError(f"no figure {', '.join(missing)} in the output")
-    return found
-
 
 def study(deck, corner, tmp_path, replace=None, include=()):
     """Run a plain deck at a corner, with the models after its title line."""
@@ -144,22 +123,8 @@ def test_switch_table_matches_study(corner, tmp_path):
 
 
 # ------------------------------------------------------------------------------
-# Reader
+# Broken deck
 # ------------------------------------------------------------------------------
-
-def test_reader_takes_named_figures():
-    assert figures("x = 1\nrout_kohm = 9.5\n", ["rout_kohm"]) == {"rout_kohm": 9.5}
-
-
-def test_reader_fails_on_missing_figure():
-    with pytest.raises(FigureError, match="no figure gap_ns"):
-        figures("load: VOUT not settled\n", ["gap_ns"])
-
-
-def test_reader_fails_on_garbled_figure():
-    with pytest.raises(FigureError, match="not a number"):
-        figures("gap_ns = 3.9.1\n", ["gap_ns"])
-
 
 def test_study_fails_on_a_broken_deck(tmp_path):
     with pytest.raises(FigureError):
