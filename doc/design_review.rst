@@ -13,20 +13,55 @@ Tree pump design review
 1.1 State of the design
 -----------------------
 
-Of the tree pump, only the SKY130 primitives exist so far. They are the
-complementary switch with its bulk tie, the unit-MiM arrays of 6 x 6 and
-12 x 12 units with a dummy ring of narrow grounded units over an li shield, and
-the guard ring. Their DRC, LVS and extraction are the cell rows of
+The SKY130 primitives are drawn. They are the complementary switch with its
+bulk tie, the unit-MiM arrays of 6 x 6 and 12 x 12 units with a dummy ring of
+narrow grounded units over an li shield, and the guard ring. Their DRC, LVS
+and extraction are the cell rows of
 ``signoff run signoff/tree_pump_sky130_ci.toml``, and
 ``python -m meksc.checks.rings`` checks their dummy and guard rings. The ring
 check was run on both MiM arrays on 2026-12-22 and passed, with 28 dummy units
 on VSS around the 6 x 6 array and 52 around the 12 x 12 array.
 
-The converter, the load, trim, phases and startup benches of the meksc
-architecture, Section 6.2, the calibration search, the device voltage check and
-the trim weight check of Section 6.4 do not exist yet. Every finding that
-depends on them therefore names the bench or check that will cover it, and
-that bench or check has not run.
+The SKY130 converter ``meksc_tree_pump`` and the reservoir ``meksc_reservoir``
+exist as schematics, with no layout. The load, phases and startup benches of
+the meksc architecture, Section 6.2, run on them at the three CI corners, and
+signoff judges the items ROW/schematic of output_resistance, nonoverlap_gap,
+nonoverlap_gap_mc and starts_from_empty. The trim bench, the calibration
+search, the device voltage check and the trim weight check do not exist yet,
+and nothing of SG13G2 is built. A finding that depends on them names the
+bench or check that will cover it, and that bench or check has not run.
+
+The converter figures below come from
+``signoff run signoff/tree_pump_sky130_ci.toml -v`` in the project folder on
+2026-12-22, on the schematic netlists, at the commit that added this text.
+Those figures are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Corner
+     - rout_kohm, code 15
+     - gap_ns, 20 uA
+     - vout_end (V), code 0
+     - t90_us, code 0
+   * - tt
+     - 9.42
+     - 4.06
+     - 1.798
+     - 5.51
+   * - ss_cold
+     - 9.92
+     - 4.22
+     - 1.799
+     - 6.22
+   * - ff_hot
+     - 10.26
+     - 3.81
+     - 1.791
+     - 5.31
+
+The three Monte Carlo samples of the gap at tt read 4.09, 4.02 and 4.07 ns.
 
 1.2 Findings
 ------------
@@ -51,8 +86,9 @@ to R11, with the failing case, its severity, the fix and what covers it.
      - The output resistance row is measured at code 15. The value at the
        calibrated code is printed as the stretch row
        output_resistance_calibrated.
-     - The load bench (rout_kohm) and the trim bench (rout_trim_kohm). Not
-       run yet, no converter exists.
+     - The load bench at code 15 prints rout_kohm, 9.42 to 10.26 kOhm at
+       the three CI corners on the schematic. The trim bench, which prints
+       rout_trim_kohm at the calibrated code, does not exist yet.
    * - R1
      - A drive rail rectified from X2 follows its loaded peak of 1.60 to
        1.63 V, which leaves SG13G2 HV NMOS switches without overdrive at
@@ -60,7 +96,14 @@ to R11, with the failing case, its severity, the fix and what covers it.
      - serious
      - VHI comes from VDD on SKY130 and from a VDD-fed doubler at 2 VDD on
        SG13G2. The wells of S1 and S2 follow the higher terminal.
-     - The load bench at ss_cold on both kits. Not run yet.
+     - The load bench at ss_cold on the SKY130 schematic, with VHI = VDD
+       and the wells of S1 and S2 switched to the higher terminal, reads
+       9.92 kOhm at code 15. The hand figure from the ss_cold switch table
+       and the typical MiM is 8.99 kOhm, and the MiM sits at its high corner
+       there, so the bench reads at least 0.9 kOhm above hand. S1's gate drive
+       sags as X1 falls under load, which the switch table, taken at 10 mV
+       across, does not see. The sizing margin (excess 0.02) covers it.
+       SG13G2 is not built.
    * - R2
      - HV switches on SG13G2 need 1.1 to 1.5 pF of gate, and driving it costs
        17 to 23 uW, which drops the efficiency at 20 uA to 49 to 56 percent.
@@ -79,7 +122,10 @@ to R11, with the failing case, its severity, the fix and what covers it.
      - serious
      - VHI comes from VDD, so the drivers run before the pump. The binding row
        starts_from_empty requires 1.53 V after 50 us from all nodes at 0 V.
-     - The startup bench (vout_end) at every corner. Not run yet.
+     - The startup bench runs from all nodes at 0 V with VDD and VIN
+       rising over 1 us, at code 0 and no load. On the SKY130 schematic
+       vout_end is 1.791 to 1.799 V at the three CI corners, against the
+       1.53 V row. SG13G2 is not built.
    * - R4
      - At 1.2 V trim logic on SG13G2 a stage-2 tie PMOS leaks when it should
        block, and an enabled NMOS passes only about 0.3 V, which loses half
@@ -87,9 +133,10 @@ to R11, with the failing case, its severity, the fix and what covers it.
      - serious
      - TRIM[3:0] is level-shifted once, statically, to the switch gate
        levels. The stage-2 trim and tie switches are HV with wells on VHI.
-     - Code 15 by the load bench and code 0 by the startup bench, both at
-       every CI corner including ff_hot. The review names the trim bench, but
-       that bench runs at the calibrated code only. Not run yet.
+     - Code 15 by the load bench and code 0 by the startup bench ran at
+       every CI corner on the SKY130 schematic, ff_hot included. The SKY130
+       trim switches take TRIM at VDD directly, which is VHI there, so no
+       level shifter is built and the SG13G2 case has not run.
    * - R5
      - At VIN = 0.72 V with no load, X2, VOUT and the reservoir reach 2.16 V,
        above the 1.95 V rating of the SKY130 01v8 devices.
@@ -114,7 +161,11 @@ to R11, with the failing case, its severity, the fix and what covers it.
      - moderate
      - The fault is caught by output_resistance and vout_trimmed, and the
        miss on efficiency is listed.
-     - The load and trim benches under the fault patch. Not run yet.
+     - The fault flying_cap_halved is caught by the schematic item of
+       output_resistance. Its load bench read 20.2 kOhm at tt and 21.0 kOhm
+       at ff_hot, and did not settle at 30 uA at ss_cold. The catch by
+       vout_trimmed and the listed miss on efficiency wait for the trim
+       bench.
    * - R8
      - At about 8 us of simulated time per steady-state point, CI fits 60
        minutes on 2 cores only at about 3.2 s per simulated microsecond, on a
@@ -123,8 +174,11 @@ to R11, with the failing case, its severity, the fix and what covers it.
      - Three Monte Carlo samples in CI, searches and sweeps that continue one
        transient with a bench-side preset of VOUT, and each fault on its
        cheapest catching row. The step times are kept in doc/runtime.md.
-     - The first extracted converter, which measures the cost of one
-       simulated microsecond. Not measured yet.
+     - The schematic of the SKY130 converter costs about 0.8 s of one
+       core per simulated microsecond at default tolerances, and 2.0 to 2.5 s
+       in the load and phases benches, which tighten them. doc/runtime.md
+       keeps the figures with their run. The extracted converter is not
+       built.
    * - R9
      - On SG13G2 the reservoir needs full-fill density and a ring of full
        dummy units around a 12 x 12 array costs 52 units, which put the total
@@ -142,7 +196,9 @@ to R11, with the failing case, its severity, the fix and what covers it.
      - moderate
      - The startup bench runs unloaded at code 0 from all nodes at 0 V and
        measures t90 against its own final value.
-     - The startup bench (t90_us). Not run yet.
+     - The startup bench runs unloaded at code 0 and reads t90_us
+       against its own vout_end. On the SKY130 schematic t90 is 5.31 to
+       6.22 us at the three CI corners.
    * - R11
      - About 1.5 percent bottom-plate parasitic to the li shield and 2.5 uW of
        delay chains and level shifters put SKY130 near 65 to 70 percent
@@ -160,9 +216,8 @@ to R11, with the failing case, its severity, the fix and what covers it.
 2 Second review
 ===============
 
-A second review of the plan raised three cases. None of the parts concerned is
-built yet, so each case ends in a rule that the part must keep and a pending
-row. Each case was shown by one study deck under benches/studies/, run once at
+A second review of the plan raised three cases. Each case ends in a rule that
+the part must keep. Where the part is not built, a pending row stands for it. Each case was shown by one study deck under benches/studies/, run once at
 one corner on 2026-12-22. The decks are study toys with ideal sources and are
 not signed off. They run from benches/studies/ with PDK=ihp-sg13g2 and
 PDK_ROOT=/opt/pdk, because the .spiceinit of that folder loads the SG13G2
@@ -188,7 +243,7 @@ The cases and their state are listed below.
      - benches/studies/x2_peak_limiter.sp
    * - 2.3
      - Non-overlap gap of the phase generator, phases bench
-     - not built yet
+     - built on the schematic
      - benches/studies/gap_definition.sp
 
 2.1 Stage-1 device class on SG13G2
@@ -357,11 +412,19 @@ The rule is that the gap starts when the opening switch's gate has completed
 passes 10 percent toward on. It is taken as the least over all opposing
 switch gates in each branch, and the phases bench reports gap_ns by this rule.
 
+The phases bench of the SKY130 schematic keeps this rule. Both branches draw
+their gates from four nets, PH1 and PH2 for the NMOS gates and PH1B and PH2B
+for the PMOS gates, so every opposing pair is one of four net pairs. At each
+clock edge the bench takes the earliest closing crossing less the latest
+opening crossing, and gap_ns is the least of the two edges. The fault
+delay_chain_removed reads 0.02 to 0.05 ns by this rule at the three CI
+corners, and the design reads 3.81 ns at ff_hot.
+
 2.4 Pending rows
 ----------------
 
-Each case stands in the pending list as the row below until its part is built
-and checked.
+Cases 2.1 and 2.2 stand in the pending list as the rows below until their
+parts are built and checked. Case 2.3 left the list with the phases bench.
 
 .. list-table::
    :header-rows: 1
@@ -373,8 +436,5 @@ and checked.
      - not built yet, the SG13G2 adapter is not written, and S0 and the
        stage-1 trim and tie switches must be HV there
    * - meksc:study:x2_peak_limiter
-     - not built yet, the SKY130 bottom-plate drivers with a 0.61 V high
-       level and the device voltage check at 0.72 V do not exist
-   * - meksc:study:gap_definition
-     - not built yet, the phase generator and the phases bench that measure
-       the gap from the 90 percent point do not exist
+     - not built yet, the SKY130 bottom-plate drivers pull up to VIN with no
+       clamp at 0.61 V, and the device voltage check at 0.72 V does not exist

@@ -43,3 +43,42 @@ Each array was extracted three times with `signoff extract signoff/tree_pump_sky
 | meksc_mim_12x12  | 144 and 52        | 1.1, 1.1, 1.0   | 1.0, 1.2, 1.1   |
 
 Extraction of the arrays is cheap. The CI budget of the plan goes to the converter benches, which do not exist yet.
+
+## 5 Converter benches on the schematic
+
+The converter's benches were timed in `taskset -c 2-7 signoff run signoff/tree_pump_sky130_ci.toml -v -j 6` in the project folder on 2026-12-22, at commit 50d8710. Each ngspice run used one thread, and at most six ran at once on the six cores, so each run had a core of its own. A run's time is taken from the times of its deck and its log in the run folder. The simulated time counts the blocks of 2 us that the bench printed, the 100 ns preset of the load bench and the cycle of the gap.
+
+The table gives the time of each bench at each CI corner.
+
+| Bench   | Corner      | Simulated (us) | Wall (s) | s per simulated us |
+|---------|-------------|---------------:|---------:|-------------------:|
+| load    | tt          |           16.1 |     40.5 |                2.5 |
+| load    | ss_cold     |           18.1 |     42.1 |                2.3 |
+| load    | ff_hot      |           18.1 |     35.8 |                2.0 |
+| phases  | tt          |           10.2 |     25.6 |                2.5 |
+| phases  | ss_cold     |            8.2 |     20.3 |                2.5 |
+| phases  | ff_hot      |           10.2 |     24.4 |                2.4 |
+| phases  | tt sample 1 |           10.2 |     25.6 |                2.5 |
+| phases  | tt sample 2 |            8.2 |     20.9 |                2.5 |
+| phases  | tt sample 3 |           10.2 |     26.0 |                2.5 |
+| startup | tt          |           50.0 |     40.5 |               0.81 |
+| startup | ss_cold     |           50.0 |     42.9 |               0.86 |
+| startup | ff_hot      |           50.0 |     38.2 |               0.76 |
+
+The startup bench runs at ngspice's default tolerances with a 5 ns step, so its rate is the cost of the converter schematic itself, 0.76 to 0.86 s of one core per simulated microsecond. The load bench sets reltol to 1e-4 and the phases bench sets trtol to 1, which costs about three times as much. At the default reltol, rout_kohm at ss_cold moved between 9.9 and 10.6 kOhm with the time step, and at 1e-4 it read 9.92 kOhm at steps of 0.5, 2 and 5 ns.
+
+## 6 CI of commit 50d8710 on two cores
+
+`git clone . /tmp/ci1 && cd /tmp/ci1 && HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` took 533 s and ended in SIGNOFF OPEN with exit 0, on 2026-12-22. Another sign-off ran at the same time on the other six cores of the machine. The table lists the times that the run printed.
+
+| Step                          | Time (s) |
+|-------------------------------|---------:|
+| pytest, 250 tests             |       79 |
+| sign-off drc                  |       35 |
+| sign-off lvs                  |        8 |
+| sign-off pex                  |        8 |
+| sign-off spec, 12 bench runs  |      199 |
+| sign-off faults, 6 faults     |      228 |
+| whole of .ci/run              |      533 |
+
+The faults check runs the whole spec once on a clean copy with one core, then each fault's row on its patched copy. The pytest time includes one run each of the load and phases benches at tt for the hand comparisons.
