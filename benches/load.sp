@@ -27,7 +27,7 @@ xdut    vin vout vlogic 0 clk trim3 trim2 trim1 trim0  meksc_tree_pump
 xres    vout 0  meksc_reservoir
 iload   vout    0    dc 10u
 
-* Preset of VOUT at the start of each step, open otherwise
+* Preset of VOUT for the second step, open otherwise
 spreset vout    vpreset  preset_on 0  preset
 vpreset vpreset 0    dc 1.70
 vpon    preset_on 0  dc 0
@@ -45,7 +45,9 @@ vpon    preset_on 0  dc 0
 
 * Each load point continues the same transient. A point is taken when the
 * mean VOUT of two successive blocks of ten cycles differs by less than
-* 1 mV. A point that needs more than eight blocks fails the bench.
+* 1 mV. A point that needs more than eight blocks fails the bench. The second
+* step starts with VOUT preset for 100 ns to the first point less the load
+* step times a guessed 10 kOhm, which only shortens the settling.
 
 .control
 set num_threads = 1

@@ -4,10 +4,11 @@
 # ------------------------------------------------------------------------------
 
 import re
+from dataclasses import dataclass
 
 import pytest
 
-from meksc.blocks.tree_pump import TreePumpParams
+from meksc.blocks.tree_pump import TreePumpParams, tree_pump
 from meksc.build import SCHEMATICS, module_for, write_netlist
 from meksc.kits import get_kit
 from meksc.primitives.params import PhaseGeneratorParams
@@ -216,3 +217,12 @@ def test_no_multipliers(netlists, path, build):
 def test_odd_or_negative_delay_chain_is_refused(stages):
     with pytest.raises(ValueError, match="delay_stages"):
         PhaseGeneratorParams(delay_stages=stages)
+
+
+def test_kit_without_vdd_drive_rail_is_refused():
+    @dataclass(frozen=True)
+    class DoublerKit(type(get_kit("sky130"))):
+        drive_rail = "doubler"
+
+    with pytest.raises(NotImplementedError, match="drive rail doubler"):
+        tree_pump(TreePumpParams(), DoublerKit())

@@ -76,8 +76,11 @@ def Branch(build: BranchBuild) -> h.Module:
     bottom1, bottom2 = node("B1"), node("B2")
     well1, well2 = node("W1"), node("W2")
 
-    nmos = lambda width: kit.nmos(w=width, l=sizes.length)
-    pmos = lambda width: kit.pmos(w=width, l=sizes.length)
+    def nmos(width):
+        return kit.nmos(w=width, l=sizes.length)
+
+    def pmos(width):
+        return kit.pmos(w=width, l=sizes.length)
 
     # Power switches
     module.add(nmos(sizes.s0)(d=x1, g=module.ON2, s=module.VIN, b=module.VSS), name="s0")
@@ -144,6 +147,10 @@ def TreePump(build: TreePumpBuild) -> h.Module:
 
 
 def tree_pump(params: TreePumpParams, kit) -> h.Module:
+    # The PMOS gates are driven from VDD, which holds only where VHI is VDD
+    if kit.drive_rail != "VDD":
+        raise NotImplementedError(f"{params.name}: kit {kit.name} needs the drive rail {kit.drive_rail}, "
+                                  "which is not built")
     params = params.resolved(kit)
     module = TreePump(TreePumpBuild(params=params, kit=kit))
     module.name = params.name
