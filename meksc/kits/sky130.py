@@ -125,10 +125,8 @@ MIM = {
     "bias":      -0.025,        # um on each side length
 }
 
-MIN_WIDTH = 0.42                # um, the width the drawings accept
-
-# Gate oxide capacitance of nfet_01v8, from its model's toxe of 4.148 nm
-GATE_FARAD_PER_UM2 = 8.33e-15
+MIN_WIDTH          = 0.42       # um, least device width the generators use
+GATE_FARAD_PER_UM2 = 8.33e-15   # nfet_01v8 oxide, from its model's toxe of 4.148 nm
 
 
 # ------------------------------------------------------------------------------
@@ -149,10 +147,10 @@ class Sky130Kit:
     pins     = PINS
     rules    = RULES
 
-    switch_ohm_um = SWITCH_OHM_UM
-    min_width     = MIN_WIDTH
+    switch_ohm_um      = SWITCH_OHM_UM
+    min_width          = MIN_WIDTH
     gate_farad_per_um2 = GATE_FARAD_PER_UM2
-    drive_rail    = "VDD"       # PMOS gates turn off at VDD
+    drive_rail         = "VDD"      # PMOS gates turn off at VDD
 
     def mim_farad(self, w, l):
         """Typical capacitance of one MiM of w x l um."""
