@@ -1,15 +1,47 @@
 # ------------------------------------------------------------------------------
 # tests.figures
-# Figures that ngspice decks print, read strictly.
+# Deck runs and their printed figures, read strictly.
 # ------------------------------------------------------------------------------
 
 import re
+import subprocess
+from pathlib import Path
 
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
+FIGURE  = re.compile(r"^(\w+) = (\S+)$")
+TROUBLE = re.compile(r"error|warning", re.IGNORECASE)
+
+# BSIM range notices on the kit's own model cards, such as at ff and 125 C
+MODEL   = re.compile(r"^Warning: \w+ = \S+ is (negative|larger than|smaller than|too small|too large)")
 
 
 class FigureError(RuntimeError):
     pass
+
+
+class RunError(RuntimeError):
+    pass
+
+
+def run_deck(head, deck, folder, timeout):
+    """Output of ngspice on `deck` with the lines `head` after its title line."""
+    lines = Path(deck).read_text().splitlines()
+    path = Path(folder) / Path(deck).name
+    path.write_text("\n".join([lines[0], *head, *lines[1:]]) + "\n")
+
+    try:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,
+                                text=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise RunError(f"ngspice ran past {timeout} s on {path.name}") from None
+    if result.returncode != 0:
+        raise RunError(f"ngspice failed on {path.name}: {result.stderr[-400:]}")
+
+    # ngspice drops a bad instance line with only a warning and runs on
+    trouble = [line.strip() for line in result.stderr.splitlines()
+               if TROUBLE.search(line) and not MODEL.match(line.strip())]
+    if trouble:
+        raise RunError(f"ngspice complained on {path.name}: {trouble[:3]}")
+    return result.stdout
 
 
 def figures(text, names):

@@ -5,12 +5,11 @@
 
 import math
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
 
-from figures import FigureError, figures
+from figures import MODEL, TROUBLE, FigureError, RunError, figures, run_deck
 
 ROOT    = Path(__file__).resolve().parent.parent
 CASES   = ROOT / "tests" / "cases"
@@ -19,11 +18,6 @@ VIN     = 0.6       # V, as the sign-off tool sets vdd
 TIMEOUT = 120       # s per run
 
 PARAM   = re.compile(r"^(\.param\s+)(\w+)(\s*=\s*)\S+\s*$", re.IGNORECASE)
-TROUBLE = re.compile(r"error|warning", re.IGNORECASE)
-
-
-class RunError(RuntimeError):
-    pass
 
 
 # ------------------------------------------------------------------------------
@@ -48,24 +42,8 @@ def stand_in(name, tmp_path, **values):
 
 def run(deck, cells, tmp_path):
     """Output of a bench deck with the stand-in cells after its title line."""
-    lines = (ROOT / "benches" / deck).read_text().splitlines()
-    text = "\n".join([lines[0], f".param vdd={VIN}", f".include {cells}", *lines[1:]]) + "\n"
-    path = tmp_path / deck
-    path.write_text(text)
-
-    try:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=tmp_path, capture_output=True,
-                                text=True, timeout=TIMEOUT)
-    except subprocess.TimeoutExpired:
-        raise RunError(f"ngspice ran past {TIMEOUT} s on {deck}") from None
-    if result.returncode != 0:
-        raise RunError(f"ngspice failed on {deck}: {result.stderr[-400:]}")
-
-    # ngspice drops a bad instance line with only a warning and runs on
-    trouble = [line.strip() for line in result.stderr.splitlines() if TROUBLE.search(line)]
-    if trouble:
-        raise RunError(f"ngspice complained on {deck}: {trouble[:3]}")
-    return result.stdout
+    head = [f".param vdd={VIN}", f".include {cells}"]
+    return run_deck(head, ROOT / "benches" / deck, tmp_path, TIMEOUT)
 
 
 # ------------------------------------------------------------------------------
@@ -269,3 +247,10 @@ def test_garbled_stand_in_fails(tmp_path):
     cells = stand_in("stand_in_garbled_pump.spice", tmp_path)
     with pytest.raises(RunError, match="not a valid resistor"):
         run("load.sp", cells, tmp_path)
+
+
+def test_model_notices_pass_and_other_warnings_fail():
+    notice = "Warning: Eta0 = -0.0142352 is negative."
+    dropped = "Warning: unrecognized parameter (c) - ignored"
+    assert TROUBLE.search(notice) and MODEL.match(notice)
+    assert TROUBLE.search(dropped) and not MODEL.match(dropped)

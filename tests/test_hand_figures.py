@@ -13,7 +13,7 @@ from meksc.blocks.tree_pump import TreePumpParams
 from meksc.kits import get_kit
 from meksc.primitives.params import PhaseGeneratorParams, ReservoirParams, gate
 
-from figures import FigureError, figures
+from figures import RunError, figures, run_deck
 
 ROOT      = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CONFIG    = "signoff/tree_pump_sky130_ci.toml"
@@ -32,19 +32,16 @@ CORNERS   = {"tt": ("tt", 27), "ss_cold": ("ss", -40), "ff_hot": ("ff", 125)}
 def study(deck, corner, tmp_path, replace=None, include=()):
     """Run a plain deck at a corner, with the models after its title line."""
     process, temperature = CORNERS[corner]
-    lines = open(os.path.join(ROOT, deck)).read().splitlines()
     head = [f".lib {MODELS} {process}", f".temp {temperature}"] + [f".include {path}" for path in include]
-    text = "\n".join([lines[0], *head, *lines[1:]]) + "\n"
+
+    source = tmp_path / "source"
+    source.mkdir(exist_ok=True)
+    text = open(os.path.join(ROOT, deck)).read()
     for old, new in (replace or {}).items():
         text = text.replace(old, new)
+    (source / os.path.basename(deck)).write_text(text)
 
-    path = tmp_path / f"{corner}.sp"
-    path.write_text(text)
-    result = subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path, capture_output=True,
-                            text=True, timeout=300)
-    if result.returncode != 0:
-        raise FigureError(f"ngspice failed on {deck}: {result.stderr[-400:]}")
-    return result.stdout
+    return run_deck(head, source / os.path.basename(deck), tmp_path, 300)
 
 
 # ------------------------------------------------------------------------------
@@ -127,5 +124,5 @@ def test_switch_table_matches_study(corner, tmp_path):
 # ------------------------------------------------------------------------------
 
 def test_study_fails_on_a_broken_deck(tmp_path):
-    with pytest.raises(FigureError):
+    with pytest.raises(RunError):
         study("tests/cases/garbled_netlist.spice", "tt", tmp_path)

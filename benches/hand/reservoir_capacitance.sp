@@ -13,7 +13,6 @@ xres    vout    0    meksc_reservoir
 set num_threads = 1
 ac lin 1 1meg 1meg
 let c_pf = -imag(i(vbias)) / (2 * pi * 1e6) * 1e12
-let c_pf = c_pf[0]
 echo "c_pf = $&c_pf"
 .endc
 

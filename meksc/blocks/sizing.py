@@ -44,20 +44,18 @@ class SwitchSizes:
 # Charge transfer
 # ------------------------------------------------------------------------------
 
-def settling(period, tau):
-    """Fraction of a step left after one half period with time constant tau."""
-    return math.exp(-period / (2 * tau))
-
-
 def cap_factor(period, tau_in, tau_out):
     """Output resistance of one flying capacitor over its slow-switching part.
 
     The capacitor charges through one path and discharges through another,
-    each for half a period. With equal time constants this is the plan's
-    coth(T / (4 R C)).
+    each for half a period. Each half adds the plan's coth(T / (4 R C)) term
+    of its own path, and the factor is their mean.
     """
-    charge, discharge = settling(period, tau_in), settling(period, tau_out)
-    return (1 - charge * discharge) / ((1 - charge) * (1 - discharge))
+    return (coth(period / (4 * tau_in)) + coth(period / (4 * tau_out))) / 2
+
+
+def coth(x):
+    return 1 / math.tanh(x)
 
 
 def path_time_constants(resistance, capacitance):
