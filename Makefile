@@ -8,12 +8,13 @@ PYTHON  := .venv/bin/python
 KITS    := sky130
 TOOLS   := magic netgen klayout ngspice signoff
 RINGED  := meksc_mim_6x6 meksc_mim_12x12 meksc_guard_ring
+TRIMMED := meksc_tree_pump
 CONFIG  := signoff/tree_pump_sky130_ci.toml
 
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
-.PHONY: all tools venv build check-rings test clean
+.PHONY: all tools venv build check-rings check-trim test clean
 .DELETE_ON_ERROR:
 
 all: tools build
@@ -56,11 +57,18 @@ check-rings: | .venv/meksc.stamp
 	  $(PYTHON) -m meksc.checks.rings build/sky130/gds/$$cell.gds $$cell || status=1; \
 	done; exit $$status
 
+check-trim: | .venv/meksc.stamp
+	@status=0; for cell in $(TRIMMED); do \
+	  $(PYTHON) -m meksc.checks.trim_weight build/sky130/spice/$$cell.spice $$cell || status=1; \
+	done; exit $$status
+
 # ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
 test: all
+	$(MAKE) --no-print-directory check-rings
+	$(MAKE) --no-print-directory check-trim
 	$(PYTHON) -m pytest -q
 	signoff run $(CONFIG) | tee build/signoff.log
 	@tail -n 1 build/signoff.log | grep -q '^SIGNOFF \(PASS\|OPEN\)'

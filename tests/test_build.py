@@ -14,7 +14,7 @@ from meksc import build as builder
 from meksc.kits import get_kit
 from meksc.primitives.params import CELLS
 
-from spice_reader import read_netlist
+from meksc.checks.netlist import read_netlist
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 

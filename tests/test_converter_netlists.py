@@ -13,7 +13,8 @@ from meksc.build import SCHEMATICS, module_for, write_netlist
 from meksc.kits import get_kit
 from meksc.primitives.params import PhaseGeneratorParams
 
-from spice_reader import TOLERANCE, compare, flatten, number, read_netlist, signature, size
+from meksc.checks.netlist import TOLERANCE, compare, flatten, number, read_netlist, signature, size
+from meksc.checks.trim_weight import judge as trim_weight
 
 NFET       = "sky130_fd_pr__nfet_01v8"
 PFET       = "sky130_fd_pr__pfet_01v8"
@@ -74,22 +75,18 @@ def channel(device):
     return {device.nets[0], device.nets[2]}
 
 
-def units_per_bit(devices, top, bottom):
-    """Trim units of one flying capacitor, counted by the TRIM bit that enables them."""
+def bank_gates(devices, top, bottom):
+    """Gates of the enable NMOS, enable PMOS and tie of each trim plate, by plate."""
     plates = {device.nets[1] for device in devices if device.model == MIM and device.nets[1] != bottom}
-    counts = {}
+    gates = {}
     for plate in plates:
-        enables = [device for device in devices if device.model == NFET and channel(device) == {plate, bottom}]
-        ties    = [device for device in devices if device.model == PFET and channel(device) == {plate, top}]
-        assert len(enables) == 1 and len(ties) == 1, plate
+        def on(model, other):
+            return [device.nets[1] for device in devices if device.model == model and channel(device) == {plate, other}]
 
-        gate = enables[0].nets[1]
-        assert ties[0].nets[1] == gate, plate
-
-        bit = int(re.fullmatch(r"TRIM_(\d+)", gate).group(1))
-        units = sum(device.model == MIM and device.nets == (top, plate) for device in devices)
-        counts[bit] = counts.get(bit, 0) + units
-    return counts
+        enable_n, enable_p, tie = on(NFET, bottom), on(PFET, bottom), on(PFET, top)
+        assert len(enable_n) == len(enable_p) == len(tie) == 1, plate
+        gates[plate] = (enable_n[0], enable_p[0], tie[0])
+    return gates
 
 
 # ------------------------------------------------------------------------------
@@ -114,6 +111,11 @@ def test_flying_capacitor_units(netlists, path):
     caps = flying_caps(subcircuits, "meksc_tree_pump")
     assert sorted(caps) == ["xa.xc1", "xa.xc2", "xb.xc1", "xb.xc2"]
 
+    # Weights from the product check, by plate
+    bits = trim_weight(netlists[path, "meksc_tree_pump"], "meksc_tree_pump")
+    assert [(bit.port, bit.findings) for bit in bits] == [(f"TRIM_{bit}", []) for bit in range(params.trim_bits)]
+    weights = {plate: count for bit in bits for plate, count in bit.plates.items()}
+
     for name, nets in caps.items():
         inside = [device for device in devices if device.path.startswith(name + ".")]
         units = [device for device in inside if device.model == MIM]
@@ -123,9 +125,14 @@ def test_flying_capacitor_units(netlists, path):
         assert all(device.nets[0] == top for device in units), name
         assert sum(device.nets == (top, bottom) for device in units) == params.main_units
 
-        counts = units_per_bit(inside, top, bottom)
-        assert counts == {bit: 2 ** bit for bit in range(params.trim_bits)}, name
-        assert len(units) == params.main_units + sum(counts.values())
+        gates = bank_gates(inside, top, bottom)
+        found = {}
+        for plate, (enable, enable_bar, tie) in gates.items():
+            bit = int(re.fullmatch(r"EN_(\d+)", enable).group(1))
+            assert (enable_bar, tie) == (f"ENB_{bit}", enable) and bit not in found, plate
+            found[bit] = weights[plate]
+        assert found == pytest.approx({bit: 2 ** bit for bit in range(params.trim_bits)}), name
+        assert len(units) == params.main_units + round(sum(found.values()))
 
 
 # ------------------------------------------------------------------------------

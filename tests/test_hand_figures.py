@@ -9,6 +9,7 @@ import subprocess
 import pytest
 
 from meksc.blocks.sizing import output_resistance, path_resistances
+from meksc.calibrate import VLOGIC, TrimBench
 from meksc.blocks.tree_pump import TreePumpParams
 from meksc.kits import get_kit
 from meksc.primitives.params import PhaseGeneratorParams, ReservoirParams, gate
@@ -86,6 +87,47 @@ def test_gap_against_stage_delay(bench_logs, tmp_path):
 
     measured = figures(bench_logs["phases"], ["gap_ns"])["gap_ns"]
     assert 0.6 < measured / chain < 1.5, f"gap {measured} ns, chain {chain} ns"
+
+
+# ------------------------------------------------------------------------------
+# Efficiency against the loss budget
+# ------------------------------------------------------------------------------
+
+# Plan section 3.4 at tt, 20 uA and 1.50 V, in W
+BUDGET = {"bottom_plate": 2.0e-6, "gate_drive": 1.5e-6, "phase_generator": 2.5e-6, "trim": 0.8e-6}
+
+
+def test_efficiency_against_loss_budget(tmp_path):
+    process, temperature = CORNERS["tt"]
+    header = tmp_path / "header.spice"
+    header.write_text(f".lib {MODELS} {process}\n.temp {temperature}\n.param vdd=0.6\n")
+    cells = tmp_path / "cells.spice"
+    cells.write_text(f".include {NETLIST}\n.include {RESERVOIR}\n")
+    bench = TrimBench(body=os.path.join(ROOT, "benches", "trim.sp"), header=header, netlist=cells,
+                      folder=tmp_path / "run", vin=0.6)
+
+    load = 20e-6
+    point = bench.point(1, load, 1.50)
+    measured = bench.efficiency(point)
+
+    # Ideal input at the ratio of three, then the losses on each supply
+    ideal     = 3 * load * bench.vin
+    vin_loss  = bench.vin * (point.iin - 3 * load)
+    vdd_loss  = VLOGIC * point.idd
+    hand = 100 * point.vout * load / (ideal + vin_loss + vdd_loss)
+    assert measured == pytest.approx(hand, abs=0.2)
+
+    # Charge drawn from VIN is three times the output charge
+    assert 0.995 < point.iin / (3 * load) < 1.03, f"IIN {point.iin * 1e6:.3f} uA"
+
+    # VDD carries the gate drive and the phase generator. The schematic has no
+    # bottom-plate parasitic, so the VIN side stays under its budget.
+    logic = BUDGET["gate_drive"] + BUDGET["phase_generator"]
+    assert 0.7 < vdd_loss / logic < 1.6, f"VDD side {vdd_loss * 1e6:.2f} uW, budget {logic * 1e6:.1f} uW"
+    assert 0 <= vin_loss < BUDGET["bottom_plate"] + BUDGET["trim"]
+
+    budget = 100 * point.vout * load / (ideal + sum(BUDGET.values()))
+    assert 0.9 < measured / budget < 1.15, f"measured {measured:.1f} %, budget {budget:.1f} %"
 
 
 # ------------------------------------------------------------------------------

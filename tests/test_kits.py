@@ -16,7 +16,7 @@ from meksc.primitives.params import CELLS
 from meksc.primitives.switch import switch
 from meksc.build import module_for
 
-from spice_reader import flatten, number, parse_netlist, signature
+from meksc.checks.netlist import flatten, number, parse_netlist, signature
 
 
 def _netlist(module):

@@ -12,7 +12,7 @@ from meksc.build import module_for, write_netlist
 from meksc.kits import get_kit
 from meksc.primitives.params import CELLS, GuardRingParams, MimArrayParams, SwitchParams
 
-from spice_reader import (TOLERANCE, NetlistError, compare, flatten, number, parse_netlist,
+from meksc.checks.netlist import (TOLERANCE, NetlistError, compare, flatten, number, parse_netlist,
                           read_netlist, signature)
 
 ROOT    = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))

@@ -10,7 +10,9 @@ import hdl21 as h
 
 from ..primitives.cell import build_params
 from ..primitives.flying_cap import flying_cap
-from ..primitives.params import FlyingCapParams, PhaseGeneratorParams, PlateDriverParams
+from ..primitives.level_shifter import level_shifter
+from ..primitives.params import (FlyingCapParams, LevelShifterParams, PhaseGeneratorParams,
+                                 PlateDriverParams)
 from ..primitives.phase_generator import phase_generator
 from ..primitives.plate_driver import plate_driver
 from .sizing import SwitchSizes, switch_sizes
@@ -29,6 +31,7 @@ class TreePumpParams:
     excess:    float                 = 0.02     # switch part over the slow part, sizing corner
     capacitor: FlyingCapParams       = field(default_factory=FlyingCapParams)
     phases:    PhaseGeneratorParams  = field(default_factory=PhaseGeneratorParams)
+    shifter:   LevelShifterParams    = field(default_factory=LevelShifterParams)
     sizes:     Optional[SwitchSizes] = None
 
     # TRIM is a bus, netlisted MSB first as TRIM_3 to TRIM_0
@@ -60,9 +63,10 @@ def Branch(build: BranchBuild) -> h.Module:
     sizes, bits = params.sizes, params.capacitor.trim_bits
 
     module = h.Module(name=f"{params.name}_branch")
-    for port in ("VIN", "VOUT", "VDD", "VSS"):
+    for port in ("VIN", "VOUT", "VDD", "VHI", "VSS"):
         module.add(h.Port(), name=port)
-    module.TRIM = h.Port(width=bits)
+    module.EN  = h.Port(width=bits)
+    module.ENB = h.Port(width=bits)
 
     # ON1 is high while C1's bottom plate is up and S1 conducts, ON2 in the
     # other half period; ON1B and ON2B are their complements for PMOS gates
@@ -106,8 +110,8 @@ def Branch(build: BranchBuild) -> h.Module:
     # Flying capacitors
     capacitor = flying_cap(params.capacitor, kit)
     for top, bottom, name in ((x1, bottom1, "c1"), (x2, bottom2, "c2")):
-        module.add(capacitor(TOP=top, BOT=bottom, TRIM=module.TRIM, VDD=module.VDD, VSS=module.VSS),
-                   name=name)
+        module.add(capacitor(TOP=top, BOT=bottom, EN=module.EN, ENB=module.ENB, VHI=module.VHI,
+                             VSS=module.VSS), name=name)
 
     return module
 
@@ -136,10 +140,21 @@ def TreePump(build: TreePumpBuild) -> h.Module:
     module.add(phases(CLK=module.CLK, P1=phase1, P1B=phase1_bar, P2=phase2, P2B=phase2_bar,
                       VDD=module.VDD, VSS=module.VSS), name="phases")
 
+    # TRIM is shifted once, statically, to the gate level of the trim switches.
+    # VHI is VDD on a kit whose drive rail is VDD.
+    rail   = module.VDD
+    enable = module.add(h.Signal(width=bits), name="EN")
+    enable_bar = module.add(h.Signal(width=bits), name="ENB")
+    shifter = level_shifter(params.shifter, kit)
+    for bit in range(bits):
+        module.add(shifter(IN=module.TRIM[bit], OUT=enable[bit], OUTB=enable_bar[bit], VDD=module.VDD,
+                           VHI=rail, VSS=module.VSS), name=f"shift{bit}")
+
     # Branch A has C1 up in phase 1, branch B in phase 2
     branch = Branch(BranchBuild(params=params, kit=kit))
     branch.name = f"{params.name}_branch"
-    common = dict(VIN=module.VIN, VOUT=module.VOUT, VDD=module.VDD, VSS=module.VSS, TRIM=module.TRIM)
+    common = dict(VIN=module.VIN, VOUT=module.VOUT, VDD=module.VDD, VHI=rail, VSS=module.VSS,
+                  EN=enable, ENB=enable_bar)
     module.add(branch(ON1=phase1, ON1B=phase1_bar, ON2=phase2, ON2B=phase2_bar, **common), name="a")
     module.add(branch(ON1=phase2, ON1B=phase2_bar, ON2=phase1, ON2B=phase1_bar, **common), name="b")
 

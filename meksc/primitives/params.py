@@ -143,29 +143,73 @@ class PlateDriverParams:
 
 
 # ------------------------------------------------------------------------------
-# Flying capacitor with its trim bank
+# Static level shifter
 # ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class LevelShifterParams:
+    """Cross-coupled shifter from the VDD domain to VHI, both polarities out."""
+
+    name:      str   = "meksc_level_shifter"
+    pull_down: float = 0.84         # um, NMOS driven from the VDD domain
+    load:      float = 0.42         # um, cross-coupled PMOS on VHI
+    buffer_wn: float = 0.42         # um, output inverters on VHI
+    buffer_wp: float = 0.84
+    length:    float = 0.15         # um
+
+    ports = ("IN", "OUT", "OUTB", "VDD", "VHI", "VSS")
+
+
+# ------------------------------------------------------------------------------
+# Trim bank and flying capacitor
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class TrimBankParams:
+    """Binary bank of unit MiMs, each bit switched on the bottom-plate side."""
+
+    name:            str   = "meksc_trim_bank"
+    bits:            int   = 4
+    unit:            float = MimArrayParams.unit   # um, side of one unit
+    enable_per_unit: float = 0.15                  # um of enable switch for each unit
+    tie_width:       float = 0.42                  # um, tie PMOS of each bit
+    length:          float = 0.15                  # um
+
+    def __post_init__(self):
+        if self.bits < 1:
+            raise ValueError(f"{self.name}: bits must be at least 1, got {self.bits}")
+
+    @property
+    def units(self):
+        return 2 ** self.bits - 1
+
+    ports = ("TOP", "BOT", "EN", "ENB", "VHI", "VSS")
+
 
 @dataclass(frozen=True)
 class FlyingCapParams:
     """Main units plus a binary bank of the same unit, switched on the bottom plate."""
 
-    name:            str   = "meksc_flying_cap"
-    main_units:      int   = 19
-    trim_bits:       int   = 4
-    unit:            float = MimArrayParams.unit   # um, side of one unit
-    enable_per_unit: float = 0.15                  # um of enable NMOS for each unit
-    tie_width:       float = 0.42                  # um, tie PMOS of each bit
-    length:          float = 0.15                  # um
+    name:       str            = "meksc_flying_cap"
+    main_units: int            = 19
+    bank:       TrimBankParams = field(default_factory=TrimBankParams)
+
+    @property
+    def unit(self):
+        return self.bank.unit
+
+    @property
+    def trim_bits(self):
+        return self.bank.bits
 
     @property
     def trim_units(self):
-        return 2 ** self.trim_bits - 1
+        return self.bank.units
 
     def units(self, code):
         return self.main_units + code
 
-    ports = ("TOP", "BOT", "TRIM", "VDD", "VSS")
+    ports = ("TOP", "BOT", "EN", "ENB", "VHI", "VSS")
 
 
 # ------------------------------------------------------------------------------

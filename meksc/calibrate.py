@@ -1,0 +1,261 @@
+# ------------------------------------------------------------------------------
+# meksc.calibrate
+# Trim code search and the trim bench around it.
+# ------------------------------------------------------------------------------
+
+import argparse
+import math
+import os
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .blocks.sizing import output_resistance, path_resistances
+from .blocks.tree_pump import TreePumpParams
+from .kits import get_kit
+from .spice import FigureError, RunError, figures, run
+
+TARGET   = 1.50         # V, output at the calibration load
+LOAD     = 20e-6        # A
+VLOGIC   = 1.8          # V, logic supply of the benches
+TIMEOUT  = 900          # s, one point; the deck's own limit is eight blocks
+DROP     = 2e-3         # V, unloaded output under 3 VIN at tt
+
+POINT_FIGURES = ("point_vout", "point_iin", "point_idd", "point_ripple", "point_blocks", "point_time")
+
+
+class CalibrationError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Search
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class SearchResult:
+    code:     int
+    value:    float
+    measured: dict
+    note:     str = ""
+
+
+def search(measure, bits=4, target=TARGET):
+    """Successive approximation over a code, MSB first, for an output that
+    rises with the code. Ends on whichever of the two codes around the target
+    lies nearer to it, and says so when the target is outside the range."""
+    if bits < 1:
+        raise CalibrationError(f"search over {bits} bits")
+    full = 2 ** bits - 1
+    measured = {}
+
+    def value(code):
+        if code not in measured:
+            try:
+                result = float(measure(code))
+            except (RunError, FigureError, TypeError, ValueError) as error:
+                raise CalibrationError(f"code {code}: {error}") from None
+            if not math.isfinite(result):
+                raise CalibrationError(f"code {code}: the point gave {result}")
+            measured[code] = result
+        return measured[code]
+
+    # Largest code at or under the target, 0 if none
+    code = 0
+    for bit in reversed(range(bits)):
+        trial = code | (1 << bit)
+        if value(trial) <= target:
+            code = trial
+
+    candidates = [code] + ([code + 1] if code < full else [])
+    best = min(candidates, key=lambda candidate: (abs(value(candidate) - target), -candidate))
+
+    notes = []
+    if best == 0 and value(0) > target:
+        notes.append(f"target {target:.3f} V is below the range, code 0 gives {value(0):.4f} V")
+    if best == full and value(full) < target:
+        notes.append(f"target {target:.3f} V is above the range, code {full} gives {value(full):.4f} V")
+    ordered = sorted(measured)
+    if any(measured[low] > measured[high] for low, high in zip(ordered, ordered[1:])):
+        notes.append("the output fell with a rising code at "
+                     + ", ".join(f"{code}: {measured[code]:.4f} V" for code in ordered))
+
+    return SearchResult(best, value(best), dict(measured), "; ".join(notes))
+
+
+# ------------------------------------------------------------------------------
+# Bench points
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Point:
+    code:   int
+    load:   float
+    vout:   float
+    iin:    float
+    idd:    float
+    ripple: float
+    blocks: int
+    time:   float
+    folder: Path
+
+
+@dataclass
+class TrimBench:
+    body:    Path
+    header:  Path
+    netlist: Path
+    folder:  Path
+    vin:     float
+    corner:  str = "tt"
+    kit:     str = "sky130"
+    params:  TreePumpParams = field(default_factory=TreePumpParams)
+    timeout: float = TIMEOUT
+    points:  list = field(default_factory=list)
+
+    def deck(self, code, load, preset, nodes):
+        lines = Path(self.body).read_text().splitlines()
+        head = [f".include {self.header}",
+                f".include {self.netlist}",
+                f".param code   = {code}",
+                f".param load   = {load:g}",
+                f".param preset = {preset:.4f}",
+                f".param nodes  = {1 if nodes else 0}"]
+        return "\n".join([lines[0], *head, *lines[1:]]) + "\n"
+
+    def point(self, code, load, preset, nodes=False):
+        folder = Path(self.folder) / f"point{len(self.points) + 1:02d}_code{code}_{load * 1e6:g}u"
+        folder.mkdir(parents=True, exist_ok=True)
+        deck = folder / "run.sp"
+        deck.write_text(self.deck(code, load, preset, nodes))
+
+        try:
+            output = run(deck, self.timeout, log=folder / "run.log")
+        except RunError as error:
+            raise CalibrationError(str(error)) from None
+        if "not settled" in output:
+            raise CalibrationError(f"code {code} at {load * 1e6:g} uA: VOUT not settled, see {folder}")
+        try:
+            found = figures(output, POINT_FIGURES)
+        except FigureError as error:
+            raise CalibrationError(f"code {code} at {load * 1e6:g} uA: {error}") from None
+
+        point = Point(code, load, found["point_vout"], found["point_iin"], found["point_idd"],
+                      found["point_ripple"], int(found["point_blocks"]), found["point_time"], folder)
+        self.points.append(point)
+        return point
+
+    def efficiency(self, point):
+        """VOUT*IOUT / (VIN*IIN + VDD*IDD) of a point, in percent."""
+        drawn = self.vin * point.iin + VLOGIC * point.idd
+        if drawn <= 0:
+            raise CalibrationError(f"code {point.code}: input power {drawn:g} W is not positive")
+        return 100 * point.vout * point.load / drawn
+
+    # --------------------------------------------------------------------------
+    # Presets
+    # --------------------------------------------------------------------------
+
+    def resistance(self, code):
+        """Hand output resistance at `code`, from the generator's switch
+        widths and the kit's switch table at this corner, or tt."""
+        kit = get_kit(self.kit)
+        params = self.params.resolved(kit)
+        table = kit.switch_ohm_um.get(self.corner, kit.switch_ohm_um["tt"])
+        capacitance = params.flying_farad(kit, code)
+        return output_resistance(path_resistances(params.sizes, table), capacitance, params.frequency)
+
+    def predict(self, code, load):
+        """VOUT expected at `code`. The hand output resistance is scaled to
+        the nearest point measured at this load, once there is one."""
+        unloaded = 3 * self.vin - DROP
+        if load == 0:
+            return unloaded
+        resistance = self.resistance(code)
+        measured = [point for point in self.points if point.load == load]
+        if measured:
+            nearest = min(measured, key=lambda point: abs(point.code - code))
+            resistance *= (unloaded - nearest.vout) / load / self.resistance(nearest.code)
+        return unloaded - load * resistance
+
+
+# ------------------------------------------------------------------------------
+# Trim bench
+# ------------------------------------------------------------------------------
+
+def trim(bench, process, bits=4, target=TARGET, load=LOAD):
+    """Calibrated code and the trimmed figures, as (name, value) pairs and a note."""
+    loaded = {}
+
+    def measure(code):
+        point = bench.point(code, load, bench.predict(code, load))
+        loaded[code] = point
+        return point.vout
+
+    result = search(measure, bits, target)
+    chosen = loaded[result.code]
+    unloaded = bench.point(result.code, 0.0, bench.predict(result.code, 0.0), nodes=True)
+
+    found = [
+        ("code",           result.code),
+        ("vout_nl",        unloaded.vout),
+        ("vout_20u",       chosen.vout),
+        ("eta_20u_pct",    bench.efficiency(chosen)),
+        ("ripple_mv",      chosen.ripple * 1e3),
+        ("rout_trim_kohm", (unloaded.vout - chosen.vout) / load / 1e3),
+        ("iin_20u_ua",     chosen.iin * 1e6),
+        ("idd_20u_ua",     chosen.idd * 1e6),
+    ]
+
+    # Range ends of the trim bank (design review R4). A cleared bank must not
+    # leak at the fast hot corner, and a set bank must pass at the slow cold one.
+    ends = {"ff": 0, "ss": 2 ** bits - 1}
+    if process in ends:
+        end = ends[process]
+        point = loaded.get(end) or bench.point(end, load, bench.predict(end, load))
+        found.append((f"vout_20u_code{end}", point.vout))
+
+    found.append(("search_points", len(result.measured)))
+    return found, result.note
+
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise CalibrationError(f"{name} is not set; the trim bench runs under signoff")
+    return value
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m meksc.calibrate",
+                                     description="Trim search and trimmed figures at one corner or sample.")
+    parser.add_argument("body", help="the point deck, benches/trim.sp")
+    parser.add_argument("--target", type=float, default=TARGET, help="V at 20 uA")
+    args = parser.parse_args(argv)
+
+    try:
+        folder = Path(environment("SIGNOFF_DIR"))
+        bench = TrimBench(body=Path(args.body).resolve(strict=True),
+                          header=Path(environment("SIGNOFF_HEADER")),
+                          netlist=Path(environment("SIGNOFF_NETLIST")),
+                          folder=folder,
+                          vin=float(environment("SIGNOFF_VDD")),
+                          corner=environment("SIGNOFF_CORNER"))
+        found, note = trim(bench, environment("SIGNOFF_PROCESS"), target=args.target)
+    except (CalibrationError, OSError, ValueError) as error:
+        print(f"trim: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in found:
+        print(f"{name} = {value:d}" if isinstance(value, int) else f"{name} = {value:.6g}")
+    if note:
+        print(f"note: {note}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

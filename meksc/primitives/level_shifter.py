@@ -1,0 +1,50 @@
+# ------------------------------------------------------------------------------
+# meksc.primitives.level_shifter
+# Static level shifter from VDD to the drive rail.
+# ------------------------------------------------------------------------------
+
+import hdl21 as h
+
+from .cell import build_params, named_module, ported_module
+from .logic import gate_module
+from .params import LevelShifterParams, gate
+
+
+# ------------------------------------------------------------------------------
+# Generator
+# ------------------------------------------------------------------------------
+
+LevelShifterBuild = build_params(LevelShifterParams)
+
+
+@h.generator
+def LevelShifter(build: LevelShifterBuild) -> h.Module:
+    params, kit = build.params, build.kit
+    module = ported_module(params)
+
+    def node(name):
+        return module.add(h.Signal(), name=name)
+
+    low_bar, high, high_bar = node("INB"), node("HIGH"), node("HIGHB")
+
+    # Input inverter in the VDD domain
+    inverter = gate_module(gate(1, params.buffer_wn, params.buffer_wp, params.length), kit)
+    module.add(inverter(A=module.IN, Y=low_bar, VDD=module.VDD, VSS=module.VSS), name="input")
+
+    # Cross-coupled pair on VHI
+    pull_down = kit.nmos(w=params.pull_down, l=params.length)
+    load      = kit.pmos(w=params.load, l=params.length)
+    module.add(pull_down(d=high_bar, g=module.IN, s=module.VSS, b=module.VSS), name="mn_set")
+    module.add(pull_down(d=high, g=low_bar, s=module.VSS, b=module.VSS), name="mn_reset")
+    module.add(load(d=high_bar, g=high, s=module.VHI, b=module.VHI), name="mp_set")
+    module.add(load(d=high, g=high_bar, s=module.VHI, b=module.VHI), name="mp_reset")
+
+    # Output inverters on VHI
+    module.add(inverter(A=high_bar, Y=module.OUT, VDD=module.VHI, VSS=module.VSS), name="out")
+    module.add(inverter(A=high, Y=module.OUTB, VDD=module.VHI, VSS=module.VSS), name="outb")
+
+    return module
+
+
+def level_shifter(params: LevelShifterParams, kit) -> h.Module:
+    return named_module(LevelShifter, LevelShifterBuild, params, kit)
