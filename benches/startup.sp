@@ -34,10 +34,20 @@ xres    vout 0  meksc_reservoir
 * vout_end is the mean over the last cycle before 50 us. t90_us is the first
 * time VOUT reaches 90 percent of vout_end.
 
+* The trapezoidal rule is damped. Undamped at this step it rings at the small
+* logic nodes and reads them 0.1 V past the rails, which gear at a 0.1 ns
+* step does not show.
+.option xmu=0.4
+
 .control
 set num_threads = 1
 
 tran 5n 50u uic
+
+* Node voltages for meksc.checks.voltage, which signoff runs after the deck
+* and which deletes them after a pass. allv drops the source currents, and
+* the inner body nodes of the MOS models make up most of the 150 MB.
+write voltages.raw allv
 
 meas tran vout_last avg v(vout) from=49.8u to=50u
 let vout_end = vout_last

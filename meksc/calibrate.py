@@ -12,6 +12,7 @@ from pathlib import Path
 
 from .blocks.sizing import output_resistance, path_resistances
 from .blocks.tree_pump import TreePumpParams
+from .checks.voltage import VoltageError, check_run, report
 from .kits import get_kit
 from .spice import FigureError, RunError, figures, run
 
@@ -19,6 +20,7 @@ TARGET   = 1.50         # V, output at the calibration load
 LOAD     = 20e-6        # A
 VLOGIC   = 1.8          # V, logic supply of the benches
 TIMEOUT  = 900          # s, one point; the deck's own limit is eight blocks
+SETTLED  = 1.2e-6       # s, end of the preset hold and one cycle after it
 DROP     = 2e-3         # V, unloaded output under 3 VIN at tt
 
 POINT_FIGURES = ("point_vout", "point_iin", "point_idd", "point_ripple", "point_blocks", "point_time")
@@ -121,6 +123,14 @@ class TrimBench:
                 f".param load   = {load:g}",
                 f".param preset = {preset:.4f}",
                 f".param nodes  = {1 if nodes else 0}"]
+
+        # The point whose node voltages are checked runs with the trapezoidal
+        # rule damped. Undamped, it rings at the small logic nodes and reads
+        # them 0.1 V past the rails, which gear at a 0.1 ns step does not show.
+        # The currents come from the other points, undamped, since damping
+        # moved IIN by 1.7 percent.
+        if nodes:
+            head.append(".option xmu=0.4")
         return "\n".join([lines[0], *head, *lines[1:]]) + "\n"
 
     def point(self, code, load, preset, nodes=False):
@@ -216,7 +226,22 @@ def trim(bench, process, bits=4, target=TARGET, load=LOAD):
         found.append((f"vout_20u_code{end}", point.vout))
 
     found.append(("search_points", len(result.measured)))
-    return found, result.note
+    return found, result.note, unloaded
+
+
+def voltages(bench, point):
+    """Device voltage check of a point that wrote its node voltages. The
+    check starts after the preset hold, whose start from an operating point
+    with VOUT forced is not a state of the converter; the startup bench
+    checks the start from empty."""
+    try:
+        result = check_run(point.folder / "run.sp", bench.netlist, point.folder / "nodes.raw",
+                           get_kit(bench.kit), start=SETTLED)
+    except VoltageError as error:
+        raise CalibrationError(f"device voltage check: {error}") from None
+    if result.passed:
+        (point.folder / "nodes.raw").unlink()
+    return result
 
 
 # ------------------------------------------------------------------------------
@@ -245,7 +270,8 @@ def main(argv=None):
                           folder=folder,
                           vin=float(environment("SIGNOFF_VDD")),
                           corner=environment("SIGNOFF_CORNER"))
-        found, note = trim(bench, environment("SIGNOFF_PROCESS"), target=args.target)
+        found, note, unloaded = trim(bench, environment("SIGNOFF_PROCESS"), target=args.target)
+        checked = voltages(bench, unloaded)
     except (CalibrationError, OSError, ValueError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
@@ -254,7 +280,10 @@ def main(argv=None):
         print(f"{name} = {value:d}" if isinstance(value, int) else f"{name} = {value:.6g}")
     if note:
         print(f"note: {note}")
-    return 0
+    print("\n".join(report(checked)))
+
+    # A device past its rating fails the bench, like a failed simulation
+    return 0 if checked.passed else 1
 
 
 if __name__ == "__main__":

@@ -114,15 +114,14 @@ def test_no_bits_is_refused():
 
 def stand_in(tmp_path, body):
     header = tmp_path / "header.spice"
-    header.write_text(".param vdd=0.6\n")
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text("* no cells\n")
-    return TrimBench(body=CASES / body, header=header, netlist=netlist, folder=tmp_path / "run", vin=0.6)
+    header.write_text(f".include {CASES / 'trim_stub_models.spice'}\n.param vdd=0.6\n")
+    return TrimBench(body=CASES / body, header=header, netlist=CASES / "trim_stub_cells.spice",
+                     folder=tmp_path / "run", vin=0.6)
 
 
 def test_stand_in_search_and_figures(tmp_path):
     bench = stand_in(tmp_path, "trim_stub_point.sp")
-    found, note = trim(bench, "tt")
+    found, note, unloaded = trim(bench, "tt")
     found = dict(found)
     assert found["code"] == 5 and note == ""
     assert found["vout_20u"] == pytest.approx(1.50)
@@ -155,14 +154,38 @@ def test_command_without_signoff_fails(monkeypatch, capsys):
     assert "SIGNOFF_DIR" in capsys.readouterr().err
 
 
-def test_command_prints_figures(tmp_path, monkeypatch, capsys):
-    bench = stand_in(tmp_path, "trim_stub_point.sp")
+def signoff_environment(monkeypatch, bench):
     monkeypatch.setenv("SIGNOFF_DIR", str(bench.folder))
     monkeypatch.setenv("SIGNOFF_HEADER", str(bench.header))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(bench.netlist))
     monkeypatch.setenv("SIGNOFF_VDD", "0.6")
     monkeypatch.setenv("SIGNOFF_PROCESS", "tt")
     monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+
+
+def test_command_prints_figures(tmp_path, monkeypatch, capsys):
+    bench = stand_in(tmp_path, "trim_stub_point.sp")
+    signoff_environment(monkeypatch, bench)
     assert calibrate.main([str(CASES / "trim_stub_point.sp")]) == 0
     printed = capsys.readouterr().out.splitlines()
     assert "code = 5" in printed and "vout_20u = 1.5" in printed
+    assert "vdevice_max = 1.000" in printed and "voltage: pass" in printed
+
+    # A passed check leaves no raw file behind
+    assert not list(bench.folder.glob("*/nodes.raw"))
+
+
+def test_command_fails_on_a_device_past_its_rating(tmp_path, monkeypatch, capsys):
+    bench = stand_in(tmp_path, "trim_stub_overstress.sp")
+    signoff_environment(monkeypatch, bench)
+    assert calibrate.main([str(CASES / "trim_stub_overstress.sp")]) == 1
+    printed = capsys.readouterr().out.splitlines()
+    assert "vdevice_max = 1.960" in printed
+    assert any(line.startswith("voltage: fail, xdut.xm1 pair") for line in printed)
+
+
+def test_command_fails_without_node_voltages(tmp_path, monkeypatch, capsys):
+    bench = stand_in(tmp_path, "trim_stub_missing_nodes.sp")
+    signoff_environment(monkeypatch, bench)
+    assert calibrate.main([str(CASES / "trim_stub_missing_nodes.sp")]) == 1
+    assert "device voltage check" in capsys.readouterr().err

@@ -166,11 +166,11 @@ def test_no_device_below_minimum_width(netlists, path, build):
 # Phase generator
 # ------------------------------------------------------------------------------
 
-def delay_inverters(devices, length):
-    """Devices of the phase generator with channel `length`, grouped by parent instance."""
+def delay_stages(devices):
+    """Devices of each delay stage of the phase generator, by instance path."""
     groups = {}
     for device in devices:
-        if device.path.startswith("xphases.") and abs(size(device)[1] - length) <= TOLERANCE:
+        if device.path.startswith("xphases.xdelay"):
             groups.setdefault(device.path.rsplit(".", 1)[0], []).append(device)
     return groups
 
@@ -179,13 +179,42 @@ def delay_inverters(devices, length):
 @pytest.mark.parametrize("build", ["meksc_tree_pump", "no_delay"])
 def test_delay_chain(netlists, path, build):
     phases = BUILDS[build].phases
-    groups = delay_inverters(devices_of(netlists, path, build), phases.delay_length)
+    groups = delay_stages(devices_of(netlists, path, build))
     assert len(groups) == 2 * phases.delay_stages
 
-    for name, pair in groups.items():
-        assert sorted(device.model for device in pair) == [NFET, PFET], name
-        assert len({device.nets[0] for device in pair}) == 1, name
-        assert len({device.nets[1] for device in pair}) == 1, name
+    for name, stage in groups.items():
+        index = int(name.rsplit("stage", 1)[1])
+        slow = "fall" if index % 2 == 0 else "rise"
+        by_name = {device.path.rsplit(".", 1)[1]: device for device in stage}
+        assert sorted(by_name) == ["xmlimit", "xmload_n", "xmload_p", "xmn", "xmp"], name
+
+        # The limiter is long, its gate on the rail that holds it on
+        limiter = by_name["xmlimit"]
+        if slow == "fall":
+            assert (limiter.model, limiter.nets[1], limiter.nets[2]) == (NFET, "VDD", "VSS"), name
+            assert size(limiter)[1] == pytest.approx(phases.limiter_n), name
+        else:
+            assert (limiter.model, limiter.nets[1], limiter.nets[2]) == (PFET, "VSS", "VDD"), name
+            assert size(limiter)[1] == pytest.approx(phases.limiter_p), name
+
+        # Both switching devices share the input and the output
+        assert by_name["xmn"].nets[1] == by_name["xmp"].nets[1], name
+        assert by_name["xmn"].nets[0] == by_name["xmp"].nets[0], name
+        output = by_name["xmn"].nets[0]
+        assert by_name["xmload_n"].nets[1] == by_name["xmload_p"].nets[1] == output, name
+
+
+@pytest.mark.parametrize("path", PATHS)
+def test_bottom_plate_loads(netlists, path):
+    params = BUILDS["meksc_tree_pump"]
+    devices = devices_of(netlists, path, "meksc_tree_pump")
+    for branch in ("xa", "xb"):
+        for plate, load in (("B1", "xload1"), ("B2", "xload2")):
+            found = [device for device in devices if device.path == f"{branch}.{load}"]
+            assert len(found) == 1
+            assert found[0].model == PFET
+            assert found[0].nets == ("VDD", f"{branch}.{plate}", "VDD", "VDD")
+            assert size(found[0]) == pytest.approx((params.plate_load, params.plate_load))
 
 
 # ------------------------------------------------------------------------------

@@ -12,7 +12,7 @@ from meksc.blocks.sizing import output_resistance, path_resistances
 from meksc.calibrate import VLOGIC, TrimBench
 from meksc.blocks.tree_pump import TreePumpParams
 from meksc.kits import get_kit
-from meksc.primitives.params import PhaseGeneratorParams, ReservoirParams, gate
+from meksc.primitives.params import PhaseGeneratorParams, ReservoirParams
 
 from figures import RunError, figures, run_deck
 
@@ -81,9 +81,8 @@ def test_output_resistance_against_hand(bench_logs):
 
 def test_gap_against_stage_delay(bench_logs, tmp_path):
     phases = PhaseGeneratorParams()
-    stage = gate(1, phases.delay_wn, phases.delay_wp, phases.delay_length).name
-    output = study("benches/hand/delay_stage.sp", "tt", tmp_path, replace={"STAGE": stage}, include=[NETLIST])
-    chain = phases.delay_stages * figures(output, ["stage_ns"])["stage_ns"]
+    output = study("benches/hand/delay_stage.sp", "tt", tmp_path, include=[NETLIST])
+    chain = phases.delay_stages / 2 * figures(output, ["pair_ns"])["pair_ns"]
 
     measured = figures(bench_logs["phases"], ["gap_ns"])["gap_ns"]
     assert 0.6 < measured / chain < 1.5, f"gap {measured} ns, chain {chain} ns"

@@ -29,6 +29,7 @@ class TreePumpParams:
     name:      str                   = "meksc_tree_pump"
     frequency: float                 = 5e6      # Hz, pump clock
     excess:    float                 = 0.02     # switch part over the slow part, sizing corner
+    plate_load: float                = 1.8      # um, side of the PMOS load on each bottom plate
     capacitor: FlyingCapParams       = field(default_factory=FlyingCapParams)
     phases:    PhaseGeneratorParams  = field(default_factory=PhaseGeneratorParams)
     shifter:   LevelShifterParams    = field(default_factory=LevelShifterParams)
@@ -106,6 +107,15 @@ def Branch(build: BranchBuild) -> h.Module:
                name="driver1")
     module.add(driver2(OUT=bottom2, UP=module.ON2, DOWN=module.ON1, VIN=module.VIN, VSS=module.VSS),
                name="driver2")
+
+    # The bottom plates float through the non-overlap gap, and the falling
+    # gate of a pull-down then drives its plate 0.2 V under VSS, past the
+    # rating of the enable switches with their gates at VHI. A PMOS load to
+    # VDD, in inversion over the plate's whole swing, holds that step to
+    # about 60 mV.
+    load = kit.pmos(w=params.plate_load, l=params.plate_load)
+    for bottom, name in ((bottom1, "load1"), (bottom2, "load2")):
+        module.add(load(d=module.VDD, g=bottom, s=module.VDD, b=module.VDD), name=name)
 
     # Flying capacitors
     capacitor = flying_cap(params.capacitor, kit)

@@ -128,6 +128,24 @@ MIM = {
 MIN_WIDTH          = 0.42       # um, least device width the generators use
 GATE_FARAD_PER_UM2 = 8.33e-15   # nfet_01v8 oxide, from its model's toxe of 4.148 nm
 
+# Device voltage ratings, V, the largest voltage between any two terminals.
+# meksc.checks.voltage holds every device of a bench to its model's rating,
+# with the terminals in the netlist's order. A model in neither table fails
+# the check.
+
+MOS_TERMINALS = ("d", "g", "s", "b")
+MOS_PAIRS     = ("gs", "gd", "gb", "ds", "db", "sb")
+
+RATINGS = {
+    "sky130_fd_pr__nfet_01v8": {"volts": 1.95, "terminals": MOS_TERMINALS, "pairs": MOS_PAIRS},
+    "sky130_fd_pr__pfet_01v8": {"volts": 1.95, "terminals": MOS_TERMINALS, "pairs": MOS_PAIRS},
+}
+
+# Models the check passes over, each with its reason
+UNRATED = {
+    "sky130_fd_pr__cap_mim_m3_1": "the plan's ratings name the 01v8 MOS devices only",
+}
+
 
 # ------------------------------------------------------------------------------
 # Adapter
@@ -150,6 +168,8 @@ class Sky130Kit:
     switch_ohm_um      = SWITCH_OHM_UM
     min_width          = MIN_WIDTH
     gate_farad_per_um2 = GATE_FARAD_PER_UM2
+    ratings            = RATINGS
+    unrated            = UNRATED
     drive_rail         = "VDD"      # PMOS gates turn off at VDD
 
     def mim_farad(self, w, l):

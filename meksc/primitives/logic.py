@@ -37,6 +37,14 @@ def Gate(build: GateBuild) -> h.Module:
         module.add(nmos(d=drain, g=node, s=source, b=module.VSS), name=f"mn{index}")
         drain = source
 
+    # A stack node floats while both its devices are off, and a gate edge
+    # then lifts it past VDD. Its load cuts that step.
+    if params.stack and params.inputs > 1:
+        load = kit.nmos(w=params.stack, l=params.stack)
+        for index in range(params.inputs - 1):
+            stack = module.get(f"stack{index}")
+            module.add(load(d=module.VSS, g=stack, s=module.VSS, b=module.VSS), name=f"mload{index}")
+
     return module
 
 

@@ -85,6 +85,7 @@ class GateParams:
     wn:     float = 0.42        # um
     wp:     float = 0.84        # um
     length: float = 0.15        # um
+    stack:  float = 0.0         # um, side of an NMOS load on each stack node, 0 for none
 
     @property
     def ports(self):
@@ -92,11 +93,13 @@ class GateParams:
         return (*names, "Y", "VDD", "VSS")
 
 
-def gate(inputs, wn, wp, length=0.15):
+def gate(inputs, wn, wp, length=0.15, stack=0.0):
     """Gate parameters with a name made from the kind and sizes."""
     kind = "inverter" if inputs == 1 else f"nand{inputs}"
-    size = "_".join(f"{value:g}".replace(".", "p") for value in (wn, wp, length))
-    return GateParams(name=f"meksc_{kind}_{size}", inputs=inputs, wn=wn, wp=wp, length=length)
+    sizes = (wn, wp, length) + ((stack,) if stack else ())
+    size = "_".join(f"{value:g}".replace(".", "p") for value in sizes)
+    return GateParams(name=f"meksc_{kind}_{size}", inputs=inputs, wn=wn, wp=wp, length=length,
+                      stack=stack)
 
 
 # ------------------------------------------------------------------------------
@@ -104,18 +107,39 @@ def gate(inputs, wn, wp, length=0.15):
 # ------------------------------------------------------------------------------
 
 @dataclass(frozen=True)
+class DelayStageParams:
+    """Inverter whose one output edge is slowed by a current-limiting device
+    with a static gate, with MOS load capacitors on its output."""
+
+    name:     str   = "meksc_delay_fall"
+    slow:     str   = "fall"        # the output edge that is slowed
+    width:    float = 0.42          # um, switching devices and the limiter
+    limiter:  float = 5.0           # um, channel length of the limiter
+    load:     float = 0.7           # um, side of each load capacitor
+    length:   float = 0.15          # um, switching devices
+
+    ports = ("A", "Y", "VDD", "VSS")
+
+    def __post_init__(self):
+        if self.slow not in ("fall", "rise"):
+            raise ValueError(f"{self.name}: slow must be fall or rise, got {self.slow!r}")
+
+
+@dataclass(frozen=True)
 class PhaseGeneratorParams:
     """Cross-coupled NANDs, a delay chain in each feedback path, tapered drivers."""
 
-    name:          str   = "meksc_phase_generator"
-    logic_wn:      float = 0.42                 # um, input buffer and NANDs
-    logic_wp:      float = 0.84
-    delay_stages:  int   = 8                    # inverters in each feedback chain
-    delay_wn:      float = 0.42
-    delay_wp:      float = 0.42
-    delay_length:  float = 1.0                  # um, long channel for a slow stage
-    driver_wn:     tuple = (0.84, 3.0)          # um, tapered driver stages after the first
-    driver_wp:     tuple = (1.68, 6.0)
+    name:           str   = "meksc_phase_generator"
+    logic_wn:       float = 0.42                 # um, input buffer and NANDs
+    logic_wp:       float = 0.84
+    nand_stack:     float = 0.7                  # um, side of the NMOS load on each NAND stack node
+    delay_stages:   int   = 4                    # stages in each feedback chain
+    delay_width:    float = 0.42                 # um
+    limiter_n:      float = 5.0                  # um, limiter of the slow-falling stages
+    limiter_p:      float = 2.0                  # um, limiter of the slow-rising stages
+    delay_load:     float = 0.7                  # um, side of each load capacitor
+    driver_wn:      tuple = (0.84, 3.0)          # um, tapered driver stages after the first
+    driver_wp:      tuple = (1.68, 6.0)
 
     ports = ("CLK", "P1", "P1B", "P2", "P2B", "VDD", "VSS")
 
@@ -124,6 +148,11 @@ class PhaseGeneratorParams:
         if self.delay_stages < 0 or self.delay_stages % 2:
             raise ValueError(f"{self.name}: delay_stages must be even and not negative, "
                              f"got {self.delay_stages}")
+
+    def delay_stage(self, slow):
+        limiter = self.limiter_n if slow == "fall" else self.limiter_p
+        return DelayStageParams(name=f"meksc_delay_{slow}", slow=slow, width=self.delay_width,
+                                limiter=limiter, load=self.delay_load)
 
 
 # ------------------------------------------------------------------------------

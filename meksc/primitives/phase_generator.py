@@ -6,6 +6,7 @@
 import hdl21 as h
 
 from .cell import build_params, named_module, ported_module
+from .delay_stage import delay_stage
 from .logic import gate_module
 from .params import PhaseGeneratorParams, gate
 
@@ -24,8 +25,8 @@ def PhaseGenerator(build: PhaseGeneratorBuild) -> h.Module:
     supply = dict(VDD=module.VDD, VSS=module.VSS)
 
     logic    = gate_module(gate(1, params.logic_wn, params.logic_wp), kit)
-    nand     = gate_module(gate(2, params.logic_wn, params.logic_wp), kit)
-    delay    = gate_module(gate(1, params.delay_wn, params.delay_wp, params.delay_length), kit)
+    nand     = gate_module(gate(2, params.logic_wn, params.logic_wp, stack=params.nand_stack), kit)
+    slow     = {edge: delay_stage(params.delay_stage(edge), kit) for edge in ("fall", "rise")}
     drivers  = [gate_module(gate(1, wn, wp), kit) for wn, wp in zip(params.driver_wn, params.driver_wp)]
 
     def node(name):
@@ -37,19 +38,25 @@ def PhaseGenerator(build: PhaseGeneratorBuild) -> h.Module:
     module.add(logic(A=module.CLK, Y=clock_bar, **supply), name="buffer0")
     module.add(logic(A=clock_bar, Y=clock, **supply), name="buffer1")
 
-    # Cross-coupled NANDs, each fed back through the other's delay chain
+    # Cross-coupled NANDs, each fed back through the other's delay chain. A
+    # phase turns on when the other NAND's output has been high for the
+    # chain's delay, so only the rising edge at the chain's end is slowed.
     def chain(source, prefix):
         for stage in range(params.delay_stages):
             target = node(f"{prefix}_node{stage}")
-            module.add(delay(A=source, Y=target, **supply), name=f"{prefix}_stage{stage}")
+            cell = slow["fall" if stage % 2 == 0 else "rise"]
+            module.add(cell(A=source, Y=target, **supply), name=f"{prefix}_stage{stage}")
             source = target
         return source
 
     first, second = node("first"), node("second")
     first_late  = chain(first, "delay1")
     second_late = chain(second, "delay2")
-    module.add(nand(A=clock, B=second_late, Y=first, **supply), name="nand1")
-    module.add(nand(A=clock_bar, B=first_late, Y=second, **supply), name="nand2")
+    # The late input sits next to the output. With the clock there instead,
+    # the stack node floats when the clock falls and the late input then
+    # pulls it to -0.4 V through the lower gate.
+    module.add(nand(A=second_late, B=clock, Y=first, **supply), name="nand1")
+    module.add(nand(A=first_late, B=clock_bar, Y=second, **supply), name="nand2")
 
     # Tapered drivers, three inversions to P and two to its complement
     def drive(source, true, complement, prefix):

@@ -4,14 +4,18 @@
 * ------------------------------------------------------------------------------
 
 * The output follows the code as 1.45 V + 10 mV per step, with IIN three
-* times the load and IDD at 2 uA.
+* times the load and IDD at 2 uA. One device of the stand-in cell holds
+* 1.0 V across its drain and source for the device voltage check.
 
 .param vlogic = 1.8
-.csparam code_value = {code}
-.csparam load_amps  = {load}
+.param stress = 1.0
+.csparam code_value  = {code}
+.csparam load_amps   = {load}
+.csparam write_nodes = {nodes}
 
-vtie    tie     0    0
-rtie    tie     0    1k
+vdrain  drain   0    {stress}
+vgate   gate    0    0
+xdut    drain gate 0  stub_pump
 
 .control
 op
@@ -27,6 +31,9 @@ echo "point_idd = $&point_idd"
 echo "point_ripple = $&point_ripple"
 echo "point_blocks = $&point_blocks"
 echo "point_time = $&point_time"
+if write_nodes > 0
+  write nodes.raw
+end
 .endc
 
 .end

@@ -7,8 +7,9 @@
 .csparam code_value = {code}
 .csparam load_amps  = {load}
 
-vtie    tie     0    0
-rtie    tie     0    1k
+vdrain  drain   0    1.0
+vgate   gate    0    0
+xdut    drain gate 0  stub_pump
 
 .control
 op

@@ -1,0 +1,11 @@
+* ------------------------------------------------------------------------------
+* tests/cases/voltage_cells_reversed.spice
+* voltage_cells.spice with its devices in the reverse order.
+* ------------------------------------------------------------------------------
+
+.subckt voltage_pair HIGH LOW VSS
+xc1 HIGH mid sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xm2 LOW mid VSS VSS
++ sky130_fd_pr__pfet_01v8 w=1 l=0.15
+xm1 HIGH LOW VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+.ends voltage_pair

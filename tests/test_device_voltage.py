@@ -1,0 +1,290 @@
+# ------------------------------------------------------------------------------
+# tests.test_device_voltage
+# Device voltage check on small cases and on the converter.
+# ------------------------------------------------------------------------------
+
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from meksc.checks.voltage import VoltageError, check_run, parse_deck, read_deck, read_raw
+from meksc.kits import get_kit
+
+from figures import run_deck
+
+ROOT     = Path(__file__).resolve().parent.parent
+CASES    = ROOT / "tests" / "cases"
+SPICE    = ROOT / "build" / "sky130" / "spice"
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+MODELS   = os.path.join(PDK_ROOT, "sky130A", "libs.tech", "combined", "sky130.lib.spice")
+HAND     = ROOT / "benches" / "hand" / "device_voltage.sp"
+
+KIT      = get_kit("sky130")
+NFET     = "sky130_fd_pr__nfet_01v8"
+PFET     = "sky130_fd_pr__pfet_01v8"
+MIM      = "sky130_fd_pr__cap_mim_m3_1"
+RATING   = 1.95                         # V, both 01v8 MOS devices
+
+DECK     = CASES / "voltage_deck.sp"
+CELLS    = CASES / "voltage_cells.spice"
+REVERSED = CASES / "voltage_cells_reversed.spice"
+UNDER    = CASES / "voltage_under.raw.txt"
+OVER     = CASES / "voltage_over.raw.txt"
+
+
+# ------------------------------------------------------------------------------
+# Kit tables
+# ------------------------------------------------------------------------------
+
+def test_kit_rates_the_01v8_devices():
+    assert {model: rating["volts"] for model, rating in KIT.ratings.items()} == {NFET: RATING, PFET: RATING}
+    for rating in KIT.ratings.values():
+        assert rating["terminals"] == ("d", "g", "s", "b")
+        assert sorted(rating["pairs"]) == sorted(("gs", "gd", "gb", "ds", "db", "sb"))
+    assert list(KIT.unrated) == [MIM]
+    assert "01v8 MOS devices only" in KIT.unrated[MIM]
+
+
+# ------------------------------------------------------------------------------
+# Limit
+# ------------------------------------------------------------------------------
+
+def test_just_under_the_rating_passes():
+    result = check_run(DECK, CELLS, UNDER, KIT)
+    assert result.passed
+    assert (result.worst.device, result.worst.pair) == ("xdut.xm1", "ds")
+    assert result.worst.volts == pytest.approx(1.949)
+    assert result.worst.time == pytest.approx(1e-6)
+    assert result.checked == 3
+    assert result.unrated == {MIM: 1}
+
+
+def test_just_past_the_rating_fails():
+    result = check_run(DECK, CELLS, OVER, KIT)
+    assert not result.passed
+    assert [stress.device for stress in result.over] == ["xdut.xm1"]
+    assert result.worst.volts == pytest.approx(1.951)
+
+
+def test_exactly_at_the_rating_passes(tmp_path):
+    raw = tmp_path / "voltages.raw"
+    raw.write_text(UNDER.read_text().replace("\t1.949000000000000e+00", "\t1.950000000000000e+00"))
+    result = check_run(DECK, CELLS, raw, KIT)
+    assert result.worst.volts == RATING
+    assert result.passed
+
+
+# The stress of the over case sits at 1 us
+def test_start_after_the_stress_passes():
+    assert check_run(DECK, CELLS, OVER, KIT, start=1.5e-6).passed
+    assert not check_run(DECK, CELLS, OVER, KIT, start=1.0e-6).passed
+
+
+def test_start_past_the_last_point_fails():
+    with pytest.raises(VoltageError, match="ends before"):
+        check_run(DECK, CELLS, OVER, KIT, start=3e-6)
+
+
+@pytest.mark.parametrize("raw", [UNDER, OVER], ids=["under", "over"])
+def test_worst_is_the_same_in_both_orders(raw):
+    forward, backward = check_run(DECK, CELLS, raw, KIT), check_run(DECK, REVERSED, raw, KIT)
+    assert forward.worst == backward.worst
+    assert forward.worst.device == "xdut.xm1"
+    assert forward.over == backward.over
+    assert forward.stresses == backward.stresses
+
+    # xm2 sees the mid node on its gate, less than xm1
+    lesser = forward.stresses["xdut.xm2"]
+    assert (lesser.pair, lesser.volts) == ("gs", pytest.approx(1.2))
+
+
+def test_deck_reader_keeps_only_top_level_x_lines():
+    instances = read_deck(DECK)
+    assert [instance.name for instance in instances] == ["xdut", "xguard"]
+    assert instances[0].nets == ("high", "low", "0") and instances[0].model == "voltage_pair"
+    assert instances[1].params == {"w": "1", "l": "0.15"}
+
+
+# ------------------------------------------------------------------------------
+# Both raw formats from ngspice
+# ------------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def written(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("voltage_binary")
+    shutil.copy(CASES / "voltage_binary.sp", folder)
+    result = subprocess.run(["ngspice", "-b", "voltage_binary.sp"], cwd=folder, capture_output=True,
+                            text=True, timeout=60)
+    assert result.returncode == 0, result.stderr[-400:]
+    return folder
+
+
+def test_binary_and_ascii_raw_agree(written):
+    binary = check_run(CASES / "voltage_binary.sp", CELLS, written / "voltage_binary.raw", KIT)
+    text = check_run(CASES / "voltage_binary.sp", CELLS, written / "voltage_ascii.raw", KIT)
+    assert (written / "voltage_binary.raw").read_bytes().count(b"Binary:\n") == 1
+
+    assert binary.passed and binary.checked == 2
+    assert (binary.worst.device, binary.worst.pair) == ("xdut.xm1", "ds")
+    assert binary.worst.volts == pytest.approx(1.9)
+    assert binary.worst.time == pytest.approx(1e-6, rel=1e-3)
+    assert binary.stresses["xdut.xm2"].volts == pytest.approx(0.95)
+
+    assert binary.stresses.keys() == text.stresses.keys()
+    for path, stress in binary.stresses.items():
+        assert text.stresses[path].volts == pytest.approx(stress.volts, abs=1e-12)
+
+
+@pytest.mark.parametrize("damage", ["cut", "extra"])
+def test_damaged_binary_raw_fails(written, tmp_path, damage):
+    data = (written / "voltage_binary.raw").read_bytes()
+    data = data[:-8] if damage == "cut" else data + b"\x00" * 8
+    raw = tmp_path / "voltages.raw"
+    raw.write_bytes(data)
+    with pytest.raises(VoltageError, match="binary data"):
+        read_raw(raw)
+
+
+# ------------------------------------------------------------------------------
+# Inputs that cannot be read
+# ------------------------------------------------------------------------------
+
+def test_missing_raw_fails(tmp_path):
+    with pytest.raises(VoltageError, match="no such file"):
+        check_run(DECK, CELLS, tmp_path / "voltages.raw", KIT)
+
+
+def test_garbled_raw_fails():
+    with pytest.raises(VoltageError, match="not a number"):
+        check_run(DECK, CELLS, CASES / "voltage_garbled.raw.txt", KIT)
+
+
+def test_missing_vector_fails():
+    with pytest.raises(VoltageError, match="no vector for 1 device nets.*xdut.mid"):
+        check_run(DECK, CELLS, CASES / "voltage_missing.raw.txt", KIT)
+
+
+def test_unknown_model_fails():
+    with pytest.raises(VoltageError, match="no rating in kit sky130 for sky130_fd_pr__nfet_g5v0d10v5"):
+        check_run(DECK, CASES / "voltage_unknown_cells.spice", UNDER, KIT)
+
+
+def test_garbled_x_line_fails():
+    with pytest.raises(VoltageError, match="after the parameters"):
+        check_run(CASES / "voltage_garbled_deck.sp", CELLS, UNDER, KIT)
+
+
+@pytest.mark.parametrize("line", ["x1", "xdut high 'low 0 voltage_pair", "xdut high low 0 voltage_pair w="])
+def test_unreadable_x_lines_fail(line):
+    with pytest.raises(VoltageError):
+        parse_deck(f"title\n{line}\n.end\n")
+
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
+def _folder(tmp_path, raw):
+    shutil.copy(DECK, tmp_path / "run.sp")
+    shutil.copy(CELLS, tmp_path / "cells.spice")
+    if raw is not None:
+        shutil.copy(raw, tmp_path / "voltages.raw")
+    return tmp_path
+
+
+def _command(arguments, folder=None):
+    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
+    if folder is not None:
+        environment["SIGNOFF_DIR"] = str(folder)
+    return subprocess.run([sys.executable, "-m", "meksc.checks.voltage", *arguments], cwd=ROOT,
+                          env=environment, capture_output=True, text=True, timeout=60)
+
+
+def test_command_passes_and_prints_figures(tmp_path):
+    result = _command([], _folder(tmp_path, UNDER))
+    assert result.returncode == 0, result.stdout
+    lines = result.stdout.splitlines()
+    assert "vdevice_max = 1.949" in lines
+    assert "devices_checked = 3" in lines
+    assert "devices_over = 0" in lines
+    assert any("xdut.xm1" in line and " ds " in line for line in lines)
+
+
+@pytest.mark.parametrize("raw, arguments, status", [
+    (OVER,  [],                  1),
+    (None,  [],                  2),
+    (UNDER, ["--kit", "nokit"],  2),
+], ids=["over", "no_raw", "nokit"])
+def test_command_fails(tmp_path, raw, arguments, status):
+    result = _command(arguments, _folder(tmp_path, raw))
+    assert result.returncode == status, result.stdout
+
+
+def test_command_without_a_folder_fails():
+    result = _command([])
+    assert result.returncode == 2
+    assert "SIGNOFF_DIR" in result.stdout
+
+
+# ------------------------------------------------------------------------------
+# Converter against the hand figure of 3 VIN
+# ------------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def converter(tmp_path_factory):
+    """Check of the unloaded converter at tt, code 0, VOUT preset 10 mV under 3 VIN."""
+    runs = {}
+
+    def run(vin):
+        if vin not in runs:
+            folder = tmp_path_factory.mktemp(f"converter_{round(vin * 1000)}mv")
+            cells = folder / "cells.spice"
+            cells.write_text((SPICE / "meksc_tree_pump.spice").read_text() + "\n"
+                             + (SPICE / "meksc_reservoir.spice").read_text())
+            head = [f".lib {MODELS} tt", ".temp 27", f".param vdd = {vin}",
+                    f".param vout_start = {3 * vin - 0.01:.3f}", ".include cells.spice"]
+            run_deck(head, HAND, folder, 120)
+            runs[vin] = check_run(folder / HAND.name, cells, folder / "device_voltage.raw", KIT)
+        return runs[vin]
+
+    return run
+
+
+@pytest.mark.parametrize("vin, low, high", [(0.72, 2.0, 2.2), (0.6, 1.7, 1.9)])
+def test_output_node_against_hand(converter, vin, low, high):
+    # The reservoir's gate sits on VOUT, its other terminals on ground
+    stress = converter(vin).stresses["xres.xmos0"]
+    assert stress.pair == "gs"
+    assert low < stress.volts < high, f"{stress.volts:.3f} V, hand {3 * vin:.2f} V"
+
+
+@pytest.mark.xfail(strict=True, reason="the n-well W2 of the output switch xs2 rises above VOUT and its "
+                                       "gate dips below ground, so the worst pair is about 2.29 V at "
+                                       "VIN = 0.72 V, over the 2.0 to 2.2 V window around 3 VIN")
+def test_worst_pair_against_hand(converter):
+    worst = converter(0.72).worst
+    assert 2.0 < worst.volts < 2.2, f"{worst.device} {worst.pair} {worst.volts:.3f} V, hand 2.16 V"
+
+
+def test_check_fails_at_0p72(converter):
+    result = converter(0.72)
+    assert not result.passed
+    assert result.worst.volts > RATING
+    assert result.checked > 100
+
+
+@pytest.mark.xfail(strict=True, reason="known miss R5: no bottom-plate clamp, X2 and VOUT reach 3 VIN at VIN = 0.72 V")
+def test_converter_within_rating_at_0p72(converter):
+    assert converter(0.72).passed
+
+
+def test_converter_within_rating_at_0p6(converter):
+    result = converter(0.6)
+    assert result.passed, f"{result.worst.device} {result.worst.pair} {result.worst.volts:.3f} V"
+
+    # The logic swings rail to rail at VDD = 1.8 V
+    assert 1.8 <= result.worst.volts < RATING

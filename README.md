@@ -15,6 +15,8 @@ Two commands set up and check the project from a clean clone.
 
 `make check-rings` runs the ring rule check of `meksc.checks.rings` on the built MiM arrays and guard ring. It fails when a MiM array lacks a complete dummy ring on VSS or a device group lacks a closed guard ring tied to its net.
 
+`make check-trim` runs the trim weight check of `meksc.checks.trim_weight` on the converter netlist. It follows each TRIM bit from its port through the level shifter to the switches it gates, counts the unit MiMs on every plate that those switches connect, and fails unless bit k switches 2^k units on each plate. `make test` runs both checks before pytest.
+
 ## 2 Tools
 
 The project needs the tools below on `PATH`, and the process kits under `PDK_ROOT` (default `/opt/pdk`).
@@ -42,6 +44,9 @@ The benches are plain ngspice decks that `signoff` runs on the converter `meksc_
 | benches/load.sp      | code 15, 10 uA then 30 uA in one transient         | vout_10u, vout_30u, rout_kohm   |
 | benches/phases.sp    | code 8, 20 uA, one cycle after VOUT settles        | gap_ns                          |
 | benches/startup.sp   | all nodes at 0 V, code 0, no load, 50 us           | vout_end, t90_us                |
+| benches/trim.sp      | calibration search at 20 uA, then no load at the code | code, vout_nl, vout_20u, eta_20u_pct, ripple_mv, rout_trim_kohm |
+
+The trim bench is a `command` bench. `python -m meksc.calibrate benches/trim.sp` runs once for each corner and Monte Carlo sample. It writes one ngspice deck for each point from the run's header, the cells and the body benches/trim.sp, and searches TRIM[3:0] by successive approximation, MSB first, for 1.50 V at 20 uA. It ends on whichever of the two codes around 1.50 V lies nearer, and prints a `note:` line when the target lies outside the trim range. Each point starts with VOUT held for five cycles at a level predicted from the hand output resistance of `meksc.blocks.sizing`, scaled to the nearest point already measured. The bench also prints the input currents iin_20u_ua and idd_20u_ua, and at the slow and fast corners the output at code 15 and code 0.
 
 A steady-state point is taken when the mean VOUT of two successive blocks of ten cycles differs by less than 1 mV. A point that needs more than eight blocks prints no figure, and its row fails. `signoff sim signoff/tree_pump_sky130_ci.toml BENCH --corner tt --schematic` runs one bench while designing.
 
