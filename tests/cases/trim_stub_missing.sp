@@ -15,7 +15,7 @@ vgate   gate    0    0
 xdut    drain gate 0  stub_pump
 
 .control
-op
+tran 0.1u 2u
 let point_vout   = 1.45 + 0.01 * code_value
 let point_iin    = 3 * load_amps
 let point_idd    = 2e-6

@@ -12,7 +12,7 @@ vgate   gate    0    0
 xdut    drain gate 0  stub_pump
 
 .control
-op
+tran 0.1u 2u
 echo "trim: VOUT not settled within 8 blocks"
 .endc
 
