@@ -48,15 +48,17 @@ vhold   hold    0    pwl(0 1 1u 1 1.001u 0)
 * ------------------------------------------------------------------------------
 
 * The point is taken when the mean VOUT of two successive blocks of ten
-* cycles differs by less than 1 mV, and fails after eight blocks. Currents
-* and ripple are read over the last block.
+* cycles differs by less than 1 mV, and fails after sixteen blocks. Currents
+* and ripple are read over the last block. A weak pump settles slowly, with
+* halved flying capacitors at ss_cold in about twelve blocks, and must still
+* give a figure that its rows can judge.
 
 .control
 set num_threads = 1
 
 let period  = 200e-9
 let block   = 10 * period
-let limit   = 8
+let limit   = 16
 let stop_at = limit * block + period
 
 let count    = 0

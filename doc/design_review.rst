@@ -23,18 +23,21 @@ check was run on both MiM arrays on 2026-12-22 and passed, with 28 dummy units
 on VSS around the 6 x 6 array and 52 around the 12 x 12 array.
 
 The SKY130 converter ``meksc_tree_pump`` and the reservoir ``meksc_reservoir``
-exist as schematics, with no layout. The load, phases and startup benches of
-the meksc architecture, Section 6.2, run on them at the three CI corners, and
-signoff judges the items ROW/schematic of output_resistance, nonoverlap_gap,
-nonoverlap_gap_mc and starts_from_empty. The trim bench, the calibration
-search, the device voltage check and the trim weight check do not exist yet,
-and nothing of SG13G2 is built. A finding that depends on them names the
-bench or check that will cover it, and that bench or check has not run.
+exist as schematics, with no layout. The load, phases, startup and trim
+benches of the meksc architecture, Section 6.2, run on them at the three CI
+corners, and signoff judges the items ROW/schematic of every binding row
+except area. The trim bench runs the calibration search ``meksc.calibrate``
+once for each corner and Monte Carlo sample. The trim banks take TRIM through
+one static level shifter per bit, and ``make check-trim`` counts the units
+that each bit switches. The device voltage check ``meksc.checks.voltage``
+runs on the startup bench and on the unloaded point of the trim bench.
+Nothing of SG13G2 is built. A finding that depends on SG13G2 names the bench
+or check that will cover it, and that bench or check has not run there.
 
 The converter figures below come from
-``signoff run signoff/tree_pump_sky130_ci.toml -v`` in the project folder on
-2026-12-22, on the schematic netlists, at the commit that added this text.
-Those figures are listed in the table below.
+``signoff run signoff/tree_pump_sky130_ci.toml -v -j 6`` in the project
+folder on 2026-12-22, at commit 21fcb21, on the schematic netlists. The table
+gives the figures of the load, phases and startup benches.
 
 .. list-table::
    :header-rows: 1
@@ -46,22 +49,72 @@ Those figures are listed in the table below.
      - vout_end (V), code 0
      - t90_us, code 0
    * - tt
-     - 9.42
-     - 4.06
+     - 9.44
+     - 4.37
      - 1.798
      - 5.51
    * - ss_cold
-     - 9.92
-     - 4.22
-     - 1.799
-     - 6.22
+     - 10.06
+     - 4.79
+     - 1.798
+     - 6.24
    * - ff_hot
-     - 10.26
-     - 3.81
-     - 1.791
+     - 10.28
+     - 4.76
+     - 1.790
      - 5.31
 
-The three Monte Carlo samples of the gap at tt read 4.09, 4.02 and 4.07 ns.
+The three Monte Carlo samples of the gap at tt read 4.38, 4.18 and 4.30 ns.
+
+The next table gives the figures of the trim bench at the calibrated code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 8 11 11 11 11 12 12 12
+
+   * - Corner
+     - code
+     - vout_nl (V)
+     - vout_20u (V)
+     - eta_20u_pct
+     - ripple_mv
+     - rout_trim_kohm
+     - idd_20u_ua
+     - vdevice_max (V)
+   * - tt
+     - 1
+     - 1.798
+     - 1.502
+     - 73.9
+     - 10.7
+     - 14.79
+     - 2.46
+     - 1.915
+   * - ss_cold
+     - 0
+     - 1.798
+     - 1.512
+     - 75.5
+     - 10.0
+     - 14.31
+     - 2.09
+     - 1.903
+   * - ff_hot
+     - 4
+     - 1.792
+     - 1.504
+     - 63.7
+     - 10.6
+     - 14.40
+     - 6.06
+     - 1.920
+
+At ss_cold code 0 gives 1.512 V, so 1.50 V lies under the trim range there and
+the search ends on code 0 and says so. The three Monte Carlo samples at tt
+each calibrate to code 1, with vout_20u of 1.5021 to 1.5022 V and eta_20u_pct
+of 73.7 to 74.3. Of the 6.06 uA drawn from VDD at ff_hot, 3.0 uA is static
+leakage, read from an operating point of the same deck with the clock held
+low.
 
 1.2 Findings
 ------------
@@ -86,9 +139,11 @@ to R11, with the failing case, its severity, the fix and what covers it.
      - The output resistance row is measured at code 15. The value at the
        calibrated code is printed as the stretch row
        output_resistance_calibrated.
-     - The load bench at code 15 prints rout_kohm, 9.42 to 10.26 kOhm at
-       the three CI corners on the schematic. The trim bench, which prints
-       rout_trim_kohm at the calibrated code, does not exist yet.
+     - The load bench at code 15 prints rout_kohm, 9.44 to 10.28 kOhm at
+       the three CI corners on the schematic. The trim bench prints
+       rout_trim_kohm at the calibrated code, 14.31 to 14.79 kOhm, from
+       vout_nl and vout_20u. It misses the stretch row of 12 kOhm, as this
+       finding expects.
    * - R1
      - A drive rail rectified from X2 follows its loaded peak of 1.60 to
        1.63 V, which leaves SG13G2 HV NMOS switches without overdrive at
@@ -98,7 +153,7 @@ to R11, with the failing case, its severity, the fix and what covers it.
        SG13G2. The wells of S1 and S2 follow the higher terminal.
      - The load bench at ss_cold on the SKY130 schematic, with VHI = VDD
        and the wells of S1 and S2 switched to the higher terminal, reads
-       9.92 kOhm at code 15. The hand figure from the ss_cold switch table
+       10.06 kOhm at code 15. The hand figure from the ss_cold switch table
        and the typical MiM is 8.99 kOhm, and the MiM sits at its high corner
        there, so the bench reads at least 0.9 kOhm above hand. S1's gate drive
        sags as X1 falls under load, which the switch table, taken at 10 mV
@@ -124,7 +179,7 @@ to R11, with the failing case, its severity, the fix and what covers it.
        starts_from_empty requires 1.53 V after 50 us from all nodes at 0 V.
      - The startup bench runs from all nodes at 0 V with VDD and VIN
        rising over 1 us, at code 0 and no load. On the SKY130 schematic
-       vout_end is 1.791 to 1.799 V at the three CI corners, against the
+       vout_end is 1.790 to 1.798 V at the three CI corners, against the
        1.53 V row. SG13G2 is not built.
    * - R4
      - At 1.2 V trim logic on SG13G2 a stage-2 tie PMOS leaks when it should
@@ -133,10 +188,12 @@ to R11, with the failing case, its severity, the fix and what covers it.
      - serious
      - TRIM[3:0] is level-shifted once, statically, to the switch gate
        levels. The stage-2 trim and tie switches are HV with wells on VHI.
-     - Code 15 by the load bench and code 0 by the startup bench ran at
-       every CI corner on the SKY130 schematic, ff_hot included. The SKY130
-       trim switches take TRIM at VDD directly, which is VHI there, so no
-       level shifter is built and the SG13G2 case has not run.
+     - TRIM passes through one static level shifter per bit, built with its
+       VHI rail on VDD, since VHI is VDD on SKY130. The trim bench runs code
+       0 at ff_hot (1.443 V at 20 uA) and code 15 at ss_cold (1.616 V), and
+       the search lands inside the window at every CI corner. The trim
+       figures span 173 mV at 20 uA from code 0 at ff_hot to code 15 at
+       ss_cold. The SG13G2 case has not run.
    * - R5
      - At VIN = 0.72 V with no load, X2, VOUT and the reservoir reach 2.16 V,
        above the 1.95 V rating of the SKY130 01v8 devices.
@@ -144,7 +201,11 @@ to R11, with the failing case, its severity, the fix and what covers it.
      - An output limiter stops the clock near 1.85 V. Until it exists, the
        SKY130 case at 0.72 V stays pending and the datasheet rates SKY130 to
        VIN = 0.65 V. Case 2.2 below shows that a 1.85 V limiter is not enough.
-     - The device voltage check at VIN = 0.72 V. Not written yet.
+     - The device voltage check at VIN = 0.72 V, no load and code 0, in
+       tests/test_device_voltage.py, fails as expected. Its worst pair is
+       2.258 V gb on xdut.xa.xs2, and the reservoir gate reads 2.121 V
+       against 2.16 V from 3 VIN. The test stands as a listed miss until
+       the bottom-plate clamp of case 2.2 exists.
    * - R6
      - With the trim bits reversed, the MSB-first search still lands 3 to
        35 mV low, inside the window, so the fault goes unseen by the trimmed
@@ -153,19 +214,23 @@ to R11, with the failing case, its severity, the fix and what covers it.
      - The trim weight check counts the units that each TRIM bit switches in
        the extracted netlist and expects 2^k. The miss on vout_trimmed is
        listed.
-     - The trim weight check, run against the reversed-weights fault. Not
-       written yet.
+     - ``make check-trim`` traces each TRIM port through its level shifter
+       to the switches it gates and counts the units on each switched
+       plate. The fault trim_weights_reversed fails it on all four bits. On
+       the trim bench the same fault calibrates to codes 0, 0 and 12 with
+       vout_20u of 1.4859, 1.5114 and 1.4908 V at tt, ss_cold and ff_hot,
+       inside the window, which is the listed miss.
    * - R7
      - With the flying capacitance halved, efficiency stays near 69 percent
        and passes.
      - moderate
      - The fault is caught by output_resistance and vout_trimmed, and the
        miss on efficiency is listed.
-     - The fault flying_cap_halved is caught by the schematic item of
-       output_resistance. Its load bench read 20.2 kOhm at tt and 21.0 kOhm
-       at ff_hot, and did not settle at 30 uA at ss_cold. The catch by
-       vout_trimmed and the listed miss on efficiency wait for the trim
-       bench.
+     - The fault flying_cap_halved is caught by output_resistance and by
+       vout_trimmed, where code 15 gives 1.423, 1.350 and 1.386 V at tt,
+       ss_cold and ff_hot. Its efficiency is 70.4 percent at tt and 68.1
+       percent at ss_cold, which pass and are the listed miss. At ff_hot it
+       falls to 57.2 percent, so the efficiency entry catches it there.
    * - R8
      - At about 8 us of simulated time per steady-state point, CI fits 60
        minutes on 2 cores only at about 3.2 s per simulated microsecond, on a
@@ -176,9 +241,10 @@ to R11, with the failing case, its severity, the fix and what covers it.
        cheapest catching row. The step times are kept in doc/runtime.md.
      - The schematic of the SKY130 converter costs about 0.8 s of one
        core per simulated microsecond at default tolerances, and 2.0 to 2.5 s
-       in the load and phases benches, which tighten them. doc/runtime.md
-       keeps the figures with their run. The extracted converter is not
-       built.
+       in the load and phases benches, which tighten them. The trim bench
+       takes 26 to 40 simulated us a corner, at about 1.2 s a microsecond.
+       doc/runtime.md keeps the figures with their run. The extracted
+       converter is not built.
    * - R9
      - On SG13G2 the reservoir needs full-fill density and a ring of full
        dummy units around a 12 x 12 array costs 52 units, which put the total
@@ -198,7 +264,7 @@ to R11, with the failing case, its severity, the fix and what covers it.
        measures t90 against its own final value.
      - The startup bench runs unloaded at code 0 and reads t90_us
        against its own vout_end. On the SKY130 schematic t90 is 5.31 to
-       6.22 us at the three CI corners.
+       6.24 us at the three CI corners.
    * - R11
      - About 1.5 percent bottom-plate parasitic to the li shield and 2.5 uW of
        delay chains and level shifters put SKY130 near 65 to 70 percent
@@ -211,7 +277,67 @@ to R11, with the failing case, its severity, the fix and what covers it.
        extraction of meksc_mim_6x6 in
        ``signoff run signoff/tree_pump_sky130_ci.toml`` on 2026-12-22, the
        unit total from an AC run of its schematic netlist at tt on the same
-       day. The efficiency comparison needs the trim bench. Not run yet.
+       day. tests/test_hand_figures.py compares eta_20u_pct at tt with the
+       loss budget from the measured input currents. In the signoff run of
+       Section 1.1, IIN at tt is 3.02 times the output current, and VDD
+       draws 4.43 uW against 4.0 uW of gate drive and phase generator in
+       the budget. The schematic has no bottom-plate parasitic, so the VIN
+       side stays under its budget.
+
+1.3 Device voltages on the schematic
+------------------------------------
+
+The meksc architecture, Section 3.6, holds every terminal pair of every
+device to its rating in any transient of any bench, 1.95 V for the SKY130
+01v8 devices. ``meksc.checks.voltage`` reads the node voltages that a bench
+writes, flattens the deck's instances over its cells, and takes the largest
+difference over time of each of the six terminal pairs of each MOS device.
+The MiM units are not rated by the plan and are counted as unrated. signoff
+runs it after each startup run, and the trim bench runs it on its unloaded
+point from the end of the preset hold. A device past its rating fails the
+run.
+
+Its first run on the converter failed at VIN = 0.6 V at tt, with 64 devices
+past the rating and 2.167 V across a NAND pull-down. The causes and the
+changes are listed below. Each was seen in runs of
+benches/hand/device_voltage.sp at tt, code 0 and 15, no load, on 2026-12-22,
+in scratch copies with the integration rule and step named in the table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Seen
+     - Cause
+     - Change
+   * - Delay chain nodes 0.2 V past both rails, 2.12 V ds on its PMOS
+     - A long-channel inverter couples half its channel charge into its own
+       output, which its weak devices cannot hold. A chain of stacked short
+       devices did the same in a scratch study deck, which is not kept.
+     - Each stage switches with short devices and slows one edge through a
+       long limiter whose gate sits on a rail, with MOS loads on its output.
+       Four such stages replace the eight long-channel inverters.
+   * - NAND stack node at -0.41 V, then at 2.07 V with the inputs swapped
+     - The node between the pull-downs floats while both are off, and a gate
+       edge then moves it.
+     - The late input sits next to the output, and an NMOS load on the
+       stack node holds it between -0.06 and 1.13 V.
+   * - Bottom plates of C1 at -0.2 V, 2.0 V sb on the trim enable PMOS
+     - The plate floats through the non-overlap gap, and the falling gate of
+       its pull-down drives it under VSS.
+     - A PMOS load to VDD on each bottom plate holds the step to about
+       -0.07 V.
+   * - Logic nodes 0.1 V past the rails only with the trapezoidal rule
+     - Ringing of the integration rule at the small logic nodes at a 5 ns
+       step. Gear at a 0.1 ns step does not show it.
+     - The startup bench and the checked trim point run with xmu = 0.4. The
+       other trim points stay undamped, since damping moved IIN by 1.7
+       percent.
+
+After the changes, gear at a 0.1 ns step reads a worst pair of 1.891 V and the
+damped rule at a 5 ns step 1.915 V, at tt, code 15 and no load. The signoff
+run reads 1.903 to 1.921 V on both benches at the three CI corners. The
+plate loads and the new chain lowered IDD at tt from 2.73 to 2.46 uA.
 
 2 Second review
 ===============
@@ -418,7 +544,7 @@ for the PMOS gates, so every opposing pair is one of four net pairs. At each
 clock edge the bench takes the earliest closing crossing less the latest
 opening crossing, and gap_ns is the least of the two edges. The fault
 delay_chain_removed reads 0.02 to 0.05 ns by this rule at the three CI
-corners, and the design reads 3.81 ns at ff_hot.
+corners, and the design reads 4.76 ns at ff_hot.
 
 2.4 Pending rows
 ----------------
@@ -437,4 +563,5 @@ parts are built and checked. Case 2.3 left the list with the phases bench.
        stage-1 trim and tie switches must be HV there
    * - meksc:study:x2_peak_limiter
      - not built yet, the SKY130 bottom-plate drivers pull up to VIN with no
-       clamp at 0.61 V, and the device voltage check at 0.72 V does not exist
+       clamp at 0.61 V, and the device voltage check at VIN = 0.72 V fails
+       with 2.258 V on xdut.xa.xs2

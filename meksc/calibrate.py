@@ -19,7 +19,7 @@ from .spice import FigureError, RunError, figures, run
 TARGET   = 1.50         # V, output at the calibration load
 LOAD     = 20e-6        # A
 VLOGIC   = 1.8          # V, logic supply of the benches
-TIMEOUT  = 900          # s, one point; the deck's own limit is eight blocks
+TIMEOUT  = 900          # s, one point, against the deck's own limit of sixteen blocks
 SETTLED  = 1.2e-6       # s, end of the preset hold and one cycle after it
 DROP     = 2e-3         # V, unloaded output under 3 VIN at tt
 
@@ -194,7 +194,8 @@ class TrimBench:
 # ------------------------------------------------------------------------------
 
 def trim(bench, process, bits=4, target=TARGET, load=LOAD):
-    """Calibrated code and the trimmed figures, as (name, value) pairs and a note."""
+    """Calibrated code and the trimmed figures as (name, value) pairs, the
+    search's note, and the unloaded point that wrote its node voltages."""
     loaded = {}
 
     def measure(code):
@@ -231,8 +232,8 @@ def trim(bench, process, bits=4, target=TARGET, load=LOAD):
 
 def voltages(bench, point):
     """Device voltage check of a point that wrote its node voltages. The
-    check starts after the preset hold, whose start from an operating point
-    with VOUT forced is not a state of the converter; the startup bench
+    check starts after the preset hold. The start from an operating point
+    with VOUT forced is not a state of the converter, and the startup bench
     checks the start from empty."""
     try:
         result = check_run(point.folder / "run.sp", bench.netlist, point.folder / "nodes.raw",
@@ -251,7 +252,7 @@ def voltages(bench, point):
 def environment(name):
     value = os.environ.get(name)
     if not value:
-        raise CalibrationError(f"{name} is not set; the trim bench runs under signoff")
+        raise CalibrationError(f"{name} is not set, and the trim bench runs only under signoff")
     return value
 
 

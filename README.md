@@ -17,6 +17,8 @@ Two commands set up and check the project from a clean clone.
 
 `make check-trim` runs the trim weight check of `meksc.checks.trim_weight` on the converter netlist. It follows each TRIM bit from its port through the level shifter to the switches it gates, counts the unit MiMs on every plate that those switches connect, and fails unless bit k switches 2^k units on each plate. `make test` runs both checks before pytest.
 
+The device voltage check `meksc.checks.voltage` holds every terminal pair of every MOS device of a bench run to its kit's rating, 1.95 V for the SKY130 01v8 devices. It reads the node voltages that the run wrote, and fails when a device passes its rating or when anything cannot be read. signoff runs it after each run of the startup bench, and the trim bench runs it on its unloaded point.
+
 ## 2 Tools
 
 The project needs the tools below on `PATH`, and the process kits under `PDK_ROOT` (default `/opt/pdk`).
@@ -48,7 +50,7 @@ The benches are plain ngspice decks that `signoff` runs on the converter `meksc_
 
 The trim bench is a `command` bench. `python -m meksc.calibrate benches/trim.sp` runs once for each corner and Monte Carlo sample. It writes one ngspice deck for each point from the run's header, the cells and the body benches/trim.sp, and searches TRIM[3:0] by successive approximation, MSB first, for 1.50 V at 20 uA. It ends on whichever of the two codes around 1.50 V lies nearer, and prints a `note:` line when the target lies outside the trim range. Each point starts with VOUT held for five cycles at a level predicted from the hand output resistance of `meksc.blocks.sizing`, scaled to the nearest point already measured. The bench also prints the input currents iin_20u_ua and idd_20u_ua, and at the slow and fast corners the output at code 15 and code 0.
 
-A steady-state point is taken when the mean VOUT of two successive blocks of ten cycles differs by less than 1 mV. A point that needs more than eight blocks prints no figure, and its row fails. `signoff sim signoff/tree_pump_sky130_ci.toml BENCH --corner tt --schematic` runs one bench while designing.
+A steady-state point is taken when the mean VOUT of two successive blocks of ten cycles differs by less than 1 mV. A point that needs more than eight blocks, or sixteen in the trim bench, prints no figure, and its row fails. `signoff sim signoff/tree_pump_sky130_ci.toml BENCH --corner tt --schematic` runs one bench while designing.
 
 The decks under benches/hand/ are not sign-off benches. The tests in tests/test_hand_figures.py run them in ngspice to compare bench figures with hand calculations.
 

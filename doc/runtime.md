@@ -82,3 +82,22 @@ The startup bench runs at ngspice's default tolerances with a 5 ns step, so its 
 | whole of .ci/run              |      533 |
 
 The faults check runs the whole spec once on a clean copy with one core, then each fault's row on its patched copy. The pytest time includes one run each of the load and phases benches at tt for the hand comparisons.
+
+## 7 Trim bench and device voltage check
+
+The trim bench and the new startup run were timed in `taskset -c 2-7 signoff run signoff/tree_pump_sky130_ci.toml -v -j 6` in the project folder on 2026-12-22, at commit 21fcb21, with one core for each run. The trim bench runs ngspice once for each point, with default tolerances and a 5 ns step. The simulated time counts the blocks of 2 us that each point printed, the 1 us preset hold included. The wall time of a corner is that of the command, which adds the search and the device voltage check to the ngspice runs.
+
+The table gives the trim bench at each CI corner and Monte Carlo sample.
+
+| Corner      | Points | Simulated (us) | ngspice (s) | Command (s) | s per simulated us |
+|-------------|-------:|---------------:|------------:|------------:|-------------------:|
+| tt          |      6 |             26 |          33 |          35 |               1.27 |
+| ss_cold     |      7 |             40 |          48 |          50 |               1.20 |
+| ff_hot      |      6 |             38 |          42 |          51 |               1.11 |
+| tt sample 1 |      6 |             26 |          36 |          37 |               1.38 |
+| tt sample 2 |      6 |             26 |          37 |          39 |               1.42 |
+| tt sample 3 |      6 |             26 |          33 |          34 |               1.27 |
+
+A point costs about 1.5 to 2 s of ngspice more than its simulated time at the startup bench's rate, for reading the kit's models and finding the operating point. Each point starts from a VOUT predicted from the hand output resistance and holds it for 1 us, and most points settled in two or three blocks.
+
+The startup bench now writes every node voltage and runs with xmu = 0.4. Its ngspice run took 45, 46 and 40 s at tt, ss_cold and ff_hot, against 40.5 to 42.9 s at commit 50d8710, and the device voltage check after it took 2 s at each corner. The raw file of a startup run is about 150 MB, and the check deletes it after a pass.
