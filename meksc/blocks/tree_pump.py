@@ -26,14 +26,14 @@ from .sizing import SwitchSizes, switch_sizes
 class TreePumpParams:
     """Converter meksc_tree_pump. Switch sizes are derived unless given."""
 
-    name:      str                   = "meksc_tree_pump"
-    frequency: float                 = 5e6      # Hz, pump clock
-    excess:    float                 = 0.02     # switch part over the slow part, sizing corner
-    plate_load: float                = 1.8      # um, side of the PMOS load on each bottom plate
-    capacitor: FlyingCapParams       = field(default_factory=FlyingCapParams)
-    phases:    PhaseGeneratorParams  = field(default_factory=PhaseGeneratorParams)
-    shifter:   LevelShifterParams    = field(default_factory=LevelShifterParams)
-    sizes:     Optional[SwitchSizes] = None
+    name:       str                   = "meksc_tree_pump"
+    frequency:  float                 = 5e6      # Hz, pump clock
+    excess:     float                 = 0.02     # switch part over the slow part, sizing corner
+    plate_load: float                 = 1.8      # um, side of the PMOS load on each bottom plate
+    capacitor:  FlyingCapParams       = field(default_factory=FlyingCapParams)
+    phases:     PhaseGeneratorParams  = field(default_factory=PhaseGeneratorParams)
+    shifter:    LevelShifterParams    = field(default_factory=LevelShifterParams)
+    sizes:      Optional[SwitchSizes] = None
 
     # TRIM is a bus, netlisted MSB first as TRIM_3 to TRIM_0
     ports = ("VIN", "VOUT", "VDD", "VSS", "CLK", "TRIM")
@@ -152,10 +152,10 @@ def TreePump(build: TreePumpBuild) -> h.Module:
 
     # TRIM is shifted once, statically, to the gate level of the trim switches.
     # VHI is VDD on a kit whose drive rail is VDD.
-    rail   = module.VDD
-    enable = module.add(h.Signal(width=bits), name="EN")
+    rail       = module.VDD
+    enable     = module.add(h.Signal(width=bits), name="EN")
     enable_bar = module.add(h.Signal(width=bits), name="ENB")
-    shifter = level_shifter(params.shifter, kit)
+    shifter    = level_shifter(params.shifter, kit)
     for bit in range(bits):
         module.add(shifter(IN=module.TRIM[bit], OUT=enable[bit], OUTB=enable_bar[bit], VDD=module.VDD,
                            VHI=rail, VSS=module.VSS), name=f"shift{bit}")

@@ -101,3 +101,19 @@ The table gives the trim bench at each CI corner and Monte Carlo sample.
 A point costs about 1.5 to 2 s of ngspice more than its simulated time at the startup bench's rate, for reading the kit's models and finding the operating point. Each point starts from a VOUT predicted from the hand output resistance and holds it for 1 us, and most points settled in two or three blocks.
 
 The startup bench now writes every node voltage and runs with xmu = 0.4. Its ngspice run took 45, 46 and 40 s at tt, ss_cold and ff_hot, against 40.5 to 42.9 s at commit 50d8710, and the device voltage check after it took 2 s at each corner. The raw file of a startup run is about 150 MB, and the check deletes it after a pass.
+
+## 8 CI of commit 9142247 on two cores
+
+`git clone . /tmp/ci-check && cd /tmp/ci-check && HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` took 995 s and ended in SIGNOFF OPEN with exit 0, on 2026-12-22. A sign-off ran at the same time on the other six cores of the machine. The table lists the times that the run printed.
+
+| Step                                      | Time (s) |
+|-------------------------------------------|---------:|
+| pytest, 370 tests and 2 listed misses     |      134 |
+| sign-off drc                              |       58 |
+| sign-off lvs                              |       50 |
+| sign-off pex                              |       50 |
+| sign-off spec, 18 bench runs              |      396 |
+| sign-off faults, 9 faults                 |      427 |
+| whole of .ci/run                          |      995 |
+
+Against commit 50d8710, the spec check grew by the six trim runs and the faults check by the trim rows of the clean copy and the three new fault entries. The run stays within a third of the 60 minutes of the plan.
