@@ -1,6 +1,6 @@
 # ------------------------------------------------------------------------------
 # tests.test_trim_weight
-# Trim weight check on hand and generated netlists.
+# Trim weight check on case and generated netlists.
 # ------------------------------------------------------------------------------
 
 import os
@@ -18,7 +18,7 @@ from meksc.primitives.params import TrimBankParams
 ROOT  = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases")
 UNIT  = TrimBankParams().unit
-HAND  = "tw_pump"
+SMALL  = "tw_pump"
 PUMP  = "meksc_tree_pump"
 PATHS = ("pdk", "fallback")
 
@@ -45,25 +45,25 @@ def edited(source, path, change):
 
 
 # ------------------------------------------------------------------------------
-# Hand netlists
+# Case netlists
 # ------------------------------------------------------------------------------
 
 def test_good_bank_passes():
-    bits = judge(case("good"), HAND)
+    bits = judge(case("good"), SMALL)
     assert failures(bits) == {}
     assert units(bits) == {"TRIM_0": [1, 1], "TRIM_1": [2, 2], "TRIM_2": [4, 4], "TRIM_3": [8, 8]}
     assert sorted(bits[3].plates) == ["xc1.P3", "xc2.P3"]
 
 
 def test_reversed_bits_fail_and_are_named():
-    found = failures(judge(case("reversed"), HAND))
+    found = failures(judge(case("reversed"), SMALL))
     assert sorted(found) == ["TRIM_0", "TRIM_1", "TRIM_2", "TRIM_3"]
     assert found["TRIM_0"] == ["wrong trim weight, 8 units on 2 of 2 plates, expected 1 (the weight of TRIM_3)"]
     assert found["TRIM_3"] == ["wrong trim weight, 1 unit on 2 of 2 plates, expected 8 (the weight of TRIM_0)"]
 
 
 def test_missing_unit_fails():
-    bits = judge(case("missing_unit"), HAND)
+    bits = judge(case("missing_unit"), SMALL)
     assert failures(bits) == {"TRIM_0": ["wrong trim weight, 0 units on 1 of 2 plates, expected 1"]}
     assert bits[0].plates == {"xc1.P0": 1, "xc2.P0": 0}
 
@@ -71,31 +71,31 @@ def test_missing_unit_fails():
 # The short plate is the first one found in one case and the last in the other
 @pytest.mark.parametrize("order", ["first", "last"])
 def test_short_plate_fails_in_either_order(order):
-    assert failures(judge(case(f"short_{order}"), HAND)) == {
+    assert failures(judge(case(f"short_{order}"), SMALL)) == {
         "TRIM_2": ["wrong trim weight, 3 units on 1 of 2 plates, expected 4"]}
 
 
 # Bit 0 or bit 3 switches one plate fewer than the other bits
 @pytest.mark.parametrize("order, port", [("first", "TRIM_0"), ("last", "TRIM_3")])
 def test_lost_plate_fails_in_either_order(order, port):
-    assert failures(judge(case(f"plate_lost_{order}"), HAND)) == {port: ["trim weight on 1 plate, expected 2"]}
+    assert failures(judge(case(f"plate_lost_{order}"), SMALL)) == {port: ["trim weight on 1 plate, expected 2"]}
 
 
 def test_two_half_units_count_as_one():
-    bits = judge(case("half_units"), HAND)
+    bits = judge(case("half_units"), SMALL)
     assert failures(bits) == {}
     assert bits[0].plates["xc1.P0"] == pytest.approx(1)
 
 
 def test_unit_of_one_and_a_half_areas_is_garbled():
-    assert failures(judge(case("wide_unit"), HAND)) == {
+    assert failures(judge(case("wide_unit"), SMALL)) == {
         "TRIM_1": ["trim weight garbled, xc1.P1 holds 2.500 units, not a whole number"]}
 
 
 # One unit counts as `ratio` units, bit 3 as 8 ratio
 @pytest.mark.parametrize("ratio, passes", [(1.019, True), (1.021, False), (0.981, True), (0.979, False)])
 def test_whole_count_limit(ratio, passes):
-    found = failures(judge(case("good"), HAND, unit=UNIT / ratio ** 0.5))
+    found = failures(judge(case("good"), SMALL, unit=UNIT / ratio ** 0.5))
     if passes:
         assert found == {}
     else:
@@ -109,7 +109,7 @@ def test_plate_counts_tied_names_every_bit(tmp_path):
                     for bit in (0, 1))
     path = edited(case("good"), tmp_path / "tied.spice",
                   lambda text: text.replace(".ends tw_bank_a", f"{extra}.ends tw_bank_a"))
-    assert failures(judge(path, HAND)) == {
+    assert failures(judge(path, SMALL)) == {
         "TRIM_0": ["trim weight on 1 plate, bits unequal"],
         "TRIM_1": ["trim weight on 1 plate, bits unequal"],
         "TRIM_2": ["trim weight on 2 plates, bits unequal"],
@@ -119,13 +119,13 @@ def test_plate_counts_tied_names_every_bit(tmp_path):
 def test_bit_without_shifter_has_no_plates(tmp_path):
     path = edited(case("good"), tmp_path / "unshifted.spice",
                   lambda text: re.sub(r"^xshift2 .*\n", "", text, flags=re.MULTILINE))
-    assert failures(judge(path, HAND)) == {"TRIM_2": ["no trim weight, no switched plate found"]}
+    assert failures(judge(path, SMALL)) == {"TRIM_2": ["no trim weight, no switched plate found"]}
 
 
 def test_joined_control_nets_fail_both_bits(tmp_path):
     path = edited(case("good"), tmp_path / "joined.spice",
                   lambda text: re.sub(r"^(xshift1\s+TRIM_1\s+)EN_1", r"\1EN_0", text, flags=re.MULTILINE))
-    assert failures(judge(path, HAND)) == {
+    assert failures(judge(path, SMALL)) == {
         "TRIM_0": ["trim weight shared, control nets joined to TRIM_1"],
         "TRIM_1": ["trim weight shared, control nets joined to TRIM_0",
                    "no trim weight, no switched plate found"]}
@@ -133,7 +133,7 @@ def test_joined_control_nets_fail_both_bits(tmp_path):
 
 @pytest.mark.parametrize("plates, passes", [(2, True), (1, False), (3, False)])
 def test_plates_asked_for(plates, passes):
-    found = failures(judge(case("good"), HAND, plates=plates))
+    found = failures(judge(case("good"), SMALL, plates=plates))
     assert (found == {}) == passes
     if not passes:
         assert found["TRIM_2"] == [f"trim weight on 2 plates, expected {plates}"]
@@ -145,12 +145,12 @@ def test_plates_asked_for(plates, passes):
 
 def test_garbled_netlist_raises():
     with pytest.raises(TrimWeightError, match="garbled netlist .*bad parameter 'l='"):
-        judge(case("garbled"), HAND)
+        judge(case("garbled"), SMALL)
 
 
 def test_missing_netlist_raises(tmp_path):
     with pytest.raises(TrimWeightError, match="no such file"):
-        judge(str(tmp_path / "absent.spice"), HAND)
+        judge(str(tmp_path / "absent.spice"), SMALL)
 
 
 def test_missing_cell_raises():
@@ -166,20 +166,20 @@ def test_cell_without_trim_ports_raises():
 def test_gap_in_trim_ports_raises(tmp_path):
     path = edited(case("good"), tmp_path / "gap.spice", lambda text: text.replace("TRIM_1", "TRIM_4"))
     with pytest.raises(TrimWeightError, match="lacks TRIM_1 among"):
-        judge(path, HAND)
+        judge(path, SMALL)
 
 
 def test_missing_supply_port_raises(tmp_path):
     path = edited(case("good"), tmp_path / "supply.spice",
-                  lambda text: text.replace(f".subckt {HAND} VIN VOUT VDD", f".subckt {HAND} VIN VOUT VDDA"))
+                  lambda text: text.replace(f".subckt {SMALL} VIN VOUT VDD", f".subckt {SMALL} VIN VOUT VDDA"))
     with pytest.raises(TrimWeightError, match="has no VDD port"):
-        judge(path, HAND)
+        judge(path, SMALL)
 
 
 @pytest.mark.parametrize("options", [dict(unit=0.0), dict(plates=0)])
 def test_bad_option_raises(options):
     with pytest.raises(TrimWeightError):
-        judge(case("good"), HAND, **options)
+        judge(case("good"), SMALL, **options)
 
 
 # ------------------------------------------------------------------------------
@@ -245,7 +245,7 @@ def run(*args):
 
 
 def test_cli_pass():
-    result = run(case("good"), HAND)
+    result = run(case("good"), SMALL)
     assert result.returncode == 0
     lines = result.stdout.splitlines()
     assert lines[0] == "trim_weight: TRIM_0 pass, 2 plates of 1 unit [xc1.P0 1, xc2.P0 1]"
@@ -257,19 +257,19 @@ def test_cli_pass():
 
 
 def test_cli_fail_names_bits():
-    result = run(case("reversed"), HAND)
+    result = run(case("reversed"), SMALL)
     assert result.returncode == 1
     assert result.stdout.count("wrong trim weight") == 4
     assert result.stdout.splitlines()[-1] == "trim_weight: tw_pump fail, trim weight of TRIM_0, TRIM_1, TRIM_2, TRIM_3"
 
 
 def test_cli_unit_option():
-    result = run(case("good"), HAND, "--unit", f"{UNIT / 1.021 ** 0.5:.6f}")
+    result = run(case("good"), SMALL, "--unit", f"{UNIT / 1.021 ** 0.5:.6f}")
     assert result.returncode == 1
     assert [line.split(",")[1] for line in result.stdout.splitlines()[:4]] == [" trim weight garbled"] * 4
 
 
-@pytest.mark.parametrize("name, cell", [("absent", HAND), ("garbled", HAND), ("good", "nocell"),
+@pytest.mark.parametrize("name, cell", [("absent", SMALL), ("garbled", SMALL), ("good", "nocell"),
                                         ("good", "tw_shifter")])
 def test_cli_unusable_input_exits_2(name, cell):
     result = run(case(name), cell)

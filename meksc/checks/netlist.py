@@ -58,10 +58,13 @@ def number(text):
     return float(match.group(1)) * SCALES[suffix]
 
 
-def _logical_lines(text, source):
-    """Join continuation lines, drop comments and blank lines."""
+def logical_lines(text, source, title=False):
+    """Join continuation lines, drop comments and blank lines, and the first
+    line when it is a deck's title."""
     lines = []
     for index, raw in enumerate(text.splitlines(), start=1):
+        if title and index == 1:
+            continue
         stripped = raw.strip()
         if not stripped or stripped.startswith("*"):
             continue
@@ -105,7 +108,7 @@ def parse_netlist(text, source="<netlist>"):
     """Subcircuits by name. Anything but subcircuits of x instances raises NetlistError."""
     subcircuits, current = {}, None
 
-    for index, line in _logical_lines(text, source):
+    for index, line in logical_lines(text, source):
         tokens = _tokens(line, source, index)
         head = tokens[0].lower()
 

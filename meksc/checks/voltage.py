@@ -15,7 +15,7 @@ from operator import sub
 from pathlib import Path
 
 from ..kits import UnknownKit, get_kit
-from .netlist import Instance, NetlistError, Subcircuit, flatten, read_netlist
+from .netlist import Instance, NetlistError, Subcircuit, flatten, logical_lines, read_netlist
 
 
 GROUND = "0"
@@ -264,19 +264,10 @@ def parse_deck(text, source="<deck>"):
 
 
 def _deck_lines(text, source):
-    """Lines after the title, continuations joined, comments dropped."""
-    lines = []
-    for index, raw in enumerate(text.splitlines()[1:], start=2):
-        stripped = raw.strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        if stripped.startswith("+"):
-            if not lines:
-                raise VoltageError(f"{source}:{index}: continuation with no line to continue")
-            lines[-1][1] += " " + stripped[1:].strip()
-            continue
-        lines.append([index, stripped])
-    return lines
+    try:
+        return logical_lines(text, source, title=True)
+    except NetlistError as error:
+        raise VoltageError(str(error)) from None
 
 
 def _instance(line, source, index):
