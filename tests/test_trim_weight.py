@@ -18,7 +18,7 @@ from meksc.primitives.params import TrimBankParams
 ROOT  = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases")
 UNIT  = TrimBankParams().unit
-SMALL  = "tw_pump"
+SMALL = "tw_pump"
 PUMP  = "meksc_tree_pump"
 PATHS = ("pdk", "fallback")
 
