@@ -84,7 +84,7 @@ def _tokens(text, source, index):
         raise NetlistError(f"{source}:{index}: {error}") from None
 
 
-def _split(tokens, source, index):
+def split_tokens(tokens, source, index, name=NAME):
     """Positional tokens and key=value parameters, parameters last."""
     positional, params = [], {}
     for token in tokens:
@@ -97,7 +97,7 @@ def _split(tokens, source, index):
             params[key.lower()] = value
         elif params:
             raise NetlistError(f"{source}:{index}: {token!r} after the parameters")
-        elif not NAME.match(token):
+        elif not name.match(token):
             raise NetlistError(f"{source}:{index}: bad name {token!r}")
         else:
             positional.append(token)
@@ -115,7 +115,7 @@ def parse_netlist(text, source="<netlist>"):
         if head == ".subckt":
             if current is not None:
                 raise NetlistError(f"{source}:{index}: .SUBCKT inside {current.name}")
-            positional, _ = _split(tokens[1:], source, index)
+            positional, _ = split_tokens(tokens[1:], source, index)
             if not positional:
                 raise NetlistError(f"{source}:{index}: .SUBCKT without a name")
             name, ports = positional[0], tuple(positional[1:])
@@ -142,7 +142,7 @@ def parse_netlist(text, source="<netlist>"):
         elif head.startswith("x"):
             if current is None:
                 raise NetlistError(f"{source}:{index}: instance {tokens[0]} outside a subcircuit")
-            positional, params = _split(tokens, source, index)
+            positional, params = split_tokens(tokens, source, index)
             if len(positional) < 3:
                 raise NetlistError(f"{source}:{index}: instance {tokens[0]} needs nets and a model")
             name, nets, model = positional[0], tuple(positional[1:-1]), positional[-1]

@@ -15,14 +15,14 @@ from operator import sub
 from pathlib import Path
 
 from ..kits import UnknownKit, get_kit
-from .netlist import Instance, NetlistError, Subcircuit, flatten, logical_lines, read_netlist
+from .netlist import (Instance, NetlistError, Subcircuit, flatten, logical_lines, read_netlist,
+                      split_tokens)
 
 
 GROUND = "0"
 TOP    = "<deck>"
 
 NET    = re.compile(r"^[A-Za-z0-9_][A-Za-z0-9_.\[\]<>:/#+-]*$")
-KEY    = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
 VOLTS  = re.compile(r"^v\((.+)\)$", re.IGNORECASE)
 SPACE  = re.compile(rb"\s*")
 
@@ -277,21 +277,12 @@ def _instance(line, source, index):
     except ValueError as error:
         raise VoltageError(f"{source}:{index}: {error}") from None
 
-    positional, params = [], {}
-    for token in tokens:
-        if token.lower() == "params:" and positional:
-            continue
-        if "=" in token:
-            key, _, value = token.partition("=")
-            if not KEY.match(key) or not value:
-                raise VoltageError(f"{source}:{index}: bad parameter {token!r}")
-            params[key.lower()] = value
-        elif params:
-            raise VoltageError(f"{source}:{index}: {token!r} after the parameters")
-        elif not NET.match(token):
-            raise VoltageError(f"{source}:{index}: bad name {token!r}")
-        else:
-            positional.append(token)
+    # A subcircuit call may mark its parameters with 'params:'
+    tokens = [token for position, token in enumerate(tokens) if position == 0 or token.lower() != "params:"]
+    try:
+        positional, params = split_tokens(tokens, source, index, name=NET)
+    except NetlistError as error:
+        raise VoltageError(str(error)) from None
 
     if len(positional) < 3:
         raise VoltageError(f"{source}:{index}: instance {positional[0] if positional else line[:20]!r} "
