@@ -219,7 +219,9 @@ to R11, with the failing case, its severity, the fix and what covers it.
        plate. The fault trim_weights_reversed fails it on all four bits. On
        the trim bench the same fault calibrates to codes 0, 0 and 12 with
        vout_20u of 1.4859, 1.5114 and 1.4908 V at tt, ss_cold and ff_hot,
-       inside the window, which is the listed miss.
+       inside the window, which is the listed miss. These figures come from
+       ``signoff sim signoff/tree_pump_sky130_ci.toml trim --schematic`` on
+       a patched copy of commit 21fcb21, 2026-12-22.
    * - R7
      - With the flying capacitance halved, efficiency stays near 69 percent
        and passes.
@@ -230,7 +232,10 @@ to R11, with the failing case, its severity, the fix and what covers it.
        vout_trimmed, where code 15 gives 1.423, 1.350 and 1.386 V at tt,
        ss_cold and ff_hot. Its efficiency is 70.4 percent at tt and 68.1
        percent at ss_cold, which pass and are the listed miss. At ff_hot it
-       falls to 57.2 percent, so the efficiency entry catches it there.
+       falls to 57.2 percent, so the efficiency entry catches it there. These
+       figures come from the faults check of
+       ``signoff run signoff/tree_pump_sky130_ci.toml -v -j 6`` at commit
+       9142247, 2026-12-22.
    * - R8
      - At about 8 us of simulated time per steady-state point, CI fits 60
        minutes on 2 cores only at about 3.2 s per simulated microsecond, on a
