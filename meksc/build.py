@@ -32,11 +32,14 @@ GENERATORS = {
 
 # Cells with a schematic and no layout yet
 SCHEMATICS = {
-    "meksc_tree_pump": TreePumpParams(),
     "meksc_reservoir": ReservoirParams(),
 }
 
-ALL_CELLS = {**cell_params.CELLS, **SCHEMATICS}
+DRAWN = {
+    "meksc_tree_pump": TreePumpParams(),
+}
+
+ALL_CELLS = {**cell_params.CELLS, **DRAWN, **SCHEMATICS}
 
 
 class BuildError(RuntimeError):

@@ -30,6 +30,7 @@ class TreePumpParams:
     frequency:  float                 = 5e6      # Hz, pump clock
     excess:     float                 = 0.02     # switch part over the slow part, sizing corner
     plate_load: float                 = 1.8      # um, side of the PMOS load on each bottom plate
+    array_cols: int                   = 17       # units along a row of the MiM block, two rows a capacitor
     capacitor:  FlyingCapParams       = field(default_factory=FlyingCapParams)
     phases:     PhaseGeneratorParams  = field(default_factory=PhaseGeneratorParams)
     shifter:    LevelShifterParams    = field(default_factory=LevelShifterParams)
@@ -42,6 +43,24 @@ class TreePumpParams:
         """Typical capacitance of one flying capacitor at a trim code."""
         unit = self.capacitor.unit
         return self.capacitor.units(code) * kit.mim_farad(unit, unit)
+
+    def check_drawable(self, kit):
+        """Raise ValueError naming the first parameter that the layout cannot draw."""
+        units = self.capacitor.main_units + self.capacitor.trim_units
+        room = 2 * self.array_cols
+        if self.array_cols < 1:
+            raise ValueError(f"{self.name}: array_cols = {self.array_cols}, at least 1 is needed")
+        if self.capacitor.main_units > room:
+            raise ValueError(f"{self.name}: capacitor.main_units = {self.capacitor.main_units} do not fit "
+                             f"the two rows of array_cols = {self.array_cols}")
+        if units > room:
+            raise ValueError(f"{self.name}: capacitor.bank.bits = {self.capacitor.trim_bits} gives "
+                             f"{units} units, more than the {room} of two rows of array_cols = {self.array_cols}")
+        sizes = self.resolved(kit).sizes
+        for name, value in vars(sizes).items():
+            if isinstance(value, float) and name != "length" and value < kit.min_width - 1e-9:
+                raise ValueError(f"{self.name}: sizes.{name} = {value:g} um is under the kit's "
+                                 f"least width of {kit.min_width:g} um")
 
     def resolved(self, kit):
         """These parameters with the switch sizes filled in for `kit`."""

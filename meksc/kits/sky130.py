@@ -57,6 +57,8 @@ LAYERS = {
     "met3":   (70, 20),
     "via3":   (70, 44),
     "met4":   (71, 20),
+    "via4":   (71, 44),
+    "met5":   (72, 20),
     "capm":   (89, 44),
 }
 
@@ -103,6 +105,10 @@ RULES = {
     "ring_tie":           1.0,
     "via3_field":         4.0,
     "ring_clear":         0.7,
+    "plate_gap":          2.0,
+    "via4":               0.8,
+    "via4_space":         0.8,
+    "met5_width":         1.6,
 }
 
 

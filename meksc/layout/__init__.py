@@ -7,11 +7,14 @@ import os
 
 import klayout.db as db
 
+from ..blocks.tree_pump import TreePumpParams
+from ..blocks.tree_pump import tree_pump as converter_schematic
 from ..primitives.params import GuardRingParams, MimArrayParams, SwitchParams
 from .drawing import Drawing
 from .guard_ring import draw_guard_ring
 from .mim_array import draw_mim_array
 from .switch import draw_switch
+from .tree_pump import draw_tree_pump
 
 
 def draw(kit, params, path):
@@ -26,11 +29,13 @@ def draw(kit, params, path):
         labels = draw_mim_array(top, params)[0]
     elif isinstance(params, GuardRingParams):
         labels = draw_guard_ring(top, params, Drawing(layout, params.group.name, kit))
+    elif isinstance(params, TreePumpParams):
+        params.check_drawable(kit)
+        labels = draw_tree_pump(top, params, converter_schematic(params, kit))
     else:
         raise TypeError(f"no drawing for {type(params).__name__}")
 
-    for port in params.ports:
-        layer, x, y = labels[port]
+    for port, (layer, x, y) in labels.items():
         top.label(layer, port, x, y)
 
     temporary = f"{path}.part.gds"

@@ -38,23 +38,16 @@ def _sides(outer, inner):
             (left, inner[1], inner[0], inner[3]), (inner[2], inner[1], right, inner[3])]
 
 
-def draw_guard_ring(drawing, params, group):
-    """The group's switch, inside a p+ ring tied to its VSS rail, inside an n-well ring on VDD."""
+def guard(drawing, content, width):
+    """A p+ ring on VSS around the content box, inside an n-well ring on VDD;
+    returns the p+ ring's outer box, the n-well ring's tap box and its well box."""
     rule = drawing.rules
-    outline = draw_switch(group, params.group)
-    drawing.place(group)
-
-    width, clear = params.tap, rule["ring_clear"]
-    p_outer = (outline.nwell[0] - clear - width, -clear - width,
-               outline.nwell[2] + clear + width, outline.nwell[3] + clear + width)
+    clear = rule["ring_clear"]
+    p_outer = (content[0] - clear - width, content[1] - clear - width,
+               content[2] + clear + width, content[3] + clear + width)
     ring(drawing, "p", p_outer, width)
 
-    # tie the p+ ring to the switch's VSS rail on met1
-    rail_y = rule["tap_height"] / 2
-    drawing.box("met1", p_outer[0], rail_y - 0.15, 0.0, rail_y + 0.15)
-    drawing.box("met1", outline.width, rail_y - 0.15, p_outer[2], rail_y + 0.15)
-
-    # n-well ring on VDD, its tap inside the well
+    # n-well ring, its tap inside the well
     gap, well = rule["nwell_space"], rule["nwell_enclose"]
     n_outer = (p_outer[0] - gap - width - well, p_outer[1] - gap - width - well,
                p_outer[2] + gap + width + well, p_outer[3] + gap + width + well)
@@ -64,6 +57,21 @@ def draw_guard_ring(drawing, params, group):
                   tap_outer[2] - width - well, tap_outer[3] - width - well)
     for box in _sides(n_outer, well_inner):
         drawing.box("nwell", *box)
+    return p_outer, tap_outer, n_outer
+
+
+def draw_guard_ring(drawing, params, group):
+    """The group's switch, inside a p+ ring tied to its VSS rail, inside an n-well ring on VDD."""
+    outline = draw_switch(group, params.group)
+    drawing.place(group)
+
+    width = params.tap
+    p_outer, tap_outer, _ = guard(drawing, (outline.nwell[0], 0.0, outline.nwell[2], outline.nwell[3]), width)
+
+    # tie the p+ ring to the switch's VSS rail on met1
+    rail_y = drawing.rules["tap_height"] / 2
+    drawing.box("met1", p_outer[0], rail_y - 0.15, 0.0, rail_y + 0.15)
+    drawing.box("met1", outline.width, rail_y - 0.15, p_outer[2], rail_y + 0.15)
 
     # tie the n-well ring to VDD through met2 over the p+ ring
     vdd_y = outline.labels["VDD"][2]

@@ -10,32 +10,59 @@ def unit_pitch(drawing, params):
     return snap(params.unit + drawing.rules["capm_space"])
 
 
+def draw_units(drawing, rows, cols, unit, pitch):
+    """capm units on a grid from the origin, each with its via3 field; returns their boxes by (row, col)."""
+    rule = drawing.rules
+    units = {}
+    for row in range(rows):
+        for col in range(cols):
+            x, y = col * pitch, row * pitch
+            units[row, col] = drawing.box("capm", x, y, x + unit, y + unit)
+            middle, half = unit / 2, min(unit / 2 - rule["capm_via3_enclose"], rule["via3_field"] / 2)
+            drawing.via3s(x + middle - half, y + middle - half, x + middle + half, y + middle + half, 0.0)
+    return units
+
+
 def draw_mim_array(drawing, params):
     """Main units on one met3 bottom plate (BOT), tops joined on met4 (TOP)."""
     rule = drawing.rules
-    unit, narrow, pitch = params.unit, params.dummy, unit_pitch(drawing, params)
+    pitch = unit_pitch(drawing, params)
     plate = rule["capm_in_met3"]
     width = params.cols * pitch - rule["capm_space"]
     height = params.rows * pitch - rule["capm_space"]
 
-    # main units
-    for row in range(params.rows):
-        for col in range(params.cols):
-            x, y = col * pitch, row * pitch
-            drawing.box("capm", x, y, x + unit, y + unit)
-            middle, half = unit / 2, min(unit / 2 - rule["capm_via3_enclose"], rule["via3_field"] / 2)
-            drawing.via3s(x + middle - half, y + middle - half, x + middle + half, y + middle + half, 0.0)
+    draw_units(drawing, params.rows, params.cols, params.unit, pitch)
     bottom_plate = drawing.box("met3", -plate, -plate, width + plate, height + plate)
     top_plate = drawing.box("met4", 0.0, 0.0, width, height)
+    outer, ring_in = dummy_ring(drawing, params.rows, params.cols, params.unit, pitch, params.dummy)
+
+    return {
+        "TOP": ("met4", width / 2, height / 2),
+        "BOT": ("met3", -plate / 2, height / 2),
+        "VSS": ("met4", (outer[0] + ring_in[0]) / 2, height / 2),
+    }, bottom_plate, top_plate
+
+
+# ------------------------------------------------------------------------------
+# Dummy ring and shield
+# ------------------------------------------------------------------------------
+
+def dummy_ring(drawing, rows, cols, unit, pitch, narrow):
+    """Narrow grounded units around the array, their met3 and met4 ring, and
+    the li shield under it all; returns the ring's outer and inner boxes."""
+    rule = drawing.rules
+    plate = rule["capm_in_met3"]
+    width = (cols - 1) * pitch + unit
+    height = (rows - 1) * pitch + unit
 
     # dummy ring, one narrow unit facing each outer unit and one per corner
     gap = plate + rule["plate_space"] + plate
     inner = (-gap - narrow, -gap - narrow, width + gap + narrow, height + gap + narrow)
     positions = []
-    for col in range(params.cols):
+    for col in range(cols):
         x = col * pitch
         positions += [(x, inner[1], x + unit, inner[1] + narrow), (x, height + gap, x + unit, inner[3])]
-    for row in range(params.rows):
+    for row in range(rows):
         y = row * pitch
         positions += [(inner[0], y, inner[0] + narrow, y + unit), (width + gap, y, inner[2], y + unit)]
     positions += [(inner[0], inner[1], inner[0] + narrow, inner[1] + narrow),
@@ -62,12 +89,7 @@ def draw_mim_array(drawing, params):
     drawing.li_to_met1(stack[0] + 0.1, stack[1] + 0.1, stack[2] - 0.1, stack[3] - 0.1)
     drawing.met1_to_met2(stack[0], stack[1], stack[2], stack[3])
     drawing.met2_to_met3(stack[0], stack[1], stack[2], stack[3])
-
-    return {
-        "TOP": ("met4", width / 2, height / 2),
-        "BOT": ("met3", -plate / 2, height / 2),
-        "VSS": ("met4", (outer[0] + ring_in[0]) / 2, height / 2),
-    }, bottom_plate, top_plate
+    return outer, ring_in
 
 
 def _ring(drawing, layer, outer, inner):

@@ -1,0 +1,122 @@
+# ------------------------------------------------------------------------------
+# meksc.layout.device
+# One MOS device with its pins on the slot grid.
+# ------------------------------------------------------------------------------
+
+import math
+from dataclasses import dataclass
+
+from .drawing import GRID, snap
+from .mos import _strip
+
+SLOT        = 0.45      # um, pitch of the met2 pin columns
+COLUMN      = 0.28      # um, width of a met2 pin column
+FINGER_MAX  = 2.0       # um, widest finger
+STRAP       = 0.3       # um, met1 source and drain straps
+SOURCE_LOW  = -0.75     # um, bottom of the source strap under the diffusion
+DIFF_LEFT   = 0.3       # um, diffusion start inside the device
+
+
+@dataclass
+class Pin:
+    """A met2 column from (x, y) to the channel, on net."""
+
+    net:  str
+    x:    float
+    y:    float
+
+
+@dataclass
+class DrawnDevice:
+    width:  float
+    top:    float          # highest shape, over the drain strap
+    diff:   tuple
+    pins:   list
+
+
+def fingers(width):
+    """Finger count and finger width on the grid for a total width."""
+    count = max(1, math.ceil(width / FINGER_MAX - 1e-9))
+    finger = round(width / count / GRID) * GRID
+    return count, snap(finger)
+
+
+def slot_up(value):
+    return snap(math.ceil(value / SLOT - 1e-6) * SLOT)
+
+
+def via1(drawing, x, y):
+    """One via between met1 and met2 centred at (x, y), with pads on both metals."""
+    drawing.box("via", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+    drawing.box("met1", x - 0.16, y - 0.13, x + 0.16, y + 0.13)
+    drawing.box("met2", x - COLUMN / 2, y - 0.16, x + COLUMN / 2, y + 0.16)
+
+
+def draw_device(drawing, kind, width, length, nets, x):
+    """Device at x (a slot boundary) with its diffusion from y = 0.
+
+    nets are (drain, gate, source). The gate bar runs over the diffusion
+    and ends in a contact head left of the first finger. The source strap
+    lies under the diffusion and the drain strap over the bar. Pins sit
+    on slots 1 (gate), 2 (source) and 3 (drain).
+    """
+    rule = drawing.rules
+    drain, gate, source = nets
+    count, finger = fingers(width)
+    column, licon = rule["sd_column"], rule["licon"]
+    pitch = column + length
+    total = count * length + (count + 1) * column
+    left = x + DIFF_LEFT
+    right = max(snap(x + 4 * SLOT), slot_up(left + total + 0.3))
+
+    # diffusion and implant
+    diff = drawing.box("diff", left, 0.0, left + total, finger)
+    enclose = rule["sd_enclose"]
+    drawing.box("nsdm" if kind == "n" else "psdm", left - enclose, -enclose, left + total + enclose, finger + enclose)
+
+    # gate fingers, bar and contact head
+    bar_bottom = snap(finger + rule["bar_gap"])
+    bar_top = bar_bottom + rule["bar_height"]
+    gate_x = snap(x + SLOT)
+    head = snap(gate_x - licon / 2 - 0.08)
+    last = left + column + (count - 1) * pitch + length
+    for index in range(count):
+        start = left + column + index * pitch
+        drawing.box("poly", start, -rule["poly_endcap"], start + length, bar_top)
+    drawing.box("poly", head, bar_bottom, last, bar_top)
+    middle = snap((bar_bottom + bar_top) / 2)
+    drawing.box("licon1", gate_x - licon / 2, middle - licon / 2, gate_x + licon / 2, middle + licon / 2)
+    drawing.box("npc", gate_x - licon / 2 - 0.1, middle - licon / 2 - 0.1, gate_x + licon / 2 + 0.1,
+                middle + licon / 2 + 0.1)
+    drawing.box("li1", head, middle - licon / 2, head + licon + 0.16, middle + licon / 2)
+    drawing.box("mcon", gate_x - 0.085, middle - 0.085, gate_x + 0.085, middle + 0.085)
+
+    # source and drain columns, straps
+    drain_low = snap(bar_top + 0.25)
+    drawing.box("met1", x + 0.1, SOURCE_LOW, right - 0.1, SOURCE_LOW + STRAP)
+    drawing.box("met1", x + 0.1, drain_low, right - 0.1, drain_low + STRAP)
+    for index in range(count + 1):
+        centre = snap(left + column / 2 + index * pitch)
+        drawing.licons(centre - licon / 2 - rule["diff_licon_enclose"], 0.0,
+                       centre + licon / 2 + rule["diff_licon_enclose"], finger, rule["diff_licon_enclose"])
+        strip = _strip(drawing, centre - licon / 2, 0.0, finger)
+        drawing.mcons(centre - 0.085, strip[0], centre + 0.085, strip[1])
+        if index % 2 == 0:
+            drawing.box("met1", centre - 0.115, SOURCE_LOW, centre + 0.115, strip[1] + 0.03)
+        else:
+            drawing.box("met1", centre - 0.115, strip[0] - 0.03, centre + 0.115, drain_low + STRAP)
+
+    # pins
+    pins = [Pin(gate, gate_x, middle), Pin(source, snap(x + 2 * SLOT), SOURCE_LOW + STRAP / 2),
+            Pin(drain, snap(x + 3 * SLOT), drain_low + STRAP / 2)]
+    for pin in pins:
+        via1(drawing, pin.x, pin.y)
+    return DrawnDevice(right - x, drain_low + STRAP, diff, pins)
+
+
+def device_width(drawing, width, length):
+    """Width a device takes along the row, from its size alone."""
+    rule = drawing.rules
+    count, _ = fingers(width)
+    total = count * length + (count + 1) * rule["sd_column"]
+    return max(4 * SLOT, slot_up(DIFF_LEFT + total + 0.3))
