@@ -7,9 +7,12 @@ SHELL   := bash
 PYTHON  := .venv/bin/python
 KITS    := sky130
 TOOLS   := magic netgen klayout ngspice signoff
-RINGED  := meksc_mim_6x6 meksc_mim_12x12 meksc_guard_ring
+RINGED  := meksc_mim_6x6 meksc_mim_12x12 meksc_guard_ring meksc_tree_pump
 TRIMMED := meksc_tree_pump
 CONFIG  := signoff/tree_pump_sky130_ci.toml
+
+# check-trim reads Magic's extraction of the converter, which signoff writes
+TRIM_NETLIST := build/extracted/meksc_tree_pump.spice
 
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
@@ -58,8 +61,9 @@ check-rings: | .venv/meksc.stamp
 	done; exit $$status
 
 check-trim: | .venv/meksc.stamp
+	@signoff extract $(CONFIG) $(TRIMMED) > /dev/null || { echo "make: extraction of $(TRIMMED) failed"; exit 2; }
 	@status=0; for cell in $(TRIMMED); do \
-	  $(PYTHON) -m meksc.checks.trim_weight build/sky130/spice/$$cell.spice $$cell || status=1; \
+	  $(PYTHON) -m meksc.checks.trim_weight $(TRIM_NETLIST) $$cell || status=1; \
 	done; exit $$status
 
 # ------------------------------------------------------------------------------

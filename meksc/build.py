@@ -30,14 +30,14 @@ GENERATORS = {
     ReservoirParams: reservoir,
 }
 
-# Cells with a schematic and no layout yet
-SCHEMATICS = {
+# Drawn cells that are not in the primitives' table
+DRAWN = {
+    "meksc_tree_pump": TreePumpParams(),
     "meksc_reservoir": ReservoirParams(),
 }
 
-DRAWN = {
-    "meksc_tree_pump": TreePumpParams(),
-}
+# Cells with a schematic and no layout yet
+SCHEMATICS = {}
 
 ALL_CELLS = {**cell_params.CELLS, **DRAWN, **SCHEMATICS}
 

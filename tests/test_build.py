@@ -74,8 +74,8 @@ def test_report_and_files_with_layout_stub(tmp_path, monkeypatch):
 
     assert lines[0] == "kit:     sky130"
     assert "sky130_hdl21" in lines[1]
-    assert len(written) == 2 * len(CELLS) + len(builder.SCHEMATICS)
-    for cell in CELLS:
+    assert len(written) == 2 * len(CELLS) + 2 * len(builder.DRAWN) + len(builder.SCHEMATICS)
+    for cell in [*CELLS, *builder.DRAWN]:
         for path in (tmp_path / "spice" / f"{cell}.spice", tmp_path / "gds" / f"{cell}.gds"):
             assert path in written
             assert any(str(path) in line for line in lines)

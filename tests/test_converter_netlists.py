@@ -9,7 +9,7 @@ from dataclasses import dataclass
 import pytest
 
 from meksc.blocks.tree_pump import TreePumpParams, tree_pump
-from meksc.build import SCHEMATICS, module_for, write_netlist
+from meksc.build import ALL_CELLS, module_for, write_netlist
 from meksc.kits import get_kit
 from meksc.primitives.params import PhaseGeneratorParams
 
@@ -24,8 +24,8 @@ FLYING_CAP = "meksc_flying_cap"
 PATHS = ("pdk", "fallback")
 
 BUILDS = {
-    "meksc_tree_pump": SCHEMATICS["meksc_tree_pump"],
-    "meksc_reservoir": SCHEMATICS["meksc_reservoir"],
+    "meksc_tree_pump": ALL_CELLS["meksc_tree_pump"],
+    "meksc_reservoir": ALL_CELLS["meksc_reservoir"],
     "no_delay":        TreePumpParams(phases=PhaseGeneratorParams(delay_stages=0)),
 }
 

@@ -35,6 +35,11 @@ REVERSED = CASES / "voltage_cells_reversed.spice"
 UNDER    = CASES / "voltage_under.raw.txt"
 OVER     = CASES / "voltage_over.raw.txt"
 
+EXTRACTED      = CASES / "voltage_extracted_cells.spice"
+PIECES_UNDER   = CASES / "voltage_pieces_under.raw.txt"
+PIECES_OVER    = CASES / "voltage_pieces_over.raw.txt"
+PIECES_MISSING = CASES / "voltage_pieces_missing.raw.txt"
+
 
 # ------------------------------------------------------------------------------
 # Kit tables
@@ -107,6 +112,89 @@ def test_deck_reader_keeps_only_top_level_x_lines():
     assert [instance.name for instance in instances] == ["xdut", "xguard"]
     assert instances[0].nets == ("high", "low", "0") and instances[0].model == "voltage_pair"
     assert instances[1].params == {"w": "1", "l": "0.15"}
+
+
+# ------------------------------------------------------------------------------
+# Extracted cells, whose device terminals sit on pieces NET__n
+# ------------------------------------------------------------------------------
+
+def reversed_cell(source, target):
+    """`source` with the lines of its subcircuit in the reverse order."""
+    lines = source.read_text().splitlines()
+    start = next(index for index, line in enumerate(lines) if line.lower().startswith(".subckt"))
+    end = next(index for index, line in enumerate(lines) if line.lower().startswith(".ends"))
+    target.write_text("\n".join(lines[:start + 1] + lines[end - 1:start:-1] + lines[end:]) + "\n")
+    return target
+
+
+# The drain piece reaches 1.947 V and the source piece -1 mV
+def test_pieces_just_under_the_rating_pass():
+    result = check_run(DECK, EXTRACTED, PIECES_UNDER, KIT)
+    assert result.passed
+    assert (result.worst.device, result.worst.pair) == ("xdut.X0", "ds")
+    assert result.worst.volts == pytest.approx(1.948)
+    assert result.checked == 3
+    assert result.unrated == {MIM: 1}
+
+
+# HIGH stays at 1.940 V while its piece on the drain of X0 reaches 1.951 V
+def test_piece_past_the_rating_fails_while_its_net_is_under():
+    result = check_run(DECK, EXTRACTED, PIECES_OVER, KIT)
+    assert not result.passed
+    assert [stress.device for stress in result.over] == ["xdut.X0"]
+    assert result.worst.volts == pytest.approx(1.951)
+
+
+@pytest.mark.parametrize("raw", [PIECES_UNDER, PIECES_OVER], ids=["under", "over"])
+def test_worst_piece_is_the_same_in_both_orders(tmp_path, raw):
+    forward = check_run(DECK, EXTRACTED, raw, KIT)
+    backward = check_run(DECK, reversed_cell(EXTRACTED, tmp_path / "reversed.spice"), raw, KIT)
+    assert forward.worst == backward.worst
+    assert forward.over == backward.over
+    assert forward.stresses == backward.stresses
+
+
+def test_missing_piece_vector_fails():
+    with pytest.raises(VoltageError, match=r"no vector for 1 device nets .*: xdut\.vss__t1\. Of these, 1 are "
+                                           r"pieces of extracted nets, such as xdut\.vss__t1 of net vss in xdut"):
+        check_run(DECK, EXTRACTED, PIECES_MISSING, KIT)
+
+
+def test_garbled_extracted_line_fails(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(EXTRACTED.read_text().replace("Rw4 VSS VSS__t1 2.37", "Rw4 VSS VSS__t1"))
+    with pytest.raises(VoltageError, match="Rw4 is not a name, two nets and a value"):
+        check_run(DECK, cells, PIECES_UNDER, KIT)
+
+
+@pytest.fixture(scope="module")
+def pieces_written(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("voltage_pieces")
+    shutil.copy(CASES / "voltage_pieces.sp", folder)
+    result = subprocess.run(["ngspice", "-b", "voltage_pieces.sp"], cwd=folder, capture_output=True,
+                            text=True, timeout=60)
+    assert result.returncode == 0, result.stderr[-400:]
+    return folder / "voltage_pieces.raw"
+
+
+# ngspice names the pieces as the check looks them up. HIGH__t0 sits 10 ohm
+# down a 2020 ohm divider from HIGH at 1.9 V.
+def test_pieces_read_from_an_ngspice_raw_file(pieces_written):
+    result = check_run(CASES / "voltage_pieces.sp", EXTRACTED, pieces_written, KIT)
+    assert result.passed and result.checked == 2
+    assert (result.worst.device, result.worst.pair) == ("xdut.X0", "db")
+    assert result.worst.volts == pytest.approx(1.9 * 2010 / 2020, abs=1e-4)
+    assert result.stresses["xdut.X1"].volts == pytest.approx(1.9 * 1010 / 2020, abs=1e-4)
+
+
+def test_command_fails_on_a_missing_piece(tmp_path):
+    shutil.copy(DECK, tmp_path / "run.sp")
+    shutil.copy(EXTRACTED, tmp_path / "cells.spice")
+    shutil.copy(PIECES_MISSING, tmp_path / "voltages.raw")
+    result = _command([], tmp_path)
+    assert result.returncode == 2
+    assert "pieces of extracted nets" in result.stdout
+    assert "voltage: pass" not in result.stdout
 
 
 # ------------------------------------------------------------------------------

@@ -167,3 +167,25 @@ def test_switch_table_matches_study(corner, tmp_path):
 def test_study_fails_on_a_broken_deck(tmp_path):
     with pytest.raises(RunError):
         study("tests/cases/garbled_netlist.spice", "tt", tmp_path)
+
+
+# ------------------------------------------------------------------------------
+# MiM unit against the kit's hand figure
+# ------------------------------------------------------------------------------
+
+def test_mim_unit_against_hand(tmp_path, monkeypatch):
+    from meksc.primitives.params import MimArrayParams
+    from meksc.spice import run
+
+    # The deck holds the unit side and count of the array
+    params = MimArrayParams()
+    assert (params.unit, params.units) == (18.1, 36)
+
+    monkeypatch.setenv("PDK_ROOT", PDK_ROOT)
+    deck = tmp_path / "mim_unit.sp"
+    deck.write_text(open(os.path.join(ROOT, "benches", "hand", "mim_unit.sp")).read())
+    measured = figures(run(deck, 120), ["unit_pf", "array_pf"])
+
+    hand = get_kit("sky130").mim_farad(params.unit, params.unit) * 1e12
+    assert measured["unit_pf"] == pytest.approx(hand, rel=0.03), f"measured {measured['unit_pf']} pF, hand {hand:.4f} pF"
+    assert measured["array_pf"] == pytest.approx(params.units * measured["unit_pf"], rel=1e-4)

@@ -5,6 +5,7 @@
 
 import os
 import re
+import subprocess
 
 import pytest
 
@@ -12,11 +13,12 @@ from meksc.build import module_for, write_netlist
 from meksc.kits import get_kit
 from meksc.primitives.params import CELLS, GuardRingParams, MimArrayParams, SwitchParams
 
-from meksc.checks.netlist import (TOLERANCE, NetlistError, compare, flatten, number, parse_netlist,
-                          read_netlist, signature)
+from meksc.checks.netlist import (TOLERANCE, NetlistError, compare, flatten, flatten_with_parasitics,
+                          joined, number, parse_netlist, read_netlist, signature)
 
 ROOT    = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 GARBLED = os.path.join(ROOT, "tests", "cases", "garbled_netlist.spice")
+CONFIG  = os.path.join("signoff", "tree_pump_sky130_ci.toml")
 
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
@@ -254,3 +256,137 @@ def test_port_count_mismatch_raises():
 def test_missing_cell_raises(netlists):
     with pytest.raises(NetlistError):
         flatten(read_netlist(netlists["pdk", "meksc_switch"]), "meksc_mim_6x6")
+
+
+# ------------------------------------------------------------------------------
+# Extracted netlists
+# ------------------------------------------------------------------------------
+
+EXTRACTED = """* cell in the form of signoff extract
+.subckt pair A B VSS
+X0 A__t0 B VSS__t0 VSS sky130_fd_pr__nfet_01v8 ad=0.58 pd=4.58 as=0.58 ps=4.58 w=2 l=0.15
+X1 A B__t1 sky130_fd_pr__cap_mim_m3_1 l=18.1 w=18.1
+Rw0 A A__t0 12.5
+Rw1 B B__t1 0.41
+Rw2 VSS VSS__t0 1m
+Cw0 A__t0 VSS 2.3e-16
+Rfloat0 loose 0 1e15
+.ends pair
+.subckt top P Q
+xpair P Q 0 pair
+.ends top
+"""
+
+
+def test_extracted_lines_are_read():
+    subcircuits = parse_netlist(EXTRACTED, "extracted", parasitics=True)
+    devices, parasitics = flatten_with_parasitics(subcircuits, "top")
+    assert [(device.path, device.nets) for device in devices] == [
+        ("xpair.X0", ("xpair.A__t0", "Q", "xpair.VSS__t0", "0")),
+        ("xpair.X1", ("P", "xpair.B__t1"))]
+    assert devices[0].params["ad"] == "0.58"
+    assert [(parasitic.name, parasitic.kind, parasitic.nets, parasitic.value) for parasitic in parasitics] == [
+        ("xpair.Rw0", "r", ("P", "xpair.A__t0"), 12.5),
+        ("xpair.Rw1", "r", ("Q", "xpair.B__t1"), 0.41),
+        ("xpair.Rw2", "r", ("0", "xpair.VSS__t0"), 1e-3),
+        ("xpair.Cw0", "c", ("xpair.A__t0", "0"), pytest.approx(2.3e-16)),
+        ("xpair.Rfloat0", "r", ("xpair.loose", "0"), 1e15)]
+
+
+def test_flatten_leaves_out_the_parasitics():
+    subcircuits = parse_netlist(EXTRACTED, "extracted", parasitics=True)
+    assert flatten(subcircuits, "top") == flatten_with_parasitics(subcircuits, "top")[0]
+
+
+@pytest.mark.parametrize("line", ["Rw0 A B 12.5", "Cw0 A B 2.3e-16"])
+def test_schematic_read_refuses_parasitics(line):
+    with pytest.raises(NetlistError, match="unexpected line"):
+        parse_netlist(f".SUBCKT a A B\n{line}\n.ENDS\n")
+
+
+GARBLED_EXTRACTED = {
+    "no value":          "Rw9 A A__t0",
+    "value with a unit": "Rw9 A A__t0 12.5ohm",
+    "negative value":    "Rw9 A A__t0 -12.5",
+    "zero value":        "Cw9 A VSS 0",
+    "extra word":        "Cw9 A VSS 2.3e-16 m=2",
+    "model in a c line": "Cw9 A B sky130_fd_pr__cap_mim_m3_1 l=18.1 w=18.1",
+    "bad net":           "Rw9 A %%A 12.5",
+    "repeated name":     "Rw0 A A__t0 12.5",
+    "net after params":  "X9 A B sky130_fd_pr__cap_mim_m3_1 l=18.1 B w=18.1",
+    "unknown element":   "L9 A B 1n",
+}
+
+
+@pytest.mark.parametrize("case", list(GARBLED_EXTRACTED))
+def test_garbled_extracted_line_raises(case):
+    text = EXTRACTED.replace(".ends pair", GARBLED_EXTRACTED[case] + "\n.ends pair")
+    with pytest.raises(NetlistError):
+        parse_netlist(text, case, parasitics=True)
+
+
+def test_parasitic_outside_a_subcircuit_raises():
+    with pytest.raises(NetlistError, match="outside a subcircuit"):
+        parse_netlist("Rw0 A B 12.5\n" + EXTRACTED, parasitics=True)
+
+
+def _resistors(pairs):
+    text = "".join(f"Rw{index} {first} {second} 1\n" for index, (first, second) in enumerate(pairs))
+    return parse_netlist(f".subckt a A\n{text}.ends a\n", parasitics=True)["a"].parasitics
+
+
+# A port names its group first, then a name that is no piece
+@pytest.mark.parametrize("pairs", [
+    [("B__t0", "B"), ("B", "B__t1"), ("A__t0", "A")],
+    [("A", "A__t0"), ("B__t1", "B"), ("B", "B__t0")],
+], ids=["forward", "backward"])
+def test_joined_names_do_not_hang_on_order(pairs):
+    assert joined(_resistors(pairs), keep=("B__t1",)) == {
+        "A": "A", "A__t0": "A", "B": "B__t1", "B__t0": "B__t1", "B__t1": "B__t1"}
+    assert joined(_resistors(pairs)) == {"A": "A", "A__t0": "A", "B": "B", "B__t0": "B", "B__t1": "B"}
+
+
+@pytest.mark.parametrize("pairs", [[("N__t0", "N__t12")], [("N__t12", "N__t0")]], ids=["forward", "backward"])
+def test_joined_pieces_take_the_shortest_name(pairs):
+    assert set(joined(_resistors(pairs)).values()) == {"N__t0"}
+
+
+# ------------------------------------------------------------------------------
+# Magic's netlists through signoff extract
+# ------------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def extracted(tmp_path_factory):
+    """meksc_switch with parasitics "rc" and meksc_mim_6x6 with "c", from the built layouts."""
+    out = tmp_path_factory.mktemp("extracted")
+    result = subprocess.run(["signoff", "extract", CONFIG, "meksc_switch", "meksc_mim_6x6",
+                             "--out", str(out / "signoff"), "--to", str(out)],
+                            cwd=ROOT, capture_output=True, text=True, timeout=600)
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    return out
+
+
+def _extracted_signature(path, cell):
+    """(model, nets, w, l) of each device, its nets joined by the R lines, drain and source sorted."""
+    subcircuits = read_netlist(path, parasitics=True)
+    devices, parasitics = flatten_with_parasitics(subcircuits, cell)
+    whole = joined([parasitic for parasitic in parasitics if parasitic.kind == "r"], subcircuits[cell].ports)
+    found = []
+    for model, nets, w, l in signature(devices):
+        nets = tuple(whole.get(net, net) for net in nets)
+        if len(nets) == 4:
+            nets = (min(nets[0], nets[2]), nets[1], max(nets[0], nets[2]), nets[3])
+        found.append((model, nets, w, l))
+    return found, parasitics
+
+
+def test_extracted_switch_matches_parameters(extracted):
+    found, parasitics = _extracted_signature(extracted / "meksc_switch.spice", "meksc_switch")
+    assert compare(intended(CELLS["meksc_switch"]), found) == []
+    assert {parasitic.kind for parasitic in parasitics} == {"r", "c"}
+
+
+def test_extracted_array_matches_parameters(extracted):
+    found, parasitics = _extracted_signature(extracted / "meksc_mim_6x6.spice", "meksc_mim_6x6")
+    assert compare(intended(CELLS["meksc_mim_6x6"]), found) == []
+    assert any(parasitic.kind == "c" for parasitic in parasitics)

@@ -10,7 +10,8 @@ import sys
 
 import pytest
 
-from meksc.build import SCHEMATICS, module_for, write_netlist
+from meksc.build import ALL_CELLS, module_for, write_netlist
+from meksc.checks.netlist import flatten, read_netlist, size
 from meksc.checks.trim_weight import TrimWeightError, judge
 from meksc.kits import get_kit
 from meksc.primitives.params import TrimBankParams
@@ -25,6 +26,10 @@ PATHS = ("pdk", "fallback")
 
 def case(name):
     return os.path.join(CASES, f"trim_weight_{name}.spice")
+
+
+def extracted(name=None):
+    return case("extracted" if name is None else f"extracted_{name}")
 
 
 def failures(bits):
@@ -140,12 +145,172 @@ def test_plates_asked_for(plates, passes):
 
 
 # ------------------------------------------------------------------------------
+# Case netlists in extracted form
+# ------------------------------------------------------------------------------
+
+UNIT_FARAD = get_kit("sky130").mim_farad(UNIT, UNIT)
+CUT        = "wrong trim weight, 2 units on 1 of 2 plates, expected 4 (the weight of TRIM_1)"
+
+
+def added(text, lines):
+    return text.replace(".ends tw_pump", "".join(f"{line}\n" for line in lines) + ".ends tw_pump")
+
+
+def turned(text):
+    """The pump's lines in reverse order, each R line with its nets swapped."""
+    lines = text.splitlines()
+    start = next(index for index, line in enumerate(lines) if line.startswith(".subckt tw_pump "))
+    end = lines.index(".ends tw_pump")
+    body = [re.sub(r"^(R\S+) (\S+) (\S+)", r"\1 \3 \2", line) for line in reversed(lines[start + 1:end])]
+    return "\n".join(lines[:start + 1] + body + lines[end:]) + "\n"
+
+
+# The units of bit 1 and bit 2 lie on two pieces of the plate, which an R line joins
+def test_extracted_bank_passes():
+    bits = judge(extracted(), SMALL)
+    assert failures(bits) == {}
+    assert units(bits) == {"TRIM_0": [1, 1], "TRIM_1": [2, 2], "TRIM_2": [4, 4]}
+    assert sorted(bits[2].plates) == ["xc1_P2", "xc2_P2"]
+    with open(extracted()) as file:
+        assert re.search(r"^Rw33 xc1_P2 xc1_P2__t1 ", file.read(), re.MULTILINE)
+
+
+# Without Rw33 or Rw38 the units on the second piece are cut off their plate
+@pytest.mark.parametrize("order, plate", [("first", "xc1_P2"), ("last", "xc2_P2")])
+def test_extracted_cut_plate_fails_in_either_order(order, plate):
+    bits = judge(extracted(f"cut_{order}"), SMALL)
+    assert failures(bits) == {"TRIM_2": [CUT]}
+    assert bits[2].plates[plate] == 2
+
+
+@pytest.mark.parametrize("name", [None, "cut_first", "cut_last"], ids=["good", "cut_first", "cut_last"])
+def test_extracted_result_does_not_hang_on_line_order(tmp_path, name):
+    path = edited(extracted(name), tmp_path / "turned.spice", turned)
+    forward, backward = judge(extracted(name), SMALL), judge(path, SMALL)
+    assert [(bit.plates, bit.findings) for bit in forward] == [(bit.plates, bit.findings) for bit in backward]
+
+
+# Cw0 of the case lies across the unit of xc1_P0 with the capacitance of one unit
+def test_extracted_unit_sized_c_lines_are_not_units(tmp_path):
+    with open(extracted()) as file:
+        assert re.search(r"^Cw0 X1__t1 xc1_P0 (\S+)$", file.read(), re.MULTILINE).group(1) == f"{UNIT_FARAD:.3g}"
+    more = [f"Cunit{bank}{bit} X{bank}__t1 xc{bank}_P{bit} {UNIT_FARAD:.6g}" for bank in (1, 2) for bit in range(3)]
+    path = edited(extracted(), tmp_path / "unit_c.spice", lambda text: added(text, more))
+    bits = judge(path, SMALL)
+    assert failures(bits) == {}
+    assert units(bits) == {"TRIM_0": [1, 1], "TRIM_1": [2, 2], "TRIM_2": [4, 4]}
+
+
+def test_extracted_c_line_across_a_cut_does_not_join(tmp_path):
+    path = edited(extracted("cut_first"), tmp_path / "bridged.spice",
+                  lambda text: added(text, [f"Cbridge xc1_P2 xc1_P2__t1 {UNIT_FARAD:.6g}"]))
+    assert failures(judge(path, SMALL)) == {"TRIM_2": [CUT]}
+
+
+# After joining, a unit from one piece of a plate to another holds no charge
+def test_extracted_unit_within_one_plate_is_not_counted(tmp_path):
+    path = edited(extracted(), tmp_path / "within.spice",
+                  lambda text: added(text, ["X99 xc1_P1 xc1_P1__t1 sky130_fd_pr__cap_mim_m3_1 l=18.1 w=18.1"]))
+    bits = judge(path, SMALL)
+    assert failures(bits) == {}
+    assert bits[1].plates["xc1_P1"] == 2
+
+
+# Magic as signoff runs it writes no m or mult, but a device that has one counts for as many
+@pytest.mark.parametrize("key", ["m", "mult"])
+def test_extracted_multiplier_counts_units(tmp_path, key):
+    def merge(text):
+        text = re.sub(r"^X33 X1__t1 xc1_P2__t1 .*\n", "", text, flags=re.MULTILINE)
+        return re.sub(r"^(X32 X1__t1 xc1_P2__t1 .*)$", rf"\1 {key}=2", text, flags=re.MULTILINE)
+
+    path = edited(extracted(), tmp_path / "merged.spice", merge)
+    bits = judge(path, SMALL)
+    assert failures(bits) == {}
+    assert bits[2].plates["xc1_P2"] == 4
+
+
+# The shifters then hang from pieces that are no supply
+def test_extracted_supply_pieces_without_their_wires_fail(tmp_path):
+    path = edited(extracted(), tmp_path / "supply.spice",
+                  lambda text: re.sub(r"^Rw\d+ (VDD|VSS) \1__t0 .*\n", "", text, flags=re.MULTILINE))
+    found = failures(judge(path, SMALL))
+    assert sorted(found) == ["TRIM_0", "TRIM_1", "TRIM_2"]
+    assert all("no switched plate found" in text[-1] for text in found.values())
+
+
+# ------------------------------------------------------------------------------
+# Converter in extracted form
+# ------------------------------------------------------------------------------
+
+def extracted_form(path, cell, cut=None):
+    """`cell` flat in the form of signoff extract, each device terminal on a
+    piece of its own that an R line joins to its net, and a C line of one unit
+    on every net. `cut` names a device whose pieces are left unjoined."""
+    subcircuits = read_netlist(path)
+    lines = [f".subckt {cell} {' '.join(subcircuits[cell].ports)}"]
+    resistors, nets = [], set()
+    for index, device in enumerate(flatten(subcircuits, cell)):
+        pieces = []
+        for terminal, net in enumerate(device.nets):
+            net = net.replace(".", "_")
+            pieces.append(f"{net}__d{index}t{terminal}")
+            nets.add(net)
+            if device.path != cut:
+                resistors.append((net, pieces[-1]))
+        w, l = size(device)
+        lines.append(f"X{index} {' '.join(pieces)} {device.model} w={w:g} l={l:g}")
+    lines += [f"Rw{index} {net} {piece} 1.25" for index, (net, piece) in enumerate(resistors)]
+    lines += [f"Cw{index} {net} VSS {UNIT_FARAD:.6g}" for index, net in enumerate(sorted(nets - {"VSS"}))]
+    return "\n".join(lines + [f".ends {cell}", ""])
+
+
+def test_extracted_form_of_the_converter_passes(generated, tmp_path):
+    path = tmp_path / "extracted.spice"
+    path.write_text(extracted_form(generated["pdk", PUMP], PUMP))
+    bits = judge(str(path), PUMP)
+    assert failures(bits) == {}
+    assert units(bits) == {f"TRIM_{bit}": [2 ** bit] * 4 for bit in range(4)}
+    assert all("_" in plate and "." not in plate for bit in bits for plate in bit.plates)
+
+
+def test_extracted_form_of_the_converter_with_a_unit_cut_off_fails(generated, tmp_path):
+    devices = flatten(read_netlist(generated["pdk", PUMP]), PUMP)
+    unit = next(device.path for device in devices if re.search(r"\.xunit3_7$", device.path))
+    path = tmp_path / "cut.spice"
+    path.write_text(extracted_form(generated["pdk", PUMP], PUMP, cut=unit))
+    assert failures(judge(str(path), PUMP)) == {"TRIM_3": ["wrong trim weight, 7 units on 1 of 4 plates, expected 8"]}
+
+
+# ------------------------------------------------------------------------------
 # Inputs the check cannot use
 # ------------------------------------------------------------------------------
 
 def test_garbled_netlist_raises():
     with pytest.raises(TrimWeightError, match="garbled netlist .*bad parameter 'l='"):
         judge(case("garbled"), SMALL)
+
+
+def test_garbled_extracted_netlist_raises():
+    with pytest.raises(TrimWeightError, match="garbled netlist .*:95: Rw33 is not a name, two nets and a value"):
+        judge(extracted("garbled"), SMALL)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("Rw33 xc1_P2 xc1_P2__t1 0.861", "Rw33 xc1_P2 xc1_P2__t1 -0.861"),
+    ("Cw0 X1__t1 xc1_P0 6.67e-13",   "Cw0 X1__t1 xc1_P0 sky130_fd_pr__cap_mim_m3_1 l=18.1 w=18.1"),
+    ("Rw33 xc1_P2 xc1_P2__t1 0.861", "Rw33 xc1_P2 xc1_P2__t1 0.861 0.861"),
+], ids=["negative_r", "c_with_a_model", "r_with_two_values"])
+def test_garbled_extracted_line_raises(tmp_path, old, new):
+    path = edited(extracted(), tmp_path / "garbled.spice", lambda text: text.replace(old, new))
+    with pytest.raises(TrimWeightError, match="garbled netlist"):
+        judge(path, SMALL)
+
+
+def test_extracted_unit_without_a_length_raises(tmp_path):
+    path = edited(extracted(), tmp_path / "no_length.spice",
+                  lambda text: re.sub(r"^(X32 X1__t1 xc1_P2__t1 \S+) l=18.1", r"\1", text, flags=re.MULTILINE))
+    with pytest.raises(TrimWeightError, match="X32: no MiM size"):
+        judge(path, SMALL)
 
 
 def test_missing_netlist_raises(tmp_path):
@@ -194,7 +359,7 @@ def generated(tmp_path_factory):
     for path in PATHS:
         kit = get_kit("sky130", path=path)
         for name in ("meksc_tree_pump", "meksc_reservoir"):
-            written[path, name] = str(write_netlist(module_for(SCHEMATICS[name], kit), out / path / f"{name}.spice"))
+            written[path, name] = str(write_netlist(module_for(ALL_CELLS[name], kit), out / path / f"{name}.spice"))
     return written
 
 
@@ -269,10 +434,46 @@ def test_cli_unit_option():
     assert [line.split(",")[1] for line in result.stdout.splitlines()[:4]] == [" trim weight garbled"] * 4
 
 
+def test_cli_extracted_pass_and_cut():
+    passed = run(extracted(), SMALL)
+    assert passed.returncode == 0
+    assert passed.stdout.splitlines()[-1] == "trim_weight: tw_pump pass (3 bits, 2 plates each)"
+
+    cut = run(extracted("cut_first"), SMALL)
+    assert cut.returncode == 1
+    assert f"TRIM_2 fail, {CUT} [xc1_P2 2, xc2_P2 4]" in cut.stdout
+
+
 @pytest.mark.parametrize("name, cell", [("absent", SMALL), ("garbled", SMALL), ("good", "nocell"),
-                                        ("good", "tw_shifter")])
+                                        ("good", "tw_shifter"), ("extracted_garbled", SMALL)])
 def test_cli_unusable_input_exits_2(name, cell):
     result = run(case(name), cell)
     assert result.returncode == 2
     assert result.stderr.startswith("trim_weight: error: trim weight check cannot run, ")
     assert result.stdout == ""
+
+
+# ------------------------------------------------------------------------------
+# Make target
+# ------------------------------------------------------------------------------
+
+# The existing stamp stands, so make does not reinstall the environment here
+def make_check_trim(netlist):
+    return subprocess.run(["make", "--no-print-directory", "-o", ".venv/meksc.stamp", "check-trim",
+                           f"TRIM_NETLIST={netlist}"], capture_output=True, text=True, cwd=ROOT, timeout=120)
+
+
+@pytest.mark.parametrize("name, status", [(None, 0), ("cut_first", 2)], ids=["extracted", "cut_first"])
+def test_make_checks_the_netlist_it_is_given(tmp_path, name, status):
+    path = edited(extracted(name), tmp_path / f"{PUMP}.spice", lambda text: text.replace(SMALL, PUMP))
+    result = make_check_trim(path)
+    assert result.returncode == status, result.stdout + result.stderr
+    assert "xc1_P2" in result.stdout
+    if status == 0:
+        assert result.stdout.splitlines()[-1] == f"trim_weight: {PUMP} pass (3 bits, 2 plates each)"
+
+
+def test_make_fails_on_a_missing_netlist(tmp_path):
+    result = make_check_trim(tmp_path / "absent.spice")
+    assert result.returncode == 2
+    assert "no such file" in result.stderr

@@ -3,8 +3,9 @@
 * Small-signal capacitance of the reservoir at 1.5 V.
 * ------------------------------------------------------------------------------
 
-* Not a signoff bench. tests/test_hand_figures.py adds the kit's models and the
-* reservoir netlist after the title line.
+* Not a signoff bench. The tests add the kit's models and a reservoir netlist
+* after the title line, the schematic in tests/test_hand_figures.py and Magic's
+* extraction in tests/test_reservoir_layout.py.
 
 vbias   vout    0    dc 1.5 ac 1
 xres    vout    0    meksc_reservoir

@@ -1,6 +1,6 @@
 # ------------------------------------------------------------------------------
 # meksc.checks.netlist
-# Strict reader of the SPICE netlists meksc writes.
+# Strict reader of meksc's SPICE netlists and of extracted ones.
 # ------------------------------------------------------------------------------
 
 import re
@@ -10,11 +10,15 @@ from pathlib import Path
 
 
 NAME   = re.compile(r"^[A-Za-z_][A-Za-z0-9_.\[\]<>:/#-]*$")
+NODE   = re.compile(r"^[A-Za-z0-9_][A-Za-z0-9_.\[\]<>:/#!-]*$")
 KEY    = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
+QUOTES = ("'", '"', "\\")
 NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)(meg|[tgkmunpf])?$", re.IGNORECASE)
 
 SCALES = {None: 1.0, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3,
           "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+GROUND = "0"
 
 
 class NetlistError(ValueError):
@@ -31,10 +35,24 @@ class Instance:
 
 
 @dataclass
+class Parasitic:
+    name:  str
+    nets:  tuple
+    value: float        # ohm for an R line, F for a C line
+    line:  int
+
+    @property
+    def kind(self):
+        """'r' or 'c', from the line's own name after any instance path."""
+        return self.name.rpartition(".")[2][0].lower()
+
+
+@dataclass
 class Subcircuit:
-    name:      str
-    ports:     tuple
-    instances: list = field(default_factory=list)
+    name:       str
+    ports:      tuple
+    instances:  list = field(default_factory=list)
+    parasitics: list = field(default_factory=list)
 
 
 @dataclass
@@ -78,6 +96,9 @@ def logical_lines(text, source, title=False):
 
 
 def _tokens(text, source, index):
+    # An extracted netlist has many thousand lines, and few of them quote
+    if not any(mark in text for mark in QUOTES):
+        return text.split()
     try:
         return shlex.split(text, posix=True)
     except ValueError as error:
@@ -104,9 +125,12 @@ def split_tokens(tokens, source, index, name=NAME):
     return positional, params
 
 
-def parse_netlist(text, source="<netlist>"):
-    """Subcircuits by name. Anything but subcircuits of x instances raises NetlistError."""
-    subcircuits, current = {}, None
+def parse_netlist(text, source="<netlist>", parasitics=False):
+    """Subcircuits by name. Anything but subcircuits of x instances raises
+    NetlistError. With `parasitics` the R and C lines of an extracted netlist
+    are read as well, and its nets may begin with a digit, as ground does."""
+    subcircuits, current, names = {}, None, set()
+    nodes = NODE if parasitics else NAME
 
     for index, line in logical_lines(text, source):
         tokens = _tokens(line, source, index)
@@ -123,7 +147,7 @@ def parse_netlist(text, source="<netlist>"):
                 raise NetlistError(f"{source}:{index}: subcircuit {name} defined twice")
             if len(set(ports)) != len(ports):
                 raise NetlistError(f"{source}:{index}: repeated port in {name}")
-            current = Subcircuit(name, ports)
+            current, names = Subcircuit(name, ports), set()
 
         elif head == ".ends":
             if current is None:
@@ -139,16 +163,16 @@ def parse_netlist(text, source="<netlist>"):
         elif head.startswith("."):
             raise NetlistError(f"{source}:{index}: unexpected directive {tokens[0]}")
 
-        elif head.startswith("x"):
+        elif head.startswith("x") or (parasitics and head[0] in "rc"):
             if current is None:
                 raise NetlistError(f"{source}:{index}: instance {tokens[0]} outside a subcircuit")
-            positional, params = split_tokens(tokens, source, index)
-            if len(positional) < 3:
-                raise NetlistError(f"{source}:{index}: instance {tokens[0]} needs nets and a model")
-            name, nets, model = positional[0], tuple(positional[1:-1]), positional[-1]
-            if any(other.name.lower() == name.lower() for other in current.instances):
-                raise NetlistError(f"{source}:{index}: instance {name} repeated in {current.name}")
-            current.instances.append(Instance(name, nets, model, params, index))
+            if head in names:
+                raise NetlistError(f"{source}:{index}: instance {tokens[0]} repeated in {current.name}")
+            names.add(head)
+            if head.startswith("x"):
+                current.instances.append(_instance(tokens, source, index, nodes))
+            else:
+                current.parasitics.append(_parasitic(tokens, source, index))
 
         else:
             raise NetlistError(f"{source}:{index}: unexpected line {line[:40]!r}")
@@ -160,11 +184,38 @@ def parse_netlist(text, source="<netlist>"):
     return subcircuits
 
 
-def read_netlist(path):
+def _instance(tokens, source, index, nodes):
+    positional, params = split_tokens(tokens, source, index, name=nodes)
+    if len(positional) < 3:
+        raise NetlistError(f"{source}:{index}: instance {tokens[0]} needs nets and a model")
+    name, nets, model = positional[0], tuple(positional[1:-1]), positional[-1]
+    if not NAME.match(name) or not NAME.match(model):
+        raise NetlistError(f"{source}:{index}: bad name in instance {tokens[0]!r}")
+    return Instance(name, nets, model, params, index)
+
+
+def _parasitic(tokens, source, index):
+    """R or C line as Magic's extraction writes it, a name, two nets and a value."""
+    if len(tokens) != 4:
+        raise NetlistError(f"{source}:{index}: {tokens[0]} is not a name, two nets and a value")
+    name, first, second, text = tokens
+    for word, pattern in ((name, NAME), (first, NODE), (second, NODE)):
+        if not pattern.match(word):
+            raise NetlistError(f"{source}:{index}: bad name {word!r}")
+    try:
+        value = number(text)
+    except NetlistError as error:
+        raise NetlistError(f"{source}:{index}: {tokens[0]} value, {error}") from None
+    if not value > 0:
+        raise NetlistError(f"{source}:{index}: {tokens[0]} value {text} is not positive")
+    return Parasitic(name, (first, second), value, index)
+
+
+def read_netlist(path, parasitics=False):
     path = Path(path)
     if not path.is_file():
         raise NetlistError(f"{path}: no such file")
-    return parse_netlist(path.read_text(), str(path))
+    return parse_netlist(path.read_text(), str(path), parasitics)
 
 
 # ------------------------------------------------------------------------------
@@ -173,26 +224,72 @@ def read_netlist(path):
 
 def flatten(subcircuits, cell):
     """Leaf devices of `cell`, nets named as seen from its ports."""
+    return flatten_with_parasitics(subcircuits, cell)[0]
+
+
+def flatten_with_parasitics(subcircuits, cell):
+    """Leaf devices and R and C lines of `cell`, nets named as seen from its ports."""
     if cell not in subcircuits:
         raise NetlistError(f"no subcircuit {cell}")
-    devices = []
-    _descend(subcircuits, subcircuits[cell], {port: port for port in subcircuits[cell].ports}, "", devices, ())
-    return devices
+    devices, parasitics = [], []
+    _descend(subcircuits, subcircuits[cell], {port: port for port in subcircuits[cell].ports}, "",
+             devices, parasitics, ())
+    return devices, parasitics
 
 
-def _descend(subcircuits, subcircuit, nets, prefix, devices, stack):
+def _descend(subcircuits, subcircuit, nets, prefix, devices, parasitics, stack):
     if subcircuit.name in stack:
         raise NetlistError(f"subcircuit {subcircuit.name} instantiates itself")
+
+    # ngspice's node 0 is the same ground inside every subcircuit
+    def mapped(names):
+        return tuple(net if net == GROUND else nets.get(net, f"{prefix}{net}") for net in names)
+
+    for parasitic in subcircuit.parasitics:
+        parasitics.append(Parasitic(prefix + parasitic.name, mapped(parasitic.nets), parasitic.value,
+                                    parasitic.line))
     for instance in subcircuit.instances:
-        mapped = tuple(nets.get(net, f"{prefix}{net}") for net in instance.nets)
+        outer = mapped(instance.nets)
         child = subcircuits.get(instance.model)
         if child is None:
-            devices.append(Device(prefix + instance.name, instance.model, mapped, instance.params))
+            devices.append(Device(prefix + instance.name, instance.model, outer, instance.params))
             continue
-        if len(mapped) != len(child.ports):
-            raise NetlistError(f"{instance.name}: {len(mapped)} nets on {child.name} of {len(child.ports)} ports")
-        _descend(subcircuits, child, dict(zip(child.ports, mapped)), f"{prefix}{instance.name}.",
-                 devices, stack + (subcircuit.name,))
+        if len(outer) != len(child.ports):
+            raise NetlistError(f"{instance.name}: {len(outer)} nets on {child.name} of {len(child.ports)} ports")
+        _descend(subcircuits, child, dict(zip(child.ports, outer)), f"{prefix}{instance.name}.",
+                 devices, parasitics, stack + (subcircuit.name,))
+
+
+def joined(resistors, keep=()):
+    """Net of each piece that R lines join, as {piece: name of its net}.
+
+    A group of pieces is named by a name in `keep` first, then by one without
+    '__', then by the shortest and first in order, so the name does not hang
+    on the order of the lines.
+    """
+    parent = {}
+
+    def root(net):
+        parent.setdefault(net, net)
+        while parent[net] != net:
+            parent[net] = parent[parent[net]]
+            net = parent[net]
+        return net
+
+    for resistor in resistors:
+        first, second = (root(net) for net in resistor.nets)
+        if first != second:
+            parent[first] = second
+
+    groups = {}
+    for net in parent:
+        groups.setdefault(root(net), []).append(net)
+
+    kept, named = set(keep), {}
+    for members in groups.values():
+        name = min(members, key=lambda net: (net not in kept, "__" in net, len(net), net))
+        named.update((net, name) for net in members)
+    return named
 
 
 def size(device):

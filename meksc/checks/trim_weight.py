@@ -7,11 +7,11 @@ import argparse
 import re
 import sys
 from collections import Counter
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 from ..kits.sky130 import DEVICES
 from ..primitives.params import TrimBankParams
-from .netlist import NetlistError, flatten, number, read_netlist
+from .netlist import NetlistError, flatten_with_parasitics, joined, number, read_netlist
 
 
 PORT        = re.compile(r"^TRIM_(\d+)$", re.IGNORECASE)
@@ -47,20 +47,27 @@ class Bit:
 # ------------------------------------------------------------------------------
 
 def _devices(netlist_path, cell_name):
+    """Ports and devices of the cell, each net named for the whole of it."""
     try:
-        subcircuits = read_netlist(netlist_path)
+        subcircuits = read_netlist(netlist_path, parasitics=True)
         if cell_name not in subcircuits:
             raise TrimWeightError(f"{netlist_path}: no cell named {cell_name}")
-        devices = flatten(subcircuits, cell_name)
+        devices, parasitics = flatten_with_parasitics(subcircuits, cell_name)
     except NetlistError as error:
         raise TrimWeightError(f"{netlist_path}: garbled netlist ({error})") from None
+
+    # An extracted R line is a piece of wire, so it joins its two nets. A C
+    # line is wiring capacitance and never a unit, so it is passed over.
+    ports = subcircuits[cell_name].ports
+    whole = joined([parasitic for parasitic in parasitics if parasitic.kind == "r"], ports)
+    devices = [replace(device, nets=tuple(whole.get(net, net) for net in device.nets)) for device in devices]
 
     for device in devices:
         if MOS.match(device.model) and len(device.nets) != 4:
             raise TrimWeightError(f"{device.path}: {device.model} on {len(device.nets)} nets, not 4")
         if device.model == MIM and len(device.nets) != 2:
             raise TrimWeightError(f"{device.path}: {device.model} on {len(device.nets)} nets, not 2")
-    return subcircuits[cell_name].ports, devices
+    return ports, devices, whole
 
 
 def _ports(ports, cell_name):
@@ -187,8 +194,12 @@ def judge(netlist_path, cell_name, unit=None, plates=None):
         raise TrimWeightError(f"unit side {side:g} um is not positive")
     if plates is not None and plates < 1:
         raise TrimWeightError(f"{plates} plates a bit asked for, at least 1 needed")
-    ports, devices = _devices(netlist_path, cell_name)
+    ports, devices, whole = _devices(netlist_path, cell_name)
     trims, supplies = _ports(ports, cell_name)
+
+    # A port that a wire joins to another port goes by that port's name
+    supplies = {whole.get(net, net) for net in supplies}
+    ports = {whole.get(port, port) for port in ports}
 
     gated, touching = {}, {}
     for device in devices:
@@ -201,7 +212,7 @@ def judge(netlist_path, cell_name, unit=None, plates=None):
     bits, controls = [], {}
     for index, port in trims.items():
         bit = Bit(index, port)
-        controls[index] = _control_nets(port, gated, supplies)
+        controls[index] = _control_nets(whole.get(port, port), gated, supplies)
         switches = [device for net in sorted(controls[index]) for device in gated.get(net, ())
                     if device.nets[0] not in supplies and device.nets[2] not in supplies]
         for plate in _plates(switches, touching, outside):

@@ -296,7 +296,7 @@ def devices(deck_path, cells_path):
     if not instances:
         raise VoltageError(f"{deck_path}: no x instance")
     try:
-        subcircuits = dict(read_netlist(cells_path))
+        subcircuits = dict(read_netlist(cells_path, parasitics=True))
         if TOP in subcircuits:
             raise VoltageError(f"{cells_path}: subcircuit named {TOP}")
         subcircuits[TOP] = Subcircuit(TOP, (), instances)
@@ -389,7 +389,15 @@ def _columns(plot, nets, source):
     missing = sorted(net for net in nets if net != GROUND and net not in voltages)
     if missing:
         shown = ", ".join(missing[:8]) + (f" and {len(missing) - 8} more" if len(missing) > 8 else "")
-        raise VoltageError(f"{source}: no vector for {len(missing)} device nets in plot {plot.name!r}: {shown}")
+        text = f"{source}: no vector for {len(missing)} device nets in plot {plot.name!r}: {shown}"
+
+        # The whole net's vector never stands in for a piece, whose voltage differs by its wires
+        pieces = [net for net in missing if _piece_of(net)]
+        if pieces:
+            path, whole = _piece_of(pieces[0])
+            text += (f". Of these, {len(pieces)} are pieces of extracted nets, such as {pieces[0]} of net "
+                     f"{whole} in {path or 'the deck'}, which the deck must write as well (write FILE allv)")
+        raise VoltageError(text)
 
     columns = {GROUND: None}
     for net in nets - {GROUND}:
@@ -400,6 +408,15 @@ def _columns(plot, nets, source):
             raise VoltageError(f"{source}: net {net} is not a finite number at some point of plot {plot.name!r}")
         columns[net] = column
     return columns
+
+
+def _piece_of(net):
+    """(instance path, net) of which `net` is a piece NET__n in an extracted netlist, or None."""
+    path, _, name = net.rpartition(".")
+    whole, mark, rest = name.partition("__")
+    if not mark or not whole or not rest:
+        return None
+    return path, whole
 
 
 def _largest(first, second):

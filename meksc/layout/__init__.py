@@ -9,10 +9,11 @@ import klayout.db as db
 
 from ..blocks.tree_pump import TreePumpParams
 from ..blocks.tree_pump import tree_pump as converter_schematic
-from ..primitives.params import GuardRingParams, MimArrayParams, SwitchParams
+from ..primitives.params import GuardRingParams, MimArrayParams, ReservoirParams, SwitchParams
 from .drawing import Drawing
 from .guard_ring import draw_guard_ring
 from .mim_array import draw_mim_array
+from .reservoir import draw_reservoir
 from .switch import draw_switch
 from .tree_pump import draw_tree_pump
 
@@ -29,6 +30,8 @@ def draw(kit, params, path):
         labels = draw_mim_array(top, params)[0]
     elif isinstance(params, GuardRingParams):
         labels = draw_guard_ring(top, params, Drawing(layout, params.group.name, kit))
+    elif isinstance(params, ReservoirParams):
+        labels = draw_reservoir(top, params)
     elif isinstance(params, TreePumpParams):
         params.check_drawable(kit)
         labels = draw_tree_pump(top, params, converter_schematic(params, kit))

@@ -42,19 +42,18 @@ def guard(drawing, content, width):
     """A p+ ring on VSS around the content box, inside an n-well ring on VDD;
     returns the p+ ring's outer box, the n-well ring's tap box and its well box."""
     rule = drawing.rules
-    clear = rule["ring_clear"]
+    clear, gap, well = rule["ring_clear"], rule["nwell_space"], rule["nwell_enclose"]
     p_outer = (content[0] - clear - width, content[1] - clear - width,
                content[2] + clear + width, content[3] + clear + width)
-    ring(drawing, "p", p_outer, width)
-
-    # n-well ring, its tap inside the well
-    gap, well = rule["nwell_space"], rule["nwell_enclose"]
     n_outer = (p_outer[0] - gap - width - well, p_outer[1] - gap - width - well,
                p_outer[2] + gap + width + well, p_outer[3] + gap + width + well)
     tap_outer = (n_outer[0] + well, n_outer[1] + well, n_outer[2] - well, n_outer[3] - well)
-    ring(drawing, "n", tap_outer, width)
     well_inner = (tap_outer[0] + width + well, tap_outer[1] + width + well,
                   tap_outer[2] - width - well, tap_outer[3] - width - well)
+
+    # p+ ring, then the n-well ring with its tap inside the well
+    ring(drawing, "p", p_outer, width)
+    ring(drawing, "n", tap_outer, width)
     for box in _sides(n_outer, well_inner):
         drawing.box("nwell", *box)
     return p_outer, tap_outer, n_outer
