@@ -29,11 +29,13 @@ class Track:
 
 
 def assign(pins, wide=()):
-    """Lanes by the left-edge rule; returns tracks with bottoms relative to
-    the channel's bottom, and the channel height.
+    """Lanes by first fit, shortest nets first; returns tracks with bottoms
+    relative to the channel's bottom, and the channel height.
 
     Every pin has a slot of its own, so a pin column never meets another and
-    no lane order is forced.
+    no lane order is forced. Short nets take the lanes next to the device
+    strip, which keeps the pin columns of local nets short, and the wide
+    supply lanes go on top.
     """
     slots = {}
     for pin in pins:
@@ -47,24 +49,27 @@ def assign(pins, wide=()):
         left, right = spans.get(pin.net, (pin.x, pin.x))
         spans[pin.net] = (min(left, pin.x), max(right, pin.x))
 
+    def order(net):
+        left, right = spans[net]
+        return (net in wide, right - left, left, net)
+
     lanes = []
-    tracks = {}
-    for net in sorted(spans, key=lambda name: (spans[name][0], name)):
+    for net in sorted(spans, key=order):
         left, right = spans[net]
         height = WIDE if net in wide else TRACK
         for lane in lanes:
-            if lane["height"] == height and left - lane["right"] >= CLEAR - 1e-6:
+            if lane["height"] == height and all(left - end >= CLEAR - 1e-6 or start - right >= CLEAR - 1e-6
+                                                for start, end, _ in lane["nets"]):
                 break
         else:
-            lane = {"height": height, "right": -1e9, "nets": []}
+            lane = {"height": height, "nets": []}
             lanes.append(lane)
-        lane["right"] = right
-        lane["nets"].append(net)
+        lane["nets"].append((left, right, net))
 
+    tracks = {}
     bottom = SPACE
     for lane in lanes:
-        for net in lane["nets"]:
-            left, right = spans[net]
+        for left, right, net in lane["nets"]:
             tracks[net] = Track(net, snap(left - END), snap(right + END), snap(bottom), lane["height"])
         bottom += lane["height"] + SPACE
     return tracks, snap(bottom)
