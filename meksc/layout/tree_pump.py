@@ -215,6 +215,10 @@ class Strip:
         start = self.x
         content_left = (start + rule["nwell_enclose"] + RING + rule["nwell_space"] + RING
                         + rule["ring_clear"] + PIN_ROOM)
+
+        # ring pins first, so that the devices step round their slots
+        p_pin = self.take(self.free(content_left - PIN_ROOM))
+        n_pin = self.take(self.free(p_pin + SLOT))
         x = slot(content_left)
         top, bottom = 0.0, SOURCE_LOW - 0.1
 
@@ -243,14 +247,8 @@ class Strip:
                 via1(self.drawing, tap, rail_y)
                 self.pins.append(Pin(bulk, tap, rail_y))
 
-        content = (content_left, bottom, x, top)
+        content = (content_left, bottom, max(x, n_pin + SLOT), top)
         p_outer, tap_outer, n_outer = guard(self.drawing, content, RING)
-
-        # ring pins, left of the devices
-        p_pin = self.take(self.free(p_outer[0] + 0.25))
-        n_pin = self.take(self.free(tap_outer[0] + 0.25))
-        if p_pin >= content_left - 0.3 or n_pin >= content_left - 0.3:
-            raise ValueError(f"group {group.block} {group.kind}: no free slot for its ring pins")
         for pin_x, net, y in ((p_pin, "VSS", p_outer[3] - RING / 2), (n_pin, "VDD", tap_outer[3] - RING / 2)):
             via1(self.drawing, pin_x, snap(y))
             self.pins.append(Pin(net, pin_x, snap(y)))
