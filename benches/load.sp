@@ -35,9 +35,9 @@ vpon    preset_on 0  dc 0
 
 .ic v(vout)=1.70
 
-* At ss_cold and 30 uA the default reltol moved rout_kohm between 9.9 and
-* 10.6 kOhm with the time step. At 1e-4 it read 9.92 kOhm at 0.5, 2 and 5 ns.
-.option reltol=1e-4
+* The default reltol at the fixed 5 ns step. On the extracted converter at
+* tt, reltol = 1e-4 read 9.82 kOhm against 9.77 kOhm at the default, and
+* took 420 s against 222 s.
 
 * ------------------------------------------------------------------------------
 * Steps

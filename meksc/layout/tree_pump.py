@@ -26,6 +26,7 @@ WELL_GAP    = 1.35      # um, between two wells of other nets
 CAPS_ROWS   = 2         # unit rows of each flying capacitor
 WIDE_NETS   = ("VIN", "VOUT", "VSS", "VDD")
 PROBED      = ("PH1", "PH1B", "PH2", "PH2B")
+MIXED       = ("phases", "shift")          # blocks drawn as one group of both kinds
 
 
 def slot(value):
@@ -72,9 +73,44 @@ def device_groups(devices):
             raise ValueError(f"{device.path}: no drawing for model {device.model}")
         if kind == "n" and device.nets[3] != "VSS":
             raise ValueError(f"{device.path}: NMOS bulk on {device.nets[3]}, the strip has VSS only")
-        key = (_block(device.path), kind)
+        block = _block(device.path)
+        key = (block, "mixed" if block in MIXED else kind)
         groups.setdefault(key, Group(*key)).devices.append(device)
     return list(groups.values()), mims
+
+
+def _kind(device):
+    return "n" if "nfet" in device.model.lower() else "p"
+
+
+def runs(group):
+    """(kind, bulk, devices) runs along the strip. A mixed group keeps each
+    gate's devices together and turns every other gate round, so that the
+    PMOS of two gates share a well and each gate's nets stay short."""
+    if group.kind == "n":
+        return [("n", "VSS", list(group.devices))]
+    if group.kind == "p":
+        wells = {}
+        for device in group.devices:
+            wells.setdefault(device.nets[3], []).append(device)
+        return [("p", bulk, members) for bulk, members in wells.items()]
+
+    gates = {}
+    for device in group.devices:
+        gates.setdefault(device.path.rsplit(".", 1)[0], []).append(device)
+    ordered = []
+    for index, members in enumerate(gates.values()):
+        kinds = ("p", "n") if index % 2 == 0 else ("n", "p")
+        for kind in kinds:
+            ordered += [device for device in members if _kind(device) == kind]
+    found = []
+    for device in ordered:
+        kind, bulk = _kind(device), device.nets[3]
+        if found and found[-1][0] == kind and found[-1][1] == bulk:
+            found[-1][2].append(device)
+        else:
+            found.append((kind, bulk, [device]))
+    return found
 
 
 # ------------------------------------------------------------------------------
@@ -222,30 +258,32 @@ class Strip:
         x = slot(content_left)
         top, bottom = 0.0, SOURCE_LOW - 0.1
 
-        if group.kind == "n":
-            for device in group.devices:
-                x, drawn = self.device(device, "n", x)
-                top = max(top, drawn.top)
-        else:
-            bottom = WELL_TAP - rule["nwell_enclose"]
-            wells = {}
-            for device in group.devices:
-                wells.setdefault(device.nets[3], []).append(device)
-            for index, (bulk, members) in enumerate(wells.items()):
-                left = x if index == 0 else snap(x + WELL_GAP)
-                tap = self.take(self.free(left + rule["nwell_enclose"] + 0.3))
-                x = tap
-                diff_top = 0.0
+        previous = None
+        for kind, bulk, members in runs(group):
+            if previous is not None:
+                x = snap(x + (WELL_GAP if previous == "p" and kind == "p" else SLOT))
+            previous = kind
+            if kind == "n":
                 for device in members:
-                    x, drawn = self.device(device, "p", x)
+                    x, drawn = self.device(device, "n", x)
                     top = max(top, drawn.top)
-                    diff_top = max(diff_top, drawn.diff[3])
-                right = x
-                rail = tap_row(self.drawing, "n", left + rule["nwell_enclose"], right - rule["nwell_enclose"], WELL_TAP)
-                self.drawing.box("nwell", left, bottom, right, diff_top + rule["nwell_enclose"])
-                rail_y = snap((rail[1] + rail[3]) / 2)
-                via1(self.drawing, tap, rail_y)
-                self.pins.append(Pin(bulk, tap, rail_y))
+                continue
+
+            bottom = WELL_TAP - rule["nwell_enclose"]
+            left = x
+            tap = self.take(self.free(left + rule["nwell_enclose"] + 0.3))
+            x = tap
+            diff_top = 0.0
+            for device in members:
+                x, drawn = self.device(device, "p", x)
+                top = max(top, drawn.top)
+                diff_top = max(diff_top, drawn.diff[3])
+            right = x
+            rail = tap_row(self.drawing, "n", left + rule["nwell_enclose"], right - rule["nwell_enclose"], WELL_TAP)
+            self.drawing.box("nwell", left, WELL_TAP - rule["nwell_enclose"], right, diff_top + rule["nwell_enclose"])
+            rail_y = snap((rail[1] + rail[3]) / 2)
+            via1(self.drawing, tap, rail_y)
+            self.pins.append(Pin(bulk, tap, rail_y))
 
         content = (content_left, bottom, max(x, n_pin + SLOT), top)
         p_outer, tap_outer, n_outer = guard(self.drawing, content, RING)
