@@ -14,6 +14,7 @@ from meksc.calibrate import CalibrationError, TrimBench, search, trim
 from meksc.spice import FigureError, RunError
 
 CASES = Path(__file__).parent / "cases"
+ROOT  = Path(__file__).parent.parent
 
 
 def linear(offset, step):
@@ -175,12 +176,13 @@ def test_command_prints_figures(tmp_path, monkeypatch, capsys):
     assert not list(bench.folder.glob("*/nodes.raw"))
 
 
-def test_command_fails_on_a_device_past_its_rating(tmp_path, monkeypatch, capsys):
+def test_command_reports_a_device_past_its_rating(tmp_path, monkeypatch, capsys):
     bench = stand_in(tmp_path, "trim_stub_overstress.sp")
     signoff_environment(monkeypatch, bench)
-    assert calibrate.main([str(CASES / "trim_stub_overstress.sp")]) == 1
+    assert calibrate.main([str(CASES / "trim_stub_overstress.sp")]) == 0
     printed = capsys.readouterr().out.splitlines()
     assert "vdevice_max = 1.960" in printed
+    assert "vdevice_rating = 1.950" in printed
     assert any(line.startswith("voltage: fail, xdut.xm1 pair") for line in printed)
 
 
@@ -189,3 +191,14 @@ def test_command_fails_without_node_voltages(tmp_path, monkeypatch, capsys):
     signoff_environment(monkeypatch, bench)
     assert calibrate.main([str(CASES / "trim_stub_missing_nodes.sp")]) == 1
     assert "device voltage check" in capsys.readouterr().err
+
+
+# The rating gates through these rows, so they must stay in the configuration
+@pytest.mark.parametrize("figure", ["trim.vdevice_max", "startup.vdevice_max"])
+def test_device_voltage_rows_hold_the_rating(figure):
+    import tomllib
+    from meksc.kits import get_kit
+    with open(ROOT / "signoff" / "tree_pump_sky130_ci.toml", "rb") as file:
+        rows = [row for row in tomllib.load(file).get("spec", []) if row["figure"] == figure]
+    ratings = {entry["volts"] for entry in get_kit("sky130").ratings.values()}
+    assert len(rows) == 1 and not rows[0].get("stretch") and rows[0]["max"] == min(ratings)

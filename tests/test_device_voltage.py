@@ -302,11 +302,20 @@ def test_command_passes_and_prints_figures(tmp_path):
     assert any("xdut.xm1" in line and " ds " in line for line in lines)
 
 
+def test_command_reports_a_device_over_its_rating(tmp_path):
+    result = _command(["--remove"], _folder(tmp_path, OVER))
+    assert result.returncode == 0, result.stdout
+    lines = result.stdout.splitlines()
+    assert "vdevice_rating = 1.950" in lines
+    assert any(line.startswith("vdevice_max = ") and float(line.split("=")[1]) > 1.95 for line in lines)
+    assert any(line.startswith("voltage: fail") for line in lines)
+    assert list(tmp_path.rglob("*.raw"))
+
+
 @pytest.mark.parametrize("raw, arguments, status", [
-    (OVER,  [],                  1),
     (None,  [],                  2),
     (UNDER, ["--kit", "nokit"],  2),
-], ids=["over", "no_raw", "nokit"])
+], ids=["no_raw", "nokit"])
 def test_command_fails(tmp_path, raw, arguments, status):
     result = _command(arguments, _folder(tmp_path, raw))
     assert result.returncode == status, result.stdout

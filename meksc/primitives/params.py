@@ -135,8 +135,8 @@ class PhaseGeneratorParams:
     nand_stack:     float = 0.7                  # um, side of the NMOS load on each NAND stack node
     delay_stages:   int   = 2                    # stages in each feedback chain
     delay_width:    float = 0.42                 # um
-    limiter_n:      float = 0.5                  # um, limiter of the slow-falling stages
-    limiter_p:      float = 0.2                  # um, limiter of the slow-rising stages
+    limiter_n:      float = 1.0                  # um, limiter of the slow-falling stages
+    limiter_p:      float = 0.4                  # um, limiter of the slow-rising stages
     delay_load:     float = 0.7                  # um, side of each load capacitor
     driver_wn:      tuple = (0.84, 3.0)          # um, tapered driver stages after the first
     driver_wp:      tuple = (1.68, 6.0)
