@@ -42,10 +42,16 @@ class SearchResult:
     note:     str = ""
 
 
-def search(measure, bits=4, target=TARGET):
-    """Successive approximation over a code, MSB first, for an output that
-    rises with the code. Ends on whichever of the two codes around the target
-    lies nearer to it, and says so when the target is outside the range."""
+def search(measure, bits=4, target=TARGET, guess=None):
+    """Largest code whose output lies at or under the target, for an output
+    that rises with the code. Ends on whichever of the two codes around the
+    target lies nearer to it, and says so when the target is outside the
+    range.
+
+    Without a guess the search is a successive approximation, MSB first.
+    With one, the middle code is measured, guess() then names a code from
+    what was measured, and the search walks from there one code at a time.
+    """
     if bits < 1:
         raise CalibrationError(f"search over {bits} bits")
     full = 2 ** bits - 1
@@ -62,12 +68,22 @@ def search(measure, bits=4, target=TARGET):
             measured[code] = result
         return measured[code]
 
-    # Largest code at or under the target, 0 if none
-    code = 0
-    for bit in reversed(range(bits)):
-        trial = code | (1 << bit)
-        if value(trial) <= target:
-            code = trial
+    if guess is None:
+        code = 0
+        for bit in reversed(range(bits)):
+            trial = code | (1 << bit)
+            if value(trial) <= target:
+                code = trial
+    else:
+        value(1 << (bits - 1))
+        code = min(max(int(guess()), 0), full)
+        if value(code) <= target:
+            while code < full and value(code + 1) <= target:
+                code += 1
+        else:
+            while code > 0 and value(code - 1) > target:
+                code -= 1
+            code = max(code - 1, 0)
 
     candidates = [code] + ([code + 1] if code < full else [])
     best = min(candidates, key=lambda candidate: (abs(value(candidate) - target), -candidate))
@@ -189,6 +205,11 @@ class TrimBench:
         return unloaded - load * resistance
 
 
+    def guess(self, target, load, full):
+        """Code whose predicted output lies nearest the target."""
+        return min(range(full + 1), key=lambda code: (abs(self.predict(code, load) - target), code))
+
+
 # ------------------------------------------------------------------------------
 # Trim bench
 # ------------------------------------------------------------------------------
@@ -203,7 +224,7 @@ def trim(bench, process, bits=4, target=TARGET, load=LOAD):
         loaded[code] = point
         return point.vout
 
-    result = search(measure, bits, target)
+    result = search(measure, bits, target, guess=lambda: bench.guess(target, load, 2 ** bits - 1))
     chosen = loaded[result.code]
     unloaded = bench.point(result.code, 0.0, bench.predict(result.code, 0.0), nodes=True)
 

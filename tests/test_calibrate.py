@@ -202,3 +202,34 @@ def test_device_voltage_rows_hold_the_rating(figure):
         rows = [row for row in tomllib.load(file).get("spec", []) if row["figure"] == figure]
     ratings = {entry["volts"] for entry in get_kit("sky130").ratings.values()}
     assert len(rows) == 1 and not rows[0].get("stretch") and rows[0]["max"] == min(ratings)
+
+
+# ------------------------------------------------------------------------------
+# Walk from a guessed code
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("model", [linear(1.45, 0.01), resistive()])
+@pytest.mark.parametrize("fraction", [0.03, 0.41, 0.5, 0.97])
+@pytest.mark.parametrize("guessed", [0, 6, 15, 99, -4])
+def test_walk_ends_on_the_nearest_code_from_any_guess(model, fraction, guessed):
+    target = model(0) + fraction * (model(15) - model(0))
+    counted = Counted(model)
+    result = search(counted, target=target, guess=lambda: guessed)
+    assert result.code == nearest(model, target)
+    assert result.note == ""
+    assert len(set(counted.calls)) == len(counted.calls)
+
+
+@pytest.mark.parametrize("fraction", [0.2, 0.7])
+def test_walk_from_the_right_code_takes_three_points_at_most(fraction):
+    model = resistive()
+    target = model(0) + fraction * (model(15) - model(0))
+    counted = Counted(model)
+    search(counted, target=target, guess=lambda: nearest(model, target))
+    assert len(counted.calls) <= 3
+
+
+@pytest.mark.parametrize("target, code, words", [(1.60, 15, "above the range"), (1.40, 0, "below the range")])
+def test_walk_past_either_end_says_so(target, code, words):
+    result = search(linear(1.45, 0.01), target=target, guess=lambda: 7)
+    assert result.code == code and words in result.note
