@@ -248,8 +248,11 @@ to R11, with the failing case, its severity, the fix and what covers it.
        core per simulated microsecond at default tolerances, and 2.0 to 2.5 s
        in the load and phases benches, which tighten them. The trim bench
        takes 26 to 40 simulated us a corner, at about 1.2 s a microsecond.
-       doc/runtime.md keeps the figures with their run. The extracted
-       converter is not built.
+       doc/runtime.md keeps the figures with their run. On the extracted
+       converter with KLU the startup bench costs 5.2 to 5.9 s a simulated
+       microsecond and a trim corner 6.1 s, in the signoff run of Section
+       1.4. The load, phases and trim benches were reworked for it, as
+       doc/runtime.md, Section 9, records.
    * - R9
      - On SG13G2 the reservoir needs full-fill density and a ring of full
        dummy units around a 12 x 12 array costs 52 units, which put the total
@@ -287,10 +290,23 @@ to R11, with the failing case, its severity, the fix and what covers it.
        Section 1.1, IIN at tt is 3.02 times the output current, and VDD
        draws 4.43 uW against 4.0 uW of gate drive and phase generator in
        the budget. The schematic has no bottom-plate parasitic, so the VIN
-       side stays under its budget.
+       side stays under its budget. The unit figure of 0.667 pF comes from
+       benches/hand/mim_unit.sp, which reads 0.6661 pF for one unit and
+       23.98 pF for 36 (tests/test_hand_figures.py).
+
+       On the extracted converter, in the signoff run of Section 1.4 and
+       the schematic runs of ``signoff sim ... --schematic`` at commit
+       53300d9, the extracted minus schematic differences at tt are
+       +0.365 kOhm in rout_kohm (9.712 against 9.347) and -21.02 points in
+       eta_20u_pct (54.09 percent at code 3 against 75.11 percent at code
+       1). IIN rises from 60.59 to 71.37 uA and IDD from 2.01 to 7.15 uA.
+       The risk is realised and larger than written here. The efficiency
+       row fails and stands in the pending list with these figures.
 
 1.3 Device voltages on the schematic
 ------------------------------------
+
+Section 1.4 gives the device voltages after extraction.
 
 The meksc architecture, Section 3.6, holds every terminal pair of every
 device to its rating in any transient of any bench, 1.95 V for the SKY130
@@ -343,6 +359,123 @@ After the changes, gear at a 0.1 ns step reads a worst pair of 1.891 V and the
 damped rule at a 5 ns step 1.915 V, at tt, code 15 and no load. The signoff
 run reads 1.903 to 1.921 V on both benches at the three CI corners. The
 plate loads and the new chain lowered IDD at tt from 2.73 to 2.46 uA.
+
+1.4 Layout and extraction of the SKY130 converter
+-------------------------------------------------
+
+``meksc_tree_pump`` is drawn whole by ``meksc.layout.tree_pump`` from the
+netlist of its own schematic generator, so that both views come from one
+parameter set. The MiM block holds the four flying capacitors in eight rows
+of 17 units at a pitch of 20.1 um. Each capacitor takes two rows with its
+main units first and its trim units after them. Each bottom-plate group has
+its own met3 plate and goes down on met2 under the array, and each top plate
+leaves on met5 over the ring of 54 narrow dummy units. The devices sit in one
+strip under the block, in six groups, each inside a p+ ring on VSS and an
+n-well ring on VDD. The phase generator and the level shifters are mixed
+groups that keep each gate's devices together. The branches keep their NMOS
+and PMOS apart, with S1 and S2 in wells of their own. Every device pin rises
+on met2 to a met3 channel between the strip and the block. The channel has
+one track for each net, laid out by first fit with the shortest nets next to
+the strip. The reservoir ``meksc_reservoir`` is its own cell of 27 nfet_01v8
+of 20 x 20 um under 24 MiM units, 12,409 um2.
+
+In ``taskset -c 2-7 signoff run signoff/tree_pump_sky130_ci.toml -v -j 6``
+at commit 53300d9 on 2026-12-22, DRC, LVS and extraction pass on all six
+cells. LVS matches 304 devices and 9 ports of the converter. The converter
+measures 91,686 um2 and the sum with the reservoir is 104,095 um2.
+``make check-rings`` passes on the converter's GDS, and ``make check-trim``
+passes on its extracted netlist. The table gives the extracted figures of
+the load, phases and startup benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 17 17 17 17 16
+
+   * - Corner
+     - rout_kohm
+     - gap_ns
+     - vout_end (V)
+     - t90_us
+     - vdevice_max, startup (V)
+   * - tt
+     - 9.712
+     - 2.65
+     - 1.743
+     - 5.25
+     - 2.008
+   * - ss_cold
+     - 12.086
+     - 3.29
+     - 1.748
+     - 6.62
+     - 2.0
+   * - ff_hot
+     - 10.17
+     - 2.173
+     - 1.732
+     - 5.02
+     - 2.0
+
+Under mismatch at tt the gap reads 2.619, 2.81 and 2.862 ns. The next table
+gives the trim bench after extraction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 8 11 11 11 11 12 12 12
+
+   * - Corner
+     - code
+     - vout_nl
+     - vout_20u
+     - eta_20u_pct
+     - ripple_mv
+     - iin_20u_ua
+     - idd_20u_ua
+     - vdevice_max
+   * - tt
+     - 3
+     - 1.7646
+     - 1.5060
+     - 54.09
+     - 10.64
+     - 71.37
+     - 7.147
+     - 2.013
+   * - ss_cold
+     - 3
+     - 1.7667
+     - 1.5063
+     - 54.32
+     - 9.48
+     - 71.58
+     - 6.951
+     - 2.009
+   * - ff_hot
+     - 5
+     - 1.7576
+     - 1.4965
+     - 47.04
+     - 11.64
+     - 71.39
+     - 11.56
+     - 1.985
+
+The three Monte Carlo samples at tt calibrate to code 3 with vout_20u from
+1.5056 to 1.5061 V. Four rows fail after extraction and stand in the pending
+list with these figures. Output resistance misses by 0.086 kOhm at ss_cold.
+Efficiency misses by 6 to 13 points, because the channel tracks load the
+bottom plates, the trim plates and the phase nets, and IIN rises to 3.57
+times IOUT. Both device voltage rows miss by about 60 mV, with the trim enable
+nets and the delay-stage nodes lifted by coupling from the switching tracks.
+
+The first extraction showed the phase generator at a gap of 34 ns and an
+output resistance of 12.77 kOhm at tt. The delay nodes then carried about
+40 fF of wiring each, because the generator's NMOS and PMOS groups lay
+80 um apart. Mixed groups brought the wiring to 12 to 22 fF. The delay chain
+now has two stages with limiters of 1.0 and 0.4 um, chosen on the extracted
+netlist, where 0.5 and 0.2 um gave 1.67 ns at ff_hot and 1.0 and 0.4 um gave
+2.17 ns. On the schematic alone this chain gives a gap of 0.84 ns at tt, so the
+gap now rests on the wiring of the layout.
 
 2 Second review
 ===============

@@ -117,3 +117,30 @@ The startup bench now writes every node voltage and runs with xmu = 0.4. Its ngs
 | whole of .ci/run                          |      995 |
 
 Against commit 50d8710, the spec check grew by the six trim runs and the faults check by the trim rows of the clean copy and the three new fault entries. The run stays within a third of the 60 minutes of the plan.
+
+## 9 Converter on its extracted netlist
+
+The converter and the reservoir have layouts from commit ade7da0 on. signoff extracts both with parasitics = "rc", and every bench runs on the extracted netlists. The figures below come from `taskset -c 2-7 signoff run signoff/tree_pump_sky130_ci.toml -v -j 6` in the project folder on 2026-12-22, at commit 53300d9, with one ngspice thread for each run and six runs at once.
+
+The extraction of all six cells is the pex check, which took 12 s. The converter alone took 8.8 s in `taskset -c 0 signoff extract signoff/tree_pump_sky130_ci.toml meksc_tree_pump` at commit ade7da0. Its netlist then held 4,958 resistors, 6,930 capacitors and 1,708 resistor nodes. At commit 53300d9 the pex check reports 4,044 resistors and 8,733 fF of wiring on the converter.
+
+The first benches on the extracted converter ran at ngspice's default sparse solver. A 4 us start-up run at tt took 175 s with it and 25.7 s with `.option klu`, with the factor time 17.1 s of the 24.6 s of analysis. The configuration sets `options = "klu"` for every run since. The table gives the wall time of each bench run at commit 53300d9 and its cost per simulated microsecond. The simulated time of the trim bench is the sum over its points, as each point printed it.
+
+| Bench   | Corner      | Simulated (us) | Wall (s) | s per simulated us |
+|---------|-------------|---------------:|---------:|-------------------:|
+| startup | tt          |           50.0 |      270 |                5.4 |
+| startup | ss_cold     |           50.0 |      297 |                5.9 |
+| startup | ff_hot      |           50.0 |      258 |                5.2 |
+| load    | tt          |           16.1 |      124 |                7.7 |
+| load    | ss_cold     |           16.1 |      148 |                9.2 |
+| load    | ff_hot      |           16.1 |      113 |                7.0 |
+| phases  | tt          |            1.2 |       22 |               18   |
+| trim    | tt          |           42.0 |      258 |                6.1 |
+
+The phases run is short enough that reading the models and the operating point take most of it.
+
+On the extracted netlist the benches of commit 9142247 would not fit the 60 minutes. At tt the load bench took 707 s, the phases bench 401 s and a trim corner about 600 s, each with six other runs on the machine. As plan 6.5 says, the benches were reworked before any fault entry was touched.
+- The load bench runs at ngspice's default reltol. At tt it read 9.77 kOhm against 9.82 kOhm at reltol = 1e-4, in 222 s against 420 s.
+- The phases bench reads the gap on the sixth cycle after VOUT starts at 1.57 V, instead of settling VOUT first. On the schematic at tt both forms read 4.37 ns.
+- The trim search measures the middle code, guesses the code from the hand output resistance scaled to that point, and walks one code at a time from the guess (commit d98fe8c, after the run above, which still used the successive approximation). At tt on the schematic it took three points, where the successive approximation took four. The run above took four loaded points at tt.
+No corner, sample or fault was dropped.
