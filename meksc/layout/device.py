@@ -7,7 +7,7 @@ import math
 from dataclasses import dataclass
 
 from .drawing import GRID, snap
-from .mos import _strip
+from .mos import li_strip
 
 SLOT        = 0.45      # um, pitch of the met2 pin columns
 COLUMN      = 0.28      # um, width of a met2 pin column
@@ -99,7 +99,7 @@ def draw_device(drawing, kind, width, length, nets, x):
         centre = snap(left + column / 2 + index * pitch)
         drawing.licons(centre - licon / 2 - rule["diff_licon_enclose"], 0.0,
                        centre + licon / 2 + rule["diff_licon_enclose"], finger, rule["diff_licon_enclose"])
-        strip = _strip(drawing, centre - licon / 2, 0.0, finger)
+        strip = li_strip(drawing, centre - licon / 2, 0.0, finger)
         drawing.mcons(centre - 0.085, strip[0], centre + 0.085, strip[1])
         if index % 2 == 0:
             drawing.box("met1", centre - 0.115, SOURCE_LOW, centre + 0.115, strip[1] + 0.03)

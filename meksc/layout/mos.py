@@ -62,11 +62,11 @@ def mos(drawing, kind, x, y, width, length, fingers, bar="top", bar_right=None):
         left = centre - licon / 2
         margin = rule["diff_licon_enclose"]
         drawing.licons(left - margin, y, left + licon + margin, y + width, margin)
-        strip = _strip(drawing, left, y, width)
+        strip = li_strip(drawing, left, y, width)
     return Mos(columns, strip, gate, diff, implant)
 
 
-def _strip(drawing, left, y, width):
+def li_strip(drawing, left, y, width):
     """li over one column of licons, 0.08 past its end cuts."""
     rule = drawing.rules
     licon, space = rule["licon"], rule["licon_space"]

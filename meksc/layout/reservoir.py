@@ -9,6 +9,7 @@ from dataclasses import dataclass
 from ..primitives.params import GuardRingParams
 from .drawing import GRID, down, snap
 from .guard_ring import ring
+from .mos import li_strip
 
 LEAST_LENGTH = 0.15     # um, shortest nfet_01v8 the kit's models bin
 LEAST_UNIT   = 1.0      # um, capm.1 in Magic's full rules
@@ -160,7 +161,7 @@ def draw_reservoir(drawing, params):
             centre = snap(column / 2 + index * across)
             enclose = rule["diff_licon_enclose"]
             drawing.licons(centre - licon / 2 - enclose, y, centre + licon / 2 + enclose, y + width, enclose)
-            strip = _strip(drawing, centre, y, width)
+            strip = li_strip(drawing, centre - drawing.rules["licon"] / 2, y, width)
             drawing.mcons(centre - licon / 2, strip[0], centre + licon / 2, strip[1])
             drawing.box("met1", centre - 0.13, strip[0] - 0.06, centre + 0.13, strip[1] + 0.06)
             drawing.vias(centre - rule["via"] / 2, strip[0] + 0.03, centre + rule["via"] / 2, strip[1] - 0.03, 0.0)
@@ -205,19 +206,6 @@ def draw_reservoir(drawing, params):
         "VOUT": ("met4", (island[0] + island[2]) / 2, (island[1] + island[3]) / 2),
         "VSS":  ("met1", inner[0] - tap / 2, (inner[1] + inner[3]) / 2),
     }
-
-
-def _strip(drawing, centre, y, width):
-    """li over one source or drain column, 0.08 past its end licons."""
-    rule = drawing.rules
-    licon, space = rule["licon"], rule["licon_space"]
-    usable = width - 2 * rule["diff_licon_enclose"]
-    count = int((usable - licon) / (licon + space) + 1e-6) + 1
-    span = (count - 1) * (licon + space) + licon
-    bottom = snap(y + width / 2 - span / 2)
-    strip = (bottom - 0.08, bottom + span + 0.08)
-    drawing.box("li1", centre - licon / 2, strip[0], centre + licon / 2, strip[1])
-    return strip
 
 
 def _tap_strip(drawing, left, right, bottom):
