@@ -4,7 +4,6 @@
 # ------------------------------------------------------------------------------
 
 import io
-import math
 import re
 from dataclasses import dataclass, field
 
@@ -13,6 +12,7 @@ import hdl21 as h
 from ..checks.netlist import flatten, parse_netlist, size
 from .channel import assign, draw_channel
 from .device import SLOT, SOURCE_LOW, Pin, device_width, draw_device, via1
+from .device import slot_up as slot
 from .drawing import Drawing, snap
 from .guard_ring import guard
 from .mim_array import draw_units, dummy_ring
@@ -27,10 +27,6 @@ CAPS_ROWS   = 2         # unit rows of each flying capacitor
 WIDE_NETS   = ("VIN", "VOUT", "VSS", "VDD")
 PROBED      = ("PH1", "PH1B", "PH2", "PH2B")
 MIXED       = ("phases", "shift")          # blocks drawn as one group of both kinds
-
-
-def slot(value):
-    return snap(math.ceil(value / SLOT - 1e-6) * SLOT)
 
 
 def slot_index(value):
