@@ -144,3 +144,19 @@ On the extracted netlist the benches of commit 9142247 would not fit the 60 minu
 - The phases bench reads the gap on the sixth cycle after VOUT starts at 1.57 V, instead of settling VOUT first. On the schematic at tt both forms read 4.37 ns.
 - The trim search measures the middle code, guesses the code from the hand output resistance scaled to that point, and walks one code at a time from the guess (commit d98fe8c, after the run above, which still used the successive approximation). At tt on the schematic it took three points, where the successive approximation took four. The run above took four loaded points at tt.
 No corner, sample or fault was dropped.
+
+## 10 CI of commit ddf6d78 on two cores
+
+`git clone . /tmp/ci-check && cd /tmp/ci-check && HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` took 3,545 s and ended in SIGNOFF OPEN with exit 0, on 2026-12-22. Nothing else ran on the machine after its first four minutes. The table lists the times that the run printed.
+
+| Step                                      | Time (s) |
+|-------------------------------------------|---------:|
+| pytest, 521 tests and 2 listed misses     |      214 |
+| sign-off drc                              |       14 |
+| sign-off lvs                              |       15 |
+| sign-off pex                              |       23 |
+| sign-off spec, 18 bench runs              |    1,856 |
+| sign-off faults, 9 faults                 |    1,422 |
+| whole of .ci/run                          |    3,545 |
+
+The run ends 55 s inside the 60 minutes of the plan, so the next change to a bench or a fault must come with its own saving. In the spec check the startup bench took 271 to 371 s a corner, and a trim corner or sample took 267 to 477 s. Three fault entries still run their rows although those rows fail without the fault. They are flying_cap_halved and switches_minimum on the load bench, and flying_cap_halved_efficiency on the trim bench. Each stands in the pending list with its reason.
