@@ -147,7 +147,7 @@ No corner, sample or fault was dropped.
 
 ## 10 CI of commit ddf6d78 on two cores
 
-`git clone . /tmp/ci-check && cd /tmp/ci-check && HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` took 3,545 s and ended in SIGNOFF OPEN with exit 0, on 2026-12-22. Nothing else ran on the machine after its first four minutes. The table lists the times that the run printed.
+`git clone . /tmp/ci-check && cd /tmp/ci-check && HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` took 3,545 s and ended in SIGNOFF OPEN with exit 0, on 2026-12-22. In its first four minutes a build and 107 tests ran on another core. After that nothing else heavy ran on the machine. The table lists the times that the run printed.
 
 | Step                                      | Time (s) |
 |-------------------------------------------|---------:|
