@@ -10,6 +10,11 @@ TOOLS   := magic netgen klayout ngspice signoff
 RINGED  := meksc_mim_6x6 meksc_mim_12x12 meksc_guard_ring meksc_tree_pump
 TRIMMED := meksc_tree_pump
 CONFIG  := signoff/tree_pump_sky130_ci.toml
+STUDY   := signoff/tree_pump_sky130_crossings.toml
+JOBS    ?= 2
+
+# The crossings study takes the three CI corners and both passives crossings
+CROSSING_CORNERS := tt,ss_cold,ff_hot,ss_cold_low,ff_hot_high
 
 # check-trim reads Magic's extraction of the converter, which signoff writes
 TRIM_NETLIST := build/extracted/meksc_tree_pump.spice
@@ -17,7 +22,7 @@ TRIM_NETLIST := build/extracted/meksc_tree_pump.spice
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
-.PHONY: all tools venv build check-rings check-trim test clean
+.PHONY: all tools venv build check-rings check-trim test study-crossings clean
 .DELETE_ON_ERROR:
 
 all: tools build
@@ -76,6 +81,17 @@ test: all
 	$(PYTHON) -m pytest -q
 	signoff run $(CONFIG) | tee build/signoff.log
 	@tail -n 1 build/signoff.log | grep -q '^SIGNOFF \(PASS\|OPEN\)'
+
+# ------------------------------------------------------------------------------
+# Studies, outside CI
+# ------------------------------------------------------------------------------
+
+study-crossings: all
+	@mkdir -p build/study
+	set -o pipefail; signoff sim $(STUDY) load trim --corner $(CROSSING_CORNERS) --samples 0 --schematic -j $(JOBS) \
+	  --out build/study/crossings_schematic | tee build/study/crossings_schematic.txt
+	set -o pipefail; signoff sim $(STUDY) load trim --corner $(CROSSING_CORNERS) --samples 0 -j $(JOBS) \
+	  --out build/study/crossings_extracted | tee build/study/crossings_extracted.txt
 
 clean:
 	rm -rf build

@@ -31,7 +31,7 @@ xres    vout 0  meksc_reservoir
 * Run
 * ------------------------------------------------------------------------------
 
-* vout_end is the mean over the last cycle before 50 us. t90_us is the first
+* vout_end is the mean over the last cycle before 20 us. t90_us is the first
 * time VOUT reaches 90 percent of vout_end.
 
 * The trapezoidal rule is damped. Undamped at this step it rings at the small
@@ -42,14 +42,14 @@ xres    vout 0  meksc_reservoir
 .control
 set num_threads = 1
 
-tran 5n 50u uic
+tran 5n 20u uic
 
 * Node voltages for meksc.checks.voltage, which signoff runs after the deck
 * and which deletes them after a pass. allv drops the source currents, and
 * the inner body nodes of the MOS models make up most of the 150 MB.
 write voltages.raw allv
 
-meas tran vout_last avg v(vout) from=49.8u to=50u
+meas tran vout_last avg v(vout) from=19.8u to=20u
 let vout_end = vout_last
 let level    = 0.9 * vout_end
 meas tran t90 when v(vout)=$&level rise=1

@@ -212,30 +212,31 @@ to R11, with the failing case, its severity, the fix and what covers it.
        output row.
      - serious
      - The trim weight check counts the units that each TRIM bit switches in
-       the extracted netlist and expects 2^k. The miss on vout_trimmed is
-       listed.
+       the extracted netlist and expects lsb_units x 2^k. The miss on
+       vout_trimmed is listed.
      - ``make check-trim`` traces each TRIM port through its level shifter
        to the switches it gates and counts the units on each switched
        plate. The fault trim_weights_reversed fails it on all four bits. On
-       the trim bench the same fault calibrates to codes 0, 0 and 12 with
-       vout_20u of 1.4859, 1.5114 and 1.4908 V at tt, ss_cold and ff_hot,
-       inside the window, which is the listed miss. These figures come from
+       the trim bench of the 2, 4, 8, 16 bank the same fault calibrates to
+       codes 8, 8 and 12 with vout_20u of 1.4285, 1.4693 and 1.4618 V at
+       tt, ss_cold and ff_hot. The output falls with a rising code, and the
+       search ends under the window at tt and inside it at the other two
+       corners, which stay the listed miss. These figures come from
        ``signoff sim signoff/tree_pump_sky130_ci.toml trim --schematic`` on
-       a patched copy of commit 21fcb21, 2026-12-22.
+       a patched copy of commit RUN_COMMIT, 2026-12-23. The extracted
+       netlist was not run with this fault.
    * - R7
      - With the flying capacitance halved, efficiency stays near 69 percent
        and passes.
      - moderate
-     - The fault is caught by output_resistance and vout_trimmed, and the
-       miss on efficiency is listed.
-     - The fault flying_cap_halved is caught by output_resistance and by
-       vout_trimmed, where code 15 gives 1.423, 1.350 and 1.386 V at tt,
-       ss_cold and ff_hot. Its efficiency is 70.4 percent at tt and 68.1
-       percent at ss_cold, which pass and are the listed miss. At ff_hot it
-       falls to 57.2 percent, so the efficiency entry catches it there. These
-       figures come from the faults check of
-       ``signoff run signoff/tree_pump_sky130_ci.toml -v -j 6`` at commit
-       9142247, 2026-12-22.
+     - The fault is caught by output_resistance. The misses on efficiency
+       and, since the crossing run, on vout_trimmed (C4) are listed.
+     - On the extracted converter of RUN_CI the fault flying_cap_halved reads
+       12.71, 12.16 and 14.20 kOhm at tt, ss_cold and ff_hot and is caught.
+       Its efficiency is 53.83, 54.64 and 46.75 percent, no lower than the
+       52.97, 53.35 and 46.65 percent without the fault, and the efficiency
+       row fails without the fault, so flying_cap_halved_efficiency stays
+       pending.
    * - R8
      - At about 8 us of simulated time per steady-state point, CI fits 60
        minutes on 2 cores only at about 3.2 s per simulated microsecond, on a
@@ -703,3 +704,164 @@ parts are built and checked. Case 2.3 left the list with the phases bench.
      - not built yet, the SKY130 bottom-plate drivers pull up to VIN with no
        clamp at 0.61 V, and the device voltage check at VIN = 0.72 V fails
        with 2.258 V on xdut.xa.xs2
+
+3 Crossing run
+==============
+
+3.1 Design at the crossings
+---------------------------
+
+The CI corner ss_cold pairs slow transistors with high capacitance, and
+ff_hot fast transistors with low capacitance. The specification's ranges also
+allow the two crossings, ss at -40 C with the passives low (ss_cold_low) and
+ff at 125 C with the passives high (ff_hot_high). The SKY130 unit of 18.1 um
+reads 0.583 pF with the passives low and 0.756 pF with them high, from the
+camimc and cpmimc of the kit's r+c corner files. The meksc architecture,
+Section 3.1, sizes the converter at ss_cold_low and widens the trim range to
+match. The design below follows it.
+
+The table lists the converter parameters that the crossing run set.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Parameter
+     - Before
+     - Now
+   * - Main units of each flying capacitor
+     - 19
+     - 14
+   * - Trim bank of each flying capacitor
+     - 1, 2, 4, 8 units
+     - 2, 4, 8, 16 units
+   * - Units at code 15 and code 0, four capacitors
+     - 136 and 76
+     - 176 and 56
+   * - MiM block
+     - 8 rows of 17
+     - 8 rows of 22
+   * - Sizing corner
+     - ss_cold, typical MiM
+     - ss_cold_low, MiM low
+   * - S0, S1, S2 (um)
+     - 2.73, 9.33, 6.93
+     - 4.35, 14.89, 11.07
+   * - Pull-up and pull-down of C1 (um)
+     - 3.26, 1.78
+     - 5.21, 2.85
+   * - Pull-up and pull-down of C2 (um)
+     - 3.95, 2.29
+     - 6.30, 3.66
+   * - Trim enable switch per unit (um)
+     - 0.15
+     - 0.30
+
+The plan asks for 13 main units (172 in all). With 13 each capacitor leaves
+one place of its two rows of 22 empty, so the design takes 14, which fills
+the rows and keeps code 0 at 56 units, under the 80 that the fast crossing
+allows. The MiM block now fills each capacitor's second row back along the
+first, so that a bottom-plate group that wraps into the second row stays one
+piece of met3, and a place that no unit takes is left without capm.
+
+The switch widths are kept by name in ``meksc.blocks.tree_pump.SIZES``, and a
+test holds them equal to what ``switch_sizes`` gives at ss_cold_low for an
+excess of 0.08. The charge transfer expression reads the switch table at
+twice its 10 mV resistance (``SWITCH_TRANSFER`` of the kit). On the schematic
+at ss_cold_low with 172 units and 1.0, 1.4 and 2.0 times one set of widths,
+the load bench read 9.60, 8.50 and 7.99 kOhm. The expression read 9.74, 8.63
+and 8.14 kOhm with the factor, and 8.14, 8.00 and 7.98 kOhm without it. Runs of
+``signoff sim signoff/dev.toml load --corner ss_cold_low --schematic`` on
+scratch netlists, 2026-12-23. The 10 mV table alone reads the switch part
+about ten times low.
+
+3.2 Figures at the crossings and the CI corners
+-----------------------------------------------
+
+The table gives the output resistance at code 15, the calibrated code and the
+trimmed output at 20 uA at the five corners, on the schematic and on the
+extracted netlists of the current floorplan. They come from
+``make study-crossings JOBS=4`` (RUN_STUDY).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 10 14 14 10 14
+
+   * - Corner
+     - rout_kohm, schematic
+     - code
+     - vout_20u (V)
+     - rout_kohm, extracted
+     - code
+     - vout_20u (V)
+TABLE_STUDY
+
+The schematic holds 9.7 kOhm at ss_cold_low with TABLE_MARGIN, and extraction
+adds TABLE_ADDED there, within the 2.3 kOhm allowance. The first floorplan
+added 2.03 kOhm at ss_cold with the old switches, whose switch part sat on the
+steep side of the charge transfer expression. The extracted efficiency and
+device voltage miss at both crossings as at the CI corners, and the pending
+rows meksc:case:sky130_ss_cold_low and meksc:case:sky130_ff_hot_high carry
+those figures until the full-table configuration holds the crossings.
+
+3.3 Findings
+------------
+
+The table below holds the findings C1 to C4 of the crossing run, with the
+failing case, its severity, the fix and what covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 27 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Coverage
+   * - C1
+     - The first extracted converter read 12.09 kOhm at ss_cold and
+       14.2 kOhm at ss, -40 C with the passives low, against 12 kOhm. Its
+       switch and wiring part at ss_cold was about 4.3 kOhm.
+     - serious
+     - ss_cold_low is the sizing corner, with 176 units and switches about
+       1.6 times wider. The crossings are corners of
+       signoff/tree_pump_sky130_crossings.toml, run by
+       ``make study-crossings`` outside CI.
+     - Section 3.2, RUN_STUDY. The CI row output_resistance reads
+       RUN_CI_ROUT after extraction (RUN_CI).
+   * - C2
+     - A 1, 2, 4, 8 bank over 27 main units leaves 108 units at code 0, and
+       at ff_hot_high every code lies above the window.
+     - serious
+     - A bank of 2, 4, 8 and 16 units over 14 main units, 56 units at code
+       0. The trim weight check expects lsb_units x 2^k, with lsb_units from
+       the generator's trim bank.
+     - The trim bench at ff_hot_high calibrates to code TABLE_FFH_CODE
+       after extraction (Section 3.2), and code 0 reads TABLE_FFH_CODE0 V at
+       20 uA on the schematic. ``make check-trim`` passes with plates of 2,
+       4, 8 and 16 units, and tests/test_trim_weight.py holds a case one
+       unit over and one under every weight, each in both orders. The
+       fault trim_weights_reversed fails the check on all four bits.
+   * - C3
+     - 10.5 kOhm on the schematic at the slow crossing leaves no room for
+       the 2 kOhm that extraction added.
+     - serious
+     - The schematic is held to 9.7 kOhm at ss_cold_low, code 15.
+     - Section 3.2. tests/test_sizing.py holds the named widths to the
+       sizing code and the hand figure at ss_cold_low under 9.7 kOhm, and
+       tests/test_hand_figures.py compares the load bench at tt with the
+       charge transfer expression within 15 percent.
+   * - C4
+     - With 176 units the halved pump keeps the equivalent of 88 units at
+       code 15 and trims into the window.
+     - moderate
+     - flying_cap_halved on output_resistance is the fault's catch, and
+       vout_trimmed joins efficiency as its listed miss. The design is not
+       made weaker to keep the catch.
+     - In RUN_CI the fault flying_cap_halved reads 12.16 to 14.20 kOhm and
+       is caught. flying_cap_halved_trimmed calibrates to codes 13, 11 and
+       15 with vout_20u of 1.5007, 1.4967 and 1.4961 V at tt, ss_cold and
+       ff_hot, inside the window. It stays in the pending list as a listed
+       miss, and so does flying_cap_halved_efficiency, whose row fails
+       without the fault.

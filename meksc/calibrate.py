@@ -10,7 +10,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .blocks.sizing import output_resistance, path_resistances
+from .blocks.sizing import output_resistance, path_resistances, transfer_ohm_um
 from .blocks.tree_pump import TreePumpParams
 from .checks.voltage import VoltageError, check_run, report
 from .kits import get_kit
@@ -184,11 +184,12 @@ class TrimBench:
 
     def resistance(self, code):
         """Hand output resistance at `code`, from the generator's switch
-        widths and the kit's switch table at this corner, or tt."""
+        widths and the kit's switch table and passives at this corner, or tt."""
         kit = get_kit(self.kit)
         params = self.params.resolved(kit)
-        table = kit.switch_ohm_um.get(self.corner, kit.switch_ohm_um["tt"])
-        capacitance = params.flying_farad(kit, code)
+        corner = self.corner if self.corner in kit.switch_ohm_um else "tt"
+        table = transfer_ohm_um(kit, corner)
+        capacitance = params.flying_farad(kit, code, kit.passives.get(corner, "typical"))
         return output_resistance(path_resistances(params.sizes, table), capacitance, params.frequency)
 
     def predict(self, code, load):

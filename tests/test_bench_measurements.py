@@ -231,10 +231,10 @@ def test_startup_reads_rc_charge(tmp_path):
 
     # VIN ramps over 1 us, so past the ramp VOUT = final * (1 - k exp(-t / tau))
     k = tau / rise * (math.exp(rise / tau) - 1)
-    vout_end = final * (1 - k * tau * (math.exp(-49.8e-6 / tau) - math.exp(-50e-6 / tau)) / 0.2e-6)
+    vout_end = final * (1 - k * tau * (math.exp(-19.8e-6 / tau) - math.exp(-20e-6 / tau)) / 0.2e-6)
     t90_us = tau * math.log(final * k / (final - 0.9 * vout_end)) * 1e6
 
-    assert t90_us == pytest.approx(12.02, abs=0.01)
+    assert t90_us == pytest.approx(11.17, abs=0.01)
     assert found["vout_end"] == pytest.approx(vout_end, abs=1e-3)
     assert found["t90_us"] == pytest.approx(t90_us, rel=0.02)
 

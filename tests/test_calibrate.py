@@ -45,7 +45,8 @@ class Counted:
 # ------------------------------------------------------------------------------
 
 @pytest.mark.parametrize("model", [linear(1.45, 0.01), linear(1.40, 0.0123), resistive(),
-                                   resistive(unloaded=1.80, slope=7e3 * 34)])
+                                   resistive(unloaded=1.80, slope=7e3 * 34),
+                                   resistive(unloaded=1.79, units=7, slope=7.8e3 * 22)])
 @pytest.mark.parametrize("fraction", [0.03, 0.31, 0.5, 0.77, 0.98])
 def test_monotonic_model_ends_on_the_nearest_code(model, fraction):
     target = model(0) + fraction * (model(15) - model(0))

@@ -28,7 +28,7 @@ def _sized(**change):
     return replace(params, sizes=replace(params.sizes, **change))
 
 
-def _banked(bits, cols=17):
+def _banked(bits, cols=22):
     return TreePumpParams(array_cols=cols, capacitor=FlyingCapParams(bank=TrimBankParams(bits=bits)))
 
 
@@ -68,7 +68,54 @@ def test_area_under_the_limit(drawn):
 def test_mim_block_holds_every_unit(drawn):
     capm = db.Region(drawn.cell(CELL).begin_shapes_rec(drawn.layer(*KIT.layers["capm"])))
     units = [polygon for polygon in capm.merged().each() if polygon.bbox().width() > 18000 and polygon.bbox().height() > 18000]
-    assert len(units) == 4 * (19 + 15)
+    assert len(units) == 4 * (14 + 30)
+
+
+def _units(layout):
+    capm = db.Region(layout.cell(CELL).begin_shapes_rec(layout.layer(*KIT.layers["capm"])))
+    return [polygon for polygon in capm.merged().each()
+            if polygon.bbox().width() > 18000 and polygon.bbox().height() > 18000]
+
+
+# With 13 main units each capacitor leaves one place of its two rows empty,
+# where no unit may stand without a bottom plate
+def test_empty_place_in_the_mim_block_holds_no_unit(tmp_path):
+    params = TreePumpParams(capacitor=FlyingCapParams(main_units=13))
+    path = tmp_path / f"{CELL}.gds"
+    draw(KIT, params, str(path))
+    layout = db.Layout()
+    layout.read(str(path))
+    assert len(_units(layout)) == 4 * (13 + 30)
+
+
+def _connected(cells):
+    cells = set(cells)
+    seen, waiting = set(), [min(cells)]
+    while waiting:
+        row, col = waiting.pop()
+        if (row, col) in seen:
+            continue
+        seen.add((row, col))
+        waiting += [cell for cell in ((row + 1, col), (row - 1, col), (row, col + 1), (row, col - 1)) if cell in cells]
+    return seen == cells
+
+
+# A group that wraps into the second row of its capacitor must stay one
+# piece of met3, or its far part floats
+@pytest.mark.parametrize("main_units, cols", [(14, 22), (13, 22), (5, 18), (7, 40)])
+def test_every_bottom_plate_group_is_one_piece(main_units, cols):
+    from meksc.blocks.tree_pump import tree_pump
+    from meksc.layout.tree_pump import device_groups, flat_devices, plan_mims
+
+    params = TreePumpParams(array_cols=cols, capacitor=FlyingCapParams(main_units=main_units))
+    _, devices = flat_devices(tree_pump(params, KIT))
+    _, mims = device_groups(devices)
+    plan = plan_mims(mims, params.capacitor.unit, KIT.rules, 3.0, cols)
+    groups = {}
+    for cell, net in plan.units.items():
+        groups.setdefault(net, []).append(cell)
+    assert len(groups) == 4 * 5
+    assert all(_connected(cells) for cells in groups.values())
 
 
 # ------------------------------------------------------------------------------
@@ -76,17 +123,17 @@ def test_mim_block_holds_every_unit(drawn):
 # ------------------------------------------------------------------------------
 
 def test_bank_just_fits_the_array():
-    _banked(4, cols=17).check_drawable(KIT)
+    _banked(4, cols=22).check_drawable(KIT)
 
 
-@pytest.mark.parametrize("bits, cols", [(5, 17), (4, 16)])
+@pytest.mark.parametrize("bits, cols", [(5, 22), (4, 21)])
 def test_bank_past_the_array_fails_and_names_itself(bits, cols):
     with pytest.raises(ValueError, match=r"capacitor\.bank\.bits"):
         _banked(bits, cols).check_drawable(KIT)
 
 
 def test_main_units_past_the_array_fail_and_name_themselves():
-    params = TreePumpParams(array_cols=9)
+    params = TreePumpParams(array_cols=6)
     with pytest.raises(ValueError, match=r"capacitor\.main_units"):
         params.check_drawable(KIT)
 

@@ -131,7 +131,7 @@ def test_flying_capacitor_units(netlists, path):
             bit = int(re.fullmatch(r"EN_(\d+)", enable).group(1))
             assert (enable_bar, tie) == (f"ENB_{bit}", enable) and bit not in found, plate
             found[bit] = weights[plate]
-        assert found == pytest.approx({bit: 2 ** bit for bit in range(params.trim_bits)}), name
+        assert found == pytest.approx({bit: params.bank.weight(bit) for bit in range(params.trim_bits)}), name
         assert len(units) == params.main_units + round(sum(found.values()))
 
 

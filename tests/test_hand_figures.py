@@ -8,7 +8,7 @@ import subprocess
 
 import pytest
 
-from meksc.blocks.sizing import output_resistance, path_resistances
+from meksc.blocks.sizing import output_resistance, path_resistances, transfer_ohm_um
 from meksc.calibrate import VLOGIC, TrimBench
 from meksc.blocks.tree_pump import TreePumpParams
 from meksc.kits import get_kit
@@ -66,17 +66,21 @@ def bench_logs(tmp_path_factory):
 def test_output_resistance_against_hand(bench_logs):
     kit = get_kit("sky130")
     params = TreePumpParams().resolved(kit)
-    capacitance = params.flying_farad(kit, params.capacitor.trim_units)
+    capacitance = params.flying_farad(kit, params.capacitor.full_code)
 
     # Slow part, four capacitors each carrying half the output charge
     slow = 4 / (4 * capacitance * params.frequency)
 
-    resistance = path_resistances(params.sizes, kit.switch_ohm_um["tt"])
+    resistance = path_resistances(params.sizes, transfer_ohm_um(kit, "tt"))
     hand = output_resistance(resistance, capacitance, params.frequency)
-    assert slow < hand < 1.5 * slow
+    assert slow < hand < 1.2 * slow
 
+    # At 176 units the schematic read 6.86 kOhm against 7.41 kOhm by hand
+    # and 6.81 kOhm of slow part. The transfer factor of the kit sizes for
+    # the slow crossing and reads high at tt.
     measured = figures(bench_logs["load"], ["rout_kohm"])["rout_kohm"] * 1e3
-    assert 0.75 < measured / hand < 1.35, f"measured {measured:.0f} ohm, hand {hand:.0f} ohm"
+    assert 0.85 < measured / hand < 1.15, f"measured {measured:.0f} ohm, hand {hand:.0f} ohm"
+    assert measured > 0.95 * slow, f"measured {measured:.0f} ohm, slow part {slow:.0f} ohm"
 
 
 def test_gap_against_stage_delay(bench_logs, tmp_path):

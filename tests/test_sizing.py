@@ -10,15 +10,16 @@ from types import SimpleNamespace
 import pytest
 
 from meksc.blocks.sizing import (SIZING_CORNER, cap_factor, device_width, output_resistance,
-                                 path_budget, path_resistances, switch_sizes)
-from meksc.blocks.tree_pump import TreePumpParams
+                                 path_budget, path_resistances, switch_sizes, transfer_ohm_um)
+from meksc.blocks.tree_pump import SIZES, TreePumpParams
 from meksc.kits import get_kit
+from meksc.primitives.params import FlyingCapParams, TrimBankParams
 
 KIT       = get_kit("sky130", path="fallback")
 FREQUENCY = 5e6                     # Hz
 PERIOD    = 1 / FREQUENCY
 EXCESS    = 0.02
-FLYING    = TreePumpParams().flying_farad(KIT, TreePumpParams().capacitor.trim_units)
+FLYING    = TreePumpParams().flying_farad(KIT, TreePumpParams().capacitor.full_code)
 
 ROLES   = ("s0", "s1", "s2", "up", "down")
 DEVICES = ("s0", "s1", "s2", "up1", "down1", "up2", "down2")
@@ -126,7 +127,7 @@ def test_device_width_rounds_up(ohm_um, resistance, width):
 def test_sized_paths_meet_the_budget(capacitance, excess):
     sizes = switch_sizes(KIT, capacitance, FREQUENCY, excess)
     budget = path_budget(capacitance, FREQUENCY, excess)
-    found = path_resistances(sizes, KIT.switch_ohm_um[SIZING_CORNER])
+    found = path_resistances(sizes, transfer_ohm_um(KIT, SIZING_CORNER))
     assert set(found) == set(budget)
     assert all(found[path] <= budget[path] * (1 + 1e-12) for path in budget)
 
@@ -142,12 +143,90 @@ def test_missing_role_raises(role):
     with pytest.raises(KeyError):
         path_resistances(sizes, table)
 
-    stub = SimpleNamespace(min_width=KIT.min_width, switch_ohm_um={SIZING_CORNER: table})
+    stub = SimpleNamespace(min_width=KIT.min_width, switch_ohm_um={SIZING_CORNER: table},
+                           switch_transfer=KIT.switch_transfer)
     with pytest.raises(KeyError):
         switch_sizes(stub, FLYING, FREQUENCY, EXCESS)
 
 
 def test_missing_corner_raises():
-    stub = SimpleNamespace(min_width=KIT.min_width, switch_ohm_um={"tt": KIT.switch_ohm_um["tt"]})
+    stub = SimpleNamespace(min_width=KIT.min_width, switch_ohm_um={"tt": KIT.switch_ohm_um["tt"]},
+                           switch_transfer=KIT.switch_transfer)
     with pytest.raises(KeyError):
         switch_sizes(stub, FLYING, FREQUENCY, EXCESS)
+
+
+# ------------------------------------------------------------------------------
+# Sizing corner and named sizes
+# ------------------------------------------------------------------------------
+
+def test_sizing_corner_is_the_slow_crossing():
+    assert SIZING_CORNER == "ss_cold_low"
+    assert KIT.passives[SIZING_CORNER] == "low"
+    assert KIT.switch_ohm_um[SIZING_CORNER] == KIT.switch_ohm_um["ss_cold"]
+
+
+def test_named_sizes_are_those_of_the_sizing_code():
+    params = TreePumpParams()
+    assert params.sizes == SIZES
+    strongest = params.flying_farad(KIT, params.capacitor.full_code, KIT.passives[SIZING_CORNER])
+    assert switch_sizes(KIT, strongest, params.frequency, params.excess) == SIZES
+
+
+def test_derived_sizes_follow_the_capacitance():
+    params = TreePumpParams(sizes=None).resolved(KIT)
+    assert params.sizes == SIZES
+
+    halved = TreePumpParams(sizes=None, capacitor=FlyingCapParams(main_units=7, bank=TrimBankParams(lsb_units=1)))
+    smaller = halved.resolved(KIT).sizes
+    assert all(getattr(smaller, device) < getattr(SIZES, device) for device in DEVICES)
+
+
+def test_transfer_table_doubles_the_switch_table():
+    for corner in ("tt", SIZING_CORNER):
+        table = transfer_ohm_um(KIT, corner)
+        assert table == {role: 2.0 * value for role, value in KIT.switch_ohm_um[corner].items()}
+
+
+# The kit's unit of 18.1 um reads 0.583, 0.667 and 0.756 pF, a ratio of 1.29
+# from the low to the high passives
+@pytest.mark.parametrize("passives, farad", [("low", 0.583e-12), ("typical", 0.667e-12), ("high", 0.756e-12)])
+def test_unit_capacitance_by_passives(passives, farad):
+    assert KIT.mim_farad(18.1, 18.1, passives) == pytest.approx(farad, rel=0.005)
+
+
+def test_unknown_passives_raise():
+    with pytest.raises(KeyError, match="no MiM figures"):
+        KIT.mim_farad(18.1, 18.1, "slow")
+
+
+def test_crossing_resistance_meets_its_budget_by_hand():
+    # Plan 3.1: at most 9.7 kOhm on the schematic at the slow crossing, code 15
+    params = TreePumpParams()
+    strongest = params.flying_farad(KIT, params.capacitor.full_code, "low")
+    hand = output_resistance(path_resistances(SIZES, transfer_ohm_um(KIT, SIZING_CORNER)), strongest,
+                             params.frequency)
+    assert 4 / (4 * strongest * params.frequency) < hand < 9.7e3
+
+
+# ------------------------------------------------------------------------------
+# Unit counts
+# ------------------------------------------------------------------------------
+
+def test_unit_counts_of_the_bank():
+    capacitor = TreePumpParams().capacitor
+    assert (capacitor.main_units, capacitor.bank.lsb_units) == (14, 2)
+    assert [capacitor.bank.weight(bit) for bit in range(4)] == [2, 4, 8, 16]
+    assert 4 * capacitor.units(0) == 56 and 4 * capacitor.units(15) == 176
+
+
+@pytest.mark.parametrize("code", [-1, 16])
+def test_code_past_the_bank_raises(code):
+    with pytest.raises(ValueError, match="outside 0 to 15"):
+        TreePumpParams().capacitor.units(code)
+
+
+@pytest.mark.parametrize("lsb", [0, -2, 1.5])
+def test_bad_lsb_units_raise(lsb):
+    with pytest.raises(ValueError, match="lsb_units"):
+        TrimBankParams(lsb_units=lsb)

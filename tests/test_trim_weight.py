@@ -10,6 +10,7 @@ import sys
 
 import pytest
 
+from meksc.blocks.tree_pump import TreePumpParams
 from meksc.build import ALL_CELLS, module_for, write_netlist
 from meksc.checks.netlist import flatten, read_netlist, size
 from meksc.checks.trim_weight import TrimWeightError, judge
@@ -18,7 +19,8 @@ from meksc.primitives.params import TrimBankParams
 
 ROOT  = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases")
-UNIT  = TrimBankParams().unit
+BANK  = TrimBankParams()
+UNIT  = BANK.unit
 SMALL = "tw_pump"
 PUMP  = "meksc_tree_pump"
 PATHS = ("pdk", "fallback")
@@ -53,22 +55,25 @@ def edited(source, path, change):
 # Case netlists
 # ------------------------------------------------------------------------------
 
+# The cases without lsb2 in their name hold banks of 1, 2, 4 and 8 units, so
+# they are judged with a 1 unit LSB and not the generator's.
+
 def test_good_bank_passes():
-    bits = judge(case("good"), SMALL)
+    bits = judge(case("good"), SMALL, lsb=1)
     assert failures(bits) == {}
     assert units(bits) == {"TRIM_0": [1, 1], "TRIM_1": [2, 2], "TRIM_2": [4, 4], "TRIM_3": [8, 8]}
     assert sorted(bits[3].plates) == ["xc1.P3", "xc2.P3"]
 
 
 def test_reversed_bits_fail_and_are_named():
-    found = failures(judge(case("reversed"), SMALL))
+    found = failures(judge(case("reversed"), SMALL, lsb=1))
     assert sorted(found) == ["TRIM_0", "TRIM_1", "TRIM_2", "TRIM_3"]
     assert found["TRIM_0"] == ["wrong trim weight, 8 units on 2 of 2 plates, expected 1 (the weight of TRIM_3)"]
     assert found["TRIM_3"] == ["wrong trim weight, 1 unit on 2 of 2 plates, expected 8 (the weight of TRIM_0)"]
 
 
 def test_missing_unit_fails():
-    bits = judge(case("missing_unit"), SMALL)
+    bits = judge(case("missing_unit"), SMALL, lsb=1)
     assert failures(bits) == {"TRIM_0": ["wrong trim weight, 0 units on 1 of 2 plates, expected 1"]}
     assert bits[0].plates == {"xc1.P0": 1, "xc2.P0": 0}
 
@@ -76,31 +81,31 @@ def test_missing_unit_fails():
 # The short plate is the first one found in one case and the last in the other
 @pytest.mark.parametrize("order", ["first", "last"])
 def test_short_plate_fails_in_either_order(order):
-    assert failures(judge(case(f"short_{order}"), SMALL)) == {
+    assert failures(judge(case(f"short_{order}"), SMALL, lsb=1)) == {
         "TRIM_2": ["wrong trim weight, 3 units on 1 of 2 plates, expected 4"]}
 
 
 # Bit 0 or bit 3 switches one plate fewer than the other bits
 @pytest.mark.parametrize("order, port", [("first", "TRIM_0"), ("last", "TRIM_3")])
 def test_lost_plate_fails_in_either_order(order, port):
-    assert failures(judge(case(f"plate_lost_{order}"), SMALL)) == {port: ["trim weight on 1 plate, expected 2"]}
+    assert failures(judge(case(f"plate_lost_{order}"), SMALL, lsb=1)) == {port: ["trim weight on 1 plate, expected 2"]}
 
 
 def test_two_half_units_count_as_one():
-    bits = judge(case("half_units"), SMALL)
+    bits = judge(case("half_units"), SMALL, lsb=1)
     assert failures(bits) == {}
     assert bits[0].plates["xc1.P0"] == pytest.approx(1)
 
 
 def test_unit_of_one_and_a_half_areas_is_garbled():
-    assert failures(judge(case("wide_unit"), SMALL)) == {
+    assert failures(judge(case("wide_unit"), SMALL, lsb=1)) == {
         "TRIM_1": ["trim weight garbled, xc1.P1 holds 2.500 units, not a whole number"]}
 
 
 # One unit counts as `ratio` units, bit 3 as 8 ratio
 @pytest.mark.parametrize("ratio, passes", [(1.019, True), (1.021, False), (0.981, True), (0.979, False)])
 def test_whole_count_limit(ratio, passes):
-    found = failures(judge(case("good"), SMALL, unit=UNIT / ratio ** 0.5))
+    found = failures(judge(case("good"), SMALL, unit=UNIT / ratio ** 0.5, lsb=1))
     if passes:
         assert found == {}
     else:
@@ -114,7 +119,7 @@ def test_plate_counts_tied_names_every_bit(tmp_path):
                     for bit in (0, 1))
     path = edited(case("good"), tmp_path / "tied.spice",
                   lambda text: text.replace(".ends tw_bank_a", f"{extra}.ends tw_bank_a"))
-    assert failures(judge(path, SMALL)) == {
+    assert failures(judge(path, SMALL, lsb=1)) == {
         "TRIM_0": ["trim weight on 1 plate, bits unequal"],
         "TRIM_1": ["trim weight on 1 plate, bits unequal"],
         "TRIM_2": ["trim weight on 2 plates, bits unequal"],
@@ -124,13 +129,13 @@ def test_plate_counts_tied_names_every_bit(tmp_path):
 def test_bit_without_shifter_has_no_plates(tmp_path):
     path = edited(case("good"), tmp_path / "unshifted.spice",
                   lambda text: re.sub(r"^xshift2 .*\n", "", text, flags=re.MULTILINE))
-    assert failures(judge(path, SMALL)) == {"TRIM_2": ["no trim weight, no switched plate found"]}
+    assert failures(judge(path, SMALL, lsb=1)) == {"TRIM_2": ["no trim weight, no switched plate found"]}
 
 
 def test_joined_control_nets_fail_both_bits(tmp_path):
     path = edited(case("good"), tmp_path / "joined.spice",
                   lambda text: re.sub(r"^(xshift1\s+TRIM_1\s+)EN_1", r"\1EN_0", text, flags=re.MULTILINE))
-    assert failures(judge(path, SMALL)) == {
+    assert failures(judge(path, SMALL, lsb=1)) == {
         "TRIM_0": ["trim weight shared, control nets joined to TRIM_1"],
         "TRIM_1": ["trim weight shared, control nets joined to TRIM_0",
                    "no trim weight, no switched plate found"]}
@@ -138,10 +143,62 @@ def test_joined_control_nets_fail_both_bits(tmp_path):
 
 @pytest.mark.parametrize("plates, passes", [(2, True), (1, False), (3, False)])
 def test_plates_asked_for(plates, passes):
-    found = failures(judge(case("good"), SMALL, plates=plates))
+    found = failures(judge(case("good"), SMALL, plates=plates, lsb=1))
     assert (found == {}) == passes
     if not passes:
         assert found["TRIM_2"] == [f"trim weight on 2 plates, expected {plates}"]
+
+
+# ------------------------------------------------------------------------------
+# Case netlists with a 2 unit LSB
+# ------------------------------------------------------------------------------
+
+def test_lsb2_good_bank_passes_with_the_default_lsb():
+    bits = judge(case("lsb2_good"), SMALL)
+    assert failures(bits) == {}
+    assert units(bits) == {"TRIM_0": [2, 2], "TRIM_1": [4, 4], "TRIM_2": [8, 8], "TRIM_3": [16, 16]}
+
+
+# Each case puts one plate a unit past its weight, in the first bank or the last
+@pytest.mark.parametrize("name, port, plate, count, expected", [
+    ("bit0_over_first",  "TRIM_0", "xc1.P0", 3,  2),
+    ("bit0_under_last",  "TRIM_0", "xc2.P0", 1,  2),
+    ("bit1_over_last",   "TRIM_1", "xc2.P1", 5,  4),
+    ("bit1_under_first", "TRIM_1", "xc1.P1", 3,  4),
+    ("bit2_over_first",  "TRIM_2", "xc1.P2", 9,  8),
+    ("bit2_under_last",  "TRIM_2", "xc2.P2", 7,  8),
+    ("bit3_over_last",   "TRIM_3", "xc2.P3", 17, 16),
+    ("bit3_under_first", "TRIM_3", "xc1.P3", 15, 16),
+])
+def test_lsb2_plate_a_unit_off_fails(name, port, plate, count, expected):
+    bits = judge(case(f"lsb2_{name}"), SMALL)
+    noun = "unit" if count == 1 else "units"
+    assert failures(bits) == {port: [f"wrong trim weight, {count} {noun} on 1 of 2 plates, expected {expected}"]}
+    assert bits[int(port[-1])].plates[plate] == pytest.approx(count)
+
+
+def test_lsb1_bank_fails_every_bit_with_the_default_lsb():
+    assert failures(judge(case("good"), SMALL)) == {
+        "TRIM_0": ["wrong trim weight, 1 unit on 2 of 2 plates, expected 2"],
+        "TRIM_1": ["wrong trim weight, 2 units on 2 of 2 plates, expected 4 (the weight of TRIM_0)"],
+        "TRIM_2": ["wrong trim weight, 4 units on 2 of 2 plates, expected 8 (the weight of TRIM_1)"],
+        "TRIM_3": ["wrong trim weight, 8 units on 2 of 2 plates, expected 16 (the weight of TRIM_2)"]}
+
+
+def test_lsb2_bank_fails_every_bit_with_a_1_unit_lsb():
+    assert failures(judge(case("lsb2_good"), SMALL, lsb=1)) == {
+        "TRIM_0": ["wrong trim weight, 2 units on 2 of 2 plates, expected 1 (the weight of TRIM_1)"],
+        "TRIM_1": ["wrong trim weight, 4 units on 2 of 2 plates, expected 2 (the weight of TRIM_2)"],
+        "TRIM_2": ["wrong trim weight, 8 units on 2 of 2 plates, expected 4 (the weight of TRIM_3)"],
+        "TRIM_3": ["wrong trim weight, 16 units on 2 of 2 plates, expected 8"]}
+
+
+def test_lsb2_reversed_bits_fail_and_are_named():
+    assert failures(judge(case("lsb2_reversed"), SMALL)) == {
+        "TRIM_0": ["wrong trim weight, 16 units on 2 of 2 plates, expected 2 (the weight of TRIM_3)"],
+        "TRIM_1": ["wrong trim weight, 8 units on 2 of 2 plates, expected 4 (the weight of TRIM_2)"],
+        "TRIM_2": ["wrong trim weight, 4 units on 2 of 2 plates, expected 8 (the weight of TRIM_1)"],
+        "TRIM_3": ["wrong trim weight, 2 units on 2 of 2 plates, expected 16 (the weight of TRIM_0)"]}
 
 
 # ------------------------------------------------------------------------------
@@ -167,7 +224,7 @@ def turned(text):
 
 # The units of bit 1 and bit 2 lie on two pieces of the plate, which an R line joins
 def test_extracted_bank_passes():
-    bits = judge(extracted(), SMALL)
+    bits = judge(extracted(), SMALL, lsb=1)
     assert failures(bits) == {}
     assert units(bits) == {"TRIM_0": [1, 1], "TRIM_1": [2, 2], "TRIM_2": [4, 4]}
     assert sorted(bits[2].plates) == ["xc1_P2", "xc2_P2"]
@@ -178,7 +235,7 @@ def test_extracted_bank_passes():
 # Without Rw33 or Rw38 the units on the second piece are cut off their plate
 @pytest.mark.parametrize("order, plate", [("first", "xc1_P2"), ("last", "xc2_P2")])
 def test_extracted_cut_plate_fails_in_either_order(order, plate):
-    bits = judge(extracted(f"cut_{order}"), SMALL)
+    bits = judge(extracted(f"cut_{order}"), SMALL, lsb=1)
     assert failures(bits) == {"TRIM_2": [CUT]}
     assert bits[2].plates[plate] == 2
 
@@ -186,7 +243,7 @@ def test_extracted_cut_plate_fails_in_either_order(order, plate):
 @pytest.mark.parametrize("name", [None, "cut_first", "cut_last"], ids=["good", "cut_first", "cut_last"])
 def test_extracted_result_does_not_hang_on_line_order(tmp_path, name):
     path = edited(extracted(name), tmp_path / "turned.spice", turned)
-    forward, backward = judge(extracted(name), SMALL), judge(path, SMALL)
+    forward, backward = judge(extracted(name), SMALL, lsb=1), judge(path, SMALL, lsb=1)
     assert [(bit.plates, bit.findings) for bit in forward] == [(bit.plates, bit.findings) for bit in backward]
 
 
@@ -196,7 +253,7 @@ def test_extracted_unit_sized_c_lines_are_not_units(tmp_path):
         assert re.search(r"^Cw0 X1__t1 xc1_P0 (\S+)$", file.read(), re.MULTILINE).group(1) == f"{UNIT_FARAD:.3g}"
     more = [f"Cunit{bank}{bit} X{bank}__t1 xc{bank}_P{bit} {UNIT_FARAD:.6g}" for bank in (1, 2) for bit in range(3)]
     path = edited(extracted(), tmp_path / "unit_c.spice", lambda text: added(text, more))
-    bits = judge(path, SMALL)
+    bits = judge(path, SMALL, lsb=1)
     assert failures(bits) == {}
     assert units(bits) == {"TRIM_0": [1, 1], "TRIM_1": [2, 2], "TRIM_2": [4, 4]}
 
@@ -204,14 +261,14 @@ def test_extracted_unit_sized_c_lines_are_not_units(tmp_path):
 def test_extracted_c_line_across_a_cut_does_not_join(tmp_path):
     path = edited(extracted("cut_first"), tmp_path / "bridged.spice",
                   lambda text: added(text, [f"Cbridge xc1_P2 xc1_P2__t1 {UNIT_FARAD:.6g}"]))
-    assert failures(judge(path, SMALL)) == {"TRIM_2": [CUT]}
+    assert failures(judge(path, SMALL, lsb=1)) == {"TRIM_2": [CUT]}
 
 
 # After joining, a unit from one piece of a plate to another holds no charge
 def test_extracted_unit_within_one_plate_is_not_counted(tmp_path):
     path = edited(extracted(), tmp_path / "within.spice",
                   lambda text: added(text, ["X99 xc1_P1 xc1_P1__t1 sky130_fd_pr__cap_mim_m3_1 l=18.1 w=18.1"]))
-    bits = judge(path, SMALL)
+    bits = judge(path, SMALL, lsb=1)
     assert failures(bits) == {}
     assert bits[1].plates["xc1_P1"] == 2
 
@@ -224,7 +281,7 @@ def test_extracted_multiplier_counts_units(tmp_path, key):
         return re.sub(r"^(X32 X1__t1 xc1_P2__t1 .*)$", rf"\1 {key}=2", text, flags=re.MULTILINE)
 
     path = edited(extracted(), tmp_path / "merged.spice", merge)
-    bits = judge(path, SMALL)
+    bits = judge(path, SMALL, lsb=1)
     assert failures(bits) == {}
     assert bits[2].plates["xc1_P2"] == 4
 
@@ -233,7 +290,7 @@ def test_extracted_multiplier_counts_units(tmp_path, key):
 def test_extracted_supply_pieces_without_their_wires_fail(tmp_path):
     path = edited(extracted(), tmp_path / "supply.spice",
                   lambda text: re.sub(r"^Rw\d+ (VDD|VSS) \1__t0 .*\n", "", text, flags=re.MULTILINE))
-    found = failures(judge(path, SMALL))
+    found = failures(judge(path, SMALL, lsb=1))
     assert sorted(found) == ["TRIM_0", "TRIM_1", "TRIM_2"]
     assert all("no switched plate found" in text[-1] for text in found.values())
 
@@ -269,7 +326,7 @@ def test_extracted_form_of_the_converter_passes(generated, tmp_path):
     path.write_text(extracted_form(generated["pdk", PUMP], PUMP))
     bits = judge(str(path), PUMP)
     assert failures(bits) == {}
-    assert units(bits) == {f"TRIM_{bit}": [2 ** bit] * 4 for bit in range(4)}
+    assert units(bits) == {f"TRIM_{bit}": [BANK.weight(bit)] * 4 for bit in range(4)}
     assert all("_" in plate and "." not in plate for bit in bits for plate in bit.plates)
 
 
@@ -278,7 +335,8 @@ def test_extracted_form_of_the_converter_with_a_unit_cut_off_fails(generated, tm
     unit = next(device.path for device in devices if re.search(r"\.xunit3_7$", device.path))
     path = tmp_path / "cut.spice"
     path.write_text(extracted_form(generated["pdk", PUMP], PUMP, cut=unit))
-    assert failures(judge(str(path), PUMP)) == {"TRIM_3": ["wrong trim weight, 7 units on 1 of 4 plates, expected 8"]}
+    assert failures(judge(str(path), PUMP)) == {
+        "TRIM_3": ["wrong trim weight, 15 units on 1 of 4 plates, expected 16"]}
 
 
 # ------------------------------------------------------------------------------
@@ -341,7 +399,8 @@ def test_missing_supply_port_raises(tmp_path):
         judge(path, SMALL)
 
 
-@pytest.mark.parametrize("options", [dict(unit=0.0), dict(plates=0)])
+@pytest.mark.parametrize("options", [dict(unit=0.0), dict(plates=0), dict(lsb=0), dict(lsb=-2), dict(lsb=1.5),
+                                     dict(lsb=float("nan")), dict(lsb=float("inf"))])
 def test_bad_option_raises(options):
     with pytest.raises(TrimWeightError):
         judge(case("good"), SMALL, **options)
@@ -374,7 +433,13 @@ def bank_edited(text, change):
 def test_generated_converter_passes(generated, path):
     bits = judge(generated[path, PUMP], PUMP)
     assert failures(bits) == {}
-    assert units(bits) == {f"TRIM_{bit}": [2 ** bit] * 4 for bit in range(4)}
+    assert units(bits) == {"TRIM_0": [2] * 4, "TRIM_1": [4] * 4, "TRIM_2": [8] * 4, "TRIM_3": [16] * 4}
+
+
+def test_default_lsb_is_the_converters(generated):
+    lsb = TreePumpParams().capacitor.bank.lsb_units
+    assert TrimBankParams().lsb_units == lsb == 2
+    assert [bit.weight for bit in judge(generated["pdk", PUMP], PUMP)] == [lsb * 2 ** bit for bit in range(4)]
 
 
 def test_generated_reversed_bank_fails(generated, tmp_path):
@@ -384,7 +449,7 @@ def test_generated_reversed_bank_fails(generated, tmp_path):
     path = edited(generated["pdk", PUMP], tmp_path / "reversed.spice", lambda text: bank_edited(text, reverse))
     found = failures(judge(path, PUMP))
     assert sorted(found) == ["TRIM_0", "TRIM_1", "TRIM_2", "TRIM_3"]
-    assert found["TRIM_1"] == ["wrong trim weight, 4 units on 4 of 4 plates, expected 2 (the weight of TRIM_2)"]
+    assert found["TRIM_1"] == ["wrong trim weight, 8 units on 4 of 4 plates, expected 4 (the weight of TRIM_2)"]
 
 
 def test_generated_missing_unit_fails(generated, tmp_path):
@@ -392,7 +457,7 @@ def test_generated_missing_unit_fails(generated, tmp_path):
         return re.sub(r"^xunit3_7\n(\+.*\n)+", "", body, count=1, flags=re.MULTILINE)
 
     path = edited(generated["pdk", PUMP], tmp_path / "missing.spice", lambda text: bank_edited(text, drop))
-    assert failures(judge(path, PUMP)) == {"TRIM_3": ["wrong trim weight, 7 units on 4 of 4 plates, expected 8"]}
+    assert failures(judge(path, PUMP)) == {"TRIM_3": ["wrong trim weight, 15 units on 4 of 4 plates, expected 16"]}
 
 
 def test_generated_reservoir_has_no_trim_ports(generated):
@@ -410,7 +475,7 @@ def run(*args):
 
 
 def test_cli_pass():
-    result = run(case("good"), SMALL)
+    result = run(case("good"), SMALL, "--lsb", "1")
     assert result.returncode == 0
     lines = result.stdout.splitlines()
     assert lines[0] == "trim_weight: TRIM_0 pass, 2 plates of 1 unit [xc1.P0 1, xc2.P0 1]"
@@ -422,26 +487,39 @@ def test_cli_pass():
 
 
 def test_cli_fail_names_bits():
-    result = run(case("reversed"), SMALL)
+    result = run(case("reversed"), SMALL, "--lsb", "1")
     assert result.returncode == 1
     assert result.stdout.count("wrong trim weight") == 4
     assert result.stdout.splitlines()[-1] == "trim_weight: tw_pump fail, trim weight of TRIM_0, TRIM_1, TRIM_2, TRIM_3"
 
 
 def test_cli_unit_option():
-    result = run(case("good"), SMALL, "--unit", f"{UNIT / 1.021 ** 0.5:.6f}")
+    result = run(case("good"), SMALL, "--lsb", "1", "--unit", f"{UNIT / 1.021 ** 0.5:.6f}")
     assert result.returncode == 1
     assert [line.split(",")[1] for line in result.stdout.splitlines()[:4]] == [" trim weight garbled"] * 4
 
 
 def test_cli_extracted_pass_and_cut():
-    passed = run(extracted(), SMALL)
+    passed = run(extracted(), SMALL, "--lsb", "1")
     assert passed.returncode == 0
     assert passed.stdout.splitlines()[-1] == "trim_weight: tw_pump pass (3 bits, 2 plates each)"
 
-    cut = run(extracted("cut_first"), SMALL)
+    cut = run(extracted("cut_first"), SMALL, "--lsb", "1")
     assert cut.returncode == 1
     assert f"TRIM_2 fail, {CUT} [xc1_P2 2, xc2_P2 4]" in cut.stdout
+
+
+def test_cli_lsb_option():
+    assert run(case("lsb2_good"), SMALL).returncode == 0
+    assert run(case("lsb2_good"), SMALL, "--lsb", "1").returncode == 1
+    assert run(case("good"), SMALL, "--lsb", "1").returncode == 0
+
+
+def test_cli_lsb_zero_exits_2():
+    result = run(case("lsb2_good"), SMALL, "--lsb", "0")
+    assert result.returncode == 2
+    assert "0 units for bit 0 asked for" in result.stderr
+    assert result.stdout == ""
 
 
 @pytest.mark.parametrize("name, cell", [("absent", SMALL), ("garbled", SMALL), ("good", "nocell"),
@@ -463,9 +541,15 @@ def make_check_trim(netlist):
                            f"TRIM_NETLIST={netlist}"], capture_output=True, text=True, cwd=ROOT, timeout=120)
 
 
+def doubled(text):
+    """Every MiM line twice, each copy named with a b."""
+    return re.sub(r"^(X\S+)( .* sky130_fd_pr__cap_mim_m3_1 .*)$", r"\1\2\n\1b\2", text, flags=re.MULTILINE)
+
+
+# Make passes no --lsb, so the extracted case is doubled to the generator's LSB
 @pytest.mark.parametrize("name, status", [(None, 0), ("cut_first", 2)], ids=["extracted", "cut_first"])
 def test_make_checks_the_netlist_it_is_given(tmp_path, name, status):
-    path = edited(extracted(name), tmp_path / f"{PUMP}.spice", lambda text: text.replace(SMALL, PUMP))
+    path = edited(extracted(name), tmp_path / f"{PUMP}.spice", lambda text: doubled(text).replace(SMALL, PUMP))
     result = make_check_trim(path)
     assert result.returncode == status, result.stdout + result.stderr
     assert "xc1_P2" in result.stdout

@@ -19,7 +19,9 @@ PATHS = {
 
 ROLES = {"s0": "s0", "s1": "s1", "s2": "s2", "up1": "up", "up2": "up", "down1": "down", "down2": "down"}
 
-SIZING_CORNER = "ss_cold"
+# The slow crossing, ss at -40 C with the passives low, gives the least
+# flying capacitance with the slowest switches
+SIZING_CORNER = "ss_cold_low"
 
 
 @dataclass(frozen=True)
@@ -81,6 +83,11 @@ def output_resistance(resistance, capacitance, frequency):
     return 2 * (first + second)
 
 
+def transfer_ohm_um(kit, corner):
+    """Switch table of a corner as the switches carry a charge transfer."""
+    return {role: value * kit.switch_transfer for role, value in kit.switch_ohm_um[corner].items()}
+
+
 def path_resistances(sizes, ohm_um):
     """Series resistance of each charge path, from the widths and a role table."""
     return {path: sum(ohm_um[ROLES[device]] / sizes.width(device) for device in devices)
@@ -104,7 +111,7 @@ def switch_sizes(kit, capacitance, frequency, excess, length=0.15):
     Within a path the resistance is shared in proportion to the square root
     of each role's ohm um, which gives the least total width.
     """
-    ohm_um = kit.switch_ohm_um[SIZING_CORNER]
+    ohm_um = transfer_ohm_um(kit, SIZING_CORNER)
     budget = path_budget(capacitance, frequency, excess)
 
     widths = {}

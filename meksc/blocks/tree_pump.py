@@ -15,34 +15,48 @@ from ..primitives.params import (FlyingCapParams, LevelShifterParams, PhaseGener
                                  PlateDriverParams)
 from ..primitives.phase_generator import phase_generator
 from ..primitives.plate_driver import plate_driver
-from .sizing import SwitchSizes, switch_sizes
+from .sizing import SIZING_CORNER, SwitchSizes, switch_sizes
 
 
 # ------------------------------------------------------------------------------
 # Parameters
 # ------------------------------------------------------------------------------
 
+# Widths that switch_sizes gives at the slow crossing for 176 units and an
+# excess of 0.08, kept by name so that a change of the capacitance or the
+# switch table shows as a failing test instead of a silent resize
+SIZES = SwitchSizes(
+    s0    = 4.35,
+    s1    = 14.89,
+    s2    = 11.07,
+    up1   = 5.21,
+    down1 = 2.85,
+    up2   = 6.30,
+    down2 = 3.66,
+)
+
+
 @dataclass(frozen=True)
 class TreePumpParams:
-    """Converter meksc_tree_pump. Switch sizes are derived unless given."""
+    """Converter meksc_tree_pump. Switch sizes are derived when sizes is None."""
 
     name:       str                   = "meksc_tree_pump"
     frequency:  float                 = 5e6      # Hz, pump clock
-    excess:     float                 = 0.02     # switch part over the slow part, sizing corner
+    excess:     float                 = 0.08     # switch part over the slow part, sizing corner
     plate_load: float                 = 1.8      # um, side of the PMOS load on each bottom plate
-    array_cols: int                   = 17       # units along a row of the MiM block, two rows a capacitor
+    array_cols: int                   = 22       # units along a row of the MiM block, two rows a capacitor
     capacitor:  FlyingCapParams       = field(default_factory=FlyingCapParams)
     phases:     PhaseGeneratorParams  = field(default_factory=PhaseGeneratorParams)
     shifter:    LevelShifterParams    = field(default_factory=LevelShifterParams)
-    sizes:      Optional[SwitchSizes] = None
+    sizes:      Optional[SwitchSizes] = SIZES
 
     # TRIM is a bus, netlisted MSB first as TRIM_3 to TRIM_0
     ports = ("VIN", "VOUT", "VDD", "VSS", "CLK", "TRIM")
 
-    def flying_farad(self, kit, code):
-        """Typical capacitance of one flying capacitor at a trim code."""
+    def flying_farad(self, kit, code, passives="typical"):
+        """Capacitance of one flying capacitor at a trim code."""
         unit = self.capacitor.unit
-        return self.capacitor.units(code) * kit.mim_farad(unit, unit)
+        return self.capacitor.units(code) * kit.mim_farad(unit, unit, passives)
 
     def check_drawable(self, kit):
         """Raise ValueError naming the first parameter that the layout cannot draw."""
@@ -66,7 +80,7 @@ class TreePumpParams:
         """These parameters with the switch sizes filled in for `kit`."""
         if self.sizes is not None:
             return self
-        strongest = self.flying_farad(kit, self.capacitor.trim_units)
+        strongest = self.flying_farad(kit, self.capacitor.full_code, kit.passives[SIZING_CORNER])
         return replace(self, sizes=switch_sizes(kit, strongest, self.frequency, self.excess))
 
 

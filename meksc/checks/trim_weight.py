@@ -4,6 +4,7 @@
 # ------------------------------------------------------------------------------
 
 import argparse
+import numbers
 import re
 import sys
 from collections import Counter
@@ -30,12 +31,13 @@ class TrimWeightError(Exception):
 class Bit:
     index:    int
     port:     str
+    lsb:      int  = TrimBankParams().lsb_units      # units of bit 0
     plates:   dict = field(default_factory=dict)     # plate net to unit count
     findings: list = field(default_factory=list)
 
     @property
     def weight(self):
-        return 2 ** self.index
+        return self.lsb * 2 ** self.index
 
     @property
     def passed(self):
@@ -187,11 +189,17 @@ def _compare_plates(bits, plates):
         bit.findings.append(f"trim weight on {_count(len(bit.plates), 'plate')}, {expected}")
 
 
-def judge(netlist_path, cell_name, unit=None, plates=None):
-    """Bits of `cell_name` with their plates and findings, lowest bit first."""
+def judge(netlist_path, cell_name, unit=None, plates=None, lsb=None):
+    """Bits of `cell_name` with their plates and findings, lowest bit first.
+    Bit k must switch lsb * 2^k units on each plate, lsb from the generator's
+    trim bank unless given."""
     side = TrimBankParams().unit if unit is None else unit
+    lsb = TrimBankParams().lsb_units if lsb is None else lsb
     if side <= 0:
         raise TrimWeightError(f"unit side {side:g} um is not positive")
+    # NaN and infinity fail is_integer, so they raise here and not in int()
+    if not isinstance(lsb, numbers.Real) or not float(lsb).is_integer() or lsb < 1:
+        raise TrimWeightError(f"{lsb} units for bit 0 asked for, a whole number of at least 1 needed")
     if plates is not None and plates < 1:
         raise TrimWeightError(f"{plates} plates a bit asked for, at least 1 needed")
     ports, devices, whole = _devices(netlist_path, cell_name)
@@ -211,7 +219,7 @@ def judge(netlist_path, cell_name, unit=None, plates=None):
 
     bits, controls = [], {}
     for index, port in trims.items():
-        bit = Bit(index, port)
+        bit = Bit(index, port, int(lsb))
         controls[index] = _control_nets(whole.get(port, port), gated, supplies)
         switches = [device for net in sorted(controls[index]) for device in gated.get(net, ())
                     if device.nets[0] not in supplies and device.nets[2] not in supplies]
@@ -260,10 +268,12 @@ def main(argv=None):
                         help=f"side of one unit MiM (default {TrimBankParams().unit:g})")
     parser.add_argument("--plates", type=int, metavar="N",
                         help="plates each bit must switch (default the count most bits share)")
+    parser.add_argument("--lsb", type=int, metavar="N",
+                        help=f"units of bit 0 (default the generator's {TrimBankParams().lsb_units})")
     args = parser.parse_args(argv)
 
     try:
-        bits = judge(args.netlist, args.cell, args.unit, args.plates)
+        bits = judge(args.netlist, args.cell, args.unit, args.plates, args.lsb)
     except TrimWeightError as error:
         print(f"trim_weight: error: trim weight check cannot run, {error}", file=sys.stderr)
         return 2

@@ -122,14 +122,39 @@ SWITCH_OHM_UM = {
     "ff_hot":  {"s0": 1752, "s1":  5277, "s2": 3422, "up": 1603, "down": 972},
 }
 
-# MiM plate capacitance at the typical corner, from the kit's model of
-# sky130_fd_pr__cap_mim_m3_1 (camimc, cpmimc and the met3 bias m3_dw)
+# A switch carries the charge of a transfer with its source moving and far
+# more than 10 mV across it, and reads about twice the table's resistance.
+# With this factor the charge transfer expression read 1.4 to 1.9 percent
+# over the schematic's load bench at ss_cold_low, for 172 units at 1.0, 1.4
+# and 2.0 times one set of widths. It sizes the switches and reads high at
+# the fast corners.
+SWITCH_TRANSFER = 2.0
+
+# The crossings pair the transistors of one CI corner with the other
+# passives, which leave a switch unchanged
+SWITCH_OHM_UM["ss_cold_low"] = SWITCH_OHM_UM["ss_cold"]
+SWITCH_OHM_UM["ff_hot_high"] = SWITCH_OHM_UM["ff_hot"]
+
+# Passives of each corner, as the sign-off configurations set res and cap
+
+PASSIVES = {
+    "tt":          "typical",
+    "ss_cold":     "high",
+    "ff_hot":      "low",
+    "ss_cold_low": "low",
+    "ff_hot_high": "high",
+}
+
+# MiM plate capacitance by passives corner, from the kit's model of
+# sky130_fd_pr__cap_mim_m3_1 (camimc and cpmimc of the r+c corner files,
+# and the met3 bias m3_dw)
 
 MIM = {
-    "area":      2.0e-15,       # F/um2
-    "perimeter": 0.19e-15,      # F/um
-    "bias":      -0.025,        # um on each side length
+    "low":     {"area": 1.778e-15, "perimeter": 0.03e-15},     # F/um2, F/um
+    "typical": {"area": 2.0e-15,   "perimeter": 0.19e-15},
+    "high":    {"area": 2.231e-15, "perimeter": 0.35e-15},
 }
+MIM_BIAS = -0.025               # um on each side length
 
 MIN_WIDTH          = 0.42       # um, least device width the generators use
 GATE_FARAD_PER_UM2 = 8.33e-15   # nfet_01v8 oxide, from its model's toxe of 4.148 nm
@@ -172,16 +197,21 @@ class Sky130Kit:
     rules    = RULES
 
     switch_ohm_um      = SWITCH_OHM_UM
+    switch_transfer    = SWITCH_TRANSFER
+    passives           = PASSIVES
     min_width          = MIN_WIDTH
     gate_farad_per_um2 = GATE_FARAD_PER_UM2
     ratings            = RATINGS
     unrated            = UNRATED
     drive_rail         = "VDD"      # PMOS gates turn off at VDD
 
-    def mim_farad(self, w, l):
-        """Typical capacitance of one MiM of w x l um."""
-        w, l = w + MIM["bias"], l + MIM["bias"]
-        return MIM["area"] * w * l + MIM["perimeter"] * 2 * (w + l)
+    def mim_farad(self, w, l, passives="typical"):
+        """Capacitance of one MiM of w x l um at a passives corner."""
+        if passives not in MIM:
+            raise KeyError(f"kit sky130: no MiM figures for passives {passives!r}, "
+                           f"expected one of {', '.join(MIM)}")
+        w, l = w + MIM_BIAS, l + MIM_BIAS
+        return MIM[passives]["area"] * w * l + MIM[passives]["perimeter"] * 2 * (w + l)
 
     def __post_init__(self):
         if self.path not in PATHS:

@@ -10,12 +10,15 @@ def unit_pitch(drawing, params):
     return snap(params.unit + drawing.rules["capm_space"])
 
 
-def draw_units(drawing, rows, cols, unit, pitch):
-    """capm units on a grid from the origin, each with its via3 field; returns their boxes by (row, col)."""
+def draw_units(drawing, rows, cols, unit, pitch, empty=()):
+    """capm units on a grid from the origin, each with its via3 field, none
+    at the places in `empty`; returns their boxes by (row, col)."""
     rule = drawing.rules
     units = {}
     for row in range(rows):
         for col in range(cols):
+            if (row, col) in empty:
+                continue
             x, y = col * pitch, row * pitch
             units[row, col] = drawing.box("capm", x, y, x + unit, y + unit)
             middle, half = unit / 2, min(unit / 2 - rule["capm_via3_enclose"], rule["via3_field"] / 2)

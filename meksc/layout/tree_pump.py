@@ -137,9 +137,12 @@ def plan_mims(mims, unit, rule, narrow, cols):
     units = {}
     for index, top in enumerate(tops):
         # Odd capacitors fill from the right, so that the small groups of
-        # neighbouring capacitors do not share one column of landings
-        order = range(cols) if index % 2 == 0 else range(cols - 1, -1, -1)
-        cells = [(CAPS_ROWS * index + row, col) for row in range(CAPS_ROWS) for col in order]
+        # neighbouring capacitors do not share one column of landings. Each
+        # row runs back along the one below it, so that a group that wraps
+        # into the next row stays one piece of met3.
+        order = list(range(cols)) if index % 2 == 0 else list(range(cols - 1, -1, -1))
+        cells = [(CAPS_ROWS * index + row, col) for row in range(CAPS_ROWS)
+                 for col in (order if row % 2 == 0 else order[::-1])]
         groups = sorted(plates[top].items(), key=lambda item: (-item[1], item[0]))
         if sum(count for _, count in groups) > len(cells):
             raise ValueError(f"capacitor on {top}: {sum(count for _, count in groups)} units do not fit "
@@ -312,8 +315,11 @@ def draw_tree_pump(top, params, module):
 
     reserved = set()
     landings = {}
-    for net, options in landing_candidates(plan, unit).items():
-        landings[net] = _pick(options, array_x, reserved)
+    # Nets with the fewest places land first, so that a small trim group
+    # keeps its one gap
+    candidates = landing_candidates(plan, unit)
+    for net in sorted(candidates, key=lambda net: len(candidates[net])):
+        landings[net] = _pick(candidates[net], array_x, reserved)
     exits = {}
     for index, net in enumerate(plan.tops):
         column = int((index + 0.5) * plan.cols / len(plan.tops))
@@ -345,7 +351,10 @@ def draw_tree_pump(top, params, module):
 
     # MiM block
     block = Drawing(top.layout, f"{params.name}_mim", kit)
-    draw_units(block, plan.rows, plan.cols, unit, plan.pitch)
+    # A slot that no unit of the plan takes stays empty. A unit there would
+    # have no bottom plate and stand as a device of its own in LVS.
+    empty = {(row, col) for row in range(plan.rows) for col in range(plan.cols)} - set(plan.units)
+    draw_units(block, plan.rows, plan.cols, unit, plan.pitch, empty)
     draw_plates(block, plan, unit, landings)
     dummy_ring(block, plan.rows, plan.cols, unit, plan.pitch, narrow)
     top.place(block, array_x, array_y)

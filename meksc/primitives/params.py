@@ -199,18 +199,30 @@ class TrimBankParams:
 
     name:            str   = "meksc_trim_bank"
     bits:            int   = 4
+    lsb_units:       int   = 2                     # units of bit 0, bit k holds lsb_units * 2^k
     unit:            float = MimArrayParams.unit   # um, side of one unit
-    enable_per_unit: float = 0.15                  # um of enable switch for each unit
+    enable_per_unit: float = 0.3                   # um of enable switch for each unit
     tie_width:       float = 0.42                  # um, tie PMOS of each bit
     length:          float = 0.15                  # um
 
     def __post_init__(self):
         if self.bits < 1:
             raise ValueError(f"{self.name}: bits must be at least 1, got {self.bits}")
+        if not isinstance(self.lsb_units, int) or self.lsb_units < 1:
+            raise ValueError(f"{self.name}: lsb_units must be a whole number of at least 1, "
+                             f"got {self.lsb_units!r}")
+
+    @property
+    def full_code(self):
+        return 2 ** self.bits - 1
 
     @property
     def units(self):
-        return 2 ** self.bits - 1
+        return self.lsb_units * self.full_code
+
+    def weight(self, bit):
+        """Units switched by TRIM bit `bit`."""
+        return self.lsb_units * 2 ** bit
 
     ports = ("TOP", "BOT", "EN", "ENB", "VHI", "VSS")
 
@@ -220,7 +232,7 @@ class FlyingCapParams:
     """Main units plus a binary bank of the same unit, switched on the bottom plate."""
 
     name:       str            = "meksc_flying_cap"
-    main_units: int            = 19
+    main_units: int            = 14
     bank:       TrimBankParams = field(default_factory=TrimBankParams)
 
     @property
@@ -235,8 +247,15 @@ class FlyingCapParams:
     def trim_units(self):
         return self.bank.units
 
+    @property
+    def full_code(self):
+        return self.bank.full_code
+
     def units(self, code):
-        return self.main_units + code
+        """Units in circuit at a trim code."""
+        if not 0 <= code <= self.full_code:
+            raise ValueError(f"{self.name}: code {code} outside 0 to {self.full_code}")
+        return self.main_units + self.bank.lsb_units * code
 
     ports = ("TOP", "BOT", "EN", "ENB", "VHI", "VSS")
 

@@ -31,16 +31,16 @@ def TrimBank(build: TrimBankBuild) -> h.Module:
     unit = kit.mim(w=params.unit, l=params.unit)
     tie  = kit.pmos(w=params.tie_width, l=params.length)
 
-    # Bit k holds 2^k units between TOP and its own plate. An enabled bit
+    # Bit k holds lsb_units * 2^k units between TOP and its own plate. An enabled bit
     # joins the plate to BOT through a complementary switch. A cleared bit
     # ties the plate to TOP, so the units hold no charge. The PMOS wells sit
     # on VHI, since a cleared plate follows TOP up to X2.
     for bit in range(params.bits):
         plate = module.add(h.Signal(), name=f"plate{bit}")
-        for index in range(2 ** bit):
+        for index in range(params.weight(bit)):
             module.add(unit(p=module.TOP, n=plate), name=f"unit{bit}_{index}")
 
-        width  = round(max(kit.min_width, params.enable_per_unit * 2 ** bit), 3)
+        width  = round(max(kit.min_width, params.enable_per_unit * params.weight(bit)), 3)
         enable, enable_bar = module.EN[bit], module.ENB[bit]
         module.add(kit.nmos(w=width, l=params.length)(d=plate, g=enable, s=module.BOT, b=module.VSS),
                    name=f"enable_n{bit}")

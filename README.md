@@ -13,11 +13,11 @@ Two commands set up and check the project from a clean clone.
 
 `make` stops with an error that names a missing tool, or a kit that is not under `PDK_ROOT`. The cells of a kit are built in a staging folder and replace the old files only when all of them are whole. When one cell fails, the old files of every cell in that build are removed, so that no stale cell looks finished. SKY130 is the only kit built so far. The SG13G2 adapter stands on the pending list.
 
-The converter `meksc_tree_pump` is laid out whole from the netlist of its own schematic generator. Its MiM block holds the four flying capacitors in one array with a ring of narrow dummy units on VSS. Its devices sit in one strip of guard-ringed groups under a met3 channel. The reservoir `meksc_reservoir` is a cell of its own. A parameter set that cannot be drawn, such as a trim bank larger than the array or a switch under the kit's least width, stops the build with an error that names the parameter, and no GDS is left.
+The converter `meksc_tree_pump` is laid out whole from the netlist of its own schematic generator. Each flying capacitor has 14 main units and a 4-bit trim bank of 2, 4, 8 and 16 units, so the four capacitors hold 176 units at code 15 and 56 at code 0. Its MiM block holds them in one array of eight rows of 22 units with a ring of narrow dummy units on VSS. The switches are sized at the slow crossing of Section 5, where the flying capacitance is least and the switches slowest. Its devices sit in one strip of guard-ringed groups under a met3 channel. The reservoir `meksc_reservoir` is a cell of its own. A parameter set that cannot be drawn, such as a trim bank larger than the array or a switch under the kit's least width, stops the build with an error that names the parameter, and no GDS is left.
 
 `make check-rings` runs the ring rule check of `meksc.checks.rings` on the built MiM arrays, the guard ring and the converter. It fails when a MiM array lacks a complete dummy ring on VSS or a device group lacks a closed guard ring tied to its net.
 
-`make check-trim` extracts the converter with `signoff extract` and runs the trim weight check of `meksc.checks.trim_weight` on the extracted netlist, where a parasitic resistor joins the pieces of a net. It follows each TRIM bit from its port through the level shifter to the switches it gates, counts the unit MiMs on every plate that those switches connect, and fails unless bit k switches 2^k units on each plate. `make test` runs both checks before pytest.
+`make check-trim` extracts the converter with `signoff extract` and runs the trim weight check of `meksc.checks.trim_weight` on the extracted netlist, where a parasitic resistor joins the pieces of a net. It follows each TRIM bit from its port through the level shifter to the switches it gates, counts the unit MiMs on every plate that those switches connect, and fails unless bit k switches lsb_units x 2^k units on each plate, with lsb_units = 2 from the generator's trim bank. `make test` runs both checks before pytest.
 
 The device voltage check `meksc.checks.voltage` holds every terminal pair of every MOS device of a bench run to its kit's rating, 1.95 V for the SKY130 01v8 devices. It reads the node voltages that the run wrote and prints vdevice_max, which the rows device_voltage and device_voltage_startup of the configuration hold to the rating. It fails when anything cannot be read. signoff runs it after each run of the startup bench, and the trim bench runs it on its unloaded point.
 
@@ -47,7 +47,7 @@ The benches are plain ngspice decks that `signoff` runs on the extracted netlist
 |----------------------|----------------------------------------------------|---------------------------------|
 | benches/load.sp      | code 15, 10 uA then 30 uA in one transient         | vout_10u, vout_30u, rout_kohm   |
 | benches/phases.sp    | code 8, 20 uA, the sixth cycle from VOUT at 1.57 V | gap_ns                          |
-| benches/startup.sp   | all nodes at 0 V, code 0, no load, 50 us           | vout_end, t90_us                |
+| benches/startup.sp   | all nodes at 0 V, code 0, no load, 20 us           | vout_end, t90_us                |
 | benches/trim.sp      | calibration search at 20 uA, then no load at the code | code, vout_nl, vout_20u, eta_20u_pct, ripple_mv, rout_trim_kohm |
 
 The trim bench is a `command` bench. `python -m meksc.calibrate benches/trim.sp` runs once for each corner and Monte Carlo sample. It writes one ngspice deck for each point from the run's header, the cells and the body benches/trim.sp, and searches TRIM[3:0] for 1.50 V at 20 uA. It measures code 8, guesses the code from the hand output resistance scaled to that point, and walks one code at a time from the guess. It ends on whichever of the two codes around 1.50 V lies nearer, and prints a `note:` line when the target lies outside the trim range. Each point starts with VOUT held for five cycles at a level predicted from the hand output resistance of `meksc.blocks.sizing`, scaled to the nearest point already measured. The bench also prints the input currents iin_20u_ua and idd_20u_ua, and at the slow and fast corners the output at code 15 and code 0.
@@ -56,7 +56,18 @@ A steady-state point is taken when the mean VOUT of two successive blocks of ten
 
 The decks under benches/hand/ are not sign-off benches. The tests in tests/test_hand_figures.py run them in ngspice to compare bench figures with hand calculations.
 
-## 5 Layout of the repository
+## 5 Passives crossings
+
+The CI corner ss_cold pairs slow transistors with high capacitance, and ff_hot fast transistors with low capacitance. The specification's ranges also allow the two crossings below, which `signoff/tree_pump_sky130_crossings.toml` adds as corners of a study outside CI.
+
+| Corner      | Process | Temperature | res, cap | Why it is kept |
+|-------------|---------|------------:|----------|----------------|
+| ss_cold_low | ss      | -40 C       | low      | least flying capacitance on the slowest switches, the sizing corner |
+| ff_hot_high | ff      | 125 C       | high     | most flying capacitance on the fastest switches, the lowest code |
+
+`make study-crossings` runs the load and trim benches at these two corners and the three CI corners, first on the schematic and then on the extracted netlists, and writes build/study/crossings_schematic.txt and build/study/crossings_extracted.txt. `JOBS=N` sets the cores. doc/design_review.rst, Section 3, keeps the figures with their run.
+
+## 6 Layout of the repository
 
 The repository holds the sources below.
 
