@@ -15,6 +15,7 @@ JOBS    ?= 2
 
 # The crossings study takes the three CI corners and both passives crossings
 CROSSING_CORNERS := tt,ss_cold,ff_hot,ss_cold_low,ff_hot_high
+comma            := ,
 
 # check-trim reads Magic's extraction of the converter, which signoff writes
 TRIM_NETLIST := build/extracted/meksc_tree_pump.spice
@@ -86,12 +87,22 @@ test: all
 # Studies, outside CI
 # ------------------------------------------------------------------------------
 
+# signoff sim exits 1 when a row misses, which the extracted crossings do
+# today, so the target fails only on a corner that printed no figure
 study-crossings: all
 	@mkdir -p build/study
-	set -o pipefail; signoff sim $(STUDY) load trim --corner $(CROSSING_CORNERS) --samples 0 --schematic -j $(JOBS) \
+	-signoff sim $(STUDY) load trim --corner $(CROSSING_CORNERS) --samples 0 --schematic -j $(JOBS) \
 	  --out build/study/crossings_schematic | tee build/study/crossings_schematic.txt
-	set -o pipefail; signoff sim $(STUDY) load trim --corner $(CROSSING_CORNERS) --samples 0 -j $(JOBS) \
+	-signoff sim $(STUDY) load trim --corner $(CROSSING_CORNERS) --samples 0 -j $(JOBS) \
 	  --out build/study/crossings_extracted | tee build/study/crossings_extracted.txt
+	@status=0; for view in schematic extracted; do \
+	  for corner in $(subst $(comma), ,$(CROSSING_CORNERS)); do \
+	    grep -q "^load $$corner: .*rout_kohm=" build/study/crossings_$$view.txt \
+	      || { echo "make: no rout_kohm at $$corner on the $$view"; status=1; }; \
+	    grep -q "^trim $$corner: code=.*vout_20u=" build/study/crossings_$$view.txt \
+	      || { echo "make: no calibrated code at $$corner on the $$view"; status=1; }; \
+	  done; \
+	done; exit $$status
 
 clean:
 	rm -rf build

@@ -223,7 +223,7 @@ to R11, with the failing case, its severity, the fix and what covers it.
        search ends under the window at tt and inside it at the other two
        corners, which stay the listed miss. These figures come from
        ``signoff sim signoff/tree_pump_sky130_ci.toml trim --schematic`` on
-       a patched copy of commit RUN_COMMIT, 2026-12-23. The extracted
+       a patched copy of the sources of commit 081f278, 2026-12-23. The extracted
        netlist was not run with this fault.
    * - R7
      - With the flying capacitance halved, efficiency stays near 69 percent
@@ -231,7 +231,7 @@ to R11, with the failing case, its severity, the fix and what covers it.
      - moderate
      - The fault is caught by output_resistance. The misses on efficiency
        and, since the crossing run, on vout_trimmed (C4) are listed.
-     - On the extracted converter of RUN_CI the fault flying_cap_halved reads
+     - On the extracted converter, in the CI run of Section 3.4, the fault flying_cap_halved reads
        12.71, 12.16 and 14.20 kOhm at tt, ss_cold and ff_hot and is caught.
        Its efficiency is 53.83, 54.64 and 46.75 percent, no lower than the
        52.97, 53.35 and 46.65 percent without the fault, and the efficiency
@@ -781,7 +781,8 @@ about ten times low.
 The table gives the output resistance at code 15, the calibrated code and the
 trimmed output at 20 uA at the five corners, on the schematic and on the
 extracted netlists of the current floorplan. They come from
-``make study-crossings JOBS=4`` (RUN_STUDY).
+``taskset -c 2-5 make study-crossings JOBS=4`` in the project folder at
+commit 081f278, 2026-12-23 (the study run below).
 
 .. list-table::
    :header-rows: 1
@@ -794,10 +795,47 @@ extracted netlists of the current floorplan. They come from
      - rout_kohm, extracted
      - code
      - vout_20u (V)
-TABLE_STUDY
+   * - tt
+     - 6.863
+     - 3
+     - 1.5030
+     - 7.012
+     - 4
+     - 1.5002
+   * - ss_cold
+     - 6.570
+     - 2
+     - 1.5058
+     - 7.191
+     - 3
+     - 1.5039
+   * - ff_hot
+     - 7.644
+     - 4
+     - 1.4926
+     - 7.515
+     - 5
+     - 1.4988
+   * - ss_cold_low
+     - 8.060
+     - 4
+     - 1.4924
+     - 8.388
+     - 5
+     - 1.4932
+   * - ff_hot_high
+     - 6.127
+     - 2
+     - 1.5059
+     - 6.284
+     - 3
+     - 1.5098
 
-The schematic holds 9.7 kOhm at ss_cold_low with TABLE_MARGIN, and extraction
-adds TABLE_ADDED there, within the 2.3 kOhm allowance. The first floorplan
+The schematic holds 9.7 kOhm at ss_cold_low with 1.64 kOhm to spare, and
+extraction adds 0.33 kOhm there, within the 2.3 kOhm allowance. At ff_hot the
+extracted netlist reads 0.13 kOhm under the schematic. The extracted unloaded
+output is 1.747 to 1.756 V against 1.786 to 1.797 V on the schematic, and
+the extracted codes lie one step above the schematic's at every corner. The first floorplan
 added 2.03 kOhm at ss_cold with the old switches, whose switch part sat on the
 steep side of the charge transfer expression. The extracted efficiency and
 device voltage miss at both crossings as at the CI corners, and the pending
@@ -828,8 +866,9 @@ failing case, its severity, the fix and what covers it.
        1.6 times wider. The crossings are corners of
        signoff/tree_pump_sky130_crossings.toml, run by
        ``make study-crossings`` outside CI.
-     - Section 3.2, RUN_STUDY. The CI row output_resistance reads
-       RUN_CI_ROUT after extraction (RUN_CI).
+     - Section 3.2, the study run. The CI row output_resistance reads
+       7.01, 7.19 and 7.52 kOhm at tt, ss_cold and ff_hot after
+       extraction, in the CI run of Section 3.4.
    * - C2
      - A 1, 2, 4, 8 bank over 27 main units leaves 108 units at code 0, and
        at ff_hot_high every code lies above the window.
@@ -837,9 +876,9 @@ failing case, its severity, the fix and what covers it.
      - A bank of 2, 4, 8 and 16 units over 14 main units, 56 units at code
        0. The trim weight check expects lsb_units x 2^k, with lsb_units from
        the generator's trim bank.
-     - The trim bench at ff_hot_high calibrates to code TABLE_FFH_CODE
-       after extraction (Section 3.2), and code 0 reads TABLE_FFH_CODE0 V at
-       20 uA on the schematic. ``make check-trim`` passes with plates of 2,
+     - The trim bench at ff_hot_high calibrates to code 3
+       after extraction (Section 3.2), and code 0 reads 1.4223 V at 20 uA
+       on the schematic and 1.3804 V extracted. ``make check-trim`` passes with plates of 2,
        4, 8 and 16 units, and tests/test_trim_weight.py holds a case one
        unit over and one under every weight, each in both orders. The
        fault trim_weights_reversed fails the check on all four bits.
@@ -859,9 +898,112 @@ failing case, its severity, the fix and what covers it.
      - flying_cap_halved on output_resistance is the fault's catch, and
        vout_trimmed joins efficiency as its listed miss. The design is not
        made weaker to keep the catch.
-     - In RUN_CI the fault flying_cap_halved reads 12.16 to 14.20 kOhm and
+     - In the CI run of Section 3.4 the fault flying_cap_halved reads 12.16 to 14.20 kOhm and
        is caught. flying_cap_halved_trimmed calibrates to codes 13, 11 and
        15 with vout_20u of 1.5007, 1.4967 and 1.4961 V at tt, ss_cold and
        ff_hot, inside the window. It stays in the pending list as a listed
        miss, and so does flying_cap_halved_efficiency, whose row fails
        without the fault.
+
+3.4 Extracted converter in CI
+-----------------------------
+
+The figures below come from the CI run of commit 081f278 on a clean clone
+with two cores, ``taskset -c 0,1 bash .ci/run``, 2026-12-23, which ended in
+SIGNOFF OPEN, and equal those of
+``signoff run signoff/tree_pump_sky130_ci.toml -v -j 5`` in the project
+folder on the same sources. DRC, LVS and extraction pass on all six cells.
+The converter measures 96,545 um2 against the 120,000 um2 row, and 108,954
+um2 with the reservoir. The table gives the load, phases and startup benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 17 17 17 17 16
+
+   * - Corner
+     - rout_kohm
+     - gap_ns
+     - vout_end (V), 20 us
+     - t90_us
+     - vdevice_max, startup (V)
+   * - tt
+     - 7.012
+     - 2.652
+     - 1.704
+     - 5.92
+     - 1.99
+   * - ss_cold
+     - 7.191
+     - 3.298
+     - 1.714
+     - 6.83
+     - 1.983
+   * - ff_hot
+     - 7.515
+     - 2.181
+     - 1.687
+     - 5.91
+     - 1.978
+
+Under mismatch at tt the gap reads 2.891, 2.725 and 2.802 ns. The next table
+gives the trim bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 8 11 11 11 12 12 11 12
+
+   * - Corner
+     - code
+     - vout_nl
+     - vout_20u
+     - eta_20u_pct
+     - rout_trim_kohm
+     - iin_20u_ua
+     - idd_20u_ua
+     - vdevice_max
+   * - tt
+     - 4
+     - 1.7484
+     - 1.5002
+     - 52.97
+     - 12.41
+     - 71.80
+     - 7.537
+     - 1.987
+   * - ss_cold
+     - 3
+     - 1.7537
+     - 1.5039
+     - 53.35
+     - 12.49
+     - 72.06
+     - 7.299
+     - 1.981
+   * - ff_hot
+     - 5
+     - 1.7493
+     - 1.4988
+     - 46.65
+     - 12.53
+     - 72.23
+     - 11.62
+     - 1.976
+
+The three Monte Carlo samples at tt calibrate to code 4 with vout_20u from
+1.50016 to 1.50021 V. Code 15 reads 1.6536 V at ss_cold and code 0 reads
+1.2774 V at ff_hot. Against commit ddf6d78, output_resistance is now met
+with 4.5 kOhm to spare, and vout_unloaded, vout_trimmed, nonoverlap_gap,
+area, starts_from_empty, vout_trimmed_mc and nonoverlap_gap_mc stay met. The
+efficiency and both device voltage rows still miss, by the wiring of the
+first floorplan, and stand in the pending list with these figures. The
+schematic reads 73.8 percent at tt and 63.4 percent at ff_hot (the study
+run of Section 3.2), so the loss is the layout's.
+
+The faults flying_cap_halved (12.71, 12.16 and 14.20 kOhm) and
+switches_minimum are caught on output_resistance, and both leave the
+pending list. switches_minimum is caught because its load bench does not
+settle at 10 uA within eight blocks at any corner and prints no figure.
+flying_cap_halved_trimmed is the listed miss C4, and
+flying_cap_halved_efficiency stays pending because its row fails without the
+fault. delay_chain_removed reads 0.235 to 0.486 ns and is caught, and
+trim_weights_reversed fails ``make check-trim`` on all four bits.

@@ -170,3 +170,43 @@ def test_paths_give_separate_modules():
     assert pdk is not fallback
     assert pdk is switch(params, get_kit("sky130", path="pdk"))
     assert pdk.name == fallback.name == params.name
+
+
+# ------------------------------------------------------------------------------
+# Corners of the configurations against the kit's tables
+# ------------------------------------------------------------------------------
+
+def _corners(*names):
+    import os
+    import tomllib
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    corners = {}
+    for name in names:
+        with open(os.path.join(root, "signoff", name), "rb") as file:
+            corners.update({corner["name"]: corner for corner in tomllib.load(file).get("corner", [])})
+    return corners
+
+
+CONFIGURED = _corners("tree_pump_sky130_ci.limits.toml", "tree_pump_sky130_crossings.toml")
+
+
+@pytest.mark.parametrize("name", sorted(CONFIGURED))
+def test_kit_passives_follow_the_configured_corner(name):
+    corner = CONFIGURED[name]
+    assert corner.get("res", "typical") == corner.get("cap", "typical")
+    assert sky130.PASSIVES[name] == corner.get("cap", "typical")
+
+
+@pytest.mark.parametrize("name", sorted(CONFIGURED))
+def test_switch_table_of_each_corner_has_its_transistors(name):
+    process, temperature = CONFIGURED[name]["process"], CONFIGURED[name]["temp"]
+    twins = [other for other, corner in CONFIGURED.items()
+             if (corner["process"], corner["temp"]) == (process, temperature)]
+    tables = {str(sky130.SWITCH_OHM_UM[other]) for other in twins}
+    assert len(tables) == 1, twins
+
+
+def test_both_crossings_are_configured():
+    assert {"ss_cold_low", "ff_hot_high"} <= set(CONFIGURED)
+    assert (CONFIGURED["ss_cold_low"]["process"], CONFIGURED["ss_cold_low"]["cap"]) == ("ss", "low")
+    assert (CONFIGURED["ff_hot_high"]["process"], CONFIGURED["ff_hot_high"]["cap"]) == ("ff", "high")

@@ -160,3 +160,33 @@ No corner, sample or fault was dropped.
 | whole of .ci/run                          |    3,545 |
 
 The run ends 55 s inside the 60 minutes of the plan, so the next change to a bench or a fault must come with its own saving. In the spec check the startup bench took 271 to 371 s a corner, and a trim corner or sample took 267 to 477 s. Three fault entries still run their rows although those rows fail without the fault. They are flying_cap_halved and switches_minimum on the load bench, and flying_cap_halved_efficiency on the trim bench. Each stands in the pending list with its reason.
+
+## 11 CI of commit 081f278 on two cores
+
+Commit 081f278 sizes the converter at the slow crossing, with 176 flying units, switches about 1.6 times wider, and a start-up run that ends at 20 us. `git clone . /tmp/ci-check && cd /tmp/ci-check && HOME=$(mktemp -d) taskset -c 0,1 bash -c 'time bash .ci/run'` took 3,539 s (58 min 59 s) and ended in SIGNOFF OPEN with exit 0, on 2026-12-23. In its first 15 minutes `make study-crossings JOBS=4` ran on cores 2 to 5, and later a pytest run of 293 s ran on cores 6 and 7. The table lists the times that the run printed.
+
+| Step                                      | Time (s) |
+|-------------------------------------------|---------:|
+| pytest, 566 tests and 2 listed misses     |      230 |
+| sign-off drc                              |       14 |
+| sign-off lvs                              |       16 |
+| sign-off pex                              |       23 |
+| sign-off spec, 18 bench runs              |    1,448 |
+| sign-off faults, 9 faults                 |    1,816 |
+| whole of .ci/run                          |    3,539 |
+
+The extracted converter now holds 5,179 resistors, 3,869 capacitors and 486 devices, against 4,044 resistors at commit 53300d9, and 10,361 fF of wiring against 8,733 fF. The table gives the wall time of each bench run of that CI run, from the first to the last file that the run wrote. Two runs shared the two cores in the spec check, and up to four in the faults check, so a fault run's time is up to twice its cost.
+
+| Bench and run                          | Wall (s) per corner or sample     |
+|----------------------------------------|-----------------------------------|
+| startup, 20 us                          | 152, 162 and 155 at tt, ss_cold, ff_hot |
+| load                                    | 144, 157 and 129                  |
+| phases                                  | 24 to 38                          |
+| trim, four or five points               | 235, 306 and 344, samples 242 to 295 |
+| fault flying_cap_halved, load           | 182 to 398                        |
+| fault flying_cap_halved_trimmed, trim   | 367 to 661                        |
+| fault flying_cap_halved_efficiency, trim| 386 to 781                        |
+| fault switches_minimum, load            | 201 to 361                        |
+| fault delay_chain_removed, phases       | 33 to 69                          |
+
+Against commit ddf6d78 the spec check fell by 408 s, most of it from the start-up runs of 20 us in place of 50 us. The faults check grew by 394 s, because the two trim entries of the halved capacitance now calibrate every corner, where the search at ss_cold used to stop on a point that did not settle, and because the load bench of flying_cap_halved now settles at both loads and prints its figure. The run ends 61 s inside the 60 minutes. Every trim search took three loaded points at the CI corners, and its unloaded point took five blocks, because its preset of 3 VIN lies about 50 mV above the extracted output. The bench rework of the next issue is where the time is to be won.
