@@ -190,3 +190,17 @@ The extracted converter now holds 5,179 resistors, 3,869 capacitors and 486 devi
 | fault delay_chain_removed, phases       | 33 to 69                          |
 
 Against commit ddf6d78 the spec check fell by 408 s, most of it from the start-up runs of 20 us in place of 50 us. The faults check grew by 394 s, because the two trim entries of the halved capacitance now calibrate every corner, where the search at ss_cold used to stop on a point that did not settle, and because the load bench of flying_cap_halved now settles at both loads and prints its figure. The run ends 61 s inside the 60 minutes. Every trim search took three loaded points at the CI corners, and its unloaded point took five blocks, because its preset of 3 VIN lies about 50 mV above the extracted output. The bench rework of the next issue is where the time is to be won.
+
+## 12 CI of commit fec6cc9 on two cores
+
+Commit fec6cc9 adds documents and three tests of the kit's corner tables to commit 081f278, and changes no bench or design. The same command on a clean clone took 3,864 s (64 min 24 s) and ended in SIGNOFF OPEN with exit 0, on 2026-12-23, with nothing else heavy on the machine. Every figure equals that of Section 11. The table compares the two runs.
+
+| Step                                      | 081f278 (s) | fec6cc9 (s) |
+|-------------------------------------------|------------:|------------:|
+| pytest                                    |         230 |         290 |
+| sign-off drc, lvs and pex                 |          53 |          56 |
+| sign-off spec, 18 bench runs              |       1,448 |       1,872 |
+| sign-off faults, 9 faults                 |       1,816 |       1,644 |
+| whole of .ci/run                          |       3,539 |       3,864 |
+
+The same bench runs took about 30 percent longer in the second run, for example the trim bench at tt 375 s against 235 s and the load bench at tt 194 s against 144 s, with the same points and blocks. The machine, not the work, differed. The 60 minutes of the plan therefore hold only on the faster of the two runs, and CI on two cores has no margin. The savings that remain lie in the benches (plan 6.5). Summed over the run folders of the second run, the twelve trim searches take 63 percent of the bench wall time, the nine load runs 27 percent, the start-up runs 6 percent and the phases runs 4 percent. The unloaded point of each search takes five blocks from a preset about 50 mV above the extracted output. The two trim entries of flying_cap_halved run the same search on the same build and take 63 percent of the fault runs' time.
