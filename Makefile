@@ -16,6 +16,7 @@ JOBS    ?= 2
 # The crossings study takes the three CI corners and both passives crossings
 CROSSING_CORNERS := tt,ss_cold,ff_hot,ss_cold_low,ff_hot_high
 comma            := ,
+STUDY_OUT        ?= build/study
 
 # check-trim reads Magic's extraction of the converter, which signoff writes
 TRIM_NETLIST := build/extracted/meksc_tree_pump.spice
@@ -23,7 +24,7 @@ TRIM_NETLIST := build/extracted/meksc_tree_pump.spice
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
-.PHONY: all tools venv build check-rings check-trim test study-crossings clean
+.PHONY: all tools venv build check-rings check-trim test study-crossings check-study-crossings clean
 .DELETE_ON_ERROR:
 
 all: tools build
@@ -90,16 +91,19 @@ test: all
 # signoff sim exits 1 when a row misses, which the extracted crossings do
 # today, so the target fails only on a corner that printed no figure
 study-crossings: all
-	@mkdir -p build/study
+	@mkdir -p $(STUDY_OUT)
 	-signoff sim $(STUDY) load trim --corner $(CROSSING_CORNERS) --samples 0 --schematic -j $(JOBS) \
-	  --out build/study/crossings_schematic | tee build/study/crossings_schematic.txt
+	  --out $(STUDY_OUT)/crossings_schematic | tee $(STUDY_OUT)/crossings_schematic.txt
 	-signoff sim $(STUDY) load trim --corner $(CROSSING_CORNERS) --samples 0 -j $(JOBS) \
-	  --out build/study/crossings_extracted | tee build/study/crossings_extracted.txt
+	  --out $(STUDY_OUT)/crossings_extracted | tee $(STUDY_OUT)/crossings_extracted.txt
+	@$(MAKE) --no-print-directory check-study-crossings
+
+check-study-crossings:
 	@status=0; for view in schematic extracted; do \
 	  for corner in $(subst $(comma), ,$(CROSSING_CORNERS)); do \
-	    grep -q "^load $$corner: .*rout_kohm=" build/study/crossings_$$view.txt \
+	    grep -q "^load $$corner: .*rout_kohm=" $(STUDY_OUT)/crossings_$$view.txt \
 	      || { echo "make: no rout_kohm at $$corner on the $$view"; status=1; }; \
-	    grep -q "^trim $$corner: code=.*vout_20u=" build/study/crossings_$$view.txt \
+	    grep -q "^trim $$corner: code=.*vout_20u=" $(STUDY_OUT)/crossings_$$view.txt \
 	      || { echo "make: no calibrated code at $$corner on the $$view"; status=1; }; \
 	  done; \
 	done; exit $$status

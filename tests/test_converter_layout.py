@@ -65,16 +65,14 @@ def test_area_under_the_limit(drawn):
     assert 50000 < box.width() * box.height() < LIMIT
 
 
-def test_mim_block_holds_every_unit(drawn):
-    capm = db.Region(drawn.cell(CELL).begin_shapes_rec(drawn.layer(*KIT.layers["capm"])))
-    units = [polygon for polygon in capm.merged().each() if polygon.bbox().width() > 18000 and polygon.bbox().height() > 18000]
-    assert len(units) == 4 * (14 + 30)
-
-
 def _units(layout):
     capm = db.Region(layout.cell(CELL).begin_shapes_rec(layout.layer(*KIT.layers["capm"])))
     return [polygon for polygon in capm.merged().each()
             if polygon.bbox().width() > 18000 and polygon.bbox().height() > 18000]
+
+
+def test_mim_block_holds_every_unit(drawn):
+    assert len(_units(drawn)) == 4 * (14 + 30)
 
 
 # With 13 main units each capacitor leaves one place of its two rows empty,

@@ -75,9 +75,10 @@ def test_output_resistance_against_hand(bench_logs):
     hand = output_resistance(resistance, capacitance, params.frequency)
     assert slow < hand < 1.2 * slow
 
-    # At 176 units the schematic read 6.86 kOhm against 7.41 kOhm by hand
-    # and 6.81 kOhm of slow part. The transfer factor of the kit sizes for
-    # the slow crossing and reads high at tt.
+    # In the crossings study at commit 081f278 the schematic read 6.86 kOhm
+    # against 7.41 kOhm from the expression and 6.81 kOhm of slow part. The
+    # transfer factor of the kit sizes for the slow crossing and reads high
+    # at tt.
     measured = figures(bench_logs["load"], ["rout_kohm"])["rout_kohm"] * 1e3
     assert 0.85 < measured / hand < 1.15, f"measured {measured:.0f} ohm, hand {hand:.0f} ohm"
     assert measured > 0.95 * slow, f"measured {measured:.0f} ohm, slow part {slow:.0f} ohm"

@@ -159,22 +159,37 @@ def test_lsb2_good_bank_passes_with_the_default_lsb():
     assert units(bits) == {"TRIM_0": [2, 2], "TRIM_1": [4, 4], "TRIM_2": [8, 8], "TRIM_3": [16, 16]}
 
 
-# Each case puts one plate a unit past its weight, in the first bank or the last
-@pytest.mark.parametrize("name, port, plate, count, expected", [
-    ("bit0_over_first",  "TRIM_0", "xc1.P0", 3,  2),
-    ("bit0_under_last",  "TRIM_0", "xc2.P0", 1,  2),
-    ("bit1_over_last",   "TRIM_1", "xc2.P1", 5,  4),
-    ("bit1_under_first", "TRIM_1", "xc1.P1", 3,  4),
-    ("bit2_over_first",  "TRIM_2", "xc1.P2", 9,  8),
-    ("bit2_under_last",  "TRIM_2", "xc2.P2", 7,  8),
-    ("bit3_over_last",   "TRIM_3", "xc2.P3", 17, 16),
-    ("bit3_under_first", "TRIM_3", "xc1.P3", 15, 16),
+def one_unit_off(bank, bit, step):
+    """The good 2 unit bank with one unit more or less on bit `bit` of one bank."""
+    def change(text):
+        lines = text.splitlines(keepends=True)
+        start = next(index for index, line in enumerate(lines) if line.startswith(f".subckt tw_bank_{bank} "))
+        end = lines.index(f".ends tw_bank_{bank}\n", start)
+        last = max(index for index in range(start, end) if lines[index].startswith(f"xunit{bit}_"))
+        if step > 0:
+            lines.insert(last + 1, lines[last].replace(f"xunit{bit}_", f"xunit{bit}_extra", 1))
+        else:
+            del lines[last]
+        return "".join(lines)
+    return change
+
+
+# One plate a unit past its weight, in the first bank or the last, over and
+# under for every bit
+@pytest.mark.parametrize("bank, plate, bit, step", [
+    ("a", "xc1.P0", 0, +1), ("b", "xc2.P0", 0, -1),
+    ("b", "xc2.P1", 1, +1), ("a", "xc1.P1", 1, -1),
+    ("a", "xc1.P2", 2, +1), ("b", "xc2.P2", 2, -1),
+    ("b", "xc2.P3", 3, +1), ("a", "xc1.P3", 3, -1),
 ])
-def test_lsb2_plate_a_unit_off_fails(name, port, plate, count, expected):
-    bits = judge(case(f"lsb2_{name}"), SMALL)
+def test_lsb2_plate_a_unit_off_fails(tmp_path, bank, plate, bit, step):
+    expected = 2 * 2 ** bit
+    count = expected + step
+    path = edited(case("lsb2_good"), tmp_path / "off.spice", one_unit_off(bank, bit, step))
+    bits = judge(path, SMALL)
     noun = "unit" if count == 1 else "units"
-    assert failures(bits) == {port: [f"wrong trim weight, {count} {noun} on 1 of 2 plates, expected {expected}"]}
-    assert bits[int(port[-1])].plates[plate] == pytest.approx(count)
+    assert failures(bits) == {f"TRIM_{bit}": [f"wrong trim weight, {count} {noun} on 1 of 2 plates, expected {expected}"]}
+    assert bits[bit].plates[plate] == pytest.approx(count)
 
 
 def test_lsb1_bank_fails_every_bit_with_the_default_lsb():

@@ -65,7 +65,7 @@ The CI corner ss_cold pairs slow transistors with high capacitance, and ff_hot f
 | ss_cold_low | ss      | -40 C       | low      | least flying capacitance on the slowest switches, the sizing corner |
 | ff_hot_high | ff      | 125 C       | high     | most flying capacitance on the fastest switches, the lowest code |
 
-`make study-crossings` runs the load and trim benches at these two corners and the three CI corners, first on the schematic and then on the extracted netlists, and writes build/study/crossings_schematic.txt and build/study/crossings_extracted.txt. `JOBS=N` sets the cores. doc/design_review.rst, Section 3, keeps the figures with their run.
+`make study-crossings` runs the load and trim benches at these two corners and the three CI corners, first on the schematic and then on the extracted netlists, and writes build/study/crossings_schematic.txt and build/study/crossings_extracted.txt. `JOBS=N` sets the cores. signoff sim exits 1 when a row misses, so the target fails only where a corner printed no output resistance or calibrated code, which `make check-study-crossings` checks in the two files. doc/design_review.rst, Section 3, keeps the figures with their run.
 
 ## 6 Layout of the repository
 
