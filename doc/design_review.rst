@@ -772,7 +772,8 @@ at ss_cold_low with 172 units and 1.0, 1.4 and 2.0 times one set of widths,
 the load bench read 9.60, 8.50 and 7.99 kOhm. The expression read 9.74, 8.63
 and 8.14 kOhm with the factor, and 8.14, 8.00 and 7.98 kOhm without it. Runs of
 ``signoff sim signoff/dev.toml load --corner ss_cold_low --schematic`` on
-scratch netlists, 2026-12-23. The 10 mV table alone reads the switch part
+scratch netlists, 2026-12-23. The local configuration and the script that
+wrote the scaled netlists are not committed. The 10 mV table alone reads the switch part
 about ten times low.
 
 3.2 Figures at the crossings and the CI corners
