@@ -24,7 +24,8 @@ TRIM_NETLIST := build/extracted/meksc_tree_pump.spice
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
-.PHONY: all tools venv build check-rings check-trim test study-crossings check-study-crossings clean
+.PHONY: all tools venv build check-rings check-trim test study-crossings check-study-crossings \
+        study-wiring check-study-wiring study-power clean
 .DELETE_ON_ERROR:
 
 all: tools build
@@ -107,6 +108,40 @@ check-study-crossings:
 	      || { echo "make: no calibrated code at $$corner on the $$view"; status=1; }; \
 	  done; \
 	done; exit $$status
+
+# The wiring study reads Magic's extractions of the converter and the
+# reservoir, and takes one trim point for each class of wiring capacitance
+WIRING_CLASSES   := none all logic plates trim bottom_vss bottom_top
+WIRING_CELLS     := meksc_tree_pump meksc_reservoir
+WIRING_RESERVOIR := build/extracted/meksc_reservoir.spice
+WIRING_CODE      ?= 4
+WIRING_POINT      = $(PYTHON) -m meksc.studies.wiring $(TRIM_NETLIST) {} --code $(WIRING_CODE) \
+                    --reservoir $(WIRING_RESERVOIR) --out $(STUDY_OUT)/wiring/{}
+
+# Each class prints one line, and a class that failed prints its cause instead
+study-wiring: all
+	@signoff extract $(CONFIG) $(WIRING_CELLS) > /dev/null || { echo "make: extraction of $(WIRING_CELLS) failed"; exit 2; }
+	@mkdir -p $(STUDY_OUT)/wiring
+	-@printf '%s\n' $(WIRING_CLASSES) | xargs -P $(JOBS) -I{} $(SHELL) -c '$(WIRING_POINT) > $(STUDY_OUT)/wiring/{}.txt 2>&1'
+	@for class in $(WIRING_CLASSES); do cat $(STUDY_OUT)/wiring/$$class.txt; done | tee $(STUDY_OUT)/wiring.txt
+	@$(MAKE) --no-print-directory check-study-wiring
+
+check-study-wiring:
+	@status=0; for class in $(WIRING_CLASSES); do \
+	  grep -q "^wiring $$class: .*eta_pct=" $(STUDY_OUT)/wiring.txt \
+	    || { echo "make: no efficiency for class $$class"; status=1; }; \
+	done; exit $$status
+
+# Static supply current at ff_hot, the running shares at tt, and the gap at
+# the three CI corners with three samples each, all on the schematic
+study-power: all
+	@mkdir -p $(STUDY_OUT)
+	$(PYTHON) -m meksc.studies.leakage build/sky130/spice/meksc_tree_pump.spice --corner ff_hot \
+	  --out $(STUDY_OUT)/leakage | tee $(STUDY_OUT)/leakage.txt
+	$(PYTHON) -m meksc.studies.leakage build/sky130/spice/meksc_tree_pump.spice --corner tt --running \
+	  --code 3 --out $(STUDY_OUT)/running | tee $(STUDY_OUT)/running.txt
+	$(PYTHON) -m meksc.studies.gap --corner tt,ss_cold,ff_hot --samples 3 --jobs $(JOBS) \
+	  --out $(STUDY_OUT)/gap | tee $(STUDY_OUT)/gap.txt
 
 clean:
 	rm -rf build

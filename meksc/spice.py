@@ -10,8 +10,9 @@ from pathlib import Path
 FIGURE  = re.compile(r"^(\w+) = (\S+)$")
 TROUBLE = re.compile(r"error|warning", re.IGNORECASE)
 
-# BSIM range notices on the kit's own model cards, such as at ff and 125 C
-MODEL   = re.compile(r"^Warning: \w+ = \S+ is (negative|larger than|smaller than|too small|too large)")
+# BSIM range notices on the kit's own model cards, such as at ff and 125 C,
+# and Pscbe2 of the 0.42 x 0.25 um PMOS bin at ss and -40 C
+MODEL   = re.compile(r"^Warning: \w+ = \S+ is (negative|not positive|larger than|smaller than|too small|too large)")
 
 # Steps of the operating point search that gave way to the next one. A search
 # that fails in the end prints an error, which is still caught.

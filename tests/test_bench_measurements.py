@@ -251,6 +251,8 @@ def test_garbled_stand_in_fails(tmp_path):
 
 def test_model_notices_pass_and_other_warnings_fail():
     notice = "Warning: Eta0 = -0.0142352 is negative."
+    positive = "Warning: Pscbe2 = -3.32055e-09 is not positive."
     dropped = "Warning: unrecognized parameter (c) - ignored"
     assert TROUBLE.search(notice) and MODEL.match(notice)
+    assert TROUBLE.search(positive) and MODEL.match(positive)
     assert TROUBLE.search(dropped) and not MODEL.match(dropped)

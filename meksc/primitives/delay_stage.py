@@ -23,7 +23,7 @@ def DelayStage(build: DelayStageBuild) -> h.Module:
     limited = module.add(h.Signal(), name="limited")
 
     nmos = kit.nmos(w=params.width, l=params.length)
-    pmos = kit.pmos(w=params.width, l=params.length)
+    pmos = kit.pmos(w=params.width, l=params.length_p)
 
     # The slow edge runs through a long device whose gate sits on a rail.
     # A long device switched by the input instead couples its channel charge

@@ -28,12 +28,13 @@ def LevelShifter(build: LevelShifterBuild) -> h.Module:
     low_bar, high, high_bar = node("INB"), node("HIGH"), node("HIGHB")
 
     # Input inverter in the VDD domain
-    inverter = gate_module(gate(1, params.buffer_wn, params.buffer_wp, params.length), kit)
+    inverter = gate_module(gate(1, params.buffer_wn, params.buffer_wp, params.length,
+                                length_p=params.length_p), kit)
     module.add(inverter(A=module.IN, Y=low_bar, VDD=module.VDD, VSS=module.VSS), name="input")
 
     # Cross-coupled pair on VHI
     pull_down = kit.nmos(w=params.pull_down, l=params.length)
-    load      = kit.pmos(w=params.load, l=params.length)
+    load      = kit.pmos(w=params.load, l=params.length_p)
     module.add(pull_down(d=high_bar, g=module.IN, s=module.VSS, b=module.VSS), name="mn_set")
     module.add(pull_down(d=high, g=low_bar, s=module.VSS, b=module.VSS), name="mn_reset")
     module.add(load(d=high_bar, g=high, s=module.VHI, b=module.VHI), name="mp_set")

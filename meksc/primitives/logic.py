@@ -23,7 +23,7 @@ def Gate(build: GateBuild) -> h.Module:
     inputs = [getattr(module, name) for name in params.ports[:params.inputs]]
 
     nmos = kit.nmos(w=params.wn, l=params.length)
-    pmos = kit.pmos(w=params.wp, l=params.length)
+    pmos = kit.pmos(w=params.wp, l=params.length_p)
 
     # Pull-ups in parallel
     for index, node in enumerate(inputs):

@@ -80,12 +80,13 @@ class GuardRingParams:
 class GateParams:
     """Static CMOS gate in the VDD domain."""
 
-    name:   str   = "meksc_inverter"
-    inputs: int   = 1           # 1 is an inverter, 2 a NAND
-    wn:     float = 0.42        # um
-    wp:     float = 0.84        # um
-    length: float = 0.15        # um
-    stack:  float = 0.0         # um, side of an NMOS load on each stack node, 0 for none
+    name:     str   = "meksc_inverter"
+    inputs:   int   = 1         # 1 is an inverter, 2 a NAND
+    wn:       float = 0.42      # um
+    wp:       float = 0.84      # um
+    length:   float = 0.15      # um, NMOS
+    stack:    float = 0.0       # um, side of an NMOS load on each stack node, 0 for none
+    length_p: float = 0.15      # um, PMOS
 
     @property
     def ports(self):
@@ -93,13 +94,17 @@ class GateParams:
         return (*names, "Y", "VDD", "VSS")
 
 
-def gate(inputs, wn, wp, length=0.15, stack=0.0):
-    """Gate parameters with a name made from the kind and sizes."""
+def gate(inputs, wn, wp, length=0.15, stack=0.0, length_p=None):
+    """Gate parameters with a name made from the kind and sizes. The PMOS
+    takes the NMOS length unless it is given its own."""
     kind = "inverter" if inputs == 1 else f"nand{inputs}"
+    length_p = length if length_p is None else length_p
     sizes = (wn, wp, length) + ((stack,) if stack else ())
     size = "_".join(f"{value:g}".replace(".", "p") for value in sizes)
+    if length_p != length:
+        size += f"_lp{length_p:g}".replace(".", "p")
     return GateParams(name=f"meksc_{kind}_{size}", inputs=inputs, wn=wn, wp=wp, length=length,
-                      stack=stack)
+                      stack=stack, length_p=length_p)
 
 
 # ------------------------------------------------------------------------------
@@ -116,7 +121,8 @@ class DelayStageParams:
     width:    float = 0.42          # um, switching devices and the limiter
     limiter:  float = 5.0           # um, channel length of the limiter
     load:     float = 0.7           # um, side of each load capacitor
-    length:   float = 0.15          # um, switching devices
+    length:   float = 0.15          # um, switching NMOS
+    length_p: float = 0.15          # um, switching PMOS
 
     ports = ("A", "Y", "VDD", "VSS")
 
@@ -132,14 +138,15 @@ class PhaseGeneratorParams:
     name:           str   = "meksc_phase_generator"
     logic_wn:       float = 0.42                 # um, input buffer and NANDs
     logic_wp:       float = 0.84
-    nand_stack:     float = 0.7                  # um, side of the NMOS load on each NAND stack node
+    logic_lp:       float = 0.25                 # um, PMOS length of every gate and stage
+    nand_stack:     float = 1.0                  # um, side of the NMOS load on each NAND stack node
     delay_stages:   int   = 2                    # stages in each feedback chain
     delay_width:    float = 0.42                 # um
-    limiter_n:      float = 1.0                  # um, limiter of the slow-falling stages
-    limiter_p:      float = 0.4                  # um, limiter of the slow-rising stages
+    limiter_n:      float = 7.0                  # um, limiter of the slow-falling stages
+    limiter_p:      float = 2.8                  # um, limiter of the slow-rising stages
     delay_load:     float = 0.7                  # um, side of each load capacitor
-    driver_wn:      tuple = (0.84, 3.0)          # um, tapered driver stages after the first
-    driver_wp:      tuple = (1.68, 6.0)
+    driver_wn:      tuple = (0.6, 1.5)           # um, tapered driver stages after the first
+    driver_wp:      tuple = (1.2, 3.0)
 
     ports = ("CLK", "P1", "P1B", "P2", "P2B", "VDD", "VSS")
 
@@ -152,7 +159,7 @@ class PhaseGeneratorParams:
     def delay_stage(self, slow):
         limiter = self.limiter_n if slow == "fall" else self.limiter_p
         return DelayStageParams(name=f"meksc_delay_{slow}", slow=slow, width=self.delay_width,
-                                limiter=limiter, load=self.delay_load)
+                                limiter=limiter, load=self.delay_load, length_p=self.logic_lp)
 
 
 # ------------------------------------------------------------------------------
@@ -184,7 +191,8 @@ class LevelShifterParams:
     load:      float = 0.42         # um, cross-coupled PMOS on VHI
     buffer_wn: float = 0.42         # um, output inverters on VHI
     buffer_wp: float = 0.84
-    length:    float = 0.15         # um
+    length:    float = 0.15         # um, NMOS
+    length_p:  float = 0.25         # um, PMOS
 
     ports = ("IN", "OUT", "OUTB", "VDD", "VHI", "VSS")
 

@@ -24,10 +24,13 @@ def PhaseGenerator(build: PhaseGeneratorBuild) -> h.Module:
     module = ported_module(params)
     supply = dict(VDD=module.VDD, VSS=module.VSS)
 
-    logic    = gate_module(gate(1, params.logic_wn, params.logic_wp), kit)
-    nand     = gate_module(gate(2, params.logic_wn, params.logic_wp, stack=params.nand_stack), kit)
+    lp       = params.logic_lp
+    logic    = gate_module(gate(1, params.logic_wn, params.logic_wp, length_p=lp), kit)
+    nand     = gate_module(gate(2, params.logic_wn, params.logic_wp, stack=params.nand_stack,
+                                length_p=lp), kit)
     slow     = {edge: delay_stage(params.delay_stage(edge), kit) for edge in ("fall", "rise")}
-    drivers  = [gate_module(gate(1, wn, wp), kit) for wn, wp in zip(params.driver_wn, params.driver_wp)]
+    drivers  = [gate_module(gate(1, wn, wp, length_p=lp), kit)
+                for wn, wp in zip(params.driver_wn, params.driver_wp)]
 
     def node(name):
         return module.add(h.Signal(), name=name)
