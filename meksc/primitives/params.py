@@ -139,14 +139,16 @@ class PhaseGeneratorParams:
     logic_wn:       float = 0.42                 # um, input buffer and NANDs
     logic_wp:       float = 0.84
     logic_lp:       float = 0.25                 # um, PMOS length of every gate and stage
+    clock_wn:       float = 1.26                 # um, second clock buffer, which drives the NANDs
+    clock_wp:       float = 2.52
     nand_stack:     float = 1.0                  # um, side of the NMOS load on each NAND stack node
     delay_stages:   int   = 2                    # stages in each feedback chain
     delay_width:    float = 0.42                 # um
-    limiter_n:      float = 7.0                  # um, limiter of the slow-falling stages
-    limiter_p:      float = 2.8                  # um, limiter of the slow-rising stages
-    delay_load:     float = 0.7                  # um, side of each load capacitor
-    driver_wn:      tuple = (0.6, 1.5)           # um, tapered driver stages after the first
-    driver_wp:      tuple = (1.2, 3.0)
+    limiter_n:      float = 3.0                  # um, limiter of the slow-falling stages
+    limiter_p:      float = 1.2                  # um, limiter of the slow-rising stages
+    delay_load:     float = 1.0                  # um, side of each load capacitor
+    driver_wn:      tuple = (0.84, 3.0)          # um, tapered driver stages after the first
+    driver_wp:      tuple = (1.68, 6.0)
 
     ports = ("CLK", "P1", "P1B", "P2", "P2B", "VDD", "VSS")
 

@@ -26,6 +26,7 @@ def PhaseGenerator(build: PhaseGeneratorBuild) -> h.Module:
 
     lp       = params.logic_lp
     logic    = gate_module(gate(1, params.logic_wn, params.logic_wp, length_p=lp), kit)
+    clocking = gate_module(gate(1, params.clock_wn, params.clock_wp, length_p=lp), kit)
     nand     = gate_module(gate(2, params.logic_wn, params.logic_wp, stack=params.nand_stack,
                                 length_p=lp), kit)
     slow     = {edge: delay_stage(params.delay_stage(edge), kit) for edge in ("fall", "rise")}
@@ -39,7 +40,7 @@ def PhaseGenerator(build: PhaseGeneratorBuild) -> h.Module:
     clock_bar = node("clock_bar")
     clock     = node("clock")
     module.add(logic(A=module.CLK, Y=clock_bar, **supply), name="buffer0")
-    module.add(logic(A=clock_bar, Y=clock, **supply), name="buffer1")
+    module.add(clocking(A=clock_bar, Y=clock, **supply), name="buffer1")
 
     # Cross-coupled NANDs, each fed back through the other's delay chain. A
     # phase turns on when the other NAND's output has been high for the

@@ -67,7 +67,18 @@ The CI corner ss_cold pairs slow transistors with high capacitance, and ff_hot f
 
 `make study-crossings` runs the load and trim benches at these two corners and the three CI corners, first on the schematic and then on the extracted netlists, and writes build/study/crossings_schematic.txt and build/study/crossings_extracted.txt. `JOBS=N` sets the cores. signoff sim exits 1 when a row misses, so the target fails only where a corner printed no output resistance or calibrated code, which `make check-study-crossings` checks in the two files. doc/design_review.rst, Section 3, keeps the figures with their run.
 
-## 6 Layout of the repository
+## 6 Power studies
+
+Three studies of `meksc.studies` look at where the converter's power goes. They run outside CI, and doc/power.rst keeps their figures with their runs.
+
+| Command | Study |
+|---------|-------|
+| `make study-power` | The static VDD current at ff_hot with the clock held at either level (`meksc.studies.leakage`), the VDD current of every block with the clock running at tt (`--running`), and the non-overlap gap of the phases bench at the three CI corners with three mismatch samples each (`meksc.studies.gap`), all on the schematic. |
+| `make study-wiring` | One trim point of the extracted converter at tt, 20 uA and a fixed code (`WIRING_CODE`, 4 by default) for each class of wiring capacitance removed (`meksc.studies.wiring`), with IIN, IDD and the efficiency. `make check-study-wiring` fails when a class printed no efficiency. |
+
+The leakage study flattens the schematic netlist and feeds every VDD pin of every MOS device through its own 0 V source, so that each block's share comes from the same operating point. It fails when the sources do not add up to the supply within 1 percent. The wiring study finds its classes from the generator's own nets: bottom plates are the nets under the main MiM units, trim plates the nets under the bank units, and logic nets every net of the phase generator and the level shifters but the supplies. Each study writes its runs under build/study/ and starts ngspice with signoff's settings.
+
+## 7 Layout of the repository
 
 The repository holds the sources below.
 
@@ -78,6 +89,6 @@ The repository holds the sources below.
 | signoff/        | sign-off configurations, locked limits, pending list |
 | tests/          | pytest, with tests/cases/ and tests/fixtures/ |
 | tests/faults/   | the fault patches |
-| doc/            | design review table, run times |
+| doc/            | design review table, power studies, run times |
 | benches/hand/   | decks behind the hand calculations of the tests |
 | benches/studies/ | study decks of the plan review, not signed off |
