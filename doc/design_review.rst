@@ -1008,3 +1008,99 @@ flying_cap_halved_trimmed is the listed miss C4, and
 flying_cap_halved_efficiency stays pending because its row fails without the
 fault. delay_chain_removed reads 0.235 to 0.486 ns and is caught, and
 trim_weights_reversed fails ``make check-trim`` on all four bits.
+
+4 Third review
+==============
+
+4.1 State of the design
+-----------------------
+
+The third review of the plan, after the first extracted converter, raised the
+cases T1 to T5. The converter is still drawn as one strip under a met3
+channel. This round prepares the branch tiles on the schematic. Every gate,
+delay stage and level shifter has its PMOS at 0.25 um, the delay chain is
+sized on the schematic for about 3 ns at tt, and the second clock buffer is
+three times wider. doc/power.rst gives the design, the leakage and supply
+studies, the gap, the efficiency at the CI corners and the wiring-loss
+decomposition, each with its run. ``make study-power`` and
+``make study-wiring`` run the studies outside CI.
+
+4.2 Findings
+------------
+
+The table below holds the findings T1 to T5, with the failing case, its
+severity, the fix and what covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 27 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Coverage
+   * - T1
+     - The extracted IIN budget lay below the shield floor of about 30 nA a
+       unit, and 3.0 uA of the 6.06 uA that the schematic drew from VDD at
+       ff_hot was static.
+     - serious
+     - The shield has its own line, and the IDD lines are 1.0 uA of wiring
+       and 0.5 uA of leakage at ff_hot. Every PMOS of the logic, the delay
+       stages and the level shifters is 0.25 um long, since a
+       minimum-length pfet_01v8 leaks about 160 nA/um at ff and 125 C.
+     - ``python -m meksc.studies.leakage`` at ff_hot, doc/power.rst,
+       Section 2. The worst state drew 3.2055 uA on the netlist of commit
+       39f0045, 1.94 uA of it in the phase drivers and 0.91 uA in the level
+       shifters, all through off PMOS, and draws 0.0072 uA now.
+       tests/test_leakage_study.py holds the schematic to 0.5 uA and
+       compares the study with the hierarchical netlist, static at ff_hot
+       and running at tt. The wiring lines are measured in doc/power.rst,
+       Section 7, and miss on the strip layout.
+   * - T2
+     - The chain gave 0.84 ns at tt on the schematic and rested on wiring,
+       so a floorplan with less wiring would break the 1 ns row at ff_hot
+       under mismatch.
+     - serious
+     - Limiters of 3.0 and 1.2 um and loads of 1.0 um give 3.23 ns at tt on
+       the schematic, with no wiring. The chain draws 0.49 uA, 18.6 percent
+       of IDD at tt.
+     - ``python -m meksc.studies.gap``, doc/power.rst, Section 4. On the
+       schematic the gap at ff_hot reads 3.022 ns and 2.889 to 3.011 ns
+       under three samples, and tests/test_gap_study.py holds it to 1 ns,
+       which the netlist of commit 39f0045 fails at 0.692 ns. After
+       extraction it reads 6.605 ns at ff_hot and 6.498 to 6.875 ns under
+       the same samples. Two other chains and smaller drivers were run, and
+       Section 4 of doc/power.rst records why they were left.
+   * - T3
+     - The SG13G2 gate charge left less than the layout spends, about 56
+       percent at ff_hot, because 167 fF of wiring on gates that swing to
+       VHI = 2.4 V costs about 4.8 uW.
+     - serious
+     - The gate is stated as input power with the shield line added, and
+       each tile has its own level shifters and final drivers, so that only
+       VDD-level phases cross the middle.
+     - The branch tiles of the next issue draw it on SKY130, and the SG13G2
+       schematic must show its efficiency first. SG13G2 is not built, and
+       this round runs nothing for it.
+   * - T4
+     - The run-time table did not follow from its rates, and the start-up
+       saving was void.
+     - serious
+     - The start-up run ends at 20 us, and each settled point is to become
+       cheaper in one transient per search.
+     - The start-up bench of the crossing sizing ends at 20 us (Section
+       3.4). The bench rework of the issue after the branch tiles covers the
+       rest. doc/runtime.md, Section 13, records this round's CI.
+   * - T5
+     - A delay-stage node has 4.6 of its 21.7 fF to the clock net, and a
+       kick of 8 percent of a 1.8 V edge on a weakly held node breaks the
+       1.95 V rating.
+     - moderate
+     - Every delay-stage node gets a VSS or VDD track against any net that
+       switches at another moment.
+     - The branch tiles of the next issue cover it. On the strip layout the
+       worst device after extraction is a NAND pull-down whose gate is the
+       last delay node, 1.993 V at tt, and a chain of limiters of 7.0 and
+       2.8 um with loads of 0.7 um lifted it to 2.03 V (doc/power.rst,
+       Section 3). device_voltage and device_voltage_startup stay pending.
