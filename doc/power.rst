@@ -55,21 +55,22 @@ tiles. The phase generator was changed for it, as the table below gives.
      - um
 
 The NMOS devices keep 0.15 um. Before is commit 39f0045, the last commit of
-the crossing sizing, whose converter is that of commit 081f278. The switches, the plate drivers and the trim banks are
-unchanged. The second clock buffer drives the NANDs over the long clock
-track of the channel. At its first width the clock track dipped to -0.28 V
-on every rising CLK edge at ss_cold after extraction, kicked by the falling
-clock_bar beside it while the buffer's NMOS turned off, and read 2.08 V gate
-to bulk on a NAND PMOS. At three times the width the start-up bench at
+the crossing sizing, whose converter is that of commit 081f278. The
+switches, the plate drivers and the trim banks are unchanged. The second
+clock buffer drives the NANDs over the long clock track of the channel. At
+its first width the clock track dipped to -0.28 V on every rising CLK edge
+at ss_cold after extraction, as clock_bar fell and the buffer's NMOS turned
+off before its PMOS took the node, and a NAND PMOS read 2.08 V gate to bulk. At three times the width the start-up bench at
 ss_cold read 1.986 V, and the worst device moved elsewhere.
 
 2 Static current at ff_hot
 ==========================
 
 A minimum-length pfet_01v8 leaks about 160 nA/um with 1.8 V across it at
-ff and 125 C, against 0.18 nA/um for the nfet_01v8, in a DC sweep of one
-device of each at the ff_hot models. At 0.18 um the PMOS leaks 6.8 nA/um and
-at 0.25 um 0.03 nA/um. Every off PMOS of the phase generator and the level
+ff and 125 C, against 0.18 nA/um for the nfet_01v8. At 0.18 um the PMOS
+leaks 6.8 nA/um and at 0.25 um 0.03 nA/um. These figures come from the
+operating point of benches/hand/off_current.sp at ff_hot, which
+tests/test_hand_figures.py runs and holds within 10 percent. Every off PMOS of the phase generator and the level
 shifters therefore draws its share, and the drivers hold most of the width.
 
 ``python -m meksc.studies.leakage`` flattens the schematic netlist, feeds

@@ -194,3 +194,22 @@ def test_mim_unit_against_hand(tmp_path, monkeypatch):
     hand = get_kit("sky130").mim_farad(params.unit, params.unit) * 1e12
     assert measured["unit_pf"] == pytest.approx(hand, rel=0.03), f"measured {measured['unit_pf']} pF, hand {hand:.4f} pF"
     assert measured["array_pf"] == pytest.approx(params.units * measured["unit_pf"], rel=1e-4)
+
+
+# ------------------------------------------------------------------------------
+# Off current behind the logic PMOS length
+# ------------------------------------------------------------------------------
+
+def test_off_current_against_the_logic_pmos_length(tmp_path):
+    names = ["nfet_l0p15_na", "nfet_l0p25_na", "pfet_l0p15_na", "pfet_l0p18_na", "pfet_l0p25_na"]
+    found = figures(study("benches/hand/off_current.sp", "ff_hot", tmp_path), names)
+
+    # 160 nA/um at 0.15 um and 0.03 nA/um at 0.25 um, doc/power.rst, Section 2
+    assert found["pfet_l0p15_na"] == pytest.approx(160, rel=0.1)
+    assert found["pfet_l0p18_na"] == pytest.approx(6.8, rel=0.1)
+    assert 0 < found["pfet_l0p25_na"] < 0.1
+    assert 0 < found["nfet_l0p15_na"] < 1 and 0 < found["nfet_l0p25_na"] < 1
+
+    # One off PMOS of the final driver's 6 um at each length
+    wide = 6 * found["pfet_l0p15_na"] * 1e-3
+    assert wide > 0.5 > 6 * found["pfet_l0p25_na"] * 1e-3

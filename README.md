@@ -13,7 +13,7 @@ Two commands set up and check the project from a clean clone.
 
 `make` stops with an error that names a missing tool, or a kit that is not under `PDK_ROOT`. The cells of a kit are built in a staging folder and replace the old files only when all of them are whole. When one cell fails, the old files of every cell in that build are removed, so that no stale cell looks finished. SKY130 is the only kit built so far. The SG13G2 adapter stands on the pending list.
 
-The converter `meksc_tree_pump` is laid out whole from the netlist of its own schematic generator. Each flying capacitor has 14 main units and a 4-bit trim bank of 2, 4, 8 and 16 units, so the four capacitors hold 176 units at code 15 and 56 at code 0. Its MiM block holds them in one array of eight rows of 22 units with a ring of narrow dummy units on VSS. The switches are sized at the slow crossing of Section 5, where the flying capacitance is least and the switches slowest. Its devices sit in one strip of guard-ringed groups under a met3 channel. The reservoir `meksc_reservoir` is a cell of its own. A parameter set that cannot be drawn, such as a trim bank larger than the array or a switch under the kit's least width, stops the build with an error that names the parameter, and no GDS is left.
+The converter `meksc_tree_pump` is laid out whole from the netlist of its own schematic generator. Each flying capacitor has 14 main units and a 4-bit trim bank of 2, 4, 8 and 16 units, so the four capacitors hold 176 units at code 15 and 56 at code 0. Its MiM block holds them in one array of eight rows of 22 units with a ring of narrow dummy units on VSS. The switches are sized at the slow crossing of Section 5, where the flying capacitance is least and the switches slowest. Its devices sit in one strip of guard-ringed groups under a met3 channel. Every PMOS of the phase generator and the level shifters is 0.25 um long, because a minimum-length PMOS leaks about 160 nA/um at ff and 125 C, and the delay chain gives about 3 ns of non-overlap at tt on the schematic. The reservoir `meksc_reservoir` is a cell of its own. A parameter set that cannot be drawn, such as a trim bank larger than the array or a switch under the kit's least width, stops the build with an error that names the parameter, and no GDS is left.
 
 `make check-rings` runs the ring rule check of `meksc.checks.rings` on the built MiM arrays, the guard ring and the converter. It fails when a MiM array lacks a complete dummy ring on VSS or a device group lacks a closed guard ring tied to its net.
 
@@ -84,7 +84,7 @@ The repository holds the sources below.
 
 | Path            | Contents |
 |-----------------|----------|
-| meksc/          | the library: kits, primitives, blocks, layout, checks, build |
+| meksc/          | the library: kits, primitives, blocks, layout, checks, studies, build |
 | benches/        | ngspice decks |
 | signoff/        | sign-off configurations, locked limits, pending list |
 | tests/          | pytest, with tests/cases/ and tests/fixtures/ |
