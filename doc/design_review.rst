@@ -1104,3 +1104,45 @@ severity, the fix and what covers it.
        last delay node, 1.993 V at tt, and a chain of limiters of 7.0 and
        2.8 um with loads of 0.7 um lifted it to 2.03 V (doc/power.rst,
        Section 3). device_voltage and device_voltage_startup stay pending.
+
+4.3 Faults after this round
+---------------------------
+
+The CI run of commit fa02e51 (doc/runtime.md, Section 13) ran the fixed
+list of nine faults on the changed phase generator. Seven were caught. The
+two that were not are the listed misses R7 and C4, whose figures the table
+below gives from that run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Fault and figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - flying_cap_halved, output_resistance (kOhm)
+     - 12.78
+     - 12.41
+     - 14.26
+   * - flying_cap_halved_trimmed, code and vout_20u (V)
+     - 13, 1.5002
+     - 11, 1.4964
+     - 15, 1.4982
+   * - flying_cap_halved_efficiency, efficiency (percent)
+     - 53.16
+     - 53.18
+     - 51.57
+   * - no fault, efficiency (percent)
+     - 52.06
+     - 52.11
+     - 50.41
+   * - delay_chain_removed, nonoverlap_gap (ns)
+     - 0.519
+     - 0.653
+     - 0.396
+
+flying_cap_halved is caught on output_resistance at every corner, and the
+halved pump still trims into the window and reads no lower efficiency than
+the whole one, so both misses stay listed. delay_chain_removed is caught on
+the gap row at every corner.

@@ -371,7 +371,9 @@ its own top plate. The classes come from the generator's nets, so that the
 same study judges the branch tiles. The table below gives every class, from
 ``taskset -c 6,7 make study-wiring JOBS=2 STUDY_OUT=build/study`` on the
 sources of commit 4466650, 2026-12-23, which extracts the converter and the
-reservoir again with ``signoff extract``.
+reservoir again with ``signoff extract``. No layout source has changed since
+that commit, and the CI run of commit fa02e51 (doc/runtime.md, Section 13)
+extracted the same 3,885 capacitors and 10,415 fF.
 
 .. list-table::
    :header-rows: 1

@@ -204,3 +204,31 @@ Commit fec6cc9 adds documents and three tests of the kit's corner tables to comm
 | whole of .ci/run                          |       3,539 |       3,864 |
 
 The same bench runs took about 30 percent longer in the second run, for example the trim bench at tt 375 s against 235 s and the load bench at tt 194 s against 144 s, with the same points and blocks. The machine, not the work, differed. The 60 minutes of the plan therefore hold only on the faster of the two runs, and CI on two cores has no margin. The savings that remain lie in the benches (plan 6.5). Summed over the run folders of the second run, the twelve trim searches take 63 percent of the bench wall time, the nine load runs 27 percent, the start-up runs 6 percent and the phases runs 4 percent. The unloaded point of each search takes five blocks from a preset about 50 mV above the extracted output. The two trim entries of flying_cap_halved run the same search on the same build and take 63 percent of the fault runs' time.
+
+## 13 CI of commit fa02e51 on two cores
+
+Commit fa02e51 carries the phase generator of the schematic power round, with every logic and level-shifter PMOS at 0.25 um, the delay chain of 3.0 and 1.2 um limiters and the wider clock buffer. `git clone . /tmp/ci-check && cd /tmp/ci-check && HOME=$(mktemp -d) taskset -c 0,1 bash -c 'time bash .ci/run'` took 3,278 s (54 min 38 s) and ended in SIGNOFF OPEN with exit 0, on 2026-12-23. In its first 10 minutes `make` built the project folder at nice 10 on cores 4 to 7, and nothing else heavy ran. The table compares the run with that of Section 12.
+
+| Step                                      | fec6cc9 (s) | fa02e51 (s) |
+|-------------------------------------------|------------:|------------:|
+| pytest, 654 tests and 2 listed misses now |         290 |         283 |
+| sign-off drc, lvs and pex                 |          56 |          54 |
+| sign-off spec, 18 bench runs              |       1,872 |       1,443 |
+| sign-off faults, 9 faults                 |       1,644 |       1,502 |
+| whole of .ci/run                          |       3,864 |       3,278 |
+
+The extracted converter holds 5,184 resistors, 3,885 capacitors and 487 devices, with 10,415 fF of wiring, the same count of capacitors and the same sum that the wiring study of doc/power.rst, Section 6, read at commit 4466650. No source of the layout has changed since that commit. The table gives the wall time of each bench run, from the first to the last file that the run wrote.
+
+| Bench and run                           | Wall (s) per corner or sample            |
+|-----------------------------------------|------------------------------------------|
+| startup, 20 us                          | 141, 135 and 146 at tt, ss_cold, ff_hot  |
+| load                                    | 156, 127 and 129                         |
+| phases                                  | 27 to 31, samples 27 to 35               |
+| trim                                    | 279, 419 and 365, samples 242 to 251     |
+| fault flying_cap_halved, load           | 500 for three corners                    |
+| fault flying_cap_halved_trimmed, trim   | 928 for three corners                    |
+| fault flying_cap_halved_efficiency, trim| 969 for three corners                    |
+| fault switches_minimum, load            | 384 for three corners                    |
+| fault delay_chain_removed, phases       | 82 for three corners                     |
+
+The run ends 322 s inside the 60 minutes. The bench runs took about as long as in Section 11 and less than in Section 12, whose run that section found slowed by the machine. The trim searches still take most of the time, and the two trim entries of flying_cap_halved run the same search on the same build. The bench rework after the branch tiles is where the time is to be won.
