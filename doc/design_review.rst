@@ -1052,7 +1052,8 @@ severity, the fix and what covers it.
      - ``python -m meksc.studies.leakage`` at ff_hot, doc/power.rst,
        Section 2. The worst state drew 3.2055 uA on the netlist of commit
        39f0045, 1.94 uA of it in the phase drivers and 0.91 uA in the level
-       shifters, all through off PMOS, and draws 0.0072 uA now.
+       shifters, and 3.19 uA of the whole through off PMOS. It draws
+       0.0072 uA now.
        tests/test_leakage_study.py holds the schematic to 0.5 uA and
        compares the study with the hierarchical netlist, static at ff_hot
        and running at tt. The wiring lines are measured in doc/power.rst,
@@ -1146,3 +1147,12 @@ flying_cap_halved is caught on output_resistance at every corner, and the
 halved pump still trims into the window and reads no lower efficiency than
 the whole one, so both misses stay listed. delay_chain_removed is caught on
 the gap row at every corner.
+
+The efficiency and vout_trimmed rows miss delay_chain_removed, which stays a
+listed miss. ``signoff sim signoff/tree_pump_sky130_ci.toml trim --schematic
+--corner tt,ss_cold,ff_hot --samples 0 -j 3`` on a patched copy of commit
+69632ec, 2026-12-23, reads 74.74, 75.20 and 73.21 percent at tt, ss_cold and
+ff_hot, above the whole design, with vout_20u of 1.5030, 1.5057 and 1.4928 V
+inside the window. The chain no longer draws from VDD. The device voltage
+check fails at ss_cold alone, where a NAND pull-down reads 2.021 V drain to
+source.
