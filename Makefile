@@ -25,7 +25,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
 .PHONY: all tools venv build check-rings check-trim test study-crossings check-study-crossings \
-        study-wiring check-study-wiring study-power clean
+        study-wiring check-study-wiring study-power picture clean
 .DELETE_ON_ERROR:
 
 all: tools build
@@ -73,6 +73,10 @@ check-trim: | .venv/meksc.stamp
 	@status=0; for cell in $(TRIMMED); do \
 	  $(PYTHON) -m meksc.checks.trim_weight $(TRIM_NETLIST) $$cell || status=1; \
 	done; exit $$status
+
+# Floorplan picture of the converter, drawn from the built GDS
+picture: all
+	$(PYTHON) -m meksc.layout.picture build/sky130/gds/meksc_tree_pump.gds meksc_tree_pump build/sky130/meksc_tree_pump.png
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

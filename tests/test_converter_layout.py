@@ -98,22 +98,47 @@ def _connected(cells):
     return seen == cells
 
 
-# A group that wraps into the second row of its capacitor must stay one
-# piece of met3, or its far part floats
-@pytest.mark.parametrize("main_units, cols", [(14, 22), (13, 22), (5, 18), (7, 40)])
-def test_every_bottom_plate_group_is_one_piece(main_units, cols):
+def _plan(main_units, cols, rows=4):
     from meksc.blocks.tree_pump import tree_pump
-    from meksc.layout.tree_pump import device_groups, flat_devices, plan_mims
+    from meksc.layout.tree_pump import NARROW, device_groups, flat_devices, plan_tile
 
-    params = TreePumpParams(array_cols=cols, capacitor=FlyingCapParams(main_units=main_units))
+    params = TreePumpParams(array_cols=cols, cap_rows=rows, capacitor=FlyingCapParams(main_units=main_units))
     _, devices = flat_devices(tree_pump(params, KIT))
     _, mims = device_groups(devices)
-    plan = plan_mims(mims, params.capacitor.unit, KIT.rules, 3.0, cols)
+    return plan_tile(mims["a"], params.capacitor.unit, KIT.rules, NARROW, cols, rows)
+
+
+# Every group must be one piece of met3 with a unit on row 0, or its plate
+# floats or reaches its switch under other units
+@pytest.mark.parametrize("main_units, cols", [(14, 22), (13, 22), (5, 18), (7, 40)])
+def test_every_bottom_plate_group_is_one_piece_on_the_switch_row(main_units, cols):
+    plan = _plan(main_units, cols)
     groups = {}
     for cell, net in plan.units.items():
         groups.setdefault(net, []).append(cell)
-    assert len(groups) == 4 * 5
+    assert len(groups) == 2 * 5
     assert all(_connected(cells) for cells in groups.values())
+    assert all(any(row == 0 for row, _ in cells) for cells in groups.values())
+
+
+def test_each_capacitor_keeps_its_own_half_of_the_tile():
+    plan = _plan(14, 22)
+    for index, top in enumerate(plan.tops):
+        assert sorted(plan.columns[top]) == list(range(11 * index, 11 * (index + 1)))
+    assert plan.columns[plan.tops[0]][-1] == 10 and plan.columns[plan.tops[1]][-1] == 11
+
+
+def test_trim_groups_take_the_outer_columns_and_the_main_group_the_inner():
+    plan = _plan(14, 22)
+    net = {col: plan.units[0, col] for col in range(22)}
+    assert net[0].endswith("plate3") and net[21].endswith("plate3")
+    assert net[10] == "xa.B1" and net[11] == "xa.B2"
+
+
+# Three rows split the 2-unit group over two columns with no row in common
+def test_group_that_cannot_reach_row_0_in_one_piece_fails_and_names_itself():
+    with pytest.raises(ValueError, match=r"do not make one piece on row 0 in 3 rows"):
+        _plan(14, 30, rows=3)
 
 
 # ------------------------------------------------------------------------------
@@ -167,9 +192,86 @@ def test_two_nets_on_one_slot_fail():
 @pytest.mark.parametrize("order", [("A", "B"), ("B", "A")])
 def test_nets_apart_share_a_lane_and_nets_near_do_not(order):
     far = [Pin(order[0], 0.45, 0.0), Pin(order[0], 0.9, 0.0), Pin(order[1], 1.8, 0.0), Pin(order[1], 2.25, 0.0)]
-    tracks, _ = assign(far)
+    tracks = assign(far).tracks
     assert tracks["A"].bottom == tracks["B"].bottom
 
     near = [Pin(order[0], 0.45, 0.0), Pin(order[0], 0.9, 0.0), Pin(order[1], 1.35, 0.0), Pin(order[1], 2.25, 0.0)]
-    tracks, _ = assign(near)
+    tracks = assign(near).tracks
     assert tracks["A"].bottom != tracks["B"].bottom
+
+
+def _supplied(pins, left=0.0, right=20.0):
+    return pins + [Pin("VSS", left, 0.0), Pin("VSS", right, 0.0), Pin("VDD", left + 0.45, 0.0),
+                   Pin("VDD", right + 0.45, 0.0)]
+
+
+def _lane_order(channel):
+    found = [(track.bottom, track.net) for track in channel.tracks.values()]
+    found += [(shield.bottom, "shield") for shield in channel.shields]
+    return [net for _, net in sorted(found)]
+
+
+def test_static_nets_lie_between_the_vss_and_vdd_lanes():
+    pins = _supplied([Pin("S", 2.25, 0.0), Pin("S", 9.0, 0.0), Pin("EN", 3.15, 0.0), Pin("EN", 9.9, 0.0),
+                      Pin("PH", 4.05, 0.0), Pin("PH", 10.8, 0.0)])
+    channel = assign(pins, wide=("VSS", "VDD"), quiet=[frozenset({"S", "EN"})])
+    order = _lane_order(channel)
+    assert order.index("PH") < order.index("VSS") < min(order.index("S"), order.index("EN"))
+    assert max(order.index("S"), order.index("EN")) < order.index("VDD")
+    assert channel.shields == []
+
+
+@pytest.mark.parametrize("names", [("D1", "D2"), ("D2", "D1")])
+def test_two_delay_nodes_side_by_side_get_a_tied_shield_between(names):
+    pins = _supplied([Pin(names[0], 2.25, 0.0), Pin(names[0], 9.0, 0.0),
+                      Pin(names[1], 3.15, 0.0), Pin(names[1], 9.9, 0.0)])
+    channel = assign(pins, wide=("VSS", "VDD"), alone=names)
+    order = _lane_order(channel)
+    assert order[order.index("D1") + 1:order.index("D2")] == ["shield"] or \
+        order[order.index("D2") + 1:order.index("D1")] == ["shield"]
+    (shield,) = channel.shields
+    taken = {round(pin.x / 0.45) for pin in pins}
+    assert len(shield.ties) == 1 and round(shield.ties[0] / 0.45) not in taken
+    ground = channel.tracks["VSS"]
+    assert ground.left <= shield.ties[0] <= ground.right
+
+
+def test_delay_nodes_apart_share_a_lane_without_a_shield():
+    pins = _supplied([Pin("D1", 2.25, 0.0), Pin("D1", 4.5, 0.0), Pin("D2", 9.0, 0.0), Pin("D2", 11.25, 0.0)])
+    channel = assign(pins, wide=("VSS", "VDD"), alone=("D1", "D2"))
+    assert channel.tracks["D1"].bottom == channel.tracks["D2"].bottom
+    assert channel.shields == []
+
+
+def test_quiet_nets_without_both_supplies_fail():
+    pins = [Pin("S", 2.25, 0.0), Pin("S", 9.0, 0.0), Pin("VSS", 0.0, 0.0)]
+    with pytest.raises(ValueError, match="need both VSS and VDD"):
+        assign(pins, wide=("VSS",), quiet=[frozenset({"S"})])
+
+
+def test_net_both_quiet_and_alone_fails():
+    pins = _supplied([Pin("S", 2.25, 0.0), Pin("S", 9.0, 0.0)])
+    with pytest.raises(ValueError, match="both quiet and alone"):
+        assign(pins, wide=("VSS", "VDD"), quiet=[frozenset({"S"})], alone=("S",))
+
+
+# ------------------------------------------------------------------------------
+# Floorplan
+# ------------------------------------------------------------------------------
+
+def test_two_tiles_face_the_middle_row(drawn):
+    placed = {instance.cell.name: instance.dtrans for instance in drawn.cell(CELL).each_inst()}
+    assert set(placed) == {f"{CELL}_a", f"{CELL}_b"}
+    assert placed[f"{CELL}_a"].is_mirror() and not placed[f"{CELL}_b"].is_mirror()
+    assert placed[f"{CELL}_a"].disp.y < 0 < placed[f"{CELL}_b"].disp.y
+
+
+def test_only_phases_static_nets_and_supplies_cross_to_the_tiles():
+    from meksc.blocks.tree_pump import tree_pump
+    from meksc.layout.tree_pump import crossing_nets, device_groups, flat_devices
+
+    _, devices = flat_devices(tree_pump(TreePumpParams(), KIT))
+    regions, _ = device_groups(devices)
+    order, near = crossing_nets(regions)
+    assert set(order) == {"VSS", "VDD", "VIN", "VOUT"}
+    assert set(near) == set(PROBED) | {f"{name}_{bit}" for name in ("EN", "ENB") for bit in range(4)}

@@ -44,7 +44,8 @@ class TreePumpParams:
     frequency:  float                 = 5e6      # Hz, pump clock
     excess:     float                 = 0.08     # switch part over the slow part, sizing corner
     plate_load: float                 = 1.8      # um, side of the PMOS load on each bottom plate
-    array_cols: int                   = 22       # units along a row of the MiM block, two rows a capacitor
+    array_cols: int                   = 22       # units along a row of a branch tile, half to each capacitor
+    cap_rows:   int                   = 4        # unit rows of each capacitor
     capacitor:  FlyingCapParams       = field(default_factory=FlyingCapParams)
     phases:     PhaseGeneratorParams  = field(default_factory=PhaseGeneratorParams)
     shifter:    LevelShifterParams    = field(default_factory=LevelShifterParams)
@@ -61,15 +62,18 @@ class TreePumpParams:
     def check_drawable(self, kit):
         """Raise ValueError naming the first parameter that the layout cannot draw."""
         units = self.capacitor.main_units + self.capacitor.trim_units
-        room = 2 * self.array_cols
-        if self.array_cols < 1:
-            raise ValueError(f"{self.name}: array_cols = {self.array_cols}, at least 1 is needed")
+        room = self.cap_rows * (self.array_cols // 2)
+        if self.array_cols < 2:
+            raise ValueError(f"{self.name}: array_cols = {self.array_cols}, at least 2 are needed")
+        if self.cap_rows < 1:
+            raise ValueError(f"{self.name}: cap_rows = {self.cap_rows}, at least 1 is needed")
         if self.capacitor.main_units > room:
             raise ValueError(f"{self.name}: capacitor.main_units = {self.capacitor.main_units} do not fit "
-                             f"the two rows of array_cols = {self.array_cols}")
+                             f"{self.cap_rows} rows of half of array_cols = {self.array_cols}")
         if units > room:
             raise ValueError(f"{self.name}: capacitor.bank.bits = {self.capacitor.trim_bits} gives "
-                             f"{units} units, more than the {room} of two rows of array_cols = {self.array_cols}")
+                             f"{units} units, more than the {room} of {self.cap_rows} rows of half of "
+                             f"array_cols = {self.array_cols}")
         sizes = self.resolved(kit).sizes
         for name, value in vars(sizes).items():
             if isinstance(value, float) and name != "length" and value < kit.min_width - 1e-9:

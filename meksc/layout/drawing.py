@@ -46,8 +46,10 @@ class Drawing:
     def label(self, name, text, x, y):
         self.cell.shapes(self.layer(name, "label")).insert(db.DText(text, snap(x), snap(y)))
 
-    def place(self, other, x=0.0, y=0.0):
-        self.cell.insert(db.DCellInstArray(other.cell.cell_index(), db.DTrans(snap(x), snap(y))))
+    def place(self, other, x=0.0, y=0.0, mirror=False):
+        """An instance of other at (x, y), mirrored about the x axis first when asked."""
+        rotation = db.DTrans.M0 if mirror else db.DTrans.R0
+        self.cell.insert(db.DCellInstArray(other.cell.cell_index(), db.DTrans(rotation, snap(x), snap(y))))
 
     # --------------------------------------------------------------------------
     # Cut rows

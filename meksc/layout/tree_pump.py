@@ -1,6 +1,6 @@
 # ------------------------------------------------------------------------------
 # meksc.layout.tree_pump
-# Converter floorplan: device strip, channel and MiM block.
+# Converter floorplan: two branch tiles round the phase generator.
 # ------------------------------------------------------------------------------
 
 import io
@@ -11,7 +11,7 @@ import hdl21 as h
 
 from ..checks.netlist import flatten, parse_netlist, size
 from .channel import assign, draw_channel
-from .device import SLOT, SOURCE_LOW, Pin, device_width, draw_device, via1
+from .device import COLUMN, SLOT, SOURCE_LOW, Pin, device_width, draw_device, via1
 from .device import slot_up as slot
 from .drawing import Drawing, snap
 from .guard_ring import guard
@@ -23,10 +23,13 @@ PIN_ROOM    = 0.9       # um, left of a group's devices for its ring pins
 WELL_TAP    = -1.6      # um, bottom of the n+ tap strip in a PMOS well
 GROUP_GAP   = 1.35      # um, between the n-well rings of two groups
 WELL_GAP    = 1.35      # um, between two wells of other nets
-CAPS_ROWS   = 2         # unit rows of each flying capacitor
+ROW_GAP     = 1.35      # um, between the n-well rings of the middle row and a tile
+EDGE        = 0.5       # um, tile edge below its lowest ring
+NARROW      = 3.0       # um, width of the dummy units
 WIDE_NETS   = ("VIN", "VOUT", "VSS", "VDD")
 PROBED      = ("PH1", "PH1B", "PH2", "PH2B")
-MIXED       = ("phases", "shift")          # blocks drawn as one group of both kinds
+MIDDLE      = ("phases", "shift")          # blocks of the middle row, one group each
+TRIM_PLATE  = ".xbank."                    # path part of a trim plate net
 
 
 def slot_index(value):
@@ -56,27 +59,94 @@ def _block(path):
     return re.sub(r"\d+$", "", path.split(".")[0].lstrip("xX"))
 
 
+def _part(path):
+    """Capacitor of a branch device (c1, c2), or power for the rest."""
+    second = path.split(".")[1].lstrip("xX") if "." in path else ""
+    return second if re.fullmatch(r"c\d+", second) else "power"
+
+
 def device_groups(devices):
-    """MOS devices by block and kind, in netlist order; the MiM units apart."""
-    groups, mims = {}, []
+    """MOS devices by region (middle or a branch) and group, in netlist
+    order; the MiM units by branch."""
+    regions, mims = {}, {}
     for device in devices:
         model = device.model.lower()
+        block = _block(device.path)
         if "cap_mim" in model:
-            mims.append(device)
+            mims.setdefault(block, []).append(device)
             continue
         kind = "n" if "nfet" in model else "p" if "pfet" in model else None
         if kind is None:
             raise ValueError(f"{device.path}: no drawing for model {device.model}")
         if kind == "n" and device.nets[3] != "VSS":
-            raise ValueError(f"{device.path}: NMOS bulk on {device.nets[3]}, the strip has VSS only")
-        block = _block(device.path)
-        key = (block, "mixed" if block in MIXED else kind)
+            raise ValueError(f"{device.path}: NMOS bulk on {device.nets[3]}, the strips have VSS only")
+        if block in MIDDLE:
+            region, key = "middle", (block, "mixed")
+        else:
+            region, key = block, (_part(device.path), kind)
+        groups = regions.setdefault(region, {})
         groups.setdefault(key, Group(*key)).devices.append(device)
-    return list(groups.values()), mims
-
-
+    found = {region: list(groups.values()) for region, groups in regions.items()}
+    if "middle" not in found:
+        raise ValueError("converter: no phase generator or TRIM shifter for the middle row")
+    branches = sorted(region for region in found if region != "middle")
+    if sorted(mims) != branches:
+        raise ValueError(f"converter: branches {branches} against capacitors in {sorted(mims)}")
+    return found, mims
 def _kind(device):
     return "n" if "nfet" in device.model.lower() else "p"
+
+
+def _length(order, anchors=None):
+    """Summed span of the signal nets over a gate order, a device a step,
+    with each anchored net reaching its anchor as well."""
+    total = sum(len(members) for members in order)
+    spans = {net: (place * total, place * total) for net, place in (anchors or {}).items()}
+    position = 0
+    for members in order:
+        middle = position + len(members) / 2
+        for device in members:
+            for net in device.nets[:3]:
+                if net not in WIDE_NETS:
+                    low, high = spans.get(net, (middle, middle))
+                    spans[net] = (min(low, middle), max(high, middle))
+        position += len(members)
+    return sum(high - low for low, high in spans.values())
+
+
+def _moves(order):
+    count = len(order)
+    for index in range(count):
+        rest = order[:index] + order[index + 1:]
+        for place in range(count):
+            if place != index:
+                yield rest[:place] + [order[index]] + rest[place:]
+    for low in range(count):
+        for high in range(low + 2, count + 1):
+            yield order[:low] + order[low:high][::-1] + order[high:]
+    for first in range(count):
+        for second in range(first + 1, count):
+            trial = list(order)
+            trial[first], trial[second] = trial[second], trial[first]
+            yield trial
+
+
+def gate_order(gates, anchors=None):
+    """Gates in the order of least summed net span, by single moves and
+    reversed runs from the netlist order; the same gates always give the
+    same order. anchors holds a place from 0 to 1 along the group for
+    nets that leave it there."""
+    order = list(gates)
+    best = _length(order, anchors)
+    while True:
+        found = None
+        for trial in _moves(order):
+            length = _length(trial, anchors)
+            if length < best - 1e-9 and (found is None or length < found[0] - 1e-9):
+                found = (length, trial)
+        if found is None:
+            return order
+        best, order = found
 
 
 def runs(group):
@@ -95,7 +165,9 @@ def runs(group):
     for device in group.devices:
         gates.setdefault(device.path.rsplit(".", 1)[0], []).append(device)
     ordered = []
-    for index, members in enumerate(gates.values()):
+    # The phases leave the middle row at its right end, over the switches
+    anchors = {net: 1.0 for net in PROBED}
+    for index, members in enumerate(gate_order(list(gates.values()), anchors)):
         kinds = ("p", "n") if index % 2 == 0 else ("n", "p")
         for kind in kinds:
             ordered += [device for device in members if _kind(device) == kind]
@@ -110,7 +182,7 @@ def runs(group):
 
 
 # ------------------------------------------------------------------------------
-# MiM block
+# Tile array
 # ------------------------------------------------------------------------------
 
 @dataclass
@@ -118,68 +190,92 @@ class MimPlan:
     rows:     int
     cols:     int
     pitch:    float
-    tops:     list          # top net of each capacitor, bottom stripe first
+    tops:     list          # top net of each capacitor, left first
     units:    dict          # (row, col): bottom net
+    columns:  dict          # top net: its columns, outer edge first
     width:    float
     height:   float
     outer:    tuple
 
 
-def plan_mims(mims, unit, rule, narrow, cols):
-    """Each capacitor takes two unit rows, its bottom-plate groups largest first."""
+def _connected(cells):
+    cells = set(cells)
+    seen, waiting = set(), [min(cells)]
+    while waiting:
+        row, col = waiting.pop()
+        if (row, col) in seen:
+            continue
+        seen.add((row, col))
+        waiting += [cell for cell in ((row + 1, col), (row - 1, col), (row, col + 1), (row, col - 1))
+                    if cell in cells]
+    return seen == cells
+
+
+def plan_tile(mims, unit, rule, narrow, cols, rows):
+    """A branch's two capacitors side by side, each filled by columns from
+    its outer edge up from row 0, the row that faces the switches. Trim
+    groups go largest first and the main group last, toward the middle,
+    so that every group is one piece with a unit on row 0."""
     plates = {}
     for device in mims:
         top, bottom = device.nets[0], device.nets[1]
         plates.setdefault(top, {}).setdefault(bottom, 0)
         plates[top][bottom] += 1
     tops = list(plates)
-    rows = CAPS_ROWS * len(tops)
-    units = {}
+    if len(tops) != 2:
+        raise ValueError(f"tile: {len(tops)} capacitors, a branch tile holds two")
+    half = cols // 2
+
+    units, columns = {}, {}
     for index, top in enumerate(tops):
-        # Odd capacitors fill from the right, so that the small groups of
-        # neighbouring capacitors do not share one column of landings. Each
-        # row runs back along the one below it, so that a group that wraps
-        # into the next row stays one piece of met3.
-        order = list(range(cols)) if index % 2 == 0 else list(range(cols - 1, -1, -1))
-        cells = [(CAPS_ROWS * index + row, col) for row in range(CAPS_ROWS)
-                 for col in (order if row % 2 == 0 else order[::-1])]
-        groups = sorted(plates[top].items(), key=lambda item: (-item[1], item[0]))
-        if sum(count for _, count in groups) > len(cells):
-            raise ValueError(f"capacitor on {top}: {sum(count for _, count in groups)} units do not fit "
-                             f"{CAPS_ROWS} rows of {cols}")
+        order = list(range(half)) if index == 0 else list(range(cols - 1, cols - 1 - half, -1))
+        columns[top] = order
+        cells = [(row, col) for col in order for row in range(rows)]
+        trims = sorted(((net, count) for net, count in plates[top].items() if TRIM_PLATE in net),
+                       key=lambda item: (-item[1], item[0]))
+        mains = [(net, count) for net, count in plates[top].items() if TRIM_PLATE not in net]
+        total = sum(count for _, count in trims + mains)
+        if total > len(cells):
+            raise ValueError(f"capacitor on {top}: {total} units do not fit {rows} rows of {half}")
         position = 0
-        for bottom, count in groups:
-            for _ in range(count):
-                units[cells[position]] = bottom
-                position += 1
+        for net, count in trims + mains:
+            placed = cells[position:position + count]
+            position += count
+            if not _connected(placed) or not any(row == 0 for row, _ in placed):
+                raise ValueError(f"capacitor on {top}: the {count} units of {net} do not make one "
+                                 f"piece on row 0 in {rows} rows")
+            for cell in placed:
+                units[cell] = net
 
     pitch = snap(unit + rule["plate_gap"])
     plate = rule["capm_in_met3"]
     reach = 2 * plate + rule["plate_space"] + narrow + plate + rule["ring_tie"]
     width = (cols - 1) * pitch + unit
     height = (rows - 1) * pitch + unit
-    return MimPlan(rows, cols, pitch, tops, units, width, height, (-reach, -reach, width + reach, height + reach))
+    return MimPlan(rows, cols, pitch, tops, units, columns, width, height,
+                   (-reach, -reach, width + reach, height + reach))
 
 
-def landing_candidates(plan, unit):
-    """Per bottom net, x ranges and a y for its via2, in the block's own um."""
+def landing_candidates(plan, unit, target):
+    """Per bottom net, x ranges and a y for its via2 on row 0, nearest to
+    target first: between two units of the net, or above a lone one."""
     candidates = {}
     for (row, col), net in sorted(plan.units.items()):
-        x, y = col * plan.pitch, row * plan.pitch
-        if plan.units.get((row, col + 1)) == net:
-            candidates.setdefault(net, []).append((x + unit + 0.25, x + plan.pitch - 0.25, y + unit / 2, None))
+        if row == 0 and plan.units.get((0, col + 1)) == net:
+            x = col * plan.pitch
+            candidates.setdefault(net, []).append((x + unit + 0.25, x + plan.pitch - 0.25, 0.3, None))
     for (row, col), net in sorted(plan.units.items()):
-        if net in candidates:
-            continue
-        x, y = col * plan.pitch, row * plan.pitch
-        side = -1 if row > 0 else 1
-        edge = y if side < 0 else y + unit
-        candidates.setdefault(net, []).append((x + 0.6, x + unit - 0.6, edge + side * 0.25, (edge, side)))
+        if row == 0 and net not in candidates:
+            x = col * plan.pitch
+            candidates.setdefault(net, []).append((x + 0.6, x + unit - 0.6, unit + 0.25, (unit, 1)))
+    for net, options in candidates.items():
+        options.sort(key=lambda option: abs((option[0] + option[1]) / 2 - target))
     return candidates
 
 
 def draw_plates(drawing, plan, unit, landings):
-    """Bottom plates joined by group on met3, top stripes on met4, landing via2s."""
+    """Bottom plates joined by group on met3, one met4 top plate for each
+    capacitor, landing via2s."""
     plate = drawing.rules["capm_in_met3"]
     boxes = {}
     for (row, col), net in plan.units.items():
@@ -199,10 +295,8 @@ def draw_plates(drawing, plan, unit, landings):
         drawing.box("via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
         drawing.box("met2", x - 0.14, y - 0.19, x + 0.14, y + 0.19)
 
-    for index, _ in enumerate(plan.tops):
-        bottom = CAPS_ROWS * index * plan.pitch
-        top = (CAPS_ROWS * (index + 1) - 1) * plan.pitch + unit
-        drawing.box("met4", 0.0, bottom, plan.width, top)
+    for top, cols in plan.columns.items():
+        drawing.box("met4", min(cols) * plan.pitch, 0.0, max(cols) * plan.pitch + unit, plan.height)
 
 
 # ------------------------------------------------------------------------------
@@ -217,6 +311,7 @@ class Strip:
         self.reserved = reserved
         self.pins = []
         self.tops = []
+        self.bottoms = []
         self.x = 0.0
 
     def free(self, x):
@@ -291,94 +386,106 @@ class Strip:
             self.pins.append(Pin(net, pin_x, snap(y)))
 
         self.tops.append(n_outer[3])
+        self.bottoms.append(n_outer[1])
         self.x = slot(n_outer[2] + GROUP_GAP)
         return n_outer
 
 
 # ------------------------------------------------------------------------------
-# Converter
+# Branch tile
 # ------------------------------------------------------------------------------
 
-def draw_tree_pump(top, params, module):
-    """The converter from its schematic module; returns the port and probe labels."""
-    rule = top.rules
-    kit = top.kit
-    unit, narrow = params.capacitor.unit, 3.0
-    ports, devices = flat_devices(module)
-    groups, mims = device_groups(devices)
+@dataclass
+class Tile:
+    drawing:  Drawing
+    edge:     float         # lowest y of the tile, on the side of the middle row
 
-    # MiM block plan, centred over an estimate of the strip
-    plan = plan_mims(mims, unit, rule, narrow, params.array_cols)
-    estimate = sum(device_width(top, *size(device)) for group in groups for device in group.devices)
-    estimate += len(groups) * 8.0
-    array_x = slot(max(0.0, (estimate - plan.width) / 2))
 
-    reserved = set()
-    landings = {}
+def _order(groups, spots):
+    """Groups by the mean x of the plates and top plates that they reach."""
+    def target(group):
+        xs = [spots[net] for device in group.devices for net in device.nets[:3] if net in spots]
+        return sum(xs) / len(xs) if xs else float("inf")
+    return sorted(groups, key=lambda group: (target(group), group.block, group.kind))
+
+
+def _width(drawing, groups):
+    return sum(device_width(drawing, *size(device)) for group in groups for device in group.devices) + 8.0 * len(groups)
+
+
+def draw_tile(layout, kit, name, params, mims, groups, crossings, beside, quiet, alone):
+    """One branch: switch row at the bottom, its channel, the array above.
+    The crossing nets enter from below on their own slots."""
+    tile = Drawing(layout, name, kit)
+    unit = params.capacitor.unit
+    plan = plan_tile(mims, unit, tile.rules, NARROW, params.array_cols, params.cap_rows)
+    array_x = slot(-plan.outer[0])
+    middle = array_x + plan.width / 2
+
     # Nets with the fewest places land first, so that a small trim group
-    # keeps its one gap
-    candidates = landing_candidates(plan, unit)
+    # keeps its one place on row 0
+    reserved = {slot_index(pin.x) for pin in crossings} | set(beside)
+    landings = {}
+    candidates = landing_candidates(plan, unit, plan.width / 2)
     for net in sorted(candidates, key=lambda net: len(candidates[net])):
         landings[net] = _pick(candidates[net], array_x, reserved)
+
+    # top plates leave from the innermost column of each capacitor
     exits = {}
-    for index, net in enumerate(plan.tops):
-        column = int((index + 0.5) * plan.cols / len(plan.tops))
-        x = slot(array_x + column * plan.pitch + unit / 2)
+    for top_net in plan.tops:
+        x = slot(array_x + plan.columns[top_net][-1] * plan.pitch + unit / 2)
         while any(slot_index(x + step * SLOT) in reserved for step in range(-3, 4)):
             x = snap(x + SLOT)
         reserved.add(slot_index(x))
-        exits[net] = x
+        exits[top_net] = x
     ring_pin = slot(array_x + plan.outer[0] + 2.0)
     while slot_index(ring_pin) in reserved:
         ring_pin = snap(ring_pin + SLOT)
     reserved.add(slot_index(ring_pin))
 
-    # device strip
-    strip = Strip(top, reserved)
-    for group in groups:
+    # switch row under the array, each group under the plates it reaches
+    spots = {net: array_x + x for net, (x, _, _) in landings.items()}
+    spots.update(exits)
+    strip = Strip(tile, reserved)
+    strip.x = slot(middle - _width(tile, groups) / 2)
+    for group in _order(groups, spots):
         strip.group(group)
 
     # channel
+    edge = snap(min(strip.bottoms) - EDGE)
     landing_pins = {net: Pin(net, snap(array_x + x), None) for net, (x, _, _) in landings.items()}
     exit_pins = {net: Pin(net, x, None) for net, x in exits.items()}
     ring = Pin("VSS", ring_pin, None)
+    entries = [Pin(pin.net, pin.x, edge) for pin in crossings]
     above = list(landing_pins.values()) + list(exit_pins.values()) + [ring]
-    tracks, height = assign(strip.pins + above, wide=WIDE_NETS)
+    channel = assign(strip.pins + entries + above, wide=WIDE_NETS, quiet=quiet, alone=alone)
     base = snap(max(strip.tops) + 0.6)
-    landing_y = snap(base + height + 2.5)
-    ring_bottom = snap(landing_y + 1.5)
+    landing_y = snap(base + channel.height + 1.3)
+    ring_bottom = snap(landing_y + 1.0)
     array_y = snap(ring_bottom - plan.outer[1])
 
-    # MiM block
-    block = Drawing(top.layout, f"{params.name}_mim", kit)
-    # A slot that no unit of the plan takes stays empty. A unit there would
+    # array
+    block = Drawing(layout, f"{name}_mim", kit)
+    # A place that no unit of the plan takes stays empty. A unit there would
     # have no bottom plate and stand as a device of its own in LVS.
     empty = {(row, col) for row in range(plan.rows) for col in range(plan.cols)} - set(plan.units)
     draw_units(block, plan.rows, plan.cols, unit, plan.pitch, empty)
     draw_plates(block, plan, unit, landings)
-    dummy_ring(block, plan.rows, plan.cols, unit, plan.pitch, narrow)
-    top.place(block, array_x, array_y)
+    dummy_ring(block, plan.rows, plan.cols, unit, plan.pitch, NARROW)
+    tile.place(block, array_x, array_y)
 
     for net, pin in landing_pins.items():
         pin.y = snap(array_y + landings[net][1])
     for net, pin in exit_pins.items():
-        row_y = snap(array_y + plan.tops.index(net) * CAPS_ROWS * plan.pitch + unit / 2)
-        pin.y = _top_exit(top, pin.x, row_y, landing_y)
+        pin.y = _top_exit(tile, pin.x, snap(array_y + unit / 2), landing_y)
 
     # ring tie on a met3 tab under the ring, clear of its via3 row
     ring.y = snap(ring_bottom - 0.45)
-    top.box("met3", ring.x - 0.3, ring_bottom - 0.8, ring.x + 0.3, ring_bottom + 0.2)
-    top.box("via2", ring.x - 0.1, ring.y - 0.1, ring.x + 0.1, ring.y + 0.1)
+    tile.box("met3", ring.x - 0.3, ring_bottom - 0.8, ring.x + 0.3, ring_bottom + 0.2)
+    tile.box("via2", ring.x - 0.1, ring.y - 0.1, ring.x + 0.1, ring.y + 0.1)
 
-    placed = draw_channel(top, tracks, strip.pins + above, base)
-
-    labels = {}
-    for net in list(ports) + list(PROBED):
-        if net not in placed:
-            raise ValueError(f"{params.name}: net {net} has no track to label")
-        track = placed[net]
-        labels[net] = ("met3", snap(track.left + 0.2), track.middle)
-    return labels
+    draw_channel(tile, channel, strip.pins + entries + above, base)
+    return Tile(tile, edge)
 
 
 def _pick(options, array_x, reserved):
@@ -405,3 +512,119 @@ def _top_exit(drawing, x, row_y, landing_y):
     drawing.box("met3", x - 0.5, landing_y - 1.3, x + 0.5, landing_y)
     drawing.box("via2", x - 0.1, landing_y - 1.0, x + 0.1, landing_y - 0.8)
     return snap(landing_y - 0.9)
+
+
+# ------------------------------------------------------------------------------
+# Converter
+# ------------------------------------------------------------------------------
+
+def _quiet(nets):
+    """Quiet families of a channel, the static nets as one, and the
+    delay-stage nodes, which each need a shield of their own."""
+    static = sorted(net for net in nets if re.fullmatch(r"(TRIM|EN|ENB)_\d+", net) or net.startswith("xshift"))
+    delay = sorted(net for net in nets if "delay" in net)
+    return ([frozenset(static)] if static else []), delay
+
+
+def crossing_nets(regions):
+    """Nets that a branch tile takes from outside: the supplies in the
+    order of their slots round the middle, and the phases and static nets,
+    which cross beside their drivers."""
+    tile_nets = set()
+    for region, groups in regions.items():
+        if region == "middle":
+            continue
+        for group in groups:
+            for device in group.devices:
+                tile_nets.update(net for net in device.nets if not net.startswith(f"x{region}."))
+    phases = [net for net in PROBED if net in tile_nets]
+    static = sorted(net for net in tile_nets if net not in WIDE_NETS and net not in PROBED)
+    order = ["VSS", "VDD", "VIN", "VIN", "VSS", "VOUT", "VOUT", "VDD"]
+    return order, phases + static
+
+
+def _near_slots(nets, pins, taken):
+    """A slot for each crossing next to its own pins in the middle row,
+    with no pin on either side."""
+    found = []
+    for net in nets:
+        xs = [pin.x for pin in pins if pin.net == net]
+        if not xs:
+            raise ValueError(f"converter: crossing net {net} has no pin in the middle row")
+        target = slot_index(sum(xs) / len(xs))
+        for distance in range(0, 2000):
+            key = next((key for key in (target + distance, target - distance)
+                        if not {key - 1, key, key + 1} & taken), None)
+            if key is not None:
+                break
+        else:
+            raise ValueError(f"converter: no free slot for the crossing of {net}")
+        taken.update({key - 1, key, key + 1})
+        found.append(Pin(net, snap(key * SLOT), None))
+    return found
+
+
+def draw_tree_pump(top, params, module):
+    """The converter from its schematic module; returns the port and probe labels."""
+    kit = top.kit
+    ports, devices = flat_devices(module)
+    regions, mims = device_groups(devices)
+    branches = sorted(mims)
+    if len(branches) != 2:
+        raise ValueError(f"converter: {len(branches)} branches, the floorplan has two tiles")
+
+    # supply and phase crossings round the middle of the tiles
+    unit = params.capacitor.unit
+    plan = plan_tile(mims[branches[0]], unit, top.rules, NARROW, params.array_cols, params.cap_rows)
+    middle = slot(-plan.outer[0] + plan.width / 2)
+    order, near = crossing_nets(regions)
+    first = snap(middle - (len(order) // 2) * SLOT)
+    crossings = [Pin(net, snap(first + index * SLOT), None) for index, net in enumerate(order)]
+
+    # middle row, then a crossing for each phase and static net beside its driver
+    # The phase generator ends at the middle, where its phases cross
+    strip = Strip(top, {slot_index(pin.x) for pin in crossings})
+    groups = sorted(regions["middle"], key=lambda group: not any(
+        net in PROBED for device in group.devices for net in device.nets))
+    strip.x = slot(middle - _width(top, groups[:1]) + 4.0)
+    for group in groups:
+        strip.group(group)
+    near_slots = _near_slots(near, strip.pins, set(strip.reserved))
+    crossings += near_slots
+
+    # VIN and VOUT pass the middle row on their columns alone
+    middle_bottom = snap(min(strip.bottoms))
+    base = snap(max(strip.tops) + 0.6)
+    entries = [Pin(pin.net, pin.x, base) for pin in crossings if pin.net not in ("VIN", "VOUT")]
+    nets = {pin.net for pin in strip.pins + entries}
+    channel = assign(strip.pins + entries, wide=WIDE_NETS, quiet=_quiet(nets)[0], alone=_quiet(nets)[1])
+    placed = draw_channel(top, channel, strip.pins + entries, base)
+    middle_top = snap(base + channel.height)
+
+    # tiles, B upright above the middle row and A mirrored below it
+    tiles = {}
+    beside = {slot_index(pin.x) + step for pin in near_slots for step in (-1, 1)}
+    for branch in branches:
+        tile_nets = {net for group in regions[branch] for device in group.devices for net in device.nets}
+        quiet, alone = _quiet(tile_nets)
+        tiles[branch] = draw_tile(top.layout, kit, f"{params.name}_{branch}", params, mims[branch],
+                                  regions[branch], crossings, beside, quiet, alone)
+    low, high = tiles[branches[0]], tiles[branches[1]]
+    top.place(high.drawing, 0.0, snap(middle_top + ROW_GAP - high.edge))
+    top.place(low.drawing, 0.0, snap(middle_bottom - ROW_GAP + low.edge), mirror=True)
+
+    half = COLUMN / 2
+    for pin in crossings:
+        top.box("met2", pin.x - half, middle_bottom - ROW_GAP - 0.2, pin.x + half, middle_top + ROW_GAP + 0.2)
+
+    labels = {}
+    for net in list(ports) + list(PROBED):
+        if net in placed:
+            track = placed[net]
+            labels[net] = ("met3", snap(track.left + 0.2), track.middle)
+            continue
+        column = next((pin for pin in crossings if pin.net == net), None)
+        if column is None:
+            raise ValueError(f"{params.name}: net {net} has no track or column in the middle row to label")
+        labels[net] = ("met2", column.x, snap((middle_bottom + middle_top) / 2))
+    return labels
