@@ -149,8 +149,11 @@ class PhaseGeneratorParams:
     limiter_n:      float = 3.0                  # um, limiter of the slow-falling stages
     limiter_p:      float = 1.2                  # um, limiter of the slow-rising stages
     delay_load:     float = 1.0                  # um, side of each load capacitor
-    driver_wn:      tuple = (0.84, 3.0)          # um, tapered driver stages after the first
-    driver_wp:      tuple = (1.68, 6.0)
+    # The last stage stays at 1.0 um. On the branch tiles a wider one drew
+    # more VDD current at ff_hot, through its predriver's slower edges, than
+    # its faster phases saved.
+    driver_wn:      tuple = (0.42, 1.0)          # um, driver stages after the first
+    driver_wp:      tuple = (0.84, 1.0)
 
     ports = ("CLK", "P1", "P1B", "P2", "P2B", "VDD", "VSS")
 
