@@ -1081,9 +1081,13 @@ severity, the fix and what covers it.
      - The gate is stated as input power with the shield line added, and
        each tile has its own level shifters and final drivers, so that only
        VDD-level phases cross the middle.
-     - The branch tiles of the next issue draw it on SKY130, and the SG13G2
-       schematic must show its efficiency first. SG13G2 is not built, and
-       this round runs nothing for it.
+     - On SKY130, the signoff run of commit d60afbc, 2026-12-23
+       (doc/tiles.rst, Sections 1 and 5). Only the phases, EN, ENB and the
+       supplies cross the middle row, no net of a branch leaves its tile,
+       and the extracted efficiency reads 61.16, 61.28 and 60.80 percent at
+       tt, ss_cold and ff_hot. VHI is VDD on SKY130, so the per-tile
+       shifters and final drivers wait for the SG13G2 drive rail. SG13G2 is
+       not built, and no run covers its gate charge.
    * - T4
      - The run-time table did not follow from its rates, and the start-up
        saving was void.
@@ -1100,11 +1104,16 @@ severity, the fix and what covers it.
      - moderate
      - Every delay-stage node gets a VSS or VDD track against any net that
        switches at another moment.
-     - The branch tiles of the next issue cover it. On the strip layout the
-       worst device after extraction is a NAND pull-down whose gate is the
-       last delay node, 1.993 V at tt, and a chain of limiters of 7.0 and
-       2.8 um with loads of 0.7 um lifted it to 2.03 V (doc/power.rst,
-       Section 3). device_voltage and device_voltage_startup stay pending.
+     - The signoff run of commit d60afbc, 2026-12-23, and
+       ``make study-crossings`` at that commit (doc/tiles.rst, Sections 5
+       and 6). Each delay-stage node has its VSS shield track and the static
+       nets lie between the VSS and VDD tracks, which tests of
+       tests/test_converter_layout.py hold. The device voltage check on the
+       extracted tiles reads 1.929, 1.897 and 1.901 V on the trim bench and
+       1.899, 1.933 and 1.901 V on the start-up bench at tt, ss_cold and
+       ff_hot, and 1.897 and 1.901 V at the two crossings. The worst device
+       is the PH2 final PMOS, no longer a delay or static net. On the strip
+       layout a NAND pull-down on the last delay node read 1.993 V at tt.
 
 4.3 Faults after this round
 ---------------------------
@@ -1156,3 +1165,17 @@ ff_hot, above the whole design, with vout_20u of 1.5030, 1.5057 and 1.4928 V
 inside the window. The chain no longer draws from VDD. The device voltage
 check fails at ss_cold alone, where a NAND pull-down reads 2.021 V drain to
 source.
+
+4.4 Faults on the branch tiles
+------------------------------
+
+The signoff run of commit d60afbc, 2026-12-23, ran the same nine faults on
+the branch tiles, where the efficiency, device_voltage and output_resistance
+rows pass without a fault. Seven were caught. flying_cap_halved reads 12.81,
+12.35 and 14.29 kOhm at tt, ss_cold and ff_hot, and switches_minimum leaves
+VOUT unsettled at 10 uA, so both catch on output_resistance.
+flying_cap_halved_efficiency now runs on a passing design and still misses,
+at 62.58, 63.21 and 61.30 percent against 61.16, 61.28 and 60.80 percent,
+because the halved units carry half the met3 over the shield. It stays a
+listed miss with R7, and flying_cap_halved_trimmed with C4. doc/tiles.rst,
+Section 7, gives every figure.

@@ -15,7 +15,7 @@ phase generator and its level shifters from VDD, and its flying capacitors
 and their wiring from VIN. The meksc architecture, Section 3.4, budgets both
 supplies at tt, 20 uA and the calibrated code. This document holds the
 studies that judge that budget before the converter is redrawn as two branch
-tiles. The phase generator was changed for it, as the table below gives.
+tiles, and doc/tiles.rst holds the tiles. The phase generator was changed for it, as the table below gives.
 
 .. list-table::
    :header-rows: 1

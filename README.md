@@ -13,7 +13,9 @@ Two commands set up and check the project from a clean clone.
 
 `make` stops with an error that names a missing tool, or a kit that is not under `PDK_ROOT`. The cells of a kit are built in a staging folder and replace the old files only when all of them are whole. When one cell fails, the old files of every cell in that build are removed, so that no stale cell looks finished. SKY130 is the only kit built so far. The SG13G2 adapter stands on the pending list.
 
-The converter `meksc_tree_pump` is laid out whole from the netlist of its own schematic generator. Each flying capacitor has 14 main units and a 4-bit trim bank of 2, 4, 8 and 16 units, so the four capacitors hold 176 units at code 15 and 56 at code 0. Its MiM block holds them in one array of eight rows of 22 units with a ring of narrow dummy units on VSS. The switches are sized at the slow crossing of Section 5, where the flying capacitance is least and the switches slowest. Its devices sit in one strip of guard-ringed groups under a met3 channel. Every PMOS of the phase generator and the level shifters is 0.25 um long, because a minimum-length PMOS leaks about 160 nA/um at ff and 125 C, and the delay chain gives about 3 ns of non-overlap at tt on the schematic. The reservoir `meksc_reservoir` is a cell of its own. A parameter set that cannot be drawn, such as a trim bank larger than the array or a switch under the kit's least width, stops the build with an error that names the parameter, and no GDS is left.
+The converter `meksc_tree_pump` is laid out whole from the netlist of its own schematic generator. Each flying capacitor has 14 main units and a 4-bit trim bank of 2, 4, 8 and 16 units, so the four capacitors hold 176 units at code 15 and 56 at code 0. The switches are sized at the slow crossing of Section 5, where the flying capacitance is least and the switches slowest. Every PMOS of the phase generator and the level shifters is 0.25 um long, because a minimum-length PMOS leaks about 160 nA/um at ff and 125 C, and the delay chain gives about 3 ns of non-overlap at tt on the schematic. The reservoir `meksc_reservoir` is a cell of its own. A parameter set that cannot be drawn, such as a trim bank larger than the array or a switch under the kit's least width, stops the build with an error that names the parameter, and no GDS is left.
+
+The converter is drawn as two branch tiles with the phase generator and the TRIM level shifters in a middle row between them. Branch B stands above the middle row and branch A below it, mirrored, so that both switch rows face the middle. Each tile holds its C1 and C2 side by side as arrays of four rows of 11 units under one ring of narrow dummy units on VSS, with the li shield below. Each capacitor fills its columns from its outer edge, trim groups first and the main group toward the middle of the tile, so that every group has a unit on the row next to the switches and reaches its switch by a straight met2 landing. The branch's switches, bulk switches, bottom-plate drivers, plate loads and trim switches stand in guard-ringed groups along that row, with a met3 channel of their own between them and the array. Only the phases, EN and ENB and the supplies cross from the middle row to the tiles, each on a met2 column of its own, and no net of one branch enters the other tile. In every channel the static nets (TRIM, EN, ENB and the shifters' nodes) run between the VSS and VDD tracks, and each delay-stage node has a VSS shield track against any other net beside it. `make picture` draws the floorplan from the built GDS into build/sky130/meksc_tree_pump.png with KLayout (`meksc.layout.picture`).
 
 `make check-rings` runs the ring rule check of `meksc.checks.rings` on the built MiM arrays, the guard ring and the converter. It fails when a MiM array lacks a complete dummy ring on VSS or a device group lacks a closed guard ring tied to its net.
 
@@ -69,7 +71,7 @@ The CI corner ss_cold pairs slow transistors with high capacitance, and ff_hot f
 
 ## 6 Power studies
 
-Three studies of `meksc.studies` look at where the converter's power goes. They run outside CI, and doc/power.rst keeps their figures with their runs.
+Three studies of `meksc.studies` look at where the converter's power goes. They run outside CI. doc/power.rst keeps their figures for the strip layout and doc/tiles.rst for the branch tiles, each with its runs.
 
 | Command | Study |
 |---------|-------|
@@ -89,6 +91,6 @@ The repository holds the sources below.
 | signoff/        | sign-off configurations, locked limits, pending list |
 | tests/          | pytest, with tests/cases/ and tests/fixtures/ |
 | tests/faults/   | the fault patches |
-| doc/            | design review table, power studies, run times |
+| doc/            | design review table, power studies, branch tiles, run times |
 | benches/hand/   | decks behind the hand calculations of the tests |
 | benches/studies/ | study decks of the plan review, not signed off |
