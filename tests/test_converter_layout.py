@@ -87,15 +87,19 @@ def test_empty_place_in_the_mim_block_holds_no_unit(tmp_path):
 
 
 def _connected(cells):
-    cells = set(cells)
-    seen, waiting = set(), [min(cells)]
-    while waiting:
-        row, col = waiting.pop()
-        if (row, col) in seen:
-            continue
-        seen.add((row, col))
-        waiting += [cell for cell in ((row + 1, col), (row - 1, col), (row, col + 1), (row, col - 1)) if cell in cells]
-    return seen == cells
+    """One piece by union of neighbours, a second form of the generator's search."""
+    parent = {cell: cell for cell in cells}
+
+    def root(cell):
+        while parent[cell] != cell:
+            cell = parent[cell]
+        return cell
+
+    for row, col in cells:
+        for other in ((row + 1, col), (row, col + 1)):
+            if other in parent:
+                parent[root(other)] = root((row, col))
+    return len({root(cell) for cell in cells}) == 1
 
 
 def _plan(main_units, cols, rows=4):

@@ -4,13 +4,13 @@
 # ------------------------------------------------------------------------------
 
 import argparse
-import os
 import sys
 from collections import Counter
 
 import klayout.db as db
 
 from ..kits import get_kit
+from ..layout.drawing import read_cell
 
 
 # ------------------------------------------------------------------------------
@@ -36,17 +36,7 @@ class RingCheckError(Exception):
 # ------------------------------------------------------------------------------
 
 def _flat_copy(gds_path, cell_name):
-    if not os.path.isfile(gds_path):
-        raise RingCheckError(f"{gds_path}: no such file")
-    source = db.Layout()
-    try:
-        source.read(gds_path)
-    except RuntimeError as error:
-        raise RingCheckError(f"{gds_path}: unreadable GDS ({error})") from None
-    cell = source.cell(cell_name)
-    if cell is None:
-        raise RingCheckError(f"{gds_path}: no cell named {cell_name}")
-
+    source, cell = read_cell(gds_path, cell_name, RingCheckError)
     layout = db.Layout()
     layout.dbu = source.dbu
     top = layout.create_cell(cell_name)

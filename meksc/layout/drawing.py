@@ -4,6 +4,7 @@
 # ------------------------------------------------------------------------------
 
 import math
+import os
 
 import klayout.db as db
 
@@ -12,6 +13,22 @@ GRID = 0.005
 
 def snap(value):
     return round(value / GRID) * GRID
+
+
+def read_cell(path, name, error):
+    """A GDS file's layout and its cell name; raises error when the file
+    is missing or unreadable or holds no such cell."""
+    if not os.path.isfile(path):
+        raise error(f"{path}: no such file")
+    layout = db.Layout()
+    try:
+        layout.read(path)
+    except RuntimeError as failure:
+        raise error(f"{path}: unreadable GDS ({failure})") from None
+    cell = layout.cell(name)
+    if cell is None:
+        raise error(f"{path}: no cell named {name}")
+    return layout, cell
 
 
 def down(value):

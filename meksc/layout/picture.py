@@ -7,8 +7,9 @@ import argparse
 import os
 import sys
 
-import klayout.db as db
 import klayout.lay as lay
+
+from .drawing import read_cell
 
 WIDTH   = 2400      # pixels
 HEIGHT  = 1400
@@ -20,15 +21,7 @@ class PictureError(Exception):
 
 def draw_picture(gds, cell, out, width=WIDTH, height=HEIGHT):
     """Every layer of cell, its hierarchy opened, fitted into width x height."""
-    if not os.path.isfile(gds):
-        raise PictureError(f"{gds}: no such file")
-    layout = db.Layout()
-    try:
-        layout.read(gds)
-    except RuntimeError as error:
-        raise PictureError(f"{gds}: unreadable GDS ({error})") from None
-    if layout.cell(cell) is None:
-        raise PictureError(f"{gds}: no cell named {cell}")
+    layout, found = read_cell(gds, cell, PictureError)
 
     view = lay.LayoutView()
     view.load_layout(gds)
@@ -38,7 +31,7 @@ def draw_picture(gds, cell, out, width=WIDTH, height=HEIGHT):
     temporary = f"{out}.part.png"
     view.save_image(temporary, width, height)
     os.replace(temporary, out)
-    box = layout.cell(cell).dbbox()
+    box = found.dbbox()
     return box.width(), box.height()
 
 
