@@ -305,7 +305,9 @@ of Section 2, the same class cost 3.65 uA (Section 8). The efficiency row of 60 
 The table below gives the extracted converter at the calibrated code, from
 ``taskset -c 0-5 signoff run signoff/tree_pump_sky130_ci.toml`` in the
 project folder at commit d60afbc, 2026-12-23. That run ended in SIGNOFF FAIL
-only because three pending rows no longer failed, and they are removed.
+only because three pending rows no longer failed, and they are removed. The
+CI run of commit eae8ccc (doc/runtime.md, Section 14) read every figure of
+the spec rows and the fault entries the same.
 vdevice_max is the trim bench's unloaded point, then the start-up bench.
 
 .. list-table::

@@ -232,3 +232,46 @@ The extracted converter holds 5,184 resistors, 3,885 capacitors and 487 devices,
 | fault delay_chain_removed, phases       | 82 for three corners                     |
 
 The run ends 322 s inside the 60 minutes. The bench runs took about as long as in Section 11 and less than in Section 12, whose run that section found slowed by the machine. The trim searches still take most of the time, and the two trim entries of flying_cap_halved run the same search on the same build. The bench rework after the branch tiles is where the time is to be won.
+
+## 14 CI of commit eae8ccc on two cores
+
+Commit eae8ccc carries the converter drawn as two branch tiles with the phase drivers of 0.42/0.84 and 1.0 um. `git clone . /tmp/ci-check && cd /tmp/ci-check && HOME=$(mktemp -d) taskset -c 0,1 bash -c 'time bash .ci/run'` took 2,998 s (49 min 58 s) and ended in SIGNOFF OPEN with exit 0, on 2026-12-23. Nothing else ran on cores 0 and 1. The table compares the run with that of Section 13.
+
+| Step                                      | fa02e51 (s) | eae8ccc (s) |
+|-------------------------------------------|------------:|------------:|
+| pytest, 669 tests and 2 listed misses now |         283 |         300 |
+| sign-off drc, lvs and pex                 |          54 |          51 |
+| sign-off spec, 18 bench runs              |       1,443 |       1,287 |
+| sign-off faults, 9 faults                 |       1,502 |       1,360 |
+| whole of .ci/run                          |       3,278 |       2,998 |
+
+The extracted converter now holds 4,786 resistors, 2,556 capacitors and 523 devices (235 MOS devices and 288 MiM units with the dummies), with 9,550 fF of wiring, where the strip layout held 5,184 resistors, 3,885 capacitors and 487 devices with 10,415 fF. 2,727 of the resistors sit on VSS and VDD. Every figure of the spec rows and of the fault entries equals that of the signoff run of commit d60afbc in doc/tiles.rst, Section 5. The table gives the wall time of each bench run of this CI run, from the first to the last file that the run wrote.
+
+| Bench and run                           | Wall (s) per corner or sample            |
+|-----------------------------------------|------------------------------------------|
+| startup, 20 us                          | 137, 174 and 154 at tt, ss_cold, ff_hot  |
+| load                                    | 123, 121 and 120                         |
+| phases                                  | 18 to 20, samples 31 to 43               |
+| trim                                    | 202, 316 and 233, samples 234 to 253     |
+| fault flying_cap_halved, load           | 645 for three corners                    |
+| fault flying_cap_halved_trimmed, trim   | 867 for three corners                    |
+| fault flying_cap_halved_efficiency, trim| 673 for three corners                    |
+| fault switches_minimum, load            | 314 for three corners                    |
+| fault delay_chain_removed, phases       | 87 for three corners                     |
+
+The cost per simulated microsecond comes from `taskset -c 0-5 signoff run signoff/tree_pump_sky130_ci.toml` in the project folder at commit d60afbc, 2026-12-23, with one ngspice thread for each run and up to six runs at once, so that it compares with Section 9. The simulated time of the trim bench is the sum over its points, each point's last measured time.
+
+| Bench   | Corner  | Simulated (us) | Wall (s) | s per simulated us |
+|---------|---------|---------------:|---------:|-------------------:|
+| startup | tt      |           20.0 |      121 |                6.0 |
+| startup | ss_cold |           20.0 |      121 |                6.1 |
+| startup | ff_hot  |           20.0 |      117 |                5.9 |
+| load    | tt      |           16.1 |      121 |                7.5 |
+| load    | ss_cold |           16.1 |      144 |                9.0 |
+| load    | ff_hot  |           16.1 |      140 |                8.7 |
+| phases  | tt      |            1.2 |       24 |               20   |
+| trim    | tt      |           26.0 |      187 |                7.2 |
+| trim    | ss_cold |           32.0 |      250 |                7.8 |
+| trim    | ff_hot  |           32.0 |      246 |                7.7 |
+
+The rate per simulated microsecond is about that of Section 9, where the start-up ran at 5.2 to 5.9 s and the load at 7.0 to 9.2 s, since the network has as many resistors and more devices. The run is shorter because each search settles in three to five points of 4 to 10 us. It ends 602 s inside the 60 minutes. The bench rework for two kits is to bring it to the 28 minutes of the meksc architecture, Section 6.5.
