@@ -57,18 +57,19 @@ generator and the shifters. Its gates are placed by a search for the least
 summed net span, with the four phases drawn to the end of the generator
 that faces the tiles' power groups.
 
-Only the four phases, EN and ENB and the supplies cross to the tiles, each
-on a met2 column with no pin on either side, and every net of a branch stays
-in its tile. On SKY130 the drive rail VHI is VDD, so the phases are the
+Only the four phases, EN and ENB and the supplies cross to the tiles. Each
+phase, EN and ENB crosses beside its driver on a met2 column with no pin on
+either side, the supplies on columns round the middle of the tiles, and
+every net of a branch stays in its tile. On SKY130 the drive rail VHI is VDD, so the phases are the
 VDD-level nets that Section 5.1 lets cross. There are no phase level
 shifters on this kit, and the final phase drivers stay in the phase
-generator. The per-tile shifters and drivers of Section 5.1 are built with the
-SG13G2 drive rail, which is pending (meksc:cell:level_shifter,
+generator. The per-tile shifters and drivers of Section 5.1 are to be built with
+the SG13G2 drive rail, which is pending (meksc:cell:level_shifter,
 meksc:cell:drive_rail).
 
 Every channel lays its switching nets next to the device row, then the VSS
-track, the static nets (TRIM, EN, ENB and the shifters' nodes), the VDD track
-and VIN and VOUT. The delay-stage nodes share lanes end to end, and a VSS
+track, the static nets (TRIM, EN, ENB and the shifters' nodes) and the
+delay-stage nodes, the VDD track, and VIN and VOUT. The delay-stage nodes share lanes end to end, and a VSS
 shield track stands between two such lanes wherever they run side by side,
 tied to the VSS track through a column on a slot that no pin takes. The
 supplies are the channel's 1.2 um met3 tracks and several crossing columns
