@@ -54,11 +54,12 @@ def assign(pins, wide=(), quiet=(), alone=()):
 
     Every pin has a slot of its own, so a pin column never meets another
     and no lane order is forced. Switching nets take the lanes next to the
-    device strip. The nets of each quiet family (nets that hold still
-    together) follow on lanes of their own above the VSS lane, and the
-    alone nets (delay-stage nodes) on lanes that only they share, end to
-    end. A VSS shield lane stands between two families and between two
-    lanes of alone nets, and the VDD lane closes the stack.
+    device strip. Above the VSS lane follow the quiet families (nets that
+    hold still together) and then the alone nets (delay-stage nodes), end
+    to end on shared lanes. A VSS shield lane goes between two of these
+    lanes wherever nets of two families, or two alone nets, run side by
+    side. The VDD lane closes the quiet stack, and the other wide lanes
+    follow.
     """
     slots = {}
     for pin in pins:
@@ -129,7 +130,7 @@ def assign(pins, wide=(), quiet=(), alone=()):
 
     tracks, shields = {}, []
     bottom = SPACE
-    for index, lane in enumerate(stack):
+    for lane in stack:
         if lane["family"] == "shield":
             left, right = lane["span"]
             shields.append(Track(SHIELD, snap(left - END), snap(right + END), snap(bottom), lane["height"]))

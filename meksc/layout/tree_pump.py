@@ -132,9 +132,9 @@ def _moves(order):
 
 
 def gate_order(gates, anchors=None):
-    """Gates in the order of least summed net span, by single moves and
-    reversed runs from the netlist order; the same gates always give the
-    same order. anchors holds a place from 0 to 1 along the group for
+    """Gates in the order of least summed net span, by single moves,
+    reversed runs and swaps from the netlist order; the same gates always
+    give the same order. anchors holds a place from 0 to 1 along the group for
     nets that leave it there."""
     order = list(gates)
     best = _length(order, anchors)
@@ -413,12 +413,12 @@ def _width(drawing, groups):
     return sum(device_width(drawing, *size(device)) for group in groups for device in group.devices) + 8.0 * len(groups)
 
 
-def draw_tile(layout, kit, name, params, mims, groups, crossings, beside, quiet, alone):
-    """One branch: switch row at the bottom, its channel, the array above.
-    The crossing nets enter from below on their own slots."""
+def draw_tile(layout, kit, name, params, plan, groups, crossings, beside, quiet, alone):
+    """One branch from its array plan: switch row at the bottom, its
+    channel, the array above. The crossing nets enter from below on their
+    own slots."""
     tile = Drawing(layout, name, kit)
     unit = params.capacitor.unit
-    plan = plan_tile(mims, unit, tile.rules, NARROW, params.array_cols, params.cap_rows)
     array_x = slot(-plan.outer[0])
     middle = array_x + plan.width / 2
 
@@ -573,9 +573,11 @@ def draw_tree_pump(top, params, module):
     if len(branches) != 2:
         raise ValueError(f"converter: {len(branches)} branches, the floorplan has two tiles")
 
-    # supply and phase crossings round the middle of the tiles
+    # supply crossings round the middle of the tiles
     unit = params.capacitor.unit
-    plan = plan_tile(mims[branches[0]], unit, top.rules, NARROW, params.array_cols, params.cap_rows)
+    plans = {branch: plan_tile(mims[branch], unit, top.rules, NARROW, params.array_cols, params.cap_rows)
+             for branch in branches}
+    plan = plans[branches[0]]
     middle = slot(-plan.outer[0] + plan.width / 2)
     order, near = crossing_nets(regions)
     first = snap(middle - (len(order) // 2) * SLOT)
@@ -597,7 +599,8 @@ def draw_tree_pump(top, params, module):
     base = snap(max(strip.tops) + 0.6)
     entries = [Pin(pin.net, pin.x, base) for pin in crossings if pin.net not in ("VIN", "VOUT")]
     nets = {pin.net for pin in strip.pins + entries}
-    channel = assign(strip.pins + entries, wide=WIDE_NETS, quiet=_quiet(nets)[0], alone=_quiet(nets)[1])
+    quiet, alone = _quiet(nets)
+    channel = assign(strip.pins + entries, wide=WIDE_NETS, quiet=quiet, alone=alone)
     placed = draw_channel(top, channel, strip.pins + entries, base)
     middle_top = snap(base + channel.height)
 
@@ -607,7 +610,7 @@ def draw_tree_pump(top, params, module):
     for branch in branches:
         tile_nets = {net for group in regions[branch] for device in group.devices for net in device.nets}
         quiet, alone = _quiet(tile_nets)
-        tiles[branch] = draw_tile(top.layout, kit, f"{params.name}_{branch}", params, mims[branch],
+        tiles[branch] = draw_tile(top.layout, kit, f"{params.name}_{branch}", params, plans[branch],
                                   regions[branch], crossings, beside, quiet, alone)
     low, high = tiles[branches[0]], tiles[branches[1]]
     top.place(high.drawing, 0.0, snap(middle_top + ROW_GAP - high.edge))
