@@ -18,14 +18,16 @@ CROSSING_CORNERS := tt,ss_cold,ff_hot,ss_cold_low,ff_hot_high
 comma            := ,
 STUDY_OUT        ?= build/study
 
-# check-trim reads Magic's extraction of the converter, which signoff writes
+# check-trim reads Magic's extraction of the converter, which signoff writes.
+# A TRIM_NETLIST given on the command line is checked as it stands, and
+# nothing is extracted.
 TRIM_NETLIST := build/extracted/meksc_tree_pump.spice
 
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
 .PHONY: all tools venv build check-rings check-trim test study-crossings check-study-crossings \
-        study-wiring check-study-wiring study-power picture clean
+        study-wiring check-study-wiring study-power study-settling picture clean
 .DELETE_ON_ERROR:
 
 all: tools build
@@ -69,7 +71,9 @@ check-rings: | .venv/meksc.stamp
 	done; exit $$status
 
 check-trim: | .venv/meksc.stamp
+ifeq ($(origin TRIM_NETLIST),file)
 	@signoff extract $(CONFIG) $(TRIMMED) > /dev/null || { echo "make: extraction of $(TRIMMED) failed"; exit 2; }
+endif
 	@status=0; for cell in $(TRIMMED); do \
 	  $(PYTHON) -m meksc.checks.trim_weight $(TRIM_NETLIST) $$cell || status=1; \
 	done; exit $$status
@@ -85,7 +89,7 @@ picture: all
 test: all
 	$(MAKE) --no-print-directory check-rings
 	$(MAKE) --no-print-directory check-trim
-	$(PYTHON) -m pytest -q
+	$(PYTHON) -m pytest -q --durations=10
 	signoff run $(CONFIG) | tee build/signoff.log
 	@tail -n 1 build/signoff.log | grep -q '^SIGNOFF \(PASS\|OPEN\)'
 
@@ -146,6 +150,19 @@ study-power: all
 	  --code 3 --out $(STUDY_OUT)/running | tee $(STUDY_OUT)/running.txt
 	$(PYTHON) -m meksc.studies.gap --corner tt,ss_cold,ff_hot --samples 3 --jobs $(JOBS) \
 	  --out $(STUDY_OUT)/gap | tee $(STUDY_OUT)/gap.txt
+
+# The trim search against a walk over all sixteen codes, and the trim
+# bench's points each run on for 40 us, on the extracted converter at tt.
+# Their outputs are the committed cases tests/cases/study_walk_tt.txt and
+# study_long_tt.txt.
+SETTLING_STUDIES := walk long
+
+study-settling: all
+	@signoff extract $(CONFIG) $(WIRING_CELLS) > /dev/null || { echo "make: extraction of $(WIRING_CELLS) failed"; exit 2; }
+	@mkdir -p $(STUDY_OUT)/settling
+	@printf '%s\n' $(SETTLING_STUDIES) | xargs -P $(JOBS) -I{} $(SHELL) -c \
+	  '$(PYTHON) -m meksc.studies.settling {} --out $(STUDY_OUT)/settling > $(STUDY_OUT)/settling/{}.txt'
+	$(PYTHON) -m meksc.studies.settling judge --case $(STUDY_OUT)/settling/walk.txt $(STUDY_OUT)/settling/long.txt
 
 clean:
 	rm -rf build

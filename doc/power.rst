@@ -363,8 +363,10 @@ and 1.990, 1.983 and 1.978 V at commit 081f278. These rows stay pending.
 
 ``python -m meksc.studies.wiring`` takes the extracted converter and a class
 of wiring capacitance, writes a copy without the C lines of that class, and
-runs one point of benches/trim.sp at tt, 20 uA and code 4 through
-``meksc.calibrate``, with the extracted reservoir on VOUT. A C line belongs to
+settles one point at tt, 20 uA and code 4 through ``meksc.calibrate``, with
+the extracted reservoir on VOUT. The figures below were run with the point
+deck of their commit, one ngspice run a point with a 1 us hold, which
+benches/converter.sp has since replaced. A C line belongs to
 a class when either of its nets does. bottom_vss takes only the lines from a
 main bottom plate to VSS, and bottom_top only those from a bottom plate to
 its own top plate. The classes come from the generator's nets, so that the

@@ -14,19 +14,28 @@ from .blocks.sizing import output_resistance, path_resistances, transfer_ohm_um
 from .blocks.tree_pump import TreePumpParams
 from .checks.voltage import VoltageError, check_run, report
 from .kits import get_kit
-from .spice import FigureError, RunError, figures, run
+from .settle import RULE, TIMEOUT, NotSettled, Rule, SettleError, Transient, predicted_levels
+from .spice import FigureError, RunError
 
 TARGET   = 1.50         # V, output at the calibration load
 LOAD     = 20e-6        # A
 VLOGIC   = 1.8          # V, logic supply of the benches
-TIMEOUT  = 900          # s, one point, against the deck's own limit of sixteen blocks
-SETTLED  = 1.2e-6       # s, end of the preset hold and one cycle after it
-DROP     = 2e-3         # V, unloaded output under 3 VIN at tt
+NODES    = "nodes.raw"
 
-POINT_FIGURES = ("point_vout", "point_iin", "point_idd", "point_ripple", "point_blocks", "point_time")
+# The loaded prediction scales the hand resistance from a source of 3 VIN
+# less DROP, which gave codes 2 and 4 within 1 mV from code 3 on the
+# extracted converter at tt. The unloaded output lies lower, by the charge
+# that the wiring takes each cycle, 29.8 to 33.8 mV at the CI corners on the
+# extracted converter of commit d60afbc.
+DROP     = 2e-3         # V
+UNLOADED = 30e-3        # V
 
 
 class CalibrationError(RuntimeError):
+    pass
+
+
+class Unsettled(CalibrationError):
     pass
 
 
@@ -43,14 +52,16 @@ class SearchResult:
 
 
 def search(measure, bits=4, target=TARGET, guess=None):
-    """Largest code whose output lies at or under the target, for an output
-    that rises with the code. Ends on whichever of the two codes around the
-    target lies nearer to it, and says so when the target is outside the
-    range.
+    """Code whose output lies nearest the target, for an output that rises
+    with the code, and a note when the target is outside the range.
 
-    Without a guess the search is a successive approximation, MSB first.
-    With one, the middle code is measured, guess() then names a code from
-    what was measured, and the search walks from there one code at a time.
+    The search keeps the highest code measured at or under the target and
+    the lowest measured over it, and measures a code between the two until
+    they are neighbours. guess(measured) names that code from what was
+    measured so far. Without a guess, or where it names a code outside the
+    bracket, the code is the one nearest it inside, or the middle. Every
+    point narrows the bracket, so the search ends within 2^bits points
+    whatever the guess or the output does.
     """
     if bits < 1:
         raise CalibrationError(f"search over {bits} bits")
@@ -68,24 +79,18 @@ def search(measure, bits=4, target=TARGET, guess=None):
             measured[code] = result
         return measured[code]
 
-    if guess is None:
-        code = 0
-        for bit in reversed(range(bits)):
-            trial = code | (1 << bit)
-            if value(trial) <= target:
-                code = trial
-    else:
-        value(1 << (bits - 1))
-        code = min(max(int(guess()), 0), full)
-        if value(code) <= target:
-            while code < full and value(code + 1) <= target:
-                code += 1
+    under, over = -1, full + 1
+    while over - under > 1:
+        if guess is None:
+            code = (under + over + 1) // 2
         else:
-            while code > 0 and value(code - 1) > target:
-                code -= 1
-            code = max(code - 1, 0)
+            code = min(max(int(guess(dict(measured))), under + 1), over - 1)
+        if value(code) <= target:
+            under = code
+        else:
+            over = code
 
-    candidates = [code] + ([code + 1] if code < full else [])
+    candidates = [code for code in (under, over) if 0 <= code <= full]
     best = min(candidates, key=lambda candidate: (abs(value(candidate) - target), -candidate))
 
     notes = []
@@ -102,24 +107,11 @@ def search(measure, bits=4, target=TARGET, guess=None):
 
 
 # ------------------------------------------------------------------------------
-# Bench points
+# Bench
 # ------------------------------------------------------------------------------
 
-@dataclass(frozen=True)
-class Point:
-    code:   int
-    load:   float
-    vout:   float
-    iin:    float
-    idd:    float
-    ripple: float
-    blocks: int
-    time:   float
-    folder: Path
-
-
 @dataclass
-class TrimBench:
+class ConverterBench:
     body:    Path
     header:  Path
     netlist: Path
@@ -128,48 +120,32 @@ class TrimBench:
     corner:  str = "tt"
     kit:     str = "sky130"
     params:  TreePumpParams = field(default_factory=TreePumpParams)
+    rule:    Rule = RULE
     timeout: float = TIMEOUT
     points:  list = field(default_factory=list)
 
-    def deck(self, code, load, preset, nodes):
-        lines = Path(self.body).read_text().splitlines()
-        head = [f".include {self.header}",
-                f".include {self.netlist}",
-                f".param code   = {code}",
-                f".param load   = {load:g}",
-                f".param preset = {preset:.4f}",
-                f".param nodes  = {1 if nodes else 0}"]
+    def transient(self, name, damped=False):
+        return Transient(body=self.body, header=self.header, netlist=self.netlist,
+                         folder=Path(self.folder) / name, logic=VLOGIC, damped=damped,
+                         rule=self.rule, timeout=self.timeout, name=name)
 
-        # The point whose node voltages are checked runs with the trapezoidal
-        # rule damped. Undamped, it rings at the small logic nodes and reads
-        # them 0.1 V past the rails, which gear at a 0.1 ns step does not show.
-        # The currents come from the other points, undamped, since damping
-        # moved IIN by 1.7 percent.
-        if nodes:
-            head.append(".option xmu=0.4")
-        return "\n".join([lines[0], *head, *lines[1:]]) + "\n"
-
-    def point(self, code, load, preset, nodes=False):
-        folder = Path(self.folder) / f"point{len(self.points) + 1:02d}_code{code}_{load * 1e6:g}u"
-        folder.mkdir(parents=True, exist_ok=True)
-        deck = folder / "run.sp"
-        deck.write_text(self.deck(code, load, preset, nodes))
-
+    def point(self, run, code, load):
+        """Settled point of `run` at `code` and `load`, preset from the
+        points settled before it."""
+        vout = self.predict(code, load)
         try:
-            output = run(deck, self.timeout, log=folder / "run.log")
-        except RunError as error:
+            point = run.point(code, load, predicted_levels(self.vin, vout, load, self.points))
+        except NotSettled as error:
+            raise Unsettled(str(error)) from None
+        except SettleError as error:
             raise CalibrationError(str(error)) from None
-        if "not settled" in output:
-            raise CalibrationError(f"code {code} at {load * 1e6:g} uA: VOUT not settled, see {folder}")
-        try:
-            found = figures(output, POINT_FIGURES)
-        except FigureError as error:
-            raise CalibrationError(f"code {code} at {load * 1e6:g} uA: {error}") from None
-
-        point = Point(code, load, found["point_vout"], found["point_iin"], found["point_idd"],
-                      found["point_ripple"], int(found["point_blocks"]), found["point_time"], folder)
         self.points.append(point)
         return point
+
+    def settle(self, code, load, name=None):
+        """One settled point in a run of its own."""
+        with self.transient(name or f"code{code}_{load * 1e6:g}u") as run:
+            return self.point(run, code, load)
 
     def efficiency(self, point):
         """VOUT*IOUT / (VIN*IIN + VDD*IDD) of a point, in percent."""
@@ -178,8 +154,12 @@ class TrimBench:
             raise CalibrationError(f"code {point.code}: input power {drawn:g} W is not positive")
         return 100 * point.vout * point.load / drawn
 
+    @property
+    def simulated(self):
+        return sum(point.time for point in self.points)
+
     # --------------------------------------------------------------------------
-    # Presets
+    # Predictions
     # --------------------------------------------------------------------------
 
     def resistance(self, code):
@@ -193,18 +173,17 @@ class TrimBench:
         return output_resistance(path_resistances(params.sizes, table), capacitance, params.frequency)
 
     def predict(self, code, load):
-        """VOUT expected at `code`. The hand output resistance is scaled to
-        the nearest point measured at this load, once there is one."""
-        unloaded = 3 * self.vin - DROP
+        """Mean VOUT expected at `code`. The hand output resistance is scaled
+        to the settled point at this load nearest in code, once there is one."""
         if load == 0:
-            return unloaded
+            return 3 * self.vin - UNLOADED
+        unloaded = 3 * self.vin - DROP
         resistance = self.resistance(code)
         measured = [point for point in self.points if point.load == load]
         if measured:
-            nearest = min(measured, key=lambda point: abs(point.code - code))
+            nearest = min(measured, key=lambda point: (abs(point.code - code), point.code))
             resistance *= (unloaded - nearest.vout) / load / self.resistance(nearest.code)
         return unloaded - load * resistance
-
 
     def guess(self, target, load, full):
         """Code whose predicted output lies nearest the target."""
@@ -217,17 +196,29 @@ class TrimBench:
 
 def trim(bench, process, bits=4, target=TARGET, load=LOAD):
     """Calibrated code and the trimmed figures as (name, value) pairs, the
-    search's note, and the unloaded point that wrote its node voltages."""
+    search's note, and the unloaded run that wrote its node voltages."""
+    full = 2 ** bits - 1
     loaded = {}
 
-    def measure(code):
-        point = bench.point(code, load, bench.predict(code, load))
-        loaded[code] = point
-        return point.vout
+    with bench.transient("search") as run:
+        def measure(code):
+            loaded[code] = bench.point(run, code, load)
+            return loaded[code].vout
 
-    result = search(measure, bits, target, guess=lambda: bench.guess(target, load, 2 ** bits - 1))
-    chosen = loaded[result.code]
-    unloaded = bench.point(result.code, 0.0, bench.predict(result.code, 0.0), nodes=True)
+        result = search(measure, bits, target, guess=lambda measured: bench.guess(target, load, full))
+        chosen = loaded[result.code]
+
+        # Range ends of the trim bank (design review R4). A cleared bank must
+        # not leak at the fast hot corner, and a set bank must pass at the
+        # slow cold one.
+        ends = {"ff": 0, "ss": full}
+        end = ends.get(process)
+        if end is not None and end not in loaded:
+            loaded[end] = bench.point(run, end, load)
+
+    with bench.transient("unloaded", damped=True) as checked:
+        unloaded = bench.point(checked, result.code, 0.0)
+        checked.write(NODES)
 
     found = [
         ("code",           result.code),
@@ -239,31 +230,27 @@ def trim(bench, process, bits=4, target=TARGET, load=LOAD):
         ("iin_20u_ua",     chosen.iin * 1e6),
         ("idd_20u_ua",     chosen.idd * 1e6),
     ]
-
-    # Range ends of the trim bank (design review R4). A cleared bank must not
-    # leak at the fast hot corner, and a set bank must pass at the slow cold one.
-    ends = {"ff": 0, "ss": 2 ** bits - 1}
-    if process in ends:
-        end = ends[process]
-        point = loaded.get(end) or bench.point(end, load, bench.predict(end, load))
-        found.append((f"vout_20u_code{end}", point.vout))
-
+    if end is not None:
+        found.append((f"vout_20u_code{end}", loaded[end].vout))
     found.append(("search_points", len(result.measured)))
-    return found, result.note, unloaded
+    found.append(("simulated_us", round(bench.simulated * 1e6, 3)))
+    return found, result.note, (checked, unloaded)
 
 
-def voltages(bench, point):
-    """Device voltage check of a point that wrote its node voltages. The
-    check starts after the preset hold. The start from an operating point
-    with VOUT forced is not a state of the converter, and the startup bench
-    checks the start from empty."""
+def voltages(bench, unloaded):
+    """Device voltage check of the unloaded run from its second block on.
+    The first block holds the preset, which forces the flying nodes and is
+    not a state of the converter, and the startup bench checks the start
+    from empty."""
+    run, point = unloaded
+    raw = run.folder / NODES
     try:
-        result = check_run(point.folder / "run.sp", bench.netlist, point.folder / "nodes.raw",
-                           get_kit(bench.kit), start=SETTLED)
+        result = check_run(run.folder / f"{run.name}.sp", bench.netlist, raw, get_kit(bench.kit),
+                           start=point.start + bench.rule.block)
     except VoltageError as error:
         raise CalibrationError(f"device voltage check: {error}") from None
     if result.passed:
-        (point.folder / "nodes.raw").unlink()
+        raw.unlink()
     return result
 
 
@@ -274,20 +261,20 @@ def voltages(bench, point):
 def environment(name):
     value = os.environ.get(name)
     if not value:
-        raise CalibrationError(f"{name} is not set, and the trim bench runs only under signoff")
+        raise CalibrationError(f"{name} is not set, and the bench runs only under signoff")
     return value
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m meksc.calibrate",
                                      description="Trim search and trimmed figures at one corner or sample.")
-    parser.add_argument("body", help="the point deck, benches/trim.sp")
+    parser.add_argument("body", help="the converter deck, benches/converter.sp")
     parser.add_argument("--target", type=float, default=TARGET, help="V at 20 uA")
     args = parser.parse_args(argv)
 
     try:
         folder = Path(environment("SIGNOFF_DIR"))
-        bench = TrimBench(body=Path(args.body).resolve(strict=True),
+        bench = ConverterBench(body=Path(args.body).resolve(strict=True),
                           header=Path(environment("SIGNOFF_HEADER")),
                           netlist=Path(environment("SIGNOFF_NETLIST")),
                           folder=folder,
@@ -303,6 +290,8 @@ def main(argv=None):
         print(f"{name} = {value:d}" if isinstance(value, int) else f"{name} = {value:.6g}")
     if note:
         print(f"note: {note}")
+    for point in bench.points:
+        print(f"point: code {point.code} at {point.load * 1e6:g} uA, {point.vout:.5f} V after {point.blocks} blocks")
     print("\n".join(report(checked)))
 
     # A device past its rating is judged by the device_voltage rows on

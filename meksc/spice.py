@@ -1,10 +1,14 @@
 # ------------------------------------------------------------------------------
 # meksc.spice
-# Strict ngspice runs and their printed figures.
+# Strict ngspice runs, stepped sessions and printed figures.
 # ------------------------------------------------------------------------------
 
+import os
+import queue
 import re
 import subprocess
+import threading
+import time
 from pathlib import Path
 
 FIGURE  = re.compile(r"^(\w+) = (\S+)$")
@@ -48,11 +52,110 @@ def run(deck, timeout, log=None):
         raise RunError(f"ngspice failed on {deck}: {result.stderr[-400:]}")
 
     # ngspice drops a bad instance line with only a warning and runs on
-    trouble = [line.strip() for line in (result.stdout + "\n" + result.stderr).splitlines()
-               if TROUBLE.search(line) and not (MODEL.match(line.strip()) or HOMOTOPY.match(line.strip()))]
+    trouble = _troubled((result.stdout + "\n" + result.stderr).splitlines())
     if trouble:
         raise RunError(f"ngspice complained on {deck}: {trouble[:3]}")
     return result.stdout
+
+
+def _troubled(lines):
+    return [line.strip() for line in lines
+            if TROUBLE.search(line) and not (MODEL.match(line.strip()) or HOMOTOPY.match(line.strip()))]
+
+
+# ------------------------------------------------------------------------------
+# Sessions
+# ------------------------------------------------------------------------------
+
+READY = "meksc-session-ready"
+
+
+class Session:
+    """ngspice in pipe mode on one deck, for a transient that a bench
+    stops, alters and resumes. Every command's output is checked as a batch
+    run's is, and the whole dialogue goes to the log."""
+
+    def __init__(self, deck, timeout, log):
+        self.deck    = Path(deck)
+        self.timeout = timeout
+        self.log     = open(log, "w")
+        environment  = dict(os.environ, OMP_NUM_THREADS="1")
+        try:
+            self.process = subprocess.Popen(["ngspice", "-p", self.deck.name], cwd=self.deck.parent,
+                                            stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                            stderr=subprocess.STDOUT, text=True, bufsize=1, env=environment)
+        except OSError as error:
+            self.log.close()
+            raise RunError(f"ngspice could not start on {self.deck}: {error}") from None
+
+        # A reader thread lets a stalled ngspice time out instead of blocking
+        self.lines = queue.Queue()
+        threading.Thread(target=self._read, daemon=True).start()
+        try:
+            self.command("set num_threads = 1")
+        except RunError:
+            self.close()
+            raise
+
+    def _read(self):
+        for line in self.process.stdout:
+            self.lines.put(line)
+        self.lines.put(None)
+
+    def command(self, text):
+        """Output lines of one or more commands, after ngspice has run them."""
+        try:
+            self.process.stdin.write(f"{text}\necho {READY}\n")
+            self.process.stdin.flush()
+        except OSError as error:
+            raise RunError(f"ngspice stopped on {self.deck}: {error}") from None
+
+        deadline = time.monotonic() + self.timeout
+        output = []
+        while True:
+            try:
+                line = self.lines.get(timeout=max(deadline - time.monotonic(), 0))
+            except queue.Empty:
+                self.process.kill()
+                self.close()
+                raise RunError(f"ngspice ran past {self.timeout} s on {self.deck} at: {text.splitlines()[0]}") from None
+            if line is None:
+                self.close()
+                raise RunError(f"ngspice ended on {self.deck} at: {text.splitlines()[0]}")
+            self.log.write(line)
+            if line.strip() == READY:
+                break
+            output.append(line.rstrip("\n"))
+        self.log.flush()
+
+        trouble = _troubled(output)
+        if trouble:
+            raise RunError(f"ngspice complained on {self.deck}: {trouble[:3]}")
+        return output
+
+    def figures(self, text, names):
+        return figures("\n".join(self.command(text)), names)
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.close()
+            except OSError:
+                pass
+            try:
+                self.process.wait(timeout=30)
+            except subprocess.TimeoutExpired:
+                self.process.kill()
+                self.process.wait()
+        if not self.log.closed:
+            self.log.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        self.close()
 
 
 # ------------------------------------------------------------------------------

@@ -9,7 +9,10 @@ from pathlib import Path
 
 import pytest
 
-from figures import MODEL, TROUBLE, FigureError, RunError, figures, run_deck
+from figures import MODEL, TROUBLE, FigureError, RunError, figures, run_deck, stand_in_bench
+from meksc.calibrate import CalibrationError
+from meksc import load as load_command
+from meksc.load import load
 
 ROOT    = Path(__file__).resolve().parent.parent
 CASES   = ROOT / "tests" / "cases"
@@ -82,99 +85,83 @@ def test_stand_in_fails_on_unknown_param(tmp_path):
 # Load bench, linear pump
 # ------------------------------------------------------------------------------
 
-LOAD = ["vout_10u", "vout_30u", "rout_kohm"]
-
-
 @pytest.mark.parametrize("ohm, vout_10u, vout_30u, rout_kohm", [
     ("10k", 1.70, 1.50, 10.0),
     ("5k",  1.75, 1.65, 5.0),
 ], ids=["10k", "5k"])
 def test_load_reads_linear_resistance(tmp_path, ohm, vout_10u, vout_30u, rout_kohm):
-    cells = stand_in("stand_in_linear_pump.spice", tmp_path, pump_ohm=ohm)
-    found = figures(run("load.sp", cells, tmp_path), LOAD)
-
-    # 3 x 0.6 V behind the resistance
-    assert found["vout_10u"] == pytest.approx(vout_10u, abs=1e-3)
-    assert found["vout_30u"] == pytest.approx(vout_30u, abs=1e-3)
-    assert found["rout_kohm"] == pytest.approx(rout_kohm, rel=0.005)
+    # 1.80 V at every code behind the resistance
+    found = dict(load(stand_in_bench(tmp_path, pump_base=1.80, pump_step=0, pump_ohm=ohm)))
+    assert found["vout_10u"] == pytest.approx(vout_10u, abs=0.5e-3)
+    assert found["vout_30u"] == pytest.approx(vout_30u, abs=0.5e-3)
+    assert found["rout_kohm"] == pytest.approx(rout_kohm, rel=0.01)
 
 
-# ------------------------------------------------------------------------------
-# Load bench, settling threshold
-# ------------------------------------------------------------------------------
-
-# A ramp of slope s moves the mean of each 2 us block by s * 2 us, here
-# 1.1 mV and 0.9 mV.
-
-def test_load_fails_on_ramp_just_over_threshold(tmp_path):
-    cells = stand_in("stand_in_ramp_pump.spice", tmp_path, ramp_slope=550)
-    output = run("load.sp", cells, tmp_path)
-
-    assert "load: VOUT not settled at 1E-05 A within 8 blocks" in output
-    with pytest.raises(FigureError, match="no figure vout_10u, vout_30u, rout_kohm"):
-        figures(output, LOAD)
-
-
-def test_load_settles_on_ramp_just_under_threshold(tmp_path):
-    cells = stand_in("stand_in_ramp_pump.spice", tmp_path, ramp_slope=450)
-    output = run("load.sp", cells, tmp_path)
-
-    # Point after the second block, its mean at 3 us
-    assert "not settled" not in output
-    assert figures(output, LOAD)["vout_10u"] == pytest.approx(1.70 + 450 * 3e-6, abs=1e-5)
+def test_load_runs_at_code_15(tmp_path):
+    found = dict(load(stand_in_bench(tmp_path, pump_base=1.60, pump_step=0.01, pump_ohm="100")))
+    assert found["vout_10u"] == pytest.approx(1.75 - 1e-3, abs=0.1e-3)
 
 
 # ------------------------------------------------------------------------------
 # Load bench, block limit
 # ------------------------------------------------------------------------------
 
-# The first step's blocks run from t = 0, block n over 2(n-1) to 2n us. A
-# ramp of 5 mV per block that goes flat 1 us into block 7 leaves 0.625 mV
-# between blocks 7 and 8 and 4.375 mV between blocks 6 and 7, so the point
-# is the eighth block, the last allowed. Going flat two blocks later moves
-# that pair to blocks 8 and 9.
+# With 100 Ohm VOUT follows the source within 10 ns. The first point's
+# blocks of 1 us end at 0.05 us + n us. A ramp of 1 mV a microsecond that
+# goes flat at the end of block 13 leaves 0.5 mV between blocks 13 and 14
+# and nothing after, so the point is the sixteenth block, the last allowed,
+# on two flat differences. Going flat one block later leaves one flat
+# difference after 0.5 mV, which the rule does not take, and the point fails.
 
-RAMP = 2500     # V/s, 5 mV per block
-
-
-def test_load_settles_in_eighth_block(tmp_path):
-    cells = stand_in("stand_in_ramp_pump.spice", tmp_path, ramp_slope=RAMP, ramp_stop="13u")
-    found = figures(run("load.sp", cells, tmp_path), LOAD)
-
-    # Block 8 all flat, block 7 would read 1.731875
-    assert found["vout_10u"] == pytest.approx(1.70 + RAMP * 13e-6, abs=1e-5)
+def ramp(tmp_path, stop):
+    return stand_in_bench(tmp_path, pump_base=1.70, pump_step=0, pump_ohm="100", pump_ramp=1000,
+                          pump_stop=stop)
 
 
-def test_load_fails_in_ninth_block(tmp_path):
-    cells = stand_in("stand_in_ramp_pump.spice", tmp_path, ramp_slope=RAMP, ramp_stop="15u")
-    output = run("load.sp", cells, tmp_path)
-
-    assert "load: VOUT not settled at 1E-05 A within 8 blocks" in output
-    with pytest.raises(FigureError):
-        figures(output, LOAD)
+def test_load_settles_in_sixteenth_block(tmp_path):
+    bench = ramp(tmp_path, "13.05u")
+    found = dict(load(bench))
+    assert bench.points[0].blocks == 16
+    assert found["vout_10u"] == pytest.approx(1.70 + 13.05e-3 - 1e-3, abs=0.05e-3)
 
 
-# The first step settles after two flat blocks at 4 us, the preset runs to
-# 4.1 us, and the second step's blocks run from there. The same ramp started
-# at 4.1 us lands on the same blocks of the second step.
-
-def test_load_second_step_settles_in_eighth_block(tmp_path):
-    cells = stand_in("stand_in_ramp_pump.spice", tmp_path, ramp_slope=RAMP, ramp_begin="4.1u",
-                     ramp_stop="17.1u")
-    found = figures(run("load.sp", cells, tmp_path), LOAD)
-
-    assert found["vout_10u"] == pytest.approx(1.70, abs=1e-5)
-    assert found["vout_30u"] == pytest.approx(1.70 + RAMP * 13e-6, abs=1e-5)
+def test_load_fails_in_seventeenth_block(tmp_path):
+    with pytest.raises(CalibrationError, match="code 15 at 10 uA: VOUT not settled within 16 blocks"):
+        load(ramp(tmp_path, "14.05u"))
 
 
-def test_load_second_step_fails_in_ninth_block(tmp_path):
-    cells = stand_in("stand_in_ramp_pump.spice", tmp_path, ramp_slope=RAMP, ramp_begin="4.1u",
-                     ramp_stop="19.1u")
-    output = run("load.sp", cells, tmp_path)
+# ------------------------------------------------------------------------------
+# Load command
+# ------------------------------------------------------------------------------
 
-    assert "load: VOUT not settled at 3E-05 A within 8 blocks" in output
-    with pytest.raises(FigureError):
-        figures(output, LOAD)
+def command(bench, monkeypatch, capsys):
+    for name, value in (("SIGNOFF_DIR", bench.folder), ("SIGNOFF_HEADER", bench.header),
+                        ("SIGNOFF_NETLIST", bench.netlist), ("SIGNOFF_VDD", "0.6"), ("SIGNOFF_CORNER", "tt")):
+        monkeypatch.setenv(name, str(value))
+    status = load_command.main([str(ROOT / "benches" / "converter.sp")])
+    return status, capsys.readouterr()
+
+
+def test_load_command_prints_the_slope(tmp_path, monkeypatch, capsys):
+    status, printed = command(stand_in_bench(tmp_path, pump_base=1.80, pump_step=0), monkeypatch, capsys)
+    assert status == 0
+    found = figures(printed.out, ["vout_10u", "vout_30u", "rout_kohm", "simulated_us"])
+    assert found["rout_kohm"] == pytest.approx(10.0, rel=0.01)
+
+
+def test_unsettled_load_command_leaves_the_row_without_its_figure(tmp_path, monkeypatch, capsys):
+    status, printed = command(ramp(tmp_path, "14.05u"), monkeypatch, capsys)
+    assert status == 0
+    assert "load: code 15 at 10 uA: VOUT not settled within 16 blocks" in printed.out
+    with pytest.raises(FigureError, match="no figure rout_kohm"):
+        figures(printed.out, ["rout_kohm"])
+
+
+def test_load_command_without_signoff_fails(monkeypatch, capsys):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_CORNER"):
+        monkeypatch.delenv(name, raising=False)
+    assert load_command.main([str(ROOT / "benches" / "converter.sp")]) == 1
+    assert "is not set" in capsys.readouterr().err
 
 
 # ------------------------------------------------------------------------------
@@ -246,7 +233,7 @@ def test_startup_reads_rc_charge(tmp_path):
 def test_garbled_stand_in_fails(tmp_path):
     cells = stand_in("stand_in_garbled_pump.spice", tmp_path)
     with pytest.raises(RunError, match="not a valid resistor"):
-        run("load.sp", cells, tmp_path)
+        run("phases.sp", cells, tmp_path)
 
 
 def test_model_notices_pass_and_other_warnings_fail():

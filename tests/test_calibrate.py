@@ -10,7 +10,10 @@ from pathlib import Path
 import pytest
 
 from meksc import calibrate
-from meksc.calibrate import CalibrationError, TrimBench, search, trim
+from meksc.calibrate import CalibrationError, ConverterBench, search, trim
+from meksc.settle import Transient
+
+from figures import stand_in_bench
 from meksc.spice import FigureError, RunError
 
 CASES = Path(__file__).parent / "cases"
@@ -111,52 +114,85 @@ def test_no_bits_is_refused():
 
 
 # ------------------------------------------------------------------------------
-# Bench points on stand-in decks
+# Bench on the stand-in pump
 # ------------------------------------------------------------------------------
 
-def stand_in(tmp_path, body):
-    header = tmp_path / "header.spice"
-    header.write_text(f".include {CASES / 'trim_stub_models.spice'}\n.param vdd=0.6\n")
-    return TrimBench(body=CASES / body, header=header, netlist=CASES / "trim_stub_cells.spice",
-                     folder=tmp_path / "run", vin=0.6)
+BODY = ROOT / "benches" / "converter.sp"
+
+
+def stand_in(tmp_path, **values):
+    """Bench on the stand-in cells, stepping 10 mV a code from 1.45 V at 20 uA."""
+    return stand_in_bench(tmp_path, **values)
 
 
 def test_stand_in_search_and_figures(tmp_path):
-    bench = stand_in(tmp_path, "trim_stub_point.sp")
-    found, note, unloaded = trim(bench, "tt")
+    bench = stand_in(tmp_path)
+    found, note, _ = trim(bench, "tt")
     found = dict(found)
     assert found["code"] == 5 and note == ""
-    assert found["vout_20u"] == pytest.approx(1.50)
-    assert found["vout_nl"] == pytest.approx(1.50)
-    assert found["ripple_mv"] == pytest.approx(5.0)
+    assert found["vout_20u"] == pytest.approx(1.50, abs=0.5e-3)
+    assert found["vout_nl"] == pytest.approx(1.70, abs=0.5e-3)
+    assert found["rout_trim_kohm"] == pytest.approx(10.0, abs=0.05)
 
-    # 30 uW out of 36 uW from VIN and 3.6 uW from VDD
-    assert found["eta_20u_pct"] == pytest.approx(100 * 1.50 * 20e-6 / (0.6 * 60e-6 + 1.8 * 2e-6))
-    assert sorted(os.listdir(tmp_path / "run"))[0] == "point01_code8_20u"
+    # 30 uW out of 36 uW from VIN and 3.6 uW from VDD, less the reservoir's
+    # share of the load while VOUT still falls within the rule
+    assert found["eta_20u_pct"] == pytest.approx(100 * 1.50 * 20e-6 / (0.6 * 60e-6 + 1.8 * 2e-6), abs=0.1)
+
+    # Every loaded point continues the search's run, the unloaded one runs apart
+    assert sorted(os.listdir(tmp_path / "run")) == ["search", "unloaded"]
+    assert found["search_points"] == len([point for point in bench.points if point.load > 0])
+    assert found["simulated_us"] == pytest.approx(bench.simulated * 1e6)
 
 
 @pytest.mark.parametrize("process, code, name", [("ff", 0, "vout_20u_code0"), ("ss", 15, "vout_20u_code15")])
 def test_range_end_points_at_the_extreme_corners(tmp_path, process, code, name):
-    found = dict(trim(stand_in(tmp_path, "trim_stub_point.sp"), process)[0])
-    assert found[name] == pytest.approx(1.45 + 0.01 * code)
+    found = dict(trim(stand_in(tmp_path), process)[0])
+    assert found[name] == pytest.approx(1.45 + 0.01 * code, abs=0.5e-3)
 
 
-@pytest.mark.parametrize("body, words", [("trim_stub_unsettled.sp", "not settled"),
-                                         ("trim_stub_missing.sp", "point_ripple")])
-def test_failed_point_fails_the_bench(tmp_path, body, words):
-    with pytest.raises(CalibrationError, match=words):
-        trim(stand_in(tmp_path, body), "tt")
+def test_unsettled_point_fails_the_bench(tmp_path):
+    # VOUT rises 1 mV a microsecond for ever, twice the threshold of the rule
+    with pytest.raises(CalibrationError, match="not settled within 16 blocks"):
+        trim(stand_in(tmp_path, pump_ramp=1000), "tt")
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: a drift of 0.2 mV a microsecond under a decay of 1 us is "
+                                       "taken where the two meet, after five blocks, since the last two "
+                                       "differences then read as a fast decay")
+def test_slow_drift_under_a_decay_is_not_taken(tmp_path):
+    with pytest.raises(CalibrationError, match="not settled"):
+        trim(stand_in(tmp_path, pump_ramp=200), "tt")
+
+
+def test_point_just_under_the_floor_is_taken(tmp_path):
+    # 0.09 mV a microsecond is under the 0.1 mV floor of the rule
+    bench = stand_in(tmp_path, pump_ramp=90)
+    point = bench.settle(5, 20e-6)
+    assert point.blocks < 16
+
+
+def test_reversed_weights_end_the_search_and_say_so(tmp_path):
+    # The trim weight check catches this fault on the netlist, see tests.test_trim_weight
+    found, note, _ = trim(stand_in(tmp_path, pump_weights=1), "tt")
+    found = dict(found)
+    assert found["search_points"] <= 16
+    assert abs(found["vout_20u"] - 1.50) <= 0.045
 
 
 def test_command_without_signoff_fails(monkeypatch, capsys):
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_PROCESS",
                  "SIGNOFF_CORNER"):
         monkeypatch.delenv(name, raising=False)
-    assert calibrate.main([str(CASES / "trim_stub_point.sp")]) == 1
+    assert calibrate.main([str(BODY)]) == 1
     assert "SIGNOFF_DIR" in capsys.readouterr().err
 
 
 def signoff_environment(monkeypatch, bench):
+    # The stand-in's ideal parts stand where the kit's unrated MiM would
+    from meksc.kits import get_kit
+    unrated = get_kit("sky130").unrated
+    for part in ("stand_in_node", "stand_in_plates", "stand_in_stress", "stand_in_trim_source"):
+        monkeypatch.setitem(unrated, part, "ideal part of the stand-in cells")
     monkeypatch.setenv("SIGNOFF_DIR", str(bench.folder))
     monkeypatch.setenv("SIGNOFF_HEADER", str(bench.header))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(bench.netlist))
@@ -166,21 +202,22 @@ def signoff_environment(monkeypatch, bench):
 
 
 def test_command_prints_figures(tmp_path, monkeypatch, capsys):
-    bench = stand_in(tmp_path, "trim_stub_point.sp")
+    bench = stand_in(tmp_path)
     signoff_environment(monkeypatch, bench)
-    assert calibrate.main([str(CASES / "trim_stub_point.sp")]) == 0
+    assert calibrate.main([str(BODY)]) == 0
     printed = capsys.readouterr().out.splitlines()
-    assert "code = 5" in printed and "vout_20u = 1.5" in printed
+    assert "code = 5" in printed and "search_points = 3" in printed
     assert "vdevice_max = 1.000" in printed and "voltage: pass" in printed
+    assert any(line.startswith("point: code 5 at 20 uA, 1.50") for line in printed)
 
     # A passed check leaves no raw file behind
     assert not list(bench.folder.glob("*/nodes.raw"))
 
 
 def test_command_reports_a_device_past_its_rating(tmp_path, monkeypatch, capsys):
-    bench = stand_in(tmp_path, "trim_stub_overstress.sp")
+    bench = stand_in(tmp_path, pump_stress=1.96)
     signoff_environment(monkeypatch, bench)
-    assert calibrate.main([str(CASES / "trim_stub_overstress.sp")]) == 0
+    assert calibrate.main([str(BODY)]) == 0
     printed = capsys.readouterr().out.splitlines()
     assert "vdevice_max = 1.960" in printed
     assert "vdevice_rating = 1.950" in printed
@@ -188,9 +225,10 @@ def test_command_reports_a_device_past_its_rating(tmp_path, monkeypatch, capsys)
 
 
 def test_command_fails_without_node_voltages(tmp_path, monkeypatch, capsys):
-    bench = stand_in(tmp_path, "trim_stub_missing_nodes.sp")
+    bench = stand_in(tmp_path)
     signoff_environment(monkeypatch, bench)
-    assert calibrate.main([str(CASES / "trim_stub_missing_nodes.sp")]) == 1
+    monkeypatch.setattr(Transient, "write", lambda run, raw: None)
+    assert calibrate.main([str(BODY)]) == 1
     assert "device voltage check" in capsys.readouterr().err
 
 
@@ -206,31 +244,91 @@ def test_device_voltage_rows_hold_the_rating(figure):
 
 
 # ------------------------------------------------------------------------------
-# Walk from a guessed code
+# Search from a guessed code
 # ------------------------------------------------------------------------------
+
+def learned(model, target, first, load=20e-6):
+    """Guess that scales a resistance model to the nearest code measured,
+    as the bench does, from a first guess that may be wrong."""
+    def guess(measured):
+        if not measured:
+            return first
+        near = min(measured, key=lambda code: abs(code - first))
+        unloaded = model(-10 ** 9)
+        scale = (unloaded - measured[near]) / (unloaded - model(near))
+        return min(range(16), key=lambda code: abs(unloaded - scale * (unloaded - model(code)) - target))
+    return guess
+
 
 @pytest.mark.parametrize("model", [linear(1.45, 0.01), resistive()])
 @pytest.mark.parametrize("fraction", [0.03, 0.41, 0.5, 0.97])
 @pytest.mark.parametrize("guessed", [0, 6, 15, 99, -4])
-def test_walk_ends_on_the_nearest_code_from_any_guess(model, fraction, guessed):
+def test_fixed_guess_ends_on_the_nearest_code(model, fraction, guessed):
     target = model(0) + fraction * (model(15) - model(0))
     counted = Counted(model)
-    result = search(counted, target=target, guess=lambda: guessed)
+    result = search(counted, target=target, guess=lambda measured: guessed)
     assert result.code == nearest(model, target)
     assert result.note == ""
-    assert len(set(counted.calls)) == len(counted.calls)
+    assert len(set(counted.calls)) == len(counted.calls) <= 16
 
 
 @pytest.mark.parametrize("fraction", [0.2, 0.7])
-def test_walk_from_the_right_code_takes_three_points_at_most(fraction):
+def test_right_guess_takes_two_points(fraction):
     model = resistive()
     target = model(0) + fraction * (model(15) - model(0))
     counted = Counted(model)
-    search(counted, target=target, guess=lambda: nearest(model, target))
+    search(counted, target=target, guess=lambda measured: nearest(model, target) - (model(nearest(model, target)) > target))
+    assert len(counted.calls) == 2
+
+
+@pytest.mark.parametrize("edge, target, words", [(15, 1.60, "above the range"), (0, 1.40, "below the range")])
+def test_guess_at_a_window_edge_takes_one_point(edge, target, words):
+    counted = Counted(linear(1.45, 0.01))
+    result = search(counted, target=target, guess=lambda measured: edge)
+    assert result.code == edge and words in result.note
+    assert counted.calls == [edge]
+
+
+@pytest.mark.parametrize("edge, fraction", [(15, 0.99), (0, 0.01)])
+def test_guess_at_a_window_edge_inside_the_range(edge, fraction):
+    model = resistive()
+    target = model(0) + fraction * (model(15) - model(0))
+    counted = Counted(model)
+    result = search(counted, target=target, guess=learned(model, target, edge))
+    assert result.code == nearest(model, target) and result.note == ""
     assert len(counted.calls) <= 3
 
 
-@pytest.mark.parametrize("target, code, words", [(1.60, 15, "above the range"), (1.40, 0, "below the range")])
-def test_walk_past_either_end_says_so(target, code, words):
-    result = search(linear(1.45, 0.01), target=target, guess=lambda: 7)
-    assert result.code == code and words in result.note
+@pytest.mark.parametrize("first", [0, 15])
+def test_guess_off_by_many_steps_learns_from_its_points(first):
+    # The hand model puts code 7 at the target, the pump reaches it far away
+    model = resistive()
+    target = model(7)
+    counted = Counted(model)
+    result = search(counted, target=target, guess=learned(model, target, first))
+    assert result.code == 7
+    assert len(counted.calls) <= 3
+
+
+def test_halved_capacitance_ends_and_reports():
+    # Half the flying capacitance doubles the resistance, and a guess from the
+    # whole capacitance lies nine codes low
+    whole, halved = resistive(), resistive(slope=2 * 8.8e3 * 34)
+    target = 1.50
+    counted = Counted(halved)
+    result = search(counted, target=target, guess=learned(halved, target, nearest(whole, target)))
+    assert result.code == nearest(halved, target)
+    assert len(counted.calls) <= 4
+
+
+@pytest.mark.parametrize("guessed", range(16))
+def test_reversed_weights_end_the_search(guessed):
+    # Bit 3 weighs 1 and bit 0 weighs 8, so the output falls and rises. The
+    # search ends on a measured code wherever it starts. The trim weight
+    # check is what catches the fault (tests.test_trim_weight).
+    def reversed_bits(code):
+        return int(f"{code:04b}"[::-1], 2)
+    counted = Counted(lambda code: 1.45 + 0.01 * reversed_bits(code))
+    result = search(counted, target=1.50, guess=lambda measured: guessed)
+    assert len(set(counted.calls)) == len(counted.calls) <= 16
+    assert result.code in counted.calls

@@ -15,12 +15,11 @@ from meksc.checks.voltage import VoltageError, check_run, parse_deck, read_deck,
 from meksc.kits import get_kit
 
 from figures import run_deck
+from kit_models import models
 
 ROOT     = Path(__file__).resolve().parent.parent
 CASES    = ROOT / "tests" / "cases"
 SPICE    = ROOT / "build" / "sky130" / "spice"
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
-MODELS   = os.path.join(PDK_ROOT, "sky130A", "libs.tech", "combined", "sky130.lib.spice")
 HAND     = ROOT / "benches" / "hand" / "device_voltage.sp"
 
 KIT      = get_kit("sky130")
@@ -342,7 +341,7 @@ def converter(tmp_path_factory):
             cells = folder / "cells.spice"
             cells.write_text((SPICE / "meksc_tree_pump.spice").read_text() + "\n"
                              + (SPICE / "meksc_reservoir.spice").read_text())
-            head = [f".lib {MODELS} tt", ".temp 27", f".param vdd = {vin}",
+            head = [*models("tt"), ".temp 27", f".param vdd = {vin}",
                     f".param vout_start = {3 * vin - 0.01:.3f}", ".include cells.spice"]
             run_deck(head, HAND, folder, 120)
             runs[vin] = check_run(folder / HAND.name, cells, folder / "device_voltage.raw", KIT)

@@ -7,11 +7,10 @@ import os
 
 import pytest
 
-from meksc.calibrate import TrimBench
+from kit_models import models
+from meksc.calibrate import ConverterBench
 
 ROOT      = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-PDK_ROOT  = os.environ.get("PDK_ROOT", "/opt/pdk")
-MODELS    = os.path.join(PDK_ROOT, "sky130A", "libs.tech", "combined", "sky130.lib.spice")
 SCHEMATIC = os.path.join(ROOT, "build", "sky130", "spice", "meksc_tree_pump.spice")
 EXTRACTED = os.path.join(ROOT, "build", "extracted", "meksc_tree_pump.spice")
 RESERVOIR = os.path.join(ROOT, "build", "sky130", "spice", "meksc_reservoir.spice")
@@ -29,12 +28,12 @@ def _point(tmp_path, netlist, name):
     folder = tmp_path / name
     folder.mkdir()
     header = folder / "header.spice"
-    header.write_text(f".lib {MODELS} tt\n.temp 27\n.param vdd=0.6\n.option klu\n")
+    header.write_text("\n".join(models("tt")) + "\n.temp 27\n.param vdd=0.6\n.option klu\n")
     cells = folder / "cells.spice"
     cells.write_text(f".include {netlist}\n.include {RESERVOIR}\n")
-    bench = TrimBench(body=os.path.join(ROOT, "benches", "trim.sp"), header=header, netlist=cells,
-                      folder=folder / "run", vin=0.6)
-    point = bench.point(CODE, LOAD, 1.50)
+    bench = ConverterBench(body=os.path.join(ROOT, "benches", "converter.sp"), header=header, netlist=cells,
+                           folder=folder / "run", vin=0.6)
+    point = bench.settle(CODE, LOAD)
     return point, bench.efficiency(point)
 
 

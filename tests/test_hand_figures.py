@@ -9,17 +9,17 @@ import subprocess
 import pytest
 
 from meksc.blocks.sizing import output_resistance, path_resistances, transfer_ohm_um
-from meksc.calibrate import VLOGIC, TrimBench
+from meksc.calibrate import VLOGIC, ConverterBench
 from meksc.blocks.tree_pump import TreePumpParams
 from meksc.kits import get_kit
 from meksc.primitives.params import PhaseGeneratorParams, ReservoirParams
 
 from figures import RunError, figures, run_deck
+from kit_models import models
 
 ROOT      = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CONFIG    = "signoff/tree_pump_sky130_ci.toml"
 PDK_ROOT  = os.environ.get("PDK_ROOT", "/opt/pdk")
-MODELS    = os.path.join(PDK_ROOT, "sky130A", "libs.tech", "combined", "sky130.lib.spice")
 NETLIST   = os.path.join(ROOT, "build", "sky130", "spice", "meksc_tree_pump.spice")
 RESERVOIR = os.path.join(ROOT, "build", "sky130", "spice", "meksc_reservoir.spice")
 
@@ -33,7 +33,7 @@ CORNERS   = {"tt": ("tt", 27), "ss_cold": ("ss", -40), "ff_hot": ("ff", 125)}
 def study(deck, corner, tmp_path, replace=None, include=()):
     """Run a plain deck at a corner, with the models after its title line."""
     process, temperature = CORNERS[corner]
-    head = [f".lib {MODELS} {process}", f".temp {temperature}"] + [f".include {path}" for path in include]
+    head = [*models(process), f".temp {temperature}"] + [f".include {path}" for path in include]
 
     source = tmp_path / "source"
     source.mkdir(exist_ok=True)
@@ -56,8 +56,8 @@ def bench_logs(tmp_path_factory):
                              "--samples", "0", "--out", str(out), "-j", "2"],
                             cwd=ROOT, capture_output=True, text=True, timeout=1800)
     logs = {}
-    for bench in ("load", "phases"):
-        log = out / "spec" / bench / "tt" / "run.log"
+    for bench, name in (("load", "command.log"), ("phases", "run.log")):
+        log = out / "spec" / bench / "tt" / name
         assert log.is_file(), f"signoff sim wrote no log for {bench}:\n{result.stdout[-2000:]}"
         logs[bench] = log.read_text()
     return logs
@@ -104,14 +104,14 @@ BUDGET = {"bottom_plate": 2.0e-6, "gate_drive": 1.5e-6, "phase_generator": 2.5e-
 def test_efficiency_against_loss_budget(tmp_path):
     process, temperature = CORNERS["tt"]
     header = tmp_path / "header.spice"
-    header.write_text(f".lib {MODELS} {process}\n.temp {temperature}\n.param vdd=0.6\n")
+    header.write_text("\n".join(models(process)) + f"\n.temp {temperature}\n.param vdd=0.6\n")
     cells = tmp_path / "cells.spice"
     cells.write_text(f".include {NETLIST}\n.include {RESERVOIR}\n")
-    bench = TrimBench(body=os.path.join(ROOT, "benches", "trim.sp"), header=header, netlist=cells,
-                      folder=tmp_path / "run", vin=0.6)
+    bench = ConverterBench(body=os.path.join(ROOT, "benches", "converter.sp"), header=header, netlist=cells,
+                           folder=tmp_path / "run", vin=0.6)
 
     load = 20e-6
-    point = bench.point(1, load, 1.50)
+    point = bench.settle(1, load)
     measured = bench.efficiency(point)
 
     # Ideal input at the ratio of three, then the losses on each supply

@@ -17,13 +17,12 @@ from meksc.layout.reservoir import plan
 from meksc.primitives.params import ReservoirParams
 
 from figures import figures, run_deck
+from kit_models import models
 
 ROOT     = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CONFIG   = "signoff/tree_pump_sky130_ci.toml"
 BENCH    = os.path.join(ROOT, "benches", "hand", "reservoir_capacitance.sp")
 GDS      = os.path.join(ROOT, "build", "sky130", "gds", "meksc_reservoir.gds")
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
-MODELS   = os.path.join(PDK_ROOT, "sky130A", "libs.tech", "combined", "sky130.lib.spice")
 
 CELL     = "meksc_reservoir"
 PORTS    = {"VOUT": "met4", "VSS": "met1"}
@@ -192,7 +191,7 @@ def test_extracted_capacitance_against_hand(tmp_path):
 
     run = tmp_path / "run"
     run.mkdir()
-    output = run_deck([f".lib {MODELS} tt", ".temp 27", f".include {netlist}"], BENCH, run, 300)
+    output = run_deck([*models("tt"), ".temp 27", f".include {netlist}"], BENCH, run, 300)
     measured = figures(output, ["c_pf"])["c_pf"] * 1e-12
 
     params = ReservoirParams()

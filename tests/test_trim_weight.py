@@ -489,8 +489,21 @@ def run(*args):
                           capture_output=True, text=True, cwd=ROOT, timeout=120)
 
 
-def test_cli_pass():
-    result = run(case("good"), SMALL, "--lsb", "1")
+@pytest.fixture(scope="module")
+def cli():
+    """Command line runs by their arguments, each made once for the module."""
+    runs = {}
+
+    def call(*args):
+        if args not in runs:
+            runs[args] = run(*args)
+        return runs[args]
+
+    return call
+
+
+def test_cli_pass(cli):
+    result = cli(case("good"), SMALL, "--lsb", "1")
     assert result.returncode == 0
     lines = result.stdout.splitlines()
     assert lines[0] == "trim_weight: TRIM_0 pass, 2 plates of 1 unit [xc1.P0 1, xc2.P0 1]"
@@ -524,10 +537,10 @@ def test_cli_extracted_pass_and_cut():
     assert f"TRIM_2 fail, {CUT} [xc1_P2 2, xc2_P2 4]" in cut.stdout
 
 
-def test_cli_lsb_option():
-    assert run(case("lsb2_good"), SMALL).returncode == 0
-    assert run(case("lsb2_good"), SMALL, "--lsb", "1").returncode == 1
-    assert run(case("good"), SMALL, "--lsb", "1").returncode == 0
+def test_cli_lsb_option(cli):
+    assert cli(case("lsb2_good"), SMALL).returncode == 0
+    assert cli(case("lsb2_good"), SMALL, "--lsb", "1").returncode == 1
+    assert cli(case("good"), SMALL, "--lsb", "1").returncode == 0
 
 
 def test_cli_lsb_zero_exits_2():

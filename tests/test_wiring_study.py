@@ -170,45 +170,94 @@ def test_counts_from_the_command_line(capsys):
     assert output[-1] == "wiring plates: c_lines=8 c_ff=6.50"
 
 
+# ------------------------------------------------------------------------------
+# Points on the stand-in converter
+# ------------------------------------------------------------------------------
+
+PUMP  = CASES / "wiring_pump.spice"
+CELLS = CASES / "wiring_stand_in_cells.spice"
+
+
 @pytest.fixture
 def stand_in(monkeypatch, tmp_path):
-    """Runs of the study on stand-in decks, with no kit models."""
-    monkeypatch.setattr(wiring, "header", lambda corner: f".param vdd={corner.vin:g}\n")
+    """Runs of the study on the stand-in converter through benches/converter.sp.
+    The run's header includes a copy of the stand-in cells with some .param
+    values replaced, or no cells at all."""
     monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
     monkeypatch.delenv("OMP_NUM_THREADS", raising=False)
 
-    def run(body, kind="plates", reservoir="wiring_reservoir.spice"):
-        return wiring.main([str(CASE), kind, "--body", str(CASES / body),
-                            "--reservoir", str(CASES / reservoir), "--out", str(tmp_path / kind)])
+    def run(kind="plates", reservoir="wiring_reservoir.spice", cells=True, **values):
+        lines = []
+        for line in CELLS.read_text().splitlines():
+            fields = line.split()
+            if len(fields) >= 4 and fields[0] == ".param" and fields[1] in values:
+                line = f".param {fields[1]} = {values.pop(fields[1])}"
+            lines.append(line)
+        assert not values, f"no .param {values}"
+        copy = tmp_path / "cells.spice"
+        copy.write_text("\n".join(lines) + "\n")
+
+        include = f".include {copy}\n" if cells else ""
+        monkeypatch.setattr(wiring, "header", lambda corner: f"{include}.param vdd={corner.vin:g}\n")
+        return wiring.main([str(PUMP), kind, "--reservoir", str(CASES / reservoir),
+                            "--out", str(tmp_path / kind)])
     return run
 
 
+def test_stand_in_classes_match_the_hand_case(nets):
+    for kind in CLASSES:
+        assert names(remove(PUMP, kind, nets)) == names(remove(CASE, kind, nets))
+
+
 def test_point_prints_the_figures(stand_in, tmp_path, capsys):
-    assert stand_in("wiring_stub_point.sp") == 0
+    assert stand_in() == 0
     last = capsys.readouterr().out.splitlines()[-1]
 
     # 1.49 V at 20 uA over 0.6 V at 60 uA and 1.8 V at 2 uA
     assert last.startswith("wiring plates: c_lines=8 c_ff=6.50 iin_ua=60.000 idd_ua=2.000 eta_pct=75.25 "
-                           "vout=1.4900 blocks=3 seconds=")
-    copy = (tmp_path / "plates" / "netlist.spice").read_text()
+                           "vout=1.4900 blocks=")
+
+    # The block count follows the hand prediction of the preset, so it is
+    # held to the block means that the run's log shows
+    folder = tmp_path / "plates"
+    log = (folder / "code4_20u" / "code4_20u.log").read_text().splitlines()
+    means = [line for line in log if line.startswith("block_vout = ")]
+    assert f" blocks={len(means)} " in last and len(means) >= 2
+
+    copy = (folder / "netlist.spice").read_text()
     assert c_lines(copy) == ["C10", "C6", "C7"]
     assert ".subckt meksc_reservoir" in copy and ".end\n" not in copy
+    assert (folder / ".spiceinit").is_file()
+
+    deck = (folder / "code4_20u" / "code4_20u.sp").read_text()
+    assert f".include {folder / 'netlist.spice'}" in deck
+    assert "spreset_xa_x1 xdut.xa_x1" in deck and "spreset_xb_x2 xdut.xb_x2" in deck
 
 
 def test_reservoir_without_wiring_is_named(stand_in, capsys):
-    assert stand_in("wiring_stub_point.sp", reservoir="wiring_reservoir_schematic.spice") == 0
-    assert "has no R or C line" in capsys.readouterr().out
-
-
-def test_missing_reservoir_fails(stand_in, capsys):
-    assert stand_in("wiring_stub_point.sp", reservoir="wiring_absent.spice") == 1
-    assert "no reservoir netlist" in capsys.readouterr().err
-
-
-@pytest.mark.parametrize("body, words", [("wiring_stub_unsettled.sp", "not settled"),
-                                         ("wiring_stub_broken.sp", "ngspice")])
-def test_failed_point_fails(stand_in, capsys, body, words):
-    assert stand_in(body) == 1
+    assert stand_in(reservoir="wiring_reservoir_schematic.spice") == 0
     captured = capsys.readouterr()
-    assert words in captured.err
+    assert "has no R or C line" in captured.out
+    assert "eta_pct=75.25" in captured.out.splitlines()[-1]
+
+
+def test_missing_reservoir_fails(stand_in, tmp_path, capsys):
+    assert stand_in(reservoir="wiring_absent.spice") == 1
+    assert "no reservoir netlist" in capsys.readouterr().err
+    assert not (tmp_path / "plates").exists()
+
+
+def test_unsettled_point_fails(stand_in, capsys):
+    # VOUT rises 0.2 mV a microsecond for ever, over the floor of the rule
+    assert stand_in(pump_ramp=200) == 1
+    captured = capsys.readouterr()
+    assert "VOUT not settled within 16 blocks" in captured.err
+    assert "eta_pct" not in captured.out
+
+
+def test_broken_run_fails(stand_in, capsys):
+    # Without the stand-in cells ngspice knows no pump and no MiM
+    assert stand_in(cells=False) == 1
+    captured = capsys.readouterr()
+    assert "ngspice" in captured.err and "wiring_ideal_pump" in captured.err
     assert "eta_pct" not in captured.out

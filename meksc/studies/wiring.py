@@ -14,7 +14,7 @@ from pathlib import Path
 import hdl21 as h
 
 from ..blocks.tree_pump import TreePumpParams, tree_pump
-from ..calibrate import LOAD, CalibrationError, TrimBench
+from ..calibrate import LOAD, CalibrationError, ConverterBench
 from ..checks.netlist import GROUND, NetlistError, flatten, flatten_with_parasitics, parse_netlist
 from ..kits import get_kit
 from ..primitives.params import ReservoirParams
@@ -29,7 +29,7 @@ TOP_PLATE    = "p"
 BOTTOM_PLATE = "n"
 
 CONFIG    = ROOT / "signoff/tree_pump_sky130_ci.toml"
-BODY      = ROOT / "benches/trim.sp"
+BODY      = ROOT / "benches/converter.sp"
 RESERVOIR = ROOT / "build/extracted/meksc_reservoir.spice"
 OUT       = ROOT / "build/study/wiring"
 
@@ -285,11 +285,11 @@ def point(removal, reservoir, code, corner_name, config, body, folder):
     os.environ["SPICE_USERINIT_DIR"] = str(folder)
     os.environ["OMP_NUM_THREADS"] = "1"
 
-    bench = TrimBench(body=Path(body).resolve(), header=folder / "header.spice",
-                      netlist=folder / "netlist.spice", folder=folder, vin=chosen.vin,
-                      corner=corner_name)
+    bench = ConverterBench(body=Path(body).resolve(), header=folder / "header.spice",
+                           netlist=folder / "netlist.spice", folder=folder, vin=chosen.vin,
+                           corner=corner_name)
     start = time.monotonic()
-    found = bench.point(code, LOAD, bench.predict(code, LOAD))
+    found = bench.settle(code, LOAD)
     seconds = time.monotonic() - start
     if not (found.iin > 0 and found.idd > 0):
         raise WiringError(f"code {code} at {LOAD * 1e6:g} uA: IIN {found.iin:g} A and IDD {found.idd:g} A, "
@@ -336,7 +336,7 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--config", default=str(CONFIG), help="configuration that names the corner")
     parser.add_argument("--reservoir", default=str(RESERVOIR), help="netlist of the reservoir")
-    parser.add_argument("--body", default=str(BODY), help="point deck, benches/trim.sp")
+    parser.add_argument("--body", default=str(BODY), help="converter deck, benches/converter.sp")
     parser.add_argument("--out", help="run folder, build/study/wiring/CLASS by default")
     parser.add_argument("--count", action="store_true", help="count what is removed, run no point")
     args = parser.parse_args(argv)

@@ -19,7 +19,7 @@ The converter is drawn as two branch tiles with the phase generator and the TRIM
 
 `make check-rings` runs the ring rule check of `meksc.checks.rings` on the built MiM arrays, the guard ring and the converter. It fails when a MiM array lacks a complete dummy ring on VSS or a device group lacks a closed guard ring tied to its net.
 
-`make check-trim` extracts the converter with `signoff extract` and runs the trim weight check of `meksc.checks.trim_weight` on the extracted netlist, where a parasitic resistor joins the pieces of a net. It follows each TRIM bit from its port through the level shifter to the switches it gates, counts the unit MiMs on every plate that those switches connect, and fails unless bit k switches lsb_units x 2^k units on each plate, with lsb_units = 2 from the generator's trim bank. `make test` runs both checks before pytest.
+`make check-trim` extracts the converter with `signoff extract` and runs the trim weight check of `meksc.checks.trim_weight` on the extracted netlist, where a parasitic resistor joins the pieces of a net. It follows each TRIM bit from its port through the level shifter to the switches it gates, counts the unit MiMs on every plate that those switches connect, and fails unless bit k switches lsb_units x 2^k units on each plate, with lsb_units = 2 from the generator's trim bank. A netlist named on the command line, as in `make check-trim TRIM_NETLIST=path`, is checked as it stands without an extraction. `make test` runs both checks before pytest.
 
 The device voltage check `meksc.checks.voltage` holds every terminal pair of every MOS device of a bench run to its kit's rating, 1.95 V for the SKY130 01v8 devices. It reads the node voltages that the run wrote and prints vdevice_max, which the rows device_voltage and device_voltage_startup of the configuration hold to the rating. It fails when anything cannot be read. signoff runs it after each run of the startup bench, and the trim bench runs it on its unloaded point.
 
@@ -43,18 +43,22 @@ Sign-off is the command `signoff`. Only a run whose last line is `SIGNOFF PASS` 
 
 ## 4 Benches
 
-The benches are plain ngspice decks that `signoff` runs on the extracted netlists of the converter `meksc_tree_pump` and of the reservoir `meksc_reservoir` on VOUT, at each corner of the table, with ngspice's KLU solver. VIN comes from the corner's supply and VDD is 1.8 V. The benches of the converter are listed below.
+The benches run on the extracted netlists of the converter `meksc_tree_pump` and of the reservoir `meksc_reservoir` on VOUT, at each corner of the table, with ngspice's KLU solver. VIN comes from the corner's supply and VDD is 1.8 V. The phases and startup benches are plain ngspice decks. The load and trim benches are `command` benches that step one transient of the deck benches/converter.sp through their settled points. The benches of the converter are listed below.
 
-| Bench                | Conditions                                         | Prints                          |
-|----------------------|----------------------------------------------------|---------------------------------|
-| benches/load.sp      | code 15, 10 uA then 30 uA in one transient         | vout_10u, vout_30u, rout_kohm   |
-| benches/phases.sp    | code 8, 20 uA, the sixth cycle from VOUT at 1.57 V | gap_ns                          |
-| benches/startup.sp   | all nodes at 0 V, code 0, no load, 20 us           | vout_end, t90_us                |
-| benches/trim.sp      | calibration search at 20 uA, then no load at the code | code, vout_nl, vout_20u, eta_20u_pct, ripple_mv, rout_trim_kohm |
+| Bench   | Source                                 | Conditions                                            | Prints                          |
+|---------|----------------------------------------|-------------------------------------------------------|---------------------------------|
+| load    | `meksc.load` on benches/converter.sp    | code 15, 10 uA then 30 uA in one transient            | vout_10u, vout_30u, rout_kohm   |
+| phases  | benches/phases.sp                      | code 8, 20 uA, the sixth cycle from VOUT at 1.57 V    | gap_ns                          |
+| startup | benches/startup.sp                     | all nodes at 0 V, code 0, no load, 20 us              | vout_end, t90_us                |
+| trim    | `meksc.calibrate` on benches/converter.sp | calibration search at 20 uA, then no load at the code | code, vout_nl, vout_20u, eta_20u_pct, ripple_mv, rout_trim_kohm |
 
-The trim bench is a `command` bench. `python -m meksc.calibrate benches/trim.sp` runs once for each corner and Monte Carlo sample. It writes one ngspice deck for each point from the run's header, the cells and the body benches/trim.sp, and searches TRIM[3:0] for 1.50 V at 20 uA. It measures code 8, guesses the code from the hand output resistance scaled to that point, and walks one code at a time from the guess. It ends on whichever of the two codes around 1.50 V lies nearer, and prints a `note:` line when the target lies outside the trim range. Each point starts with VOUT held for five cycles at a level predicted from the hand output resistance of `meksc.blocks.sizing`, scaled to the nearest point already measured. The bench also prints the input currents iin_20u_ua and idd_20u_ua, and at the slow and fast corners the output at code 15 and code 0.
+`meksc.settle` runs ngspice once in pipe mode on a deck made of the run's header, the cells and benches/converter.sp, and steps its transient from point to point. Each point changes the code and the load, runs two cycles, then closes 1 Ohm presets on VOUT and the four flying nodes X1 and X2 of both branches for 20 ns. The preset levels come from the points already settled in the same run. The mean output is the hand output resistance of `meksc.blocks.sizing` scaled to the nearest settled point, and each flying node follows the output along a line through the two nearest settled points, or along the ideal slope while there is only one. The first point of a run, which has no settled point, starts from the ideal levels of the pump.
 
-A steady-state point is taken when the mean VOUT of two successive blocks of ten cycles differs by less than 1 mV. A point that needs more than eight blocks, or sixteen in the trim bench, prints no figure, and its row fails. `signoff sim signoff/tree_pump_sky130_ci.toml BENCH --corner tt --schematic` runs one bench while designing.
+A point is taken on the mean VOUT of blocks of five cycles. The last two differences between successive means must both lie under 0.1 mV, or else fall with one sign, the last under 0.5 mV, and leave less than 0.5 mV still to come when read as a decaying exponential. At least three blocks are needed, because one difference can pass through zero where a fast decay meets a slow drift. A point that is not taken within sixteen blocks fails. The load command then prints the message and no output resistance, so its row fails. The trim command exits with an error.
+
+The trim command `python -m meksc.calibrate benches/converter.sp` runs once for each corner and Monte Carlo sample and searches TRIM[3:0] for 1.50 V at 20 uA. It keeps the highest code measured at or under 1.50 V and the lowest over it, and measures the code that the scaled hand model names between the two until they are neighbours. It ends on whichever of the two lies nearer, and prints a `note:` line when the target lies outside the trim range. At the slow and fast corners the same run then settles code 15 or code 0. The unloaded point at the calibrated code runs apart, with the trapezoidal rule damped for the device voltage check, since damping moves IIN by 1.7 percent. The command prints search_points, the loaded points of the search, and simulated_us, the simulated time of all its points, and one `point:` line for each point. `signoff sim signoff/tree_pump_sky130_ci.toml BENCH --corner tt --schematic` runs one bench while designing.
+
+`make study-settling` compares the search with a walk over all sixteen codes on the same extracted netlist at tt, and runs every point of the trim bench on for 40 us to show how far its figure would still move. tests/cases/study_walk_tt.txt and tests/cases/study_long_tt.txt hold the output of one such run, and tests/test_settling_study.py holds them to one trim step and 1 mV.
 
 The decks under benches/hand/ are not sign-off benches. The tests in tests/test_hand_figures.py run them in ngspice to compare bench figures with hand calculations.
 
