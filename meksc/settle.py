@@ -18,6 +18,7 @@ STEP     = 5e-9         # s, transient print step
 TIMEOUT  = 900          # s, one command, a block or a start, against the count limit of the rule
 SPAN     = 400e-6       # s, transient stop time, never reached
 SPREAD   = 5e-3         # V, least output between two points for a fitted slope
+STEADY   = 0.1          # most change of the closing ratio for a steady decay
 
 # Nodes that a point presets, as (branch instance, node) of the generator
 FLYING = (("xa", "X1"), ("xa", "X2"), ("xb", "X1"), ("xb", "X2"))
@@ -44,7 +45,8 @@ class Rule:
     point that is not taken within `limit` blocks fails.
 
     Two differences are needed because one can pass through zero where a
-    fast decay meets a slow drift."""
+    fast decay meets a slow drift. A point whose steady decay cannot meet
+    the rule by the limit fails as soon as that shows."""
     cycles:    int   = 5
     floor:     float = 0.1e-3
     threshold: float = 0.5e-3
@@ -65,6 +67,21 @@ class Rule:
         if not 0 < ratio < 1:
             return math.inf
         return abs(last) * ratio / (1 - ratio)
+
+    def hopeless(self, means):
+        """True where the last three differences close with one steady
+        ratio, and even that decay, kept up to the limit, leaves the last
+        difference over what the rule can take."""
+        if len(means) < 4 or len(means) >= self.limit:
+            return False
+        last, before, first = (means[-1] - means[-2], means[-2] - means[-3], means[-3] - means[-4])
+        if not (before and first):
+            return False
+        ratio, earlier = last / before, before / first
+        if not (0 < ratio < 1 and 0 < earlier < 1) or abs(ratio - earlier) > STEADY:
+            return False
+        wanted = min(self.threshold, self.remaining * (1 - ratio) / ratio)
+        return abs(last) * ratio ** (self.limit - len(means)) > wanted
 
     def settled(self, means):
         if len(means) < 3:
@@ -313,9 +330,13 @@ class Transient:
         block = self.rule.block
         means = []
         while not self.rule.settled(means):
+            listed = ", ".join(f"{mean:.5f}" for mean in means)
             if len(means) >= self.rule.limit:
                 raise NotSettled(f"code {code} at {load * 1e6:g} uA: VOUT not settled within "
-                                  f"{self.rule.limit} blocks, means {', '.join(f'{mean:.5f}' for mean in means)}")
+                                 f"{self.rule.limit} blocks, means {listed}")
+            if self.rule.hopeless(means):
+                raise NotSettled(f"code {code} at {load * 1e6:g} uA: VOUT not settled, its decay after "
+                                 f"{len(means)} blocks cannot meet the rule within {self.rule.limit}, means {listed}")
             end = start + (len(means) + 1) * block
             self.advance(end)
             found = self._figures(f"meas tran block_vout avg v(vout) from={end - block:.12g} to={end:.12g}\n"

@@ -72,6 +72,22 @@ def test_growing_difference_is_not_taken():
     assert not RULE.settled(means)
 
 
+@pytest.mark.parametrize("sign", [1, -1], ids=["from above", "from below"])
+def test_steady_slow_decay_is_hopeless_and_a_fast_one_is_not(sign):
+    # At 0.9 a block, 5 mV still leaves 1.4 mV after the twelve blocks left
+    assert RULE.hopeless(decay(sign * 5e-3 / 0.1 / 0.9 ** 3, 0.9, 4))
+    assert not RULE.hopeless(decay(sign * 5e-3 / 0.5 / 0.5 ** 3, 0.5, 4))
+
+
+def test_hopeless_needs_four_blocks_a_steady_ratio_and_a_decay():
+    assert not RULE.hopeless(decay(5e-3 / 0.1, 0.9, 3))
+    changing = [1.5, 1.51, 1.519, 1.5244]                 # ratios 0.9 then 0.6
+    assert not RULE.hopeless(changing)
+    slewing = [1.5 + 0.01 * index for index in range(6)]
+    assert not RULE.hopeless(slewing)
+    assert not RULE.hopeless(decay(5e-3 / 0.1, 0.9, 16))   # at the limit the count decides
+
+
 def test_rule_counts_whole_cycles():
     assert RULE.block == pytest.approx(1e-6)
     assert Rule(cycles=10).block == pytest.approx(2e-6)
@@ -233,9 +249,9 @@ def test_points_continue_one_run_and_settle_from_their_presets(tmp_path):
     assert sorted(second.snapshot) == ["vout", "xa.X1", "xa.X2", "xb.X1", "xb.X2"]
 
 
-def test_slow_pump_is_not_taken(tmp_path):
+def test_slow_pump_is_given_up_early(tmp_path):
     # 100 kOhm into 100 pF settles with 10 us, some seventy blocks from the
-    # hand preset, so the point runs out of blocks
+    # hand preset, which its fourth block shows
     bench = stand_in_bench(tmp_path, pump_base=1.80, pump_step=0, pump_ohm="100k")
-    with pytest.raises(CalibrationError, match="not settled within 16 blocks"):
+    with pytest.raises(CalibrationError, match="not settled, its decay after 4 blocks cannot meet the rule"):
         bench.settle(5, 2e-6)

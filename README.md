@@ -54,7 +54,7 @@ The benches run on the extracted netlists of the converter `meksc_tree_pump` and
 
 `meksc.settle` runs ngspice once in pipe mode on a deck made of the run's header, the cells and benches/converter.sp, and steps its transient from point to point. Each point changes the code and the load, runs two cycles, then closes 1 Ohm presets on VOUT and the four flying nodes X1 and X2 of both branches for 20 ns. The preset levels come from the points already settled in the same run. The mean output is the hand output resistance of `meksc.blocks.sizing` scaled to the nearest settled point, and each flying node follows the output along a line through the two nearest settled points, or along the ideal slope while there is only one. The first point of a run, which has no settled point, starts from the ideal levels of the pump.
 
-A point is taken on the mean VOUT of blocks of five cycles. The last two differences between successive means must both lie under 0.1 mV, or else fall with one sign, the last under 0.5 mV, and leave less than 0.5 mV still to come when read as a decaying exponential. At least three blocks are needed, because one difference can pass through zero where a fast decay meets a slow drift. A point that is not taken within sixteen blocks fails. The load command then prints the message and no output resistance, so its row fails. The trim command exits with an error.
+A point is taken on the mean VOUT of blocks of five cycles. The last two differences between successive means must both lie under 0.1 mV, or else fall with one sign, the last under 0.5 mV, and leave less than 0.5 mV still to come when read as a decaying exponential. At least three blocks are needed, because one difference can pass through zero where a fast decay meets a slow drift. A point that is not taken within sixteen blocks fails, and so does a point whose last three differences close at one steady ratio too slowly to meet the rule by the sixteenth block, as soon as that shows. The load command then prints the message and no output resistance, so its row fails. The trim command exits with an error.
 
 The trim command `python -m meksc.calibrate benches/converter.sp` runs once for each corner and Monte Carlo sample and searches TRIM[3:0] for 1.50 V at 20 uA. It keeps the highest code measured at or under 1.50 V and the lowest over it, and measures the code that the scaled hand model names between the two until they are neighbours. It ends on whichever of the two lies nearer, and prints a `note:` line when the target lies outside the trim range. At the slow and fast corners the same run then settles code 15 or code 0. The unloaded point at the calibrated code runs apart, with the trapezoidal rule damped for the device voltage check, since damping moves IIN by 1.7 percent. The command prints search_points, the loaded points of the search, and simulated_us, the simulated time of all its points, and one `point:` line for each point. `signoff sim signoff/tree_pump_sky130_ci.toml BENCH --corner tt --schematic` runs one bench while designing.
 
