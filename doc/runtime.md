@@ -275,3 +275,73 @@ The cost per simulated microsecond comes from `taskset -c 0-5 signoff run signof
 | trim    | ff_hot  |           32.0 |      246 |                7.7 |
 
 The rate per simulated microsecond is about that of Section 9, where the start-up ran at 5.2 to 5.9 s and the load at 7.0 to 9.2 s, since the network has as many resistors and more devices. The run is shorter because each search settles in three to five points of 4 to 10 us. It ends 602 s inside the 60 minutes. The bench rework for two kits is to bring it to the 28 minutes of the meksc architecture, Section 6.5.
+
+## 15 CI of commit 05d028d on two cores
+
+Commit b39f867 reworks the load and trim benches into commands that step one ngspice transient through their settled points (README, Section 4), and commit 05d028d fails a point at once where its steady decay cannot meet the settling rule by block 16. `git clone . /tmp/ci-c && cd /tmp/ci-c && HOME=$(mktemp -d) taskset -c 2,3 bash .ci/run` took 1,650 s (27 min 30 s) and ended in SIGNOFF OPEN on 2026-12-23, with every output line time-stamped on arrival. In its first 80 s the last fault runs of another CI run (commit e13157d, the same benches without the early failure) ran on cores 0 and 1. After that nothing else heavy ran on the machine. The table compares the steps with Section 14 and with the budget of the meksc architecture, Section 6.5.
+
+| Step                                                 | eae8ccc (s) | 05d028d (s) | Budget (s) |
+|------------------------------------------------------|------------:|------------:|-----------:|
+| venv, build, ring and trim weight checks             | not recorded |         55 |            |
+| sign-off drc, lvs and pex                            |          51 |          24 |            |
+| the two steps above                                  |             |          79 |        120 |
+| pytest, 746 tests and 3 listed misses now            |         300 |         191 |        180 |
+| sign-off spec, 18 bench runs                         |       1,287 |         677 |        780 |
+| sign-off faults, 9 faults                            |       1,360 |         725 |        600 |
+| whole of .ci/run                                     |       2,998 |       1,650 |      1,680 |
+
+The run of commit e13157d took 1,920 s, with pytest 181 s, the spec check 702 s and the faults check 968 s. A clean clone of commit b39f867, with study cases from an earlier run copied in, ran on cores 2 and 3 during its first 14 minutes. Its switches_minimum entry still ran every load point to block 16. Runs of the same commit have differed by up to 30 percent on this machine (Section 12), so the 30 s inside the budget are not a margin.
+
+Every row's figure is within 0.7 mV, 0.15 points and 19 Ohm of the signoff run of commit d60afbc (doc/tiles.rst, Section 5), at the same codes 3, 2 and 5 and 3 at each sample. One row moved further. device_voltage at tt reads 1.894 V against 1.929 V before. The unloaded point of the old bench started with VOUT held at 3 VIN less 2 mV, 28 mV above its settled level, and the check read the overshoot while it settled. Started there by hand in the new bench, the same point reads 1.913 V from its second block on and 1.894 V in its last block.
+
+The table gives each bench run of the spec check, with its wall time from the first to the last file of its folder, the simulated time of its points as the command printed it, and the points with their blocks. Two runs shared the two cores, so the cost per simulated microsecond is that of one core.
+
+| Bench   | Corner      | Wall (s) | Simulated (us) | s per us | Points, code at uA and blocks             |
+|---------|-------------|---------:|---------------:|---------:|-------------------------------------------|
+| startup | tt          |      125 |           20.0 |      6.2 |                                           |
+| startup | ss_cold     |      127 |           20.0 |      6.4 |                                           |
+| startup | ff_hot      |      103 |           20.0 |      5.2 |                                           |
+| load    | tt          |       64 |            9.4 |      6.8 | 15 at 10 in 5, 15 at 30 in 4              |
+| load    | ss_cold     |      100 |           12.4 |      8.0 | 15 at 10 in 5, 15 at 30 in 7              |
+| load    | ff_hot      |       59 |            8.4 |      7.0 | 15 at 10 in 5, 15 at 30 in 3              |
+| phases  | tt          |       30 |            1.2 |       25 |                                           |
+| phases  | ss_cold     |       32 |            1.2 |       26 |                                           |
+| phases  | ff_hot      |       24 |            1.2 |       20 |                                           |
+| phases  | samples     | 23 to 26 |            1.2 | 19 to 22 |                                           |
+| trim    | tt          |       64 |           11.5 |      5.6 | 3 in 5, 4 in 3, unloaded 3 in 3           |
+| trim    | ss_cold     |      143 |           19.9 |      7.2 | 2 in 7, 3 in 3, 15 in 6, unloaded 2 in 3  |
+| trim    | ff_hot      |      133 |           17.9 |      7.4 | 5 in 3, 4 in 5, 0 in 5, unloaded 5 in 4   |
+| trim    | tt sample 1 |       77 |           11.5 |      6.7 | 3 in 5, 4 in 3, unloaded 3 in 3           |
+| trim    | tt sample 2 |       64 |           11.5 |      5.5 | 3 in 5, 4 in 3, unloaded 3 in 3           |
+| trim    | tt sample 3 |       79 |           11.5 |      6.9 | 3 in 5, 4 in 3, unloaded 3 in 3           |
+
+Every search settles two loaded points, the code named by the hand model and its neighbour, where the bench of commit eae8ccc settled three to five. The spec check simulates 175 us in all, where Section 14 counted about 284 us. Each point's code and load change two cycles before its presets, which the simulated time includes. A point preset from a settled neighbour takes three blocks, the least that the rule allows. The first point of a run, preset from the ideal levels, takes five to seven. The phases bench spends most of its run reading the netlist and finding the operating point.
+
+The table gives the fault entries that simulate, each summed over its three corners. Up to four runs shared the two cores here, so the wall time of a run is up to twice its cost.
+
+| Fault and bench                          | Wall (s)        | Simulated (us)  | Points, code at uA and blocks, ff_hot          |
+|------------------------------------------|-----------------|-----------------|------------------------------------------------|
+| flying_cap_halved, load                  | 144, 87 and 127 | 9.4, 10.4, 11.4 | 15 at 10 in 4, 15 at 30 in 7                   |
+| flying_cap_halved_trimmed, trim          | 227, 125 and 264 | 18.5, 19.9, 28.9 | 15 in 7, 14 in 5, 0 in 10, unloaded 15 in 6  |
+| flying_cap_halved_efficiency, trim       | 104, 238 and 320 | 18.5, 19.9, 28.9 | the same                                      |
+| switches_minimum, load                   | 23, 117 and 123 | none settled    | 15 at 10 not settled                           |
+| delay_chain_removed, phases              | 29, 15 and 38   | 1.2 each        |                                                |
+
+Both trim entries of the halved capacitance end in figures within the count at every corner, on codes 12, 11 and 15, where their searches used to run points to block 16. With switches_minimum the load point at 10 uA does not settle. At tt and ff_hot its fourth block shows a decay of 6 to 14 percent a block, which cannot meet the rule by block 16, and the point fails there. At ss_cold VOUT falls about 46 mV a block toward 0 V and runs to block 16. The row is left without its figure at every corner, so the fault is caught as before.
+
+The slowest ten own tests of this run are listed below. The two slowest settle one point each, on the netlists that the build wrote.
+
+| Test                                                                 | Phase | Time (s) |
+|----------------------------------------------------------------------|-------|---------:|
+| test_extracted_figures::test_extracted_vout_under_the_schematic      | setup |     25.9 |
+| test_hand_figures::test_output_resistance_against_hand               | setup |     17.0 |
+| test_leakage_study::test_running_supply_agrees_with_its_hierarchy    | call  |     14.7 |
+| test_reservoir_layout::test_extracted_capacitance_against_hand       | call  |     12.0 |
+| test_gap_study::test_schematic_gap_holds_at_ff_hot_under_mismatch    | call  |      9.5 |
+| test_hand_figures::test_efficiency_against_loss_budget               | call  |      8.8 |
+| test_device_voltage::test_output_node_against_hand[0.6-1.7-1.9]      | call  |      6.3 |
+| test_hand_figures::test_mim_unit_against_hand                        | call  |      6.2 |
+| test_hand_figures::test_gap_against_stage_delay                      | call  |      6.1 |
+| test_device_voltage::test_output_node_against_hand[0.72-2.0-2.2]     | call  |      5.5 |
+
+The run meets the 28 minutes of the plan with 30 s to spare, and the faults check lies 125 s over its line while the spec check lies 103 s under its own. The two trim entries of the halved capacitance run the same search on the same build and take 43 percent of the fault runs' wall time. The ff_hot point at code 0 of the halved pump takes 10 blocks, because its flying nodes are preset along a line drawn through codes 14 and 15. For SG13G2 the cost per simulated microsecond of this table, about 7 s of one core, is the figure that its first extraction is to be compared with.
