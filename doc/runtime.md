@@ -344,4 +344,4 @@ The slowest ten own tests of this run are listed below. The two slowest settle o
 | test_hand_figures::test_gap_against_stage_delay                      | call  |      6.1 |
 | test_device_voltage::test_output_node_against_hand[0.72-2.0-2.2]     | call  |      5.5 |
 
-The run meets the 28 minutes of the plan with 30 s to spare, and the faults check lies 125 s over its line while the spec check lies 103 s under its own. The two trim entries of the halved capacitance run the same search on the same build and take 43 percent of the fault runs' wall time. The ff_hot point at code 0 of the halved pump takes 10 blocks, because its flying nodes are preset along a line drawn through codes 14 and 15. For SG13G2 the cost per simulated microsecond of this table, about 7 s of one core, is the figure that its first extraction is to be compared with.
+The run meets the 28 minutes of the plan with 30 s to spare, and the faults check lies 125 s over its line while the spec check lies 103 s under its own. The two trim entries of the halved capacitance run the same search on the same build and take 861 s of the 1,405 s that the nine fault folders span, counted from the first to the last file of each. The ff_hot point at code 0 of the halved pump takes 10 blocks, because its flying nodes are preset along a line drawn through codes 14 and 15. For SG13G2 the cost per simulated microsecond of this table, about 7 s of one core, is the figure that its first extraction is to be compared with.
