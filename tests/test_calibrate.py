@@ -141,7 +141,10 @@ def test_stand_in_search_and_figures(tmp_path):
     # Every loaded point continues the search's run, the unloaded one runs apart
     assert sorted(os.listdir(tmp_path / "run")) == ["search", "unloaded"]
     assert found["search_points"] == len([point for point in bench.points if point.load > 0])
-    assert found["simulated_us"] == pytest.approx(bench.simulated * 1e6)
+    # Blocks of 1 us, two cycles before each later point's presets, and the
+    # 50 ns from the operating point to the first point of each of two runs
+    blocks = sum(point.blocks for point in bench.points)
+    assert found["simulated_us"] == pytest.approx(blocks + 0.4 * (len(bench.points) - 2) + 2 * 0.05, abs=0.01)
 
 
 @pytest.mark.parametrize("process, code, name", [("ff", 0, "vout_20u_code0"), ("ss", 15, "vout_20u_code15")])
