@@ -258,6 +258,11 @@ def voltages(bench, unloaded):
 # Command line
 # ------------------------------------------------------------------------------
 
+def print_points(points):
+    for point in points:
+        print(f"point: code {point.code} at {point.load * 1e6:g} uA, {point.vout:.5f} V after {point.blocks} blocks")
+
+
 def environment(name):
     value = os.environ.get(name)
     if not value:
@@ -290,8 +295,7 @@ def main(argv=None):
         print(f"{name} = {value:d}" if isinstance(value, int) else f"{name} = {value:.6g}")
     if note:
         print(f"note: {note}")
-    for point in bench.points:
-        print(f"point: code {point.code} at {point.load * 1e6:g} uA, {point.vout:.5f} V after {point.blocks} blocks")
+    print_points(bench.points)
     print("\n".join(report(checked)))
 
     # A device past its rating is judged by the device_voltage rows on

@@ -7,7 +7,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from .calibrate import CalibrationError, ConverterBench, Unsettled, environment
+from .calibrate import CalibrationError, ConverterBench, Unsettled, environment, print_points
 
 CODE  = 15
 LOADS = (10e-6, 30e-6)      # A
@@ -45,8 +45,7 @@ def main(argv=None):
         # resistance. The run itself went well, so the row is left without
         # its figure and fails, as the load deck's did before this command.
         print(f"load: {error}")
-        for point in bench.points:
-            print(f"point: code {point.code} at {point.load * 1e6:g} uA, {point.vout:.5f} V after {point.blocks} blocks")
+        print_points(bench.points)
         return 0
     except (CalibrationError, OSError, ValueError) as error:
         print(f"load: {error}", file=sys.stderr)
@@ -54,8 +53,7 @@ def main(argv=None):
 
     for name, value in found:
         print(f"{name} = {value:.6g}")
-    for point in bench.points:
-        print(f"point: code {point.code} at {point.load * 1e6:g} uA, {point.vout:.5f} V after {point.blocks} blocks")
+    print_points(bench.points)
     return 0
 
 

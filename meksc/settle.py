@@ -220,8 +220,9 @@ class Transient:
     points:  list  = field(default_factory=list)
 
     def deck(self):
-        nodes = flying_nodes(self.netlist)
-        lines = Path(self.body).read_text().splitlines()
+        lines = Path(self.body).read_text().rstrip().splitlines()
+        if not lines or lines[-1].strip().lower() != ".end":
+            raise SettleError(f"{self.body} does not end in .end")
         head = [f".include {self.header}",
                 f".include {self.netlist}",
                 f".param code   = {self.code}",
@@ -236,25 +237,22 @@ class Transient:
             head.append(".option xmu=0.4")
 
         presets = ["* Flying node presets, written by meksc.settle for this netlist"]
-        for name, node in nodes.items():
+        for name, node in self.nodes.items():
             label = name.replace(".", "_").lower()
             presets += [f"spreset_{label} {node} preset_{label} preset_on 0 preset",
                         f"vpreset_{label} preset_{label} 0 dc {self.levels[name]:.6f}"]
         if not self.damped:
-            presets.append(".save v(vout) i(vin) i(vlogic) " + " ".join(f"v({node})" for node in nodes.values()))
-        self.nodes = nodes
+            presets.append(".save v(vout) i(vin) i(vlogic) " + " ".join(f"v({node})" for node in self.nodes.values()))
         return "\n".join([lines[0], *head, *lines[1:-1], *presets, lines[-1]]) + "\n"
 
     def start(self, code, load, levels):
         """Deck written for the first point, ngspice started, and the
         transient run from the operating point to the first point's start."""
         self.code, self.load, self.levels = code, load, levels
+        self.nodes = flying_nodes(self.netlist)
         self.folder = Path(self.folder)
         self.folder.mkdir(parents=True, exist_ok=True)
         path = self.folder / f"{self.name}.sp"
-        text = Path(self.body).read_text().rstrip().splitlines()
-        if not text or text[-1].strip().lower() != ".end":
-            raise SettleError(f"{self.body} does not end in .end")
         path.write_text(self.deck())
         try:
             self.session = Session(path, self.timeout, self.folder / f"{self.name}.log")

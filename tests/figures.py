@@ -20,11 +20,8 @@ def run_deck(head, deck, folder, timeout):
     return run(path, timeout)
 
 
-def stand_in_bench(tmp_path, **values):
-    """Converter bench on the stand-in cells, whose ideal parts in the header
-    have some .param values replaced."""
-    from meksc.calibrate import ConverterBench
-
+def stand_in_parts(tmp_path, **values):
+    """Copy of the stand-in cells' ideal parts with some .param values replaced."""
     lines = []
     for line in (CASES / "stand_in_trim_parts.spice").read_text().splitlines():
         fields = line.split()
@@ -35,6 +32,15 @@ def stand_in_bench(tmp_path, **values):
         raise KeyError(f"stand_in_trim_parts.spice has no .param {', '.join(values)}")
     parts = Path(tmp_path) / "parts.spice"
     parts.write_text("\n".join(lines) + "\n")
+    return parts
+
+
+def stand_in_bench(tmp_path, **values):
+    """Converter bench on the stand-in cells, whose ideal parts in the header
+    have some .param values replaced."""
+    from meksc.calibrate import ConverterBench
+
+    parts = stand_in_parts(tmp_path, **values)
     header = Path(tmp_path) / "header.spice"
     header.write_text(f".include {CASES / 'trim_stub_models.spice'}\n.include {parts}\n.param vdd=0.6\n")
     return ConverterBench(body=ROOT / "benches" / "converter.sp", header=header,

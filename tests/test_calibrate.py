@@ -10,7 +10,7 @@ from pathlib import Path
 import pytest
 
 from meksc import calibrate
-from meksc.calibrate import CalibrationError, ConverterBench, search, trim
+from meksc.calibrate import CalibrationError, search, trim
 from meksc.settle import Transient
 
 from figures import stand_in_bench

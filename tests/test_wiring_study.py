@@ -11,6 +11,8 @@ from meksc.checks.netlist import NetlistError, parse_netlist
 from meksc.studies import wiring
 from meksc.studies.wiring import CLASSES, WiringError, remove, schematic_nets
 
+from figures import stand_in_parts
+
 CASES = Path(__file__).parent / "cases"
 CASE  = CASES / "wiring_case.spice"
 
@@ -187,17 +189,8 @@ def stand_in(monkeypatch, tmp_path):
     monkeypatch.delenv("OMP_NUM_THREADS", raising=False)
 
     def run(kind="plates", reservoir="wiring_reservoir.spice", cells=True, **values):
-        lines = []
-        for line in CELLS.read_text().splitlines():
-            fields = line.split()
-            if len(fields) >= 4 and fields[0] == ".param" and fields[1] in values:
-                line = f".param {fields[1]} = {values.pop(fields[1])}"
-            lines.append(line)
-        assert not values, f"no .param {values}"
-        copy = tmp_path / "cells.spice"
-        copy.write_text("\n".join(lines) + "\n")
-
-        include = f".include {copy}\n" if cells else ""
+        parts = stand_in_parts(tmp_path, **values)
+        include = f".include {parts}\n.include {CELLS}\n" if cells else ""
         monkeypatch.setattr(wiring, "header", lambda corner: f"{include}.param vdd={corner.vin:g}\n")
         return wiring.main([str(PUMP), kind, "--reservoir", str(CASES / reservoir),
                             "--out", str(tmp_path / kind)])
@@ -259,5 +252,5 @@ def test_broken_run_fails(stand_in, capsys):
     # Without the stand-in cells ngspice knows no pump and no MiM
     assert stand_in(cells=False) == 1
     captured = capsys.readouterr()
-    assert "ngspice" in captured.err and "wiring_ideal_pump" in captured.err
+    assert "ngspice" in captured.err and "stand_in_trim_source" in captured.err
     assert "eta_pct" not in captured.out

@@ -60,13 +60,12 @@ def guess(converter):
 def walk(converter):
     """Every code at 20 uA along one transient, then the search on a run of
     its own, as the trim bench takes it."""
-    lines = []
+    lines, walked = [], {}
     with converter.transient("walk") as run:
         for code in range(2 ** BITS):
             point = converter.point(run, code, LOAD)
+            walked[code] = round(point.vout, 6)
             lines.append(f"walk code={code} vout_20u={point.vout:.6f} blocks={point.blocks}")
-    walked = {int(re.search(r"code=(\d+)", line).group(1)): float(re.search(r"vout_20u=(\S+)", line).group(1))
-              for line in lines}
 
     # The search predicts from its own points only, as the trim bench does
     spent = converter.simulated

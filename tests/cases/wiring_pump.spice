@@ -4,24 +4,24 @@
 * ------------------------------------------------------------------------------
 
 * The C lines are those of wiring_case.spice, and each class takes the same
-* ones. The cells come from wiring_stand_in_cells.spice, and every piece
+* ones. The parts come from stand_in_trim_parts.spice, and every piece
 * reaches its net through an R line.
 
 .subckt meksc_tree_pump VIN VOUT VDD VSS CLK TRIM_3 TRIM_2 TRIM_1 TRIM_0
-X0 VIN VOUT VDD VSS TRIM_3 TRIM_2 TRIM_1 TRIM_0 wiring_ideal_pump
-X1 xa_x1 VSS wiring_net
-X2 xa_x2 VSS wiring_net
-X3 xb_x1 VSS wiring_net
-X4 xb_x2 VSS wiring_net
-X5 xa_b1 VSS wiring_net
-X6 xa_b2 VSS wiring_net
-X7 xb_b2 VSS wiring_net
-X8 xa_xc1_xbank_plate0 VSS wiring_net
-X9 xb_xc2_xbank_plate1 VSS wiring_net
-X10 ph1 VSS wiring_net
-X11 en_0 VSS wiring_net
-X12 xphases_first VSS wiring_net
-X13 xa_w1 VSS wiring_net
+X0 VIN VOUT VDD VSS TRIM_3 TRIM_2 TRIM_1 TRIM_0 stand_in_trim_source
+X1 xa_x1 VSS stand_in_node
+X2 xa_x2 VSS stand_in_node
+X3 xb_x1 VSS stand_in_node
+X4 xb_x2 VSS stand_in_node
+X5 xa_b1 VSS stand_in_node
+X6 xa_b2 VSS stand_in_node
+X7 xb_b2 VSS stand_in_node
+X8 xa_xc1_xbank_plate0 VSS stand_in_node
+X9 xb_xc2_xbank_plate1 VSS stand_in_node
+X10 ph1 VSS stand_in_node
+X11 en_0 VSS stand_in_node
+X12 xphases_first VSS stand_in_node
+X13 xa_w1 VSS stand_in_node
 R0 xa_b1__a_2_0t0 xa_b1 1.5
 R1 xa_x1__a_1_0t0 xa_x1 2.5
 R2 VSS VSS__label3xt1 0.1

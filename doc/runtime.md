@@ -292,7 +292,7 @@ Commit b39f867 reworks the load and trim benches into commands that step one ngs
 
 The run of commit e13157d took 1,920 s, with pytest 181 s, the spec check 702 s and the faults check 968 s. A clean clone of commit b39f867, with study cases from an earlier run copied in, ran on cores 2 and 3 during its first 14 minutes. Its switches_minimum entry still ran every load point to block 16. Runs of the same commit have differed by up to 30 percent on this machine (Section 12), so the 30 s inside the budget are not a margin.
 
-Every row's figure is within 0.7 mV, 0.15 points and 19 Ohm of the signoff run of commit d60afbc (doc/tiles.rst, Section 5), at the same codes 3, 2 and 5 and 3 at each sample. One row moved further. device_voltage at tt reads 1.894 V against 1.929 V before. The unloaded point of the old bench started with VOUT held at 3 VIN less 2 mV, 28 mV above its settled level, and the check read the overshoot while it settled. Started there by hand in the new bench, the same point reads 1.913 V from its second block on and 1.894 V in its last block.
+Every row's figure is within 0.7 mV, 0.15 points and 19 Ohm of the signoff run of commit d60afbc (doc/tiles.rst, Section 5), at the same codes 3, 2 and 5 and 3 at each sample. One row moved further. device_voltage at tt reads 1.894 V against 1.929 V before. The unloaded point of the old bench started with VOUT held at 3 VIN less 2 mV, 28 mV above its settled level, and the check read the overshoot while it settled. In a one-off run on 2026-12-23, a script outside the repository started the same point in the new bench from the ideal levels at 1.798 V, on the extracted netlist and header of the tt trim run of an earlier signoff run in the project folder. It read 1.913 V from its second block on and 1.894 V in its last block.
 
 The table gives each bench run of the spec check, with its wall time from the first to the last file of its folder, the simulated time of its points as the command printed it, and the points with their blocks. Two runs shared the two cores, so the cost per simulated microsecond is that of one core.
 
