@@ -30,16 +30,25 @@ GENERATORS = {
     ReservoirParams: reservoir,
 }
 
-# Drawn cells that are not in the primitives' table
-DRAWN = {
-    "meksc_tree_pump": TreePumpParams(),
-    "meksc_reservoir": ReservoirParams(),
-}
-
 # Cells with a schematic and no layout yet
 SCHEMATICS = {}
 
-ALL_CELLS = {**cell_params.CELLS, **DRAWN, **SCHEMATICS}
+# Cells of the plan that a kit does not build yet, with the reason
+NOT_YET = {
+    "sg13g2": {"meksc_tree_pump": "the SG13G2 converter comes after its primitives"},
+}
+
+
+def kit_cells(kit):
+    """Every cell that `kit` builds, by name."""
+    found = {
+        **cell_params.cells(kit),
+        "meksc_tree_pump": TreePumpParams(),
+        "meksc_reservoir": ReservoirParams(**kit.reservoir),
+    }
+    for name in NOT_YET.get(kit.name, {}):
+        found.pop(name)
+    return {**found, **SCHEMATICS}
 
 
 class BuildError(RuntimeError):
@@ -58,13 +67,18 @@ def module_for(params, kit):
     return generator(params, kit)
 
 
-def select_cells(names=None):
+def select_cells(kit, names=None):
+    known = kit_cells(kit)
     if not names:
-        return dict(ALL_CELLS)
-    unknown = [name for name in names if name not in ALL_CELLS]
+        return known
+    later = [name for name in names if name in NOT_YET.get(kit.name, {})]
+    if later:
+        reasons = "; ".join(f"{name}: {NOT_YET[kit.name][name]}" for name in later)
+        raise BuildError(f"kit {kit.name} does not build {', '.join(later)} yet ({reasons})")
+    unknown = [name for name in names if name not in known]
     if unknown:
-        raise BuildError(f"unknown cell {', '.join(unknown)}, the cells are: {', '.join(ALL_CELLS)}")
-    return {name: ALL_CELLS[name] for name in names}
+        raise BuildError(f"unknown cell {', '.join(unknown)}, the cells are: {', '.join(known)}")
+    return {name: known[name] for name in names}
 
 
 def write_netlist(module, path):
@@ -124,10 +138,12 @@ def build(kit, out, cells=None, log=print):
     # are whole do they replace the old files; on a failure the chosen cells'
     # old files are removed too, so that no stale cell looks finished.
     out = Path(out)
-    chosen = select_cells(cells)
+    chosen = select_cells(kit, cells)
 
     log(f"kit:     {kit.name}")
     log(f"devices: {kit.report()}")
+    for name, reason in NOT_YET.get(kit.name, {}).items():
+        log(f"note:    {name} is not built on {kit.name} yet, {reason}")
 
     out.mkdir(parents=True, exist_ok=True)
     staging = Path(tempfile.mkdtemp(prefix=".build.", suffix=".partial", dir=out))

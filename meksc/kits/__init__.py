@@ -6,7 +6,7 @@
 import importlib
 
 
-KITS = ("sky130",)
+KITS = ("sky130", "sg13g2")
 
 
 class UnknownKit(ValueError):

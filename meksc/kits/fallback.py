@@ -1,6 +1,6 @@
 # ------------------------------------------------------------------------------
 # meksc.kits.fallback
-# Plain SKY130 device subcircuit calls for Hdl21.
+# Plain device subcircuit calls of both kits for Hdl21.
 # ------------------------------------------------------------------------------
 
 import hdl21 as h
@@ -23,17 +23,31 @@ class MimParams:
     l = h.Param(dtype=h.Scalar, desc="Length in um")
 
 
+# The SG13G2 models read metres
+@h.paramclass
+class MetreMosParams:
+    w  = h.Param(dtype=h.Scalar, desc="Width in m")
+    l  = h.Param(dtype=h.Scalar, desc="Length in m")
+    ng = h.Param(dtype=h.Scalar, desc="Gates", default=1)
+
+
+@h.paramclass
+class MetreMimParams:
+    w = h.Param(dtype=h.Scalar, desc="Width in m")
+    l = h.Param(dtype=h.Scalar, desc="Length in m")
+
+
 # ------------------------------------------------------------------------------
 # Devices
 # ------------------------------------------------------------------------------
 
-def _mos(model):
+def _mos(model, domain="sky130", paramtype=MosParams):
     return h.ExternalModule(
         name      = model,
-        domain    = "sky130",
-        desc      = f"SKY130 {model}",
+        domain    = domain,
+        desc      = f"{domain} {model}",
         port_list = [h.Port(name=name) for name in ("d", "g", "s", "b")],
-        paramtype = MosParams,
+        paramtype = paramtype,
     )
 
 
@@ -50,3 +64,23 @@ CAP_MIM_M3_1 = h.ExternalModule(
     port_list = [h.Port(name="p"), h.Port(name="n")],
     paramtype = MimParams,
 )
+
+
+# ------------------------------------------------------------------------------
+# SG13G2
+# ------------------------------------------------------------------------------
+
+# cap_cmim takes PLUS (MIM, the top plate) and MINUS (Metal5) by position
+SG13G2 = {
+    "nmos_low":  _mos("sg13_lv_nmos", "sg13g2", MetreMosParams),
+    "pmos_low":  _mos("sg13_lv_pmos", "sg13g2", MetreMosParams),
+    "nmos_high": _mos("sg13_hv_nmos", "sg13g2", MetreMosParams),
+    "pmos_high": _mos("sg13_hv_pmos", "sg13g2", MetreMosParams),
+    "mim": h.ExternalModule(
+        name      = "cap_cmim",
+        domain    = "sg13g2",
+        desc      = "sg13g2 cap_cmim",
+        port_list = [h.Port(name="p"), h.Port(name="n")],
+        paramtype = MetreMimParams,
+    ),
+}

@@ -39,6 +39,28 @@ DEVICES = {
     "mim":       "sky130_fd_pr__cap_mim_m3_1",
 }
 
+# Every device of the block is 01v8 on SKY130 (plan 2.2), so the high class
+# that SG13G2 needs on X1 and X2 is the same device here
+CLASSES = {
+    "nmos_low":  "nfet_01v8",
+    "pmos_low":  "pfet_01v8",
+    "nmos_high": "nfet_01v8",
+    "pmos_high": "pfet_01v8",
+    "mim":       "mim",
+}
+
+SWITCH_LENGTH = {"low": 0.15, "high": 0.15}
+
+LOGIC_SUPPLY = 1.8               # V
+
+# Unit capacitor of the arrays, side, pitch and dummy width in um
+MIM_UNIT  = 18.1
+MIM_PITCH = 18.94
+MIM_DUMMY = 3.0
+
+# Output reservoir, nfet_01v8 gates under unit MiMs (plan 2.6)
+RESERVOIR = {"mos_units": 27, "mos_width": 20.0, "mos_length": 20.0, "mim_units": 24, "unit": MIM_UNIT}
+
 LAYERS = {
     "nwell":  (64, 20),
     "diff":   (65, 20),
@@ -70,6 +92,35 @@ METALS = ("li1", "met1", "met2", "met3", "met4")
 
 LABELS = {metal: (LAYERS[metal][0], LABEL_PURPOSE) for metal in METALS}
 PINS   = {metal: (LAYERS[metal][0], PIN_PURPOSE) for metal in METALS}
+
+# Layers by their part in a drawing. Drawings and checks name these roles and
+# never a kit's layer.
+ROLES = {
+    "active":        "diff",
+    "tap":           "tap",
+    "poly":          "poly",
+    "contact":       "licon1",
+    "poly_contact":  "npc",
+    "nwell":         "nwell",
+    "pplus":         "psdm",
+    "nplus":         "nsdm",
+    "local":         "li1",
+    "local_contact": "mcon",
+    "metal1":        "met1",
+    "via1":          "via",
+    "metal2":        "met2",
+    "via2":          "via2",
+    "metal3":        "met3",
+    "via3":          "via3",
+    "metal4":        "met4",
+    "via4":          "via4",
+    "metal5":        "met5",
+    "mim":           "capm",
+    "mim_via":       "via3",
+    "mim_bottom":    "met3",
+    "mim_top":       "met4",
+    "shield":        "li1",
+}
 
 # Drawing rules in um. They are not all the kit's minimum values. The drawings
 # pass both DRC decks of signoff at these values, so change one only with a run.
@@ -194,7 +245,16 @@ class Sky130Kit:
     purposes = PURPOSES
     labels   = LABELS
     pins     = PINS
+    roles    = ROLES
     rules    = RULES
+
+    drawing            = "own"
+    switch_length      = SWITCH_LENGTH
+    logic_supply       = LOGIC_SUPPLY
+    mim_unit           = MIM_UNIT
+    mim_pitch          = MIM_PITCH
+    mim_dummy          = MIM_DUMMY
+    reservoir          = RESERVOIR
 
     switch_ohm_um      = SWITCH_OHM_UM
     switch_transfer    = SWITCH_TRANSFER
@@ -220,6 +280,7 @@ class Sky130Kit:
             raise ImportError("kit sky130: device path 'pdk' asked for, but sky130_hdl21 cannot be imported")
 
     def layer(self, name, purpose="drawing"):
+        name = self.roles.get(name, name)
         tables = {"drawing": self.layers, "label": self.labels, "pin": self.pins}
         if purpose not in tables:
             raise KeyError(f"kit sky130: unknown layer purpose {purpose!r}")
@@ -229,14 +290,26 @@ class Sky130Kit:
 
     # Devices
 
-    def nmos(self, w, l):
+    def _class(self, kind, voltage):
+        key = f"{kind}_{voltage}"
+        if key not in CLASSES:
+            raise KeyError(f"kit sky130: no {kind} of class {voltage!r}, expected low or high")
+        return CLASSES[key]
+
+    def model(self, kind, voltage="low"):
+        """Model name of a device class."""
+        return DEVICES[CLASSES[kind if kind == "mim" else f"{kind}_{voltage}"]]
+
+    def nmos(self, w, l, voltage="low"):
+        self._class("nmos", voltage)
         if self.path == "pdk":
             import sky130_hdl21
             from sky130_hdl21 import primitives
             return primitives.NMOS_1p8V_STD(sky130_hdl21.Sky130MosParams(w=w, l=l, nf=1))
         return fallback.NFET_01V8(fallback.MosParams(w=w, l=l, nf=1))
 
-    def pmos(self, w, l):
+    def pmos(self, w, l, voltage="low"):
+        self._class("pmos", voltage)
         if self.path == "pdk":
             import sky130_hdl21
             from sky130_hdl21 import primitives

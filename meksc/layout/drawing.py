@@ -48,7 +48,7 @@ class Drawing:
     def layer(self, name, purpose="drawing"):
         key = (name, purpose)
         if key not in self._layers:
-            number, datatype = self.kit.layers[name]
+            number, datatype = self.kit.layer(name)
             if purpose != "drawing":
                 datatype = self.kit.purposes[purpose]
             self._layers[key] = self.layout.layer(number, datatype)

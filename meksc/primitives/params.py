@@ -20,6 +20,7 @@ class SwitchParams:
     fingers_n: int   = 2
     fingers_p: int   = 4
     length:    float = 0.15     # um
+    voltage:   str   = "low"    # device class, "high" for a switch on X1 or X2
 
     @property
     def wn(self):
@@ -30,6 +31,10 @@ class SwitchParams:
         return self.finger_p * self.fingers_p
 
     ports = ("A", "B", "EN", "ENB", "VDD", "VSS")
+
+    def __post_init__(self):
+        if self.voltage not in ("low", "high"):
+            raise ValueError(f"{self.name}: voltage must be low or high, got {self.voltage!r}")
 
 
 # ------------------------------------------------------------------------------
@@ -281,7 +286,7 @@ class FlyingCapParams:
 
 @dataclass(frozen=True)
 class ReservoirParams:
-    """nfet_01v8 gate capacitance with unit MiMs stacked above, VOUT to VSS."""
+    """NMOS gate capacitance with unit MiMs stacked above, VOUT to VSS."""
 
     name:       str   = "meksc_reservoir"
     mos_units:  int   = 27
@@ -289,6 +294,7 @@ class ReservoirParams:
     mos_length: float = 20.0        # um
     mim_units:  int   = 24
     unit:       float = MimArrayParams.unit
+    voltage:    str   = "high"      # the gate sits on VOUT
 
     ports = ("VOUT", "VSS")
 
@@ -297,9 +303,16 @@ class ReservoirParams:
 # Cells built for each kit
 # ------------------------------------------------------------------------------
 
-CELLS = {
-    "meksc_switch":     SwitchParams(),
-    "meksc_mim_6x6":    MimArrayParams(name="meksc_mim_6x6", rows=6, cols=6),
-    "meksc_mim_12x12":  MimArrayParams(name="meksc_mim_12x12", rows=12, cols=12),
-    "meksc_guard_ring": GuardRingParams(),
-}
+def cells(kit):
+    """The primitives of a kit, each from the same call with the kit's values."""
+    low  = SwitchParams(length=kit.switch_length["low"])
+    high = SwitchParams(name="meksc_switch_hv", length=kit.switch_length["high"], voltage="high")
+    return {
+        "meksc_switch":     low,
+        "meksc_switch_hv":  high,
+        "meksc_mim_6x6":    MimArrayParams(name="meksc_mim_6x6", rows=6, cols=6,
+                                           unit=kit.mim_unit, dummy=kit.mim_dummy),
+        "meksc_mim_12x12":  MimArrayParams(name="meksc_mim_12x12", rows=12, cols=12,
+                                           unit=kit.mim_unit, dummy=kit.mim_dummy),
+        "meksc_guard_ring": GuardRingParams(group=low),
+    }

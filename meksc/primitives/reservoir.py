@@ -21,7 +21,7 @@ def Reservoir(build: ReservoirBuild) -> h.Module:
     params, kit = build.params, build.kit
     module = ported_module(params)
 
-    mos = kit.nmos(w=params.mos_width, l=params.mos_length)
+    mos = kit.nmos(w=params.mos_width, l=params.mos_length, voltage=params.voltage)
     for index in range(params.mos_units):
         module.add(mos(d=module.VSS, g=module.VOUT, s=module.VSS, b=module.VSS), name=f"mos{index}")
 

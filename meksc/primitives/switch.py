@@ -22,11 +22,11 @@ def Switch(build: SwitchBuild) -> h.Module:
     module = ported_module(params)
 
     for finger in range(params.fingers_n):
-        device = kit.nmos(w=params.finger_n, l=params.length)
+        device = kit.nmos(w=params.finger_n, l=params.length, voltage=params.voltage)
         module.add(device(d=module.A, g=module.EN, s=module.B, b=module.VSS), name=f"mn{finger}")
 
     for finger in range(params.fingers_p):
-        device = kit.pmos(w=params.finger_p, l=params.length)
+        device = kit.pmos(w=params.finger_p, l=params.length, voltage=params.voltage)
         module.add(device(d=module.A, g=module.ENB, s=module.B, b=module.VDD), name=f"mp{finger}")
 
     return module

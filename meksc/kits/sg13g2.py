@@ -1,0 +1,357 @@
+# ------------------------------------------------------------------------------
+# meksc.kits.sg13g2
+# IHP SG13G2 devices, layers and rules for the generators.
+# ------------------------------------------------------------------------------
+
+import importlib
+import os
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import fallback
+
+
+# ------------------------------------------------------------------------------
+# Device path
+# ------------------------------------------------------------------------------
+
+PATHS = ("pdk", "fallback")
+
+
+def detect_path():
+    """Return "pdk" when the ihp_hdl21 package imports, else "fallback"."""
+    try:
+        importlib.import_module("ihp_hdl21")
+        importlib.import_module("ihp_hdl21.primitives")
+    except ImportError:
+        return "fallback"
+    return "pdk"
+
+
+DEFAULT_PATH = detect_path()
+
+
+# ------------------------------------------------------------------------------
+# Devices
+# ------------------------------------------------------------------------------
+
+# Classes by the rating a device needs (plan 2.2). The LV class holds the
+# bottom-plate drivers and the logic, the HV class every device on X1 or X2.
+DEVICES = {
+    "nmos_low":  "sg13_lv_nmos",
+    "pmos_low":  "sg13_lv_pmos",
+    "nmos_high": "sg13_hv_nmos",
+    "pmos_high": "sg13_hv_pmos",
+    "mim":       "cap_cmim",
+}
+
+# Least drawn length of each class, um, from the PCells' Lmin
+LEAST_LENGTH = {
+    "nmos_low":  0.13,
+    "pmos_low":  0.13,
+    "nmos_high": 0.45,
+    "pmos_high": 0.40,
+}
+
+# The switch takes one length for both devices of a class
+SWITCH_LENGTH = {"low": 0.13, "high": 0.45}
+
+MIN_WIDTH = 0.30                 # um, least finger the HV PCells take (Wmin)
+
+# sg13_hv_nmos oxide, toxo 7.4256 nm of the model's parameter file
+GATE_FARAD_PER_UM2 = 3.9 * 8.854e-18 / 7.4256e-3
+
+LOGIC_SUPPLY = 1.2               # V
+
+# Device voltage ratings, V, the largest voltage between any two terminals
+MOS_TERMINALS = ("d", "g", "s", "b")
+MOS_PAIRS     = ("gs", "gd", "gb", "ds", "db", "sb")
+
+RATINGS = {
+    "sg13_lv_nmos": {"volts": 1.32, "terminals": MOS_TERMINALS, "pairs": MOS_PAIRS},
+    "sg13_lv_pmos": {"volts": 1.32, "terminals": MOS_TERMINALS, "pairs": MOS_PAIRS},
+    "sg13_hv_nmos": {"volts": 3.6,  "terminals": MOS_TERMINALS, "pairs": MOS_PAIRS},
+    "sg13_hv_pmos": {"volts": 3.6,  "terminals": MOS_TERMINALS, "pairs": MOS_PAIRS},
+}
+
+UNRATED = {
+    "cap_cmim": "the plan's ratings name the LV and HV MOS devices only",
+}
+
+
+# ------------------------------------------------------------------------------
+# Passives
+# ------------------------------------------------------------------------------
+
+# Passives of each corner, as the sign-off configurations set cap
+PASSIVES = {
+    "tt":      "typical",
+    "ss_cold": "high",
+    "ff_hot":  "low",
+}
+
+# cap_cmim of the kit's corner library: the area term is scaled by 0.9 at
+# cap_bcs and 1.1 at cap_wcs, the edge term of cmim_core is not
+MIM = {
+    "low":     {"area": 0.9 * 1.5e-15, "perimeter": 40e-18},     # F/um2, F/um
+    "typical": {"area": 1.5e-15,       "perimeter": 40e-18},
+    "high":    {"area": 1.1 * 1.5e-15, "perimeter": 40e-18},
+}
+
+# Unit capacitor of the arrays (plan 3.5, design review F3). The cmim PCell
+# draws Metal5 0.6 um past the MIM, and Mn.f asks 0.6 um between wide
+# plates, so the pitch is the unit and 1.8 um. A MIM under 2.4 um gets a
+# TopMetal1 strap under TM1.a.
+MIM_UNIT  = 21.0
+MIM_PITCH = 22.8
+MIM_DUMMY = 2.4
+
+
+# ------------------------------------------------------------------------------
+# Layers
+# ------------------------------------------------------------------------------
+
+LAYERS = {
+    "Activ":       (1, 0),
+    "GatPoly":     (5, 0),
+    "Cont":        (6, 0),
+    "nSD":         (7, 0),
+    "Metal1":      (8, 0),
+    "pSD":         (14, 0),
+    "Via1":        (19, 0),
+    "Metal2":      (10, 0),
+    "Via2":        (29, 0),
+    "Metal3":      (30, 0),
+    "NWell":       (31, 0),
+    "nBuLay":      (32, 0),
+    "MIM":         (36, 0),
+    "Substrate":   (40, 0),
+    "ThickGateOx": (44, 0),
+    "Via3":        (49, 0),
+    "Metal4":      (50, 0),
+    "Via4":        (66, 0),
+    "Metal5":      (67, 0),
+    "TopVia1":     (125, 0),
+    "TopMetal1":   (126, 0),
+    "Vmim":        (129, 0),
+}
+
+LABEL_PURPOSE = 25
+PIN_PURPOSE   = 2
+PURPOSES      = {"label": LABEL_PURPOSE, "pin": PIN_PURPOSE}
+
+METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1")
+
+LABELS = {metal: (LAYERS[metal][0], LABEL_PURPOSE) for metal in METALS}
+PINS   = {metal: (LAYERS[metal][0], PIN_PURPOSE) for metal in METALS}
+
+# Layers by their part in a drawing. Drawings and checks name these roles and
+# never a kit's layer.
+ROLES = {
+    "active":      "Activ",
+    "poly":        "GatPoly",
+    "contact":     "Cont",
+    "nwell":       "NWell",
+    "pplus":       "pSD",
+    "nplus":       "nSD",
+    "thick_oxide": "ThickGateOx",
+    "metal1":      "Metal1",
+    "via1":        "Via1",
+    "metal2":      "Metal2",
+    "via2":        "Via2",
+    "metal3":      "Metal3",
+    "via3":        "Via3",
+    "metal4":      "Metal4",
+    "via4":        "Via4",
+    "metal5":      "Metal5",
+    "top_via":     "TopVia1",
+    "top_metal":   "TopMetal1",
+    "mim":         "MIM",
+    "mim_via":     "Vmim",
+    "mim_bottom":  "Metal5",
+    "mim_top":     "TopMetal1",
+    "shield":      "Metal1",
+}
+
+# Cut rules of the stack, um: size, space, enclosure by the metal below and
+# the metal above. Vias are drawn at their least size in rows.
+CUTS = {
+    "contact": {"size": 0.16, "space": 0.18, "below": 0.07, "above": 0.05},
+    "via1":    {"size": 0.19, "space": 0.22, "below": 0.05, "above": 0.05},
+    "via2":    {"size": 0.19, "space": 0.22, "below": 0.05, "above": 0.05},
+    "via3":    {"size": 0.19, "space": 0.22, "below": 0.05, "above": 0.05},
+    "via4":    {"size": 0.19, "space": 0.22, "below": 0.05, "above": 0.05},
+    "top_via": {"size": 0.42, "space": 0.42, "below": 0.1,  "above": 0.42},
+}
+
+# Drawing rules in um. The drawings pass the kit's DRC deck at these values,
+# so change one only with a run.
+RULES = {
+    "metal_width":     0.2,      # Metal1 to Metal5, wires of the cells
+    "metal_space":     0.21,
+    "wide_space":      0.6,      # Mn.f, wide plates with a long run
+    "top_metal_width": 1.64,     # TM1.a
+    "top_metal_space": 1.64,
+    "tap_width":       1.0,      # ntap1 at 1 um for NBL.a
+    "ptap_width":      0.78,
+    "nwell_enclose":   0.31,     # NWell past the p+ of a pmos
+    "nwell_space":     0.62,     # NWell to n+ Activ outside it
+    "ring_clear":      0.5,      # device group to its p+ ring
+    "well_gap":        0.8,      # p+ ring to the n-well ring's well
+    "mim_enclose":     0.6,      # Metal5 past MIM, as the PCell draws it
+    "plate_space":     0.6,
+    "ring_tie":        2.0,      # width of the dummy ring's plates
+    "activ_space":     0.21,
+    "poly_space":      0.18,
+}
+
+
+# ------------------------------------------------------------------------------
+# PCell library
+# ------------------------------------------------------------------------------
+
+PCELL_LIBRARY = "SG13_dev"
+
+
+def pcell_paths(pdk_root=None):
+    """Folders that put the kit's PCell library and its helpers in reach."""
+    root = Path(pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/python"
+    return [root, root / "pycell4klayout-api/source/python"]
+
+
+PCELL_PACKAGE = "sg13g2_pycell_lib"
+
+# PCells by device class
+PCELLS = {
+    "nmos_low":  "nmos",
+    "pmos_low":  "pmos",
+    "nmos_high": "nmosHV",
+    "pmos_high": "pmosHV",
+    "mim":       "cmim",
+    "ptap":      "ptap1",
+    "ntap":      "ntap1",
+}
+
+
+# ------------------------------------------------------------------------------
+# Adapter
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Sg13g2Kit:
+    """SG13G2 adapter. Equal adapters (same path) give the same generated modules."""
+
+    path: str = DEFAULT_PATH
+    name: str = field(default="sg13g2", init=False)
+
+    devices  = DEVICES
+    layers   = LAYERS
+    purposes = PURPOSES
+    labels   = LABELS
+    pins     = PINS
+    roles    = ROLES
+    rules    = RULES
+    cuts     = CUTS
+
+    drawing            = "pcell"
+    pcells             = PCELLS
+    pcell_library      = PCELL_LIBRARY
+    pcell_package      = PCELL_PACKAGE
+    passives           = PASSIVES
+    min_width          = MIN_WIDTH
+    least_length       = LEAST_LENGTH
+    switch_length      = SWITCH_LENGTH
+    gate_farad_per_um2 = GATE_FARAD_PER_UM2
+    logic_supply       = LOGIC_SUPPLY
+    ratings            = RATINGS
+    unrated            = UNRATED
+    mim_unit           = MIM_UNIT
+    mim_pitch          = MIM_PITCH
+    mim_dummy          = MIM_DUMMY
+    drive_rail         = "VHI"      # PMOS gates turn off at 2 VDD
+
+    def __post_init__(self):
+        if self.path not in PATHS:
+            raise ValueError(f"kit sg13g2: unknown device path {self.path!r}, expected one of {', '.join(PATHS)}")
+        if self.path == "pdk" and detect_path() != "pdk":
+            raise ImportError("kit sg13g2: device path 'pdk' asked for, but ihp_hdl21 cannot be imported")
+
+    def layer(self, name, purpose="drawing"):
+        name = self.roles.get(name, name)
+        tables = {"drawing": self.layers, "label": self.labels, "pin": self.pins}
+        if purpose not in tables:
+            raise KeyError(f"kit sg13g2: unknown layer purpose {purpose!r}")
+        if name not in tables[purpose]:
+            raise KeyError(f"kit sg13g2: no {purpose} layer {name!r}")
+        return tables[purpose][name]
+
+    def mim_farad(self, w, l, passives="typical"):
+        """Capacitance of one cap_cmim of w x l um at a passives corner."""
+        if passives not in MIM:
+            raise KeyError(f"kit sg13g2: no MiM figures for passives {passives!r}, "
+                           f"expected one of {', '.join(MIM)}")
+        return MIM[passives]["area"] * w * l + MIM[passives]["perimeter"] * 2 * (w + l)
+
+    def pcell_paths(self):
+        return pcell_paths()
+
+    # Devices, sizes in metres on the package path, since ihp-hdl21 writes the
+    # number it is given and the models read metres
+
+    def _mos(self, kind, w, l, voltage):
+        key = f"{kind}_{voltage}"
+        if key not in DEVICES:
+            raise KeyError(f"kit sg13g2: no {kind} of class {voltage!r}, expected low or high")
+        if self.path == "pdk":
+            import ihp_hdl21
+            from ihp_hdl21 import primitives
+            module = {"nmos_low":  primitives.LV_NMOS, "pmos_low":  primitives.LV_PMOS,
+                      "nmos_high": primitives.HV_NMOS, "pmos_high": primitives.HV_PMOS}[key]
+            params = ihp_hdl21.IhpMosParams if voltage == "low" else ihp_hdl21.IhpMosHvParams
+            return module(params(w=_metres(w), l=_metres(l), ng=1))
+        return fallback.SG13G2[key](fallback.MetreMosParams(w=_metres(w), l=_metres(l), ng=1))
+
+    def nmos(self, w, l, voltage="low"):
+        return self._mos("nmos", w, l, voltage)
+
+    def pmos(self, w, l, voltage="low"):
+        return self._mos("pmos", w, l, voltage)
+
+    def mim(self, w, l):
+        """cap_cmim call with plates p (top, MIM) and n (bottom, Metal5)."""
+        if self.path == "pdk":
+            import ihp_hdl21
+            from ihp_hdl21 import primitives
+            return primitives.CAP_CMIM(ihp_hdl21.IhpCapParams(w=_metres(w), l=_metres(l)))
+        return fallback.SG13G2["mim"](fallback.MetreMimParams(w=_metres(w), l=_metres(l)))
+
+    def model(self, kind, voltage="low"):
+        """Model name of a device class."""
+        return DEVICES[kind if kind == "mim" else f"{kind}_{voltage}"]
+
+    # Report
+
+    def report(self):
+        if self.path == "pdk":
+            version = _distribution_version("ihp-hdl21")
+            return f"kit sg13g2, devices from the Hdl21 PDK package ihp_hdl21 {version}"
+        reason = "" if detect_path() == "pdk" else ", ihp_hdl21 cannot be imported"
+        return f"kit sg13g2, devices from the fallback SPICE wrappers{reason}"
+
+
+def _metres(um):
+    # Rounded to the picometre, so that 0.45 um is written as 4.5e-07 and
+    # not 4.500000000000001e-07
+    return round(um * 1e-6, 12)
+
+
+def _distribution_version(name):
+    from importlib import metadata
+    try:
+        return metadata.version(name)
+    except metadata.PackageNotFoundError:
+        return "(version unknown)"
+
+
+Kit = Sg13g2Kit
+KIT = Sg13g2Kit()
