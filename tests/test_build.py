@@ -11,12 +11,14 @@ import hdl21 as h
 import pytest
 
 from meksc import build as builder
-from meksc.kits import get_kit
-from meksc.primitives.params import CELLS
+from meksc.kits import KITS, get_kit
+from meksc.primitives.params import cells
 
 from meksc.checks.netlist import read_netlist
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+SKY130 = get_kit("sky130")
 
 
 def _run(*arguments):
@@ -35,7 +37,8 @@ def _leftovers(out):
 def test_unknown_kit_exits_nonzero(tmp_path):
     result = _run("--kit", "nokit", "--out", str(tmp_path / "out"))
     assert result.returncode != 0
-    assert "nokit" in result.stderr and "sky130" in result.stderr
+    assert "nokit" in result.stderr
+    assert all(name in result.stderr for name in ("sky130", "sg13g2"))
     assert not (tmp_path / "out").exists()
 
 
@@ -50,11 +53,12 @@ def test_full_build_writes_every_cell(tmp_path):
     result = _run("--kit", "sky130", "--out", str(out))
     assert result.returncode == 0, result.stderr
     assert "sky130_hdl21" in result.stdout
-    for cell, params in CELLS.items():
+    for cell in builder.kit_cells(SKY130):
         spice, gds = out / "spice" / f"{cell}.spice", out / "gds" / f"{cell}.gds"
-        assert read_netlist(spice)[cell].ports == params.ports
         assert gds.stat().st_size > 0
         assert str(spice) in result.stdout and str(gds) in result.stdout
+    for cell, params in cells(SKY130).items():
+        assert read_netlist(out / "spice" / f"{cell}.spice")[cell].ports == params.ports
     assert _leftovers(out) == []
 
 
@@ -70,12 +74,14 @@ def _draw_stub(kit, params, path):
 def test_report_and_files_with_layout_stub(tmp_path, monkeypatch):
     monkeypatch.setattr(builder, "layout_drawer", lambda: _draw_stub)
     lines = []
-    written = builder.build(get_kit("sky130"), tmp_path, log=lines.append)
+    written = builder.build(SKY130, tmp_path, log=lines.append)
 
     assert lines[0] == "kit:     sky130"
     assert "sky130_hdl21" in lines[1]
-    assert len(written) == 2 * len(CELLS) + 2 * len(builder.DRAWN) + len(builder.SCHEMATICS)
-    for cell in [*CELLS, *builder.DRAWN]:
+    drawn = [cell for cell in builder.kit_cells(SKY130) if cell not in builder.SCHEMATICS]
+    assert {"meksc_tree_pump", "meksc_reservoir", *cells(SKY130)} <= set(drawn)
+    assert len(written) == 2 * len(drawn) + len(builder.SCHEMATICS)
+    for cell in drawn:
         for path in (tmp_path / "spice" / f"{cell}.spice", tmp_path / "gds" / f"{cell}.gds"):
             assert path in written
             assert any(str(path) in line for line in lines)
@@ -86,11 +92,39 @@ def test_report_and_files_with_layout_stub(tmp_path, monkeypatch):
     assert _leftovers(tmp_path) == []
 
 
-def test_fallback_report(tmp_path, monkeypatch):
+# ------------------------------------------------------------------------------
+# Cells of each kit
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name", KITS)
+def test_kit_cells_hold_every_primitive_and_the_reservoir(name):
+    kit = get_kit(name)
+    built = builder.kit_cells(kit)
+    assert {*cells(kit), "meksc_reservoir"} <= set(built)
+    assert builder.select_cells(kit) == built
+    assert builder.select_cells(kit, ["meksc_switch"]) == {"meksc_switch": built["meksc_switch"]}
+
+
+def test_sg13g2_refuses_the_converter_naming_the_reason():
+    with pytest.raises(builder.BuildError, match="sg13g2 does not build meksc_tree_pump yet"):
+        builder.select_cells(get_kit("sg13g2"), ["meksc_switch", "meksc_tree_pump"])
+    assert "meksc_tree_pump" in builder.kit_cells(SKY130)
+
+
+@pytest.mark.parametrize("name", KITS)
+def test_select_cells_refuses_an_unknown_cell(name):
+    with pytest.raises(builder.BuildError, match="unknown cell nocell"):
+        builder.select_cells(get_kit(name), ["meksc_switch", "nocell"])
+
+
+@pytest.mark.parametrize("path, words", [("pdk", "Hdl21 PDK package"), ("fallback", "fallback SPICE wrappers")])
+@pytest.mark.parametrize("name", KITS)
+def test_report_names_the_device_path(tmp_path, monkeypatch, name, path, words):
     monkeypatch.setattr(builder, "layout_drawer", lambda: _draw_stub)
     lines = []
-    builder.build(get_kit("sky130", path="fallback"), tmp_path, cells=["meksc_switch"], log=lines.append)
-    assert "fallback" in lines[1]
+    builder.build(get_kit(name, path=path), tmp_path, cells=["meksc_switch"], log=lines.append)
+    assert lines[0] == f"kit:     {name}"
+    assert lines[1].startswith(f"devices: kit {name}, ") and words in lines[1]
 
 
 def test_missing_drawer_fails(tmp_path, monkeypatch):

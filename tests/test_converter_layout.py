@@ -176,7 +176,8 @@ def test_switch_at_the_least_width_passes():
 
 
 def test_build_of_an_undrawable_converter_leaves_no_gds(tmp_path, monkeypatch):
-    monkeypatch.setitem(builder.ALL_CELLS, CELL, _banked(5))
+    known = builder.kit_cells(KIT)
+    monkeypatch.setattr(builder, "kit_cells", lambda kit: {**known, CELL: _banked(5)})
     with pytest.raises(builder.BuildError, match=r"capacitor\.bank\.bits"):
         builder.build(KIT, tmp_path, cells=[CELL], log=lambda line: None)
     assert not (tmp_path / "gds" / f"{CELL}.gds").exists()

@@ -9,7 +9,7 @@ from dataclasses import dataclass
 import pytest
 
 from meksc.blocks.tree_pump import TreePumpParams, tree_pump
-from meksc.build import ALL_CELLS, module_for, write_netlist
+from meksc.build import kit_cells, module_for, write_netlist
 from meksc.kits import get_kit
 from meksc.primitives.params import PhaseGeneratorParams
 
@@ -23,9 +23,11 @@ FLYING_CAP = "meksc_flying_cap"
 
 PATHS = ("pdk", "fallback")
 
+SKY130 = kit_cells(get_kit("sky130"))
+
 BUILDS = {
-    "meksc_tree_pump": ALL_CELLS["meksc_tree_pump"],
-    "meksc_reservoir": ALL_CELLS["meksc_reservoir"],
+    "meksc_tree_pump": SKY130["meksc_tree_pump"],
+    "meksc_reservoir": SKY130["meksc_reservoir"],
     "no_delay":        TreePumpParams(phases=PhaseGeneratorParams(delay_stages=0)),
 }
 

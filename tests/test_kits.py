@@ -11,10 +11,10 @@ import hdl21 as h
 import pytest
 
 from meksc.kits import KITS, UnknownKit, get_kit
-from meksc.kits import sky130
-from meksc.primitives.params import CELLS
+from meksc.kits import sg13g2, sky130
+from meksc.primitives.params import SwitchParams, cells
 from meksc.primitives.switch import switch
-from meksc.build import module_for
+from meksc.build import kit_cells, module_for
 
 from meksc.checks.netlist import flatten, number, parse_netlist, signature
 
@@ -38,12 +38,27 @@ def without_pdk_package(monkeypatch):
     monkeypatch.setitem(sys.modules, "sky130_hdl21", None)
 
 
+@pytest.fixture
+def without_ihp_package(monkeypatch):
+    """ihp_hdl21 fails to import, as on a machine without it."""
+    for name in list(sys.modules):
+        if name == "ihp_hdl21" or name.startswith("ihp_hdl21."):
+            monkeypatch.delitem(sys.modules, name)
+    monkeypatch.setitem(sys.modules, "ihp_hdl21", None)
+
+
+CELLS = cells(get_kit("sky130"))
+
+PATHS = ("pdk", "fallback")
+PACKAGES = {"sky130": "sky130_hdl21", "sg13g2": "ihp_hdl21"}
+
+
 # ------------------------------------------------------------------------------
 # Lookup
 # ------------------------------------------------------------------------------
 
-def test_kits_lists_sky130():
-    assert KITS == ("sky130",)
+def test_kits_lists_sky130_and_sg13g2():
+    assert KITS == ("sky130", "sg13g2")
 
 
 def test_unknown_kit_names_itself_and_the_kits():
@@ -52,17 +67,20 @@ def test_unknown_kit_names_itself_and_the_kits():
     assert isinstance(caught.value, ValueError)
     assert "nokit" in str(caught.value)
     assert "sky130" in str(caught.value)
+    assert "sg13g2" in str(caught.value)
 
 
-def test_get_kit_returns_the_adapter():
-    kit = get_kit("sky130")
-    assert kit is sky130.KIT
-    assert kit.name == "sky130"
+@pytest.mark.parametrize("name, module", [("sky130", sky130), ("sg13g2", sg13g2)])
+def test_get_kit_returns_the_adapter(name, module):
+    kit = get_kit(name)
+    assert kit is module.KIT
+    assert kit.name == name
 
 
-def test_unknown_device_path_raises():
-    with pytest.raises(ValueError):
-        get_kit("sky130", path="nopath")
+@pytest.mark.parametrize("name", KITS)
+def test_unknown_device_path_raises(name):
+    with pytest.raises(ValueError, match="nopath"):
+        get_kit(name, path="nopath")
 
 
 # ------------------------------------------------------------------------------
@@ -129,6 +147,33 @@ def test_fallback_path_taken_without_the_package(without_pdk_package):
     assert "cannot be imported" in kit.report()
 
 
+def test_sg13g2_pdk_path_taken_where_the_package_imports():
+    importlib.import_module("ihp_hdl21")
+    kit = get_kit("sg13g2")
+    assert kit.path == "pdk"
+    assert "ihp_hdl21" in kit.report()
+
+
+def test_sg13g2_pdk_path_uses_the_package_modules():
+    from ihp_hdl21 import primitives
+    kit = get_kit("sg13g2", path="pdk")
+    assert kit.nmos(w=2, l=0.13).module is primitives.LV_NMOS
+    assert kit.pmos(w=2, l=0.13).module is primitives.LV_PMOS
+    assert kit.nmos(w=2, l=0.45, voltage="high").module is primitives.HV_NMOS
+    assert kit.pmos(w=2, l=0.45, voltage="high").module is primitives.HV_PMOS
+    assert kit.mim(w=21, l=21).module is primitives.CAP_CMIM
+    assert not isinstance(kit.nmos(w=2, l=0.13), h.primitives.PrimitiveCall)
+
+
+def test_sg13g2_fallback_path_taken_without_the_package(without_ihp_package):
+    assert sg13g2.detect_path() == "fallback"
+    with pytest.raises(ImportError):
+        sg13g2.Sg13g2Kit(path="pdk")
+    kit = sg13g2.Sg13g2Kit(path="fallback")
+    assert "cannot be imported" in kit.report()
+    assert "ihp_hdl21" in kit.report()
+
+
 def test_import_chooses_fallback_without_the_package(without_pdk_package, monkeypatch):
     try:
         reloaded = importlib.reload(sky130)
@@ -143,21 +188,65 @@ def test_import_chooses_fallback_without_the_package(without_pdk_package, monkey
     assert sky130.KIT.path == "pdk"
 
 
-def test_fallback_netlist_is_plain():
-    text = _netlist(switch(CELLS["meksc_switch"], get_kit("sky130", path="fallback")))
+def test_sg13g2_import_chooses_fallback_without_the_package(without_ihp_package, monkeypatch):
+    try:
+        reloaded = importlib.reload(sg13g2)
+        assert reloaded.DEFAULT_PATH == "fallback"
+        assert reloaded.KIT.path == "fallback"
+        kit = get_kit("sg13g2")
+        assert kit.path == "fallback"
+        devices = signature(_devices(cells(kit)["meksc_switch"], kit))
+        assert len(devices) == 6
+    finally:
+        monkeypatch.undo()
+        importlib.reload(sg13g2)
+    assert sg13g2.KIT.path == "pdk"
+
+
+# ------------------------------------------------------------------------------
+# Report
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("path", PATHS)
+@pytest.mark.parametrize("name", KITS)
+def test_report_names_the_path_taken(name, path):
+    report = get_kit(name, path=path).report()
+    assert report.startswith(f"kit {name}, devices from the ")
+    package = "Hdl21 PDK package " + PACKAGES[name]
+    if path == "pdk":
+        assert package in report and "fallback" not in report
+    else:
+        assert "fallback SPICE wrappers" in report and package not in report
+        assert "cannot be imported" not in report
+
+
+@pytest.mark.parametrize("name, blocked", [("sky130", "without_pdk_package"), ("sg13g2", "without_ihp_package")])
+def test_report_names_the_missing_package(request, name, blocked):
+    request.getfixturevalue(blocked)
+    module = {"sky130": sky130, "sg13g2": sg13g2}[name]
+    report = module.Kit(path="fallback").report()
+    assert "fallback SPICE wrappers" in report
+    assert f"{PACKAGES[name]} cannot be imported" in report
+
+
+@pytest.mark.parametrize("name", KITS)
+def test_fallback_netlist_is_plain(name):
+    kit = get_kit(name, path="fallback")
+    text = _netlist(switch(cells(kit)["meksc_switch"], kit))
     for word in ("ad=", "As=", "pd=", "ps=", "mult=", " m="):
         assert word not in text
 
 
-@pytest.mark.parametrize("cell", list(CELLS))
-def test_fallback_and_pdk_devices_agree(cell):
-    params = CELLS[cell]
-    pdk = _devices(params, get_kit("sky130", path="pdk"))
-    fallback = _devices(params, get_kit("sky130", path="fallback"))
+@pytest.mark.parametrize("cell", [*CELLS, "meksc_reservoir"])
+@pytest.mark.parametrize("name", KITS)
+def test_fallback_and_pdk_devices_agree(name, cell):
+    params = kit_cells(get_kit(name))[cell]
+    pdk = _devices(params, get_kit(name, path="pdk"))
+    fallback = _devices(params, get_kit(name, path="fallback"))
 
     def key(device):
         return (device.path, device.model, device.nets) + tuple(
-            number(device.params.get(name, "1")) for name in ("w", "l", "nf"))
+            number(device.params.get(param, "1")) for param in ("w", "l", "nf", "ng"))
 
     assert sorted(map(key, pdk)) == sorted(map(key, fallback))
     assert len(pdk) > 0
@@ -170,6 +259,76 @@ def test_paths_give_separate_modules():
     assert pdk is not fallback
     assert pdk is switch(params, get_kit("sky130", path="pdk"))
     assert pdk.name == fallback.name == params.name
+
+
+# ------------------------------------------------------------------------------
+# Device classes
+# ------------------------------------------------------------------------------
+
+# NMOS and PMOS model of each class. SKY130 has the 01v8 devices in both.
+CLASS_MODELS = {
+    ("sky130", "low"):  ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"),
+    ("sky130", "high"): ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"),
+    ("sg13g2", "low"):  ("sg13_lv_nmos",            "sg13_lv_pmos"),
+    ("sg13g2", "high"): ("sg13_hv_nmos",            "sg13_hv_pmos"),
+}
+
+
+@pytest.mark.parametrize("path", PATHS)
+@pytest.mark.parametrize("name, voltage", list(CLASS_MODELS))
+def test_switch_models_follow_the_voltage_class(name, voltage, path):
+    kit = get_kit(name, path=path)
+    params = SwitchParams(name=f"meksc_switch_{voltage}", length=kit.switch_length[voltage], voltage=voltage)
+    devices = _devices(params, kit)
+    nmos, pmos = CLASS_MODELS[name, voltage]
+    assert [device.model for device in devices if device.nets[3] == "VSS"] == [nmos] * params.fingers_n
+    assert [device.model for device in devices if device.nets[3] == "VDD"] == [pmos] * params.fingers_p
+    assert len(devices) == params.fingers_n + params.fingers_p
+
+
+@pytest.mark.parametrize("name", KITS)
+def test_unknown_voltage_class_raises(name):
+    with pytest.raises(ValueError, match="medium"):
+        SwitchParams(voltage="medium")
+    with pytest.raises(KeyError, match="medium"):
+        get_kit(name).nmos(w=2, l=0.5, voltage="medium")
+
+
+# ------------------------------------------------------------------------------
+# cap_cmim plates
+# ------------------------------------------------------------------------------
+
+def _plates_reversed(text, cell, plates):
+    """cap_cmim devices of `cell` off the dummy ring whose nets are not the
+    top and bottom `plates` in that order."""
+    devices = flatten(parse_netlist(text), cell)
+    caps = [device for device in devices if device.model == "cap_cmim" and device.nets != ("VSS", "VSS")]
+    assert caps, f"no cap_cmim off the dummy ring in {cell}"
+    return [device.path for device in caps if device.nets != plates]
+
+
+def _plate_cells(kit):
+    built = kit_cells(kit)
+    return {"meksc_reservoir": (built["meksc_reservoir"], ("VOUT", "VSS")),
+            "meksc_mim_6x6":   (built["meksc_mim_6x6"],   ("TOP", "BOT"))}
+
+
+@pytest.mark.parametrize("cell", ["meksc_reservoir", "meksc_mim_6x6"])
+@pytest.mark.parametrize("path", PATHS)
+def test_cap_cmim_takes_the_top_plate_first(path, cell):
+    kit = get_kit("sg13g2", path=path)
+    params, plates = _plate_cells(kit)[cell]
+    text = _netlist(module_for(params, kit))
+    assert _plates_reversed(text, cell, plates) == []
+
+
+def test_cap_cmim_with_its_plates_swapped_is_found():
+    kit = get_kit("sg13g2", path="pdk")
+    params, plates = _plate_cells(kit)["meksc_reservoir"]
+    text = _netlist(module_for(params, kit))
+    swapped = text.replace("+ VOUT VSS \n+ cap_cmim", "+ VSS VOUT \n+ cap_cmim", 1)
+    assert swapped != text
+    assert _plates_reversed(swapped, "meksc_reservoir", plates) == ["xmim0"]
 
 
 # ------------------------------------------------------------------------------

@@ -11,7 +11,7 @@ import pytest
 
 from meksc.build import module_for, write_netlist
 from meksc.kits import get_kit
-from meksc.primitives.params import CELLS, GuardRingParams, MimArrayParams, SwitchParams
+from meksc.primitives.params import GuardRingParams, MimArrayParams, SwitchParams, cells
 
 from meksc.checks.netlist import (TOLERANCE, NetlistError, compare, flatten, flatten_with_parasitics,
                           joined, number, parse_netlist, read_netlist, signature)
@@ -25,6 +25,8 @@ PFET = "sky130_fd_pr__pfet_01v8"
 MIM  = "sky130_fd_pr__cap_mim_m3_1"
 
 PATHS = ("pdk", "fallback")
+
+CELLS = cells(get_kit("sky130"))
 
 
 # ------------------------------------------------------------------------------

@@ -157,7 +157,8 @@ def _stale(out):
 @pytest.mark.parametrize("field, past, inside, others", LIMITS, ids=LIMIT_IDS)
 def test_build_of_a_bad_cell_leaves_no_gds(tmp_path, monkeypatch, field, past, inside, others):
     paths = _stale(tmp_path)
-    monkeypatch.setitem(builder.ALL_CELLS, CELL, _params(**others, **{field: past}))
+    known = builder.kit_cells(KIT)
+    monkeypatch.setattr(builder, "kit_cells", lambda kit: {**known, CELL: _params(**others, **{field: past})})
     with pytest.raises(builder.BuildError, match=rf"{CELL}: ValueError: .*{field}"):
         builder.build(KIT, tmp_path, cells=[CELL], log=lambda line: None)
     assert len(paths) == 2 and not any(path.exists() for path in paths)
@@ -169,7 +170,8 @@ def test_build_of_a_bad_cell_leaves_no_gds(tmp_path, monkeypatch, field, past, i
 @pytest.mark.parametrize("field, value", [("mos_units", 2.5), ("mim_units", 24.0)])
 def test_build_of_a_garbled_count_leaves_no_gds(tmp_path, monkeypatch, field, value):
     paths = _stale(tmp_path)
-    monkeypatch.setitem(builder.ALL_CELLS, CELL, _params(**{field: value}))
+    known = builder.kit_cells(KIT)
+    monkeypatch.setattr(builder, "kit_cells", lambda kit: {**known, CELL: _params(**{field: value})})
     with pytest.raises(builder.BuildError, match=CELL):
         builder.build(KIT, tmp_path, cells=[CELL], log=lambda line: None)
     assert not any(path.exists() for path in paths)

@@ -106,6 +106,9 @@ MIM_UNIT  = 21.0
 MIM_PITCH = 22.8
 MIM_DUMMY = 2.4
 
+# Output reservoir, sg13_hv_nmos gates under unit MiMs (plan 2.6)
+RESERVOIR = {"mos_units": 91, "mos_width": 20.0, "mos_length": 10.0, "mim_units": 36, "unit": MIM_UNIT}
+
 
 # ------------------------------------------------------------------------------
 # Layers
@@ -174,13 +177,14 @@ ROLES = {
 }
 
 # Cut rules of the stack, um: size, space, enclosure by the metal below and
-# the metal above. Vias are drawn at their least size in rows.
+# the metal above. Vias keep the 0.29 um that Vn.b1 asks in arrays of more
+# than three rows and columns, so one rule serves every array.
 CUTS = {
     "contact": {"size": 0.16, "space": 0.18, "below": 0.07, "above": 0.05},
-    "via1":    {"size": 0.19, "space": 0.22, "below": 0.05, "above": 0.05},
-    "via2":    {"size": 0.19, "space": 0.22, "below": 0.05, "above": 0.05},
-    "via3":    {"size": 0.19, "space": 0.22, "below": 0.05, "above": 0.05},
-    "via4":    {"size": 0.19, "space": 0.22, "below": 0.05, "above": 0.05},
+    "via1":    {"size": 0.19, "space": 0.29, "below": 0.05, "above": 0.05},
+    "via2":    {"size": 0.19, "space": 0.29, "below": 0.05, "above": 0.05},
+    "via3":    {"size": 0.19, "space": 0.29, "below": 0.05, "above": 0.05},
+    "via4":    {"size": 0.19, "space": 0.29, "below": 0.05, "above": 0.05},
     "top_via": {"size": 0.42, "space": 0.42, "below": 0.1,  "above": 0.42},
 }
 
@@ -201,8 +205,31 @@ RULES = {
     "mim_enclose":     0.6,      # Metal5 past MIM, as the PCell draws it
     "plate_space":     0.6,
     "ring_tie":        2.0,      # width of the dummy ring's plates
+    "wide_metal":      30.0,     # Slt.c, widest metal outside a MIM with no slit
+    "shield_gap":      1.0,      # between the shield's strips
     "activ_space":     0.21,
     "poly_space":      0.18,
+    "bar_gap":         0.3,      # gate bar to the active area
+    "bar_height":      0.36,
+    "pad_inset":       0.0,
+    "pad_width":       0.6,
+    "column_clear":    0.3,      # last source and drain column to a gate pad
+    "tap_space":       0.3,      # tap strip to a gate bar
+    "tap_overhang":    0.3,      # tap strips past the devices
+    "bus_height":      0.4,
+    "bus_space":       0.3,
+    "well_clear":      0.0,
+    "buried_reach":    1.3,      # NWell past an ntap1, so the grown nBuLay covers its own
+    "via_overhang":    0.08,     # metal past a column where a via lands
+    "ring_metal_inset": 0.16,    # ring metal inside the tap's edge
+    "tie_width":       0.4,
+    "tie_length":      0.8,
+    "gate_space":      0.38,     # between two gates of a PCell, its contact column
+    "gate_edge":       0.3,      # active past the outer gates, both ends together
+    "row_space":       0.5,      # tap strip to the next row's active area
+    "oxide_clear":     0.8,      # thick oxide rows to their ring
+    "strap_height":    0.6,
+    "island_gap":      0.6,      # last column to the output stack
 }
 
 
@@ -234,6 +261,44 @@ PCELLS = {
 
 
 # ------------------------------------------------------------------------------
+# Ring check
+# ------------------------------------------------------------------------------
+
+# Connectivity of meksc.checks.rings, in roles. A derived layer is read left
+# to right, & keeping the overlap and - taking away. Activ is both the
+# device area and the tap, so the taps are told apart by pSD and NWell and
+# taken out of the source and drain, as an n+ area that abuts a p+ tap
+# forms a diode and no joint.
+
+RING_CHECK = {
+    "conductors": ("active", "poly", "contact", "metal1", "via1", "metal2", "via2", "metal3",
+                   "via3", "metal4", "via4", "metal5", "top_via", "top_metal", "mim", "mim_via"),
+    "implants":   ("nwell", "pplus"),
+    "derived": {
+        "ptap":         "active & pplus - nwell",
+        "ntap":         "active & nwell - pplus",
+        "source_drain": "active - poly - ptap - ntap",
+        "plate_via":    "mim_via",
+        "metal_via":    "top_via",
+    },
+    "gate": "poly & active",
+    "stack": (
+        ("source_drain", "contact"), ("ptap", "contact"), ("ntap", "contact"),
+        ("poly", "contact"), ("contact", "metal1"),
+        ("metal1", "via1"), ("via1", "metal2"),
+        ("metal2", "via2"), ("via2", "metal3"),
+        ("metal3", "via3"), ("via3", "metal4"),
+        ("metal4", "via4"), ("via4", "metal5"),
+        ("metal5", "metal_via"), ("metal_via", "top_metal"),
+        ("mim", "plate_via"), ("plate_via", "top_metal"),
+    ),
+    "mim":      "mim",
+    "plate":    "mim_bottom",
+    "labelled": ("metal1", "metal2", "metal3", "metal4", "metal5", "top_metal"),
+}
+
+
+# ------------------------------------------------------------------------------
 # Adapter
 # ------------------------------------------------------------------------------
 
@@ -253,6 +318,8 @@ class Sg13g2Kit:
     rules    = RULES
     cuts     = CUTS
 
+    netlist_unit = 1e-6    # netlist number for one um, the models read metres
+
     drawing            = "pcell"
     pcells             = PCELLS
     pcell_library      = PCELL_LIBRARY
@@ -265,9 +332,11 @@ class Sg13g2Kit:
     logic_supply       = LOGIC_SUPPLY
     ratings            = RATINGS
     unrated            = UNRATED
+    ring_check         = RING_CHECK
     mim_unit           = MIM_UNIT
     mim_pitch          = MIM_PITCH
     mim_dummy          = MIM_DUMMY
+    reservoir          = RESERVOIR
     drive_rail         = "VHI"      # PMOS gates turn off at 2 VDD
 
     def __post_init__(self):

@@ -126,40 +126,40 @@ ROLES = {
 # pass both DRC decks of signoff at these values, so change one only with a run.
 
 RULES = {
-    "sd_column":          0.33,
-    "sd_enclose":         0.125,
-    "poly_endcap":        0.13,
-    "bar_gap":            0.2,
-    "bar_height":         0.33,
-    "bar_space":          0.6,
-    "poly_licon_enclose": 0.05,
-    "npc_enclose":        0.1,
-    "licon":              0.17,
-    "licon_space":        0.17,
-    "diff_licon_enclose": 0.06,
-    "tap_height":         0.41,
-    "tap_licon_enclose":  0.12,
-    "nwell_enclose":      0.18,
-    "nwell_space":        0.6,
-    "mcon":               0.17,
-    "mcon_space":         0.19,
-    "via":                0.15,
-    "via_space":          0.17,
-    "via2":               0.2,
-    "via2_space":         0.2,
-    "via3":               0.2,
-    "via3_space":         0.2,
-    "capm_space":         0.84,
-    "capm_in_met3":       0.14,
-    "capm_via3_enclose":  0.14,
-    "plate_space":        1.2,
-    "ring_tie":           1.0,
-    "via3_field":         4.0,
-    "ring_clear":         0.7,
-    "plate_gap":          2.0,
-    "via4":               0.8,
-    "via4_space":         0.8,
-    "met5_width":         1.6,
+    "sd_column":            0.33,
+    "sd_enclose":           0.125,
+    "poly_endcap":          0.13,
+    "bar_gap":              0.2,
+    "bar_height":           0.33,
+    "bar_space":            0.6,
+    "contact_in_poly":      0.05,
+    "poly_contact_enclose": 0.1,
+    "contact":              0.17,
+    "contact_space":        0.17,
+    "contact_in_active":    0.06,
+    "tap_height":           0.41,
+    "contact_in_tap":       0.12,
+    "nwell_enclose":        0.18,
+    "nwell_space":          0.6,
+    "local_contact":        0.17,
+    "local_contact_space":  0.19,
+    "via1":                 0.15,
+    "via1_space":           0.17,
+    "via2":                 0.2,
+    "via2_space":           0.2,
+    "via3":                 0.2,
+    "via3_space":           0.2,
+    "mim_space":            0.84,
+    "mim_in_bottom":        0.14,
+    "mim_via_in_mim":       0.14,
+    "plate_space":          1.2,
+    "ring_tie":             1.0,
+    "mim_via_field":        4.0,
+    "ring_clear":           0.7,
+    "plate_gap":            2.0,
+    "via4":                 0.8,
+    "via4_space":           0.8,
+    "metal5_width":         1.6,
 }
 
 
@@ -230,6 +230,42 @@ UNRATED = {
 
 
 # ------------------------------------------------------------------------------
+# Ring check
+# ------------------------------------------------------------------------------
+
+# Connectivity of meksc.checks.rings, in roles. A derived layer is read left
+# to right, & keeping the overlap and - taking away. mim_via is split in two
+# because a via3 on capm also overlaps the met3 under it, and taken whole it
+# would join the plates.
+
+RING_CHECK = {
+    "conductors": ("active", "tap", "poly", "contact", "local", "local_contact", "metal1", "via1",
+                   "metal2", "via2", "metal3", "via3", "metal4", "mim"),
+    "implants":   ("nwell", "nplus", "pplus"),
+    "derived": {
+        "source_drain": "active - poly",
+        "ptap":         "tap & pplus",
+        "ntap":         "tap & nplus",
+        "plate_via":    "mim_via & mim",
+        "metal_via":    "mim_via - mim",
+    },
+    "gate": "poly & active",
+    "stack": (
+        ("source_drain", "contact"), ("ptap", "contact"), ("ntap", "contact"),
+        ("poly", "contact"), ("contact", "local"),
+        ("local", "local_contact"), ("local_contact", "metal1"),
+        ("metal1", "via1"), ("via1", "metal2"),
+        ("metal2", "via2"), ("via2", "metal3"),
+        ("metal3", "metal_via"), ("metal_via", "metal4"),
+        ("mim", "plate_via"), ("plate_via", "metal4"),
+    ),
+    "mim":      "mim",
+    "plate":    "mim_bottom",
+    "labelled": ("local", "metal1", "metal2", "metal3", "metal4"),
+}
+
+
+# ------------------------------------------------------------------------------
 # Adapter
 # ------------------------------------------------------------------------------
 
@@ -248,6 +284,8 @@ class Sky130Kit:
     roles    = ROLES
     rules    = RULES
 
+    netlist_unit = 1.0     # netlist number for one um, the models read um
+
     drawing            = "own"
     switch_length      = SWITCH_LENGTH
     logic_supply       = LOGIC_SUPPLY
@@ -263,6 +301,7 @@ class Sky130Kit:
     gate_farad_per_um2 = GATE_FARAD_PER_UM2
     ratings            = RATINGS
     unrated            = UNRATED
+    ring_check         = RING_CHECK
     drive_rail         = "VDD"      # PMOS gates turn off at VDD
 
     def mim_farad(self, w, l, passives="typical"):

@@ -1,6 +1,6 @@
 # ------------------------------------------------------------------------------
 # meksc.layout.channel
-# One-layer-each-way channel of met3 tracks and met2 pins.
+# One-layer-each-way channel of metal3 tracks and metal2 pins.
 # ------------------------------------------------------------------------------
 
 from dataclasses import dataclass, field
@@ -8,9 +8,9 @@ from dataclasses import dataclass, field
 from .device import COLUMN, SLOT
 from .drawing import snap
 
-TRACK       = 0.4       # um, met3 track height
+TRACK       = 0.4       # um, metal3 track height
 WIDE        = 1.2       # um, track height of the power nets
-SPACE       = 0.3       # um, met3 space between lanes
+SPACE       = 0.3       # um, metal3 space between lanes
 END         = 0.25      # um, track past its outermost pin
 CLEAR       = 2 * SLOT  # least x gap between two nets on one lane
 SHIELD      = "VSS"     # net of the shield tracks
@@ -156,29 +156,29 @@ def assign(pins, wide=(), quiet=(), alone=()):
 
 
 def draw_channel(drawing, channel, pins, base):
-    """Tracks on met3 from y = base, each pin's met2 column to its track, via2 at the crossing."""
+    """Tracks on metal3 from y = base, each pin's metal2 column to its track, via2 at the crossing."""
     placed = {}
     for net, track in channel.tracks.items():
         placed[net] = Track(net, track.left, track.right, snap(base + track.bottom), track.height)
-        drawing.box("met3", track.left, placed[net].bottom, track.right, placed[net].bottom + track.height)
+        drawing.box("metal3", track.left, placed[net].bottom, track.right, placed[net].bottom + track.height)
 
     half = COLUMN / 2
     for pin in pins:
         track = placed[pin.net]
         vias = _via_rows(track)
         low, high = vias[0] - 0.19, vias[-1] + 0.19
-        drawing.box("met2", pin.x - half, min(pin.y - 0.19, low), pin.x + half, max(pin.y + 0.19, high))
+        drawing.box("metal2", pin.x - half, min(pin.y - 0.19, low), pin.x + half, max(pin.y + 0.19, high))
         for y in vias:
             drawing.box("via2", pin.x - 0.1, y - 0.1, pin.x + 0.1, y + 0.1)
 
     for shield in channel.shields:
         bottom = snap(base + shield.bottom)
-        drawing.box("met3", shield.left, bottom, shield.right, bottom + shield.height)
+        drawing.box("metal3", shield.left, bottom, shield.right, bottom + shield.height)
         ground = placed[SHIELD]
         for x in shield.ties:
             middle = snap(bottom + shield.height / 2)
             rows = _via_rows(ground)
-            drawing.box("met2", x - half, min(middle, rows[0]) - 0.19, x + half, max(middle, rows[-1]) + 0.19)
+            drawing.box("metal2", x - half, min(middle, rows[0]) - 0.19, x + half, max(middle, rows[-1]) + 0.19)
             for y in [middle] + rows:
                 drawing.box("via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
     return placed

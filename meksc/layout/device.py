@@ -7,19 +7,19 @@ import math
 from dataclasses import dataclass
 
 from .drawing import GRID, snap
-from .mos import li_strip
+from .mos import local_strip
 
-SLOT        = 0.45      # um, pitch of the met2 pin columns
-COLUMN      = 0.28      # um, width of a met2 pin column
+SLOT        = 0.45      # um, pitch of the metal2 pin columns
+COLUMN      = 0.28      # um, width of a metal2 pin column
 FINGER_MAX  = 2.0       # um, widest finger
-STRAP       = 0.3       # um, met1 source and drain straps
+STRAP       = 0.3       # um, metal1 source and drain straps
 SOURCE_LOW  = -0.75     # um, bottom of the source strap under the diffusion
 DIFF_LEFT   = 0.3       # um, diffusion start inside the device
 
 
 @dataclass
 class Pin:
-    """A met2 column from (x, y) to the channel, on net."""
+    """A metal2 column from (x, y) to the channel, on net."""
 
     net:  str
     x:    float
@@ -46,10 +46,10 @@ def slot_up(value):
 
 
 def via1(drawing, x, y):
-    """One via between met1 and met2 centred at (x, y), with pads on both metals."""
-    drawing.box("via", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
-    drawing.box("met1", x - 0.16, y - 0.13, x + 0.16, y + 0.13)
-    drawing.box("met2", x - COLUMN / 2, y - 0.16, x + COLUMN / 2, y + 0.16)
+    """One via1 cut centred at (x, y), with pads on metal1 and metal2."""
+    drawing.box("via1", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+    drawing.box("metal1", x - 0.16, y - 0.13, x + 0.16, y + 0.13)
+    drawing.box("metal2", x - COLUMN / 2, y - 0.16, x + COLUMN / 2, y + 0.16)
 
 
 def draw_device(drawing, kind, width, length, nets, x):
@@ -63,48 +63,48 @@ def draw_device(drawing, kind, width, length, nets, x):
     rule = drawing.rules
     drain, gate, source = nets
     count, finger = fingers(width)
-    column, licon = rule["sd_column"], rule["licon"]
+    column, contact = rule["sd_column"], rule["contact"]
     pitch = column + length
     total = count * length + (count + 1) * column
     left = x + DIFF_LEFT
     right = max(snap(x + 4 * SLOT), slot_up(left + total + 0.3))
 
     # diffusion and implant
-    diff = drawing.box("diff", left, 0.0, left + total, finger)
+    diff = drawing.box("active", left, 0.0, left + total, finger)
     enclose = rule["sd_enclose"]
-    drawing.box("nsdm" if kind == "n" else "psdm", left - enclose, -enclose, left + total + enclose, finger + enclose)
+    drawing.box("nplus" if kind == "n" else "pplus", left - enclose, -enclose, left + total + enclose, finger + enclose)
 
     # gate fingers, bar and contact head
     bar_bottom = snap(finger + rule["bar_gap"])
     bar_top = bar_bottom + rule["bar_height"]
     gate_x = snap(x + SLOT)
-    head = snap(gate_x - licon / 2 - 0.08)
+    head = snap(gate_x - contact / 2 - 0.08)
     last = left + column + (count - 1) * pitch + length
     for index in range(count):
         start = left + column + index * pitch
         drawing.box("poly", start, -rule["poly_endcap"], start + length, bar_top)
     drawing.box("poly", head, bar_bottom, last, bar_top)
     middle = snap((bar_bottom + bar_top) / 2)
-    drawing.box("licon1", gate_x - licon / 2, middle - licon / 2, gate_x + licon / 2, middle + licon / 2)
-    drawing.box("npc", gate_x - licon / 2 - 0.1, middle - licon / 2 - 0.1, gate_x + licon / 2 + 0.1,
-                middle + licon / 2 + 0.1)
-    drawing.box("li1", head, middle - licon / 2, head + licon + 0.16, middle + licon / 2)
-    drawing.box("mcon", gate_x - 0.085, middle - 0.085, gate_x + 0.085, middle + 0.085)
+    drawing.box("contact", gate_x - contact / 2, middle - contact / 2, gate_x + contact / 2, middle + contact / 2)
+    drawing.box("poly_contact", gate_x - contact / 2 - 0.1, middle - contact / 2 - 0.1, gate_x + contact / 2 + 0.1,
+                middle + contact / 2 + 0.1)
+    drawing.box("local", head, middle - contact / 2, head + contact + 0.16, middle + contact / 2)
+    drawing.box("local_contact", gate_x - 0.085, middle - 0.085, gate_x + 0.085, middle + 0.085)
 
     # source and drain columns, straps
     drain_low = snap(bar_top + 0.25)
-    drawing.box("met1", x + 0.1, SOURCE_LOW, right - 0.1, SOURCE_LOW + STRAP)
-    drawing.box("met1", x + 0.1, drain_low, right - 0.1, drain_low + STRAP)
+    drawing.box("metal1", x + 0.1, SOURCE_LOW, right - 0.1, SOURCE_LOW + STRAP)
+    drawing.box("metal1", x + 0.1, drain_low, right - 0.1, drain_low + STRAP)
     for index in range(count + 1):
         centre = snap(left + column / 2 + index * pitch)
-        drawing.licons(centre - licon / 2 - rule["diff_licon_enclose"], 0.0,
-                       centre + licon / 2 + rule["diff_licon_enclose"], finger, rule["diff_licon_enclose"])
-        strip = li_strip(drawing, centre - licon / 2, 0.0, finger)
-        drawing.mcons(centre - 0.085, strip[0], centre + 0.085, strip[1])
+        enclose = rule["contact_in_active"]
+        drawing.contacts(centre - contact / 2 - enclose, 0.0, centre + contact / 2 + enclose, finger, enclose)
+        strip = local_strip(drawing, centre - contact / 2, 0.0, finger)
+        drawing.local_contacts(centre - 0.085, strip[0], centre + 0.085, strip[1])
         if index % 2 == 0:
-            drawing.box("met1", centre - 0.115, SOURCE_LOW, centre + 0.115, strip[1] + 0.03)
+            drawing.box("metal1", centre - 0.115, SOURCE_LOW, centre + 0.115, strip[1] + 0.03)
         else:
-            drawing.box("met1", centre - 0.115, strip[0] - 0.03, centre + 0.115, drain_low + STRAP)
+            drawing.box("metal1", centre - 0.115, strip[0] - 0.03, centre + 0.115, drain_low + STRAP)
 
     # pins
     pins = [Pin(gate, gate_x, middle), Pin(source, snap(x + 2 * SLOT), SOURCE_LOW + STRAP / 2),

@@ -86,17 +86,18 @@ class Drawing:
                 self.box(name, x, y, x + size, y + size)
         return across * up
 
-    def licons(self, left, bottom, right, top, margin):
+    def contacts(self, left, bottom, right, top, margin):
         rule = self.rules
-        return self.cuts("licon1", rule["licon"], rule["licon_space"], left, bottom, right, top, margin)
+        return self.cuts("contact", rule["contact"], rule["contact_space"], left, bottom, right, top, margin)
 
-    def mcons(self, left, bottom, right, top, margin=0.0):
+    def local_contacts(self, left, bottom, right, top, margin=0.0):
         rule = self.rules
-        return self.cuts("mcon", rule["mcon"], rule["mcon_space"], left, bottom, right, top, margin)
+        return self.cuts("local_contact", rule["local_contact"], rule["local_contact_space"],
+                         left, bottom, right, top, margin)
 
-    def vias(self, left, bottom, right, top, margin):
+    def via1s(self, left, bottom, right, top, margin):
         rule = self.rules
-        return self.cuts("via", rule["via"], rule["via_space"], left, bottom, right, top, margin)
+        return self.cuts("via1", rule["via1"], rule["via1_space"], left, bottom, right, top, margin)
 
     def via2s(self, left, bottom, right, top, margin):
         rule = self.rules
@@ -106,32 +107,37 @@ class Drawing:
         rule = self.rules
         return self.cuts("via3", rule["via3"], rule["via3_space"], left, bottom, right, top, margin)
 
+    def mim_vias(self, left, bottom, right, top, margin):
+        """Cuts from a MiM to its top plate, at the via3 size and space."""
+        rule = self.rules
+        return self.cuts("mim_via", rule["via3"], rule["via3_space"], left, bottom, right, top, margin)
+
     # --------------------------------------------------------------------------
     # Stacks
     # --------------------------------------------------------------------------
 
-    def li_to_met1(self, left, bottom, right, top):
-        """mcons over an li box, with met1 over them."""
-        self.box("li1", left, bottom, right, top)
-        if not self.mcons(left, bottom, right, top, 0.0):
-            raise ValueError(f"no mcon fits in li box {left, bottom, right, top}")
-        self.box("met1", left - 0.03, bottom - 0.06, right + 0.03, top + 0.06)
+    def local_to_metal1(self, left, bottom, right, top):
+        """Local contacts over a local interconnect box, with metal1 over them."""
+        self.box("local", left, bottom, right, top)
+        if not self.local_contacts(left, bottom, right, top, 0.0):
+            raise ValueError(f"no local contact fits in local box {left, bottom, right, top}")
+        self.box("metal1", left - 0.03, bottom - 0.06, right + 0.03, top + 0.06)
 
-    def met1_to_met2(self, left, bottom, right, top):
-        """vias in a met1 box, with met2 over them."""
-        if not self.vias(left, bottom, right, top, 0.085):
-            raise ValueError(f"no via fits in met1 box {left, bottom, right, top}")
-        self.box("met1", left, bottom, right, top)
-        self.box("met2", left, bottom, right, top)
+    def metal1_to_metal2(self, left, bottom, right, top):
+        """via1 cuts in a metal1 box, with metal2 over them."""
+        if not self.via1s(left, bottom, right, top, 0.085):
+            raise ValueError(f"no via1 fits in metal1 box {left, bottom, right, top}")
+        self.box("metal1", left, bottom, right, top)
+        self.box("metal2", left, bottom, right, top)
 
-    def met2_to_met3(self, left, bottom, right, top):
+    def metal2_to_metal3(self, left, bottom, right, top):
         if not self.via2s(left, bottom, right, top, 0.085):
-            raise ValueError(f"no via2 fits in met2 box {left, bottom, right, top}")
-        self.box("met2", left, bottom, right, top)
-        self.box("met3", left, bottom, right, top)
+            raise ValueError(f"no via2 fits in metal2 box {left, bottom, right, top}")
+        self.box("metal2", left, bottom, right, top)
+        self.box("metal3", left, bottom, right, top)
 
-    def met3_to_met4(self, left, bottom, right, top):
+    def metal3_to_metal4(self, left, bottom, right, top):
         if not self.via3s(left, bottom, right, top, 0.09):
-            raise ValueError(f"no via3 fits in met3 box {left, bottom, right, top}")
-        self.box("met3", left, bottom, right, top)
-        self.box("met4", left, bottom, right, top)
+            raise ValueError(f"no via3 fits in metal3 box {left, bottom, right, top}")
+        self.box("metal3", left, bottom, right, top)
+        self.box("metal4", left, bottom, right, top)

@@ -12,7 +12,7 @@ def ring(drawing, kind, outer, width):
     rule = drawing.rules
     left, bottom, right, top = outer
     inner = (left + width, bottom + width, right - width, top - width)
-    select = "psdm" if kind == "p" else "nsdm"
+    select = "pplus" if kind == "p" else "nplus"
     enclose = rule["sd_enclose"]
     for box in _sides(outer, inner):
         drawing.box("tap", *box)
@@ -20,15 +20,15 @@ def ring(drawing, kind, outer, width):
                       (inner[0] + enclose, inner[1] + enclose, inner[2] - enclose, inner[3] - enclose)):
         drawing.box(select, *box)
 
-    # contacts along each side, li and met1 over the ring
-    margin = rule["tap_licon_enclose"]
+    # contacts along each side, local interconnect and metal1 over the ring
+    margin = rule["contact_in_tap"]
     for box in _sides(outer, inner):
-        drawing.licons(*box, margin)
+        drawing.contacts(*box, margin)
     for box in _sides(outer, inner):
-        drawing.box("li1", *box)
+        drawing.box("local", *box)
     for box in _sides(outer, inner):
-        drawing.mcons(*box, 0.06)
-        drawing.box("met1", *box)
+        drawing.local_contacts(*box, 0.06)
+        drawing.box("metal1", *box)
     return inner
 
 
@@ -67,16 +67,16 @@ def draw_guard_ring(drawing, params, group):
     width = params.tap
     p_outer, tap_outer, _ = guard(drawing, (outline.nwell[0], 0.0, outline.nwell[2], outline.nwell[3]), width)
 
-    # tie the p+ ring to the switch's VSS rail on met1
+    # tie the p+ ring to the switch's VSS rail on metal1
     rail_y = drawing.rules["tap_height"] / 2
-    drawing.box("met1", p_outer[0], rail_y - 0.15, 0.0, rail_y + 0.15)
-    drawing.box("met1", outline.width, rail_y - 0.15, p_outer[2], rail_y + 0.15)
+    drawing.box("metal1", p_outer[0], rail_y - 0.15, 0.0, rail_y + 0.15)
+    drawing.box("metal1", outline.width, rail_y - 0.15, p_outer[2], rail_y + 0.15)
 
-    # tie the n-well ring to VDD through met2 over the p+ ring
+    # tie the n-well ring to VDD through metal2 over the p+ ring
     vdd_y = outline.labels["VDD"][2]
-    drawing.met1_to_met2(outline.width - 0.5, snap(vdd_y - 0.2), outline.width - 0.1, snap(vdd_y + 0.2))
-    drawing.box("met2", outline.width - 0.5, snap(vdd_y - 0.2), tap_outer[2], snap(vdd_y + 0.2))
-    drawing.met1_to_met2(tap_outer[2] - width, snap(vdd_y - 0.2), tap_outer[2], snap(vdd_y + 0.2))
+    drawing.metal1_to_metal2(outline.width - 0.5, snap(vdd_y - 0.2), outline.width - 0.1, snap(vdd_y + 0.2))
+    drawing.box("metal2", outline.width - 0.5, snap(vdd_y - 0.2), tap_outer[2], snap(vdd_y + 0.2))
+    drawing.metal1_to_metal2(tap_outer[2] - width, snap(vdd_y - 0.2), tap_outer[2], snap(vdd_y + 0.2))
 
     labels = dict(outline.labels)
     return labels

@@ -13,8 +13,8 @@ class Mos:
     """Where a drawn device's terminals lie, in the drawing's um."""
 
     columns:  list       # x centre of each source/drain column, left to right
-    strip:    tuple      # y range of the source/drain li strips
-    bar:      tuple      # li gate bar (left, bottom, right, top)
+    strip:    tuple      # y range of the source/drain local strips
+    bar:      tuple      # local gate bar (left, bottom, right, top)
     diff:     tuple      # diffusion box
     implant:  tuple      # n or p select box
 
@@ -25,8 +25,8 @@ def mos(drawing, kind, x, y, width, length, fingers, bar="top", bar_right=None):
     column, pitch = rule["sd_column"], rule["sd_column"] + length
     total = fingers * length + (fingers + 1) * column
 
-    diff = drawing.box("diff", x, y, x + total, y + width)
-    select = "nsdm" if kind == "n" else "psdm"
+    diff = drawing.box("active", x, y, x + total, y + width)
+    select = "nplus" if kind == "n" else "pplus"
     implant = drawing.box(select, x - rule["sd_enclose"], y - rule["sd_enclose"],
                           x + total + rule["sd_enclose"], y + width + rule["sd_enclose"])
 
@@ -45,35 +45,35 @@ def mos(drawing, kind, x, y, width, length, fingers, bar="top", bar_right=None):
     drawing.box("poly", first, bar_bottom, last, bar_top)
 
     # gate contacts
-    margin = rule["poly_licon_enclose"]
-    drawing.licons(first, bar_bottom, last, bar_top, margin)
-    drawing.box("npc", first - rule["npc_enclose"], bar_bottom - rule["npc_enclose"] + margin,
-                last + rule["npc_enclose"], bar_top + rule["npc_enclose"] - margin)
-    licon = rule["licon"]
-    li_bottom = snap((bar_bottom + bar_top) / 2 - licon / 2)
+    margin, enclose = rule["contact_in_poly"], rule["poly_contact_enclose"]
+    drawing.contacts(first, bar_bottom, last, bar_top, margin)
+    drawing.box("poly_contact", first - enclose, bar_bottom - enclose + margin,
+                last + enclose, bar_top + enclose - margin)
+    contact = rule["contact"]
+    local_bottom = snap((bar_bottom + bar_top) / 2 - contact / 2)
     right = max(last + 0.08, bar_right if bar_right is not None else last + 0.08)
-    gate = drawing.box("li1", first - 0.03, li_bottom, right, li_bottom + licon)
+    gate = drawing.box("local", first - 0.03, local_bottom, right, local_bottom + contact)
 
     # source and drain columns
     columns = []
     for index in range(fingers + 1):
         centre = snap(x + column / 2 + index * pitch)
         columns.append(centre)
-        left = centre - licon / 2
-        margin = rule["diff_licon_enclose"]
-        drawing.licons(left - margin, y, left + licon + margin, y + width, margin)
-        strip = li_strip(drawing, left, y, width)
+        left = centre - contact / 2
+        margin = rule["contact_in_active"]
+        drawing.contacts(left - margin, y, left + contact + margin, y + width, margin)
+        strip = local_strip(drawing, left, y, width)
     return Mos(columns, strip, gate, diff, implant)
 
 
-def li_strip(drawing, left, y, width):
-    """li over one column of licons, 0.08 past its end cuts."""
+def local_strip(drawing, left, y, width):
+    """Local interconnect over one column of contacts, 0.08 past its end cuts."""
     rule = drawing.rules
-    licon, space = rule["licon"], rule["licon_space"]
-    usable = width - 2 * rule["diff_licon_enclose"]
-    count = int((usable - licon) / (licon + space) + 1e-6) + 1
-    span = (count - 1) * (licon + space) + licon
+    contact, space = rule["contact"], rule["contact_space"]
+    usable = width - 2 * rule["contact_in_active"]
+    count = int((usable - contact) / (contact + space) + 1e-6) + 1
+    span = (count - 1) * (contact + space) + contact
     bottom = snap(y + width / 2 - span / 2)
     strip = (bottom - 0.08, bottom + span + 0.08)
-    drawing.box("li1", left, strip[0], left + licon, strip[1])
+    drawing.box("local", left, strip[0], left + contact, strip[1])
     return strip

@@ -20,18 +20,18 @@ class SwitchOutline:
 
 
 def tap_row(drawing, kind, left, right, bottom):
-    """A tap strip with licons, li, mcons and a met1 rail; returns the rail box."""
+    """A tap strip with contacts, local interconnect and a metal1 rail; returns the rail box."""
     rule = drawing.rules
     height = rule["tap_height"]
     drawing.box("tap", left, bottom, right, bottom + height)
-    select = "psdm" if kind == "p" else "nsdm"
+    select = "pplus" if kind == "p" else "nplus"
     drawing.box(select, left - rule["sd_enclose"], bottom - rule["sd_enclose"],
                 right + rule["sd_enclose"], bottom + height + rule["sd_enclose"])
-    drawing.licons(left, bottom, right, bottom + height, rule["tap_licon_enclose"])
-    inset = rule["tap_licon_enclose"] - 0.045
-    drawing.box("li1", left + inset - 0.08, bottom + inset, right - inset + 0.08, bottom + height - inset)
-    drawing.mcons(left + inset, bottom + inset, right - inset, bottom + height - inset)
-    return drawing.box("met1", left, bottom, right, bottom + height)
+    drawing.contacts(left, bottom, right, bottom + height, rule["contact_in_tap"])
+    inset = rule["contact_in_tap"] - 0.045
+    drawing.box("local", left + inset - 0.08, bottom + inset, right - inset + 0.08, bottom + height - inset)
+    drawing.local_contacts(left + inset, bottom + inset, right - inset, bottom + height - inset)
+    return drawing.box("metal1", left, bottom, right, bottom + height)
 
 
 def draw_switch(drawing, params):
@@ -60,30 +60,30 @@ def draw_switch(drawing, params):
 
     # source and drain columns
     for index, centre in enumerate(pmos.columns):
-        drawing.box("met1", centre - 0.115, bus_b[0], centre + 0.115, bus_a[1])
+        drawing.box("metal1", centre - 0.115, bus_b[0], centre + 0.115, bus_a[1])
         for device in (nmos, pmos):
             if index < len(device.columns):
-                drawing.mcons(centre - 0.085, device.strip[0], centre + 0.085, device.strip[1])
+                drawing.local_contacts(centre - 0.085, device.strip[0], centre + 0.085, device.strip[1])
         bus = bus_a if index % 2 else bus_b
-        drawing.met1_to_met2(centre - 0.16, bus[0], centre + 0.16, bus[1])
+        drawing.metal1_to_metal2(centre - 0.16, bus[0], centre + 0.16, bus[1])
     ends = pmos.columns[0] - 0.16, pmos.columns[-1] + 0.16
-    drawing.box("met2", ends[0], bus_a[0], ends[1], bus_a[1])
-    drawing.box("met2", ends[0], bus_b[0], ends[1], bus_b[1])
+    drawing.box("metal2", ends[0], bus_a[0], ends[1], bus_a[1])
+    drawing.box("metal2", ends[0], bus_b[0], ends[1], bus_b[1])
 
     # gate pads
     pads = {}
     for port, device in (("EN", nmos), ("ENB", pmos)):
         bottom, top = device.bar[1], device.bar[3]
         middle = (bottom + top) / 2
-        drawing.li_to_met1(pad, middle - 0.13, pad + 0.5, middle + 0.13)
-        pads[port] = ("met1", pad + 0.25, middle)
+        drawing.local_to_metal1(pad, middle - 0.13, pad + 0.5, middle + 0.13)
+        pads[port] = ("metal1", pad + 0.25, middle)
 
     middle_a, middle_b = sum(bus_a) / 2, sum(bus_b) / 2
     labels = {
-        "A":   ("met2", (ends[0] + ends[1]) / 2, middle_a),
-        "B":   ("met2", (ends[0] + ends[1]) / 2, middle_b),
-        "VDD": ("met1", right / 2, (vdd[1] + vdd[3]) / 2),
-        "VSS": ("met1", right / 2, (vss[1] + vss[3]) / 2),
+        "A":   ("metal2", (ends[0] + ends[1]) / 2, middle_a),
+        "B":   ("metal2", (ends[0] + ends[1]) / 2, middle_b),
+        "VDD": ("metal1", right / 2, (vdd[1] + vdd[3]) / 2),
+        "VSS": ("metal1", right / 2, (vss[1] + vss[3]) / 2),
         **pads,
     }
     return SwitchOutline(right, vdd[3], nwell, labels)

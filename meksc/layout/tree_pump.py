@@ -248,7 +248,7 @@ def plan_tile(mims, unit, rule, narrow, cols, rows):
                 units[cell] = net
 
     pitch = snap(unit + rule["plate_gap"])
-    plate = rule["capm_in_met3"]
+    plate = rule["mim_in_bottom"]
     reach = 2 * plate + rule["plate_space"] + narrow + plate + rule["ring_tie"]
     width = (cols - 1) * pitch + unit
     height = (rows - 1) * pitch + unit
@@ -274,29 +274,29 @@ def landing_candidates(plan, unit, target):
 
 
 def draw_plates(drawing, plan, unit, landings):
-    """Bottom plates joined by group on met3, one met4 top plate for each
-    capacitor, landing via2s."""
-    plate = drawing.rules["capm_in_met3"]
+    """Bottom plates joined by group, one top plate for each capacitor,
+    landing via2s."""
+    plate = drawing.rules["mim_in_bottom"]
     boxes = {}
     for (row, col), net in plan.units.items():
         x, y = col * plan.pitch, row * plan.pitch
         boxes[row, col] = (x - plate, y - plate, x + unit + plate, y + unit + plate)
-        drawing.box("met3", *boxes[row, col])
+        drawing.box("mim_bottom", *boxes[row, col])
     for (row, col), net in plan.units.items():
         for other in ((row, col + 1), (row + 1, col)):
             if plan.units.get(other) == net:
                 a, b = boxes[row, col], boxes[other]
-                drawing.box("met3", min(a[0], b[0]), min(a[1], b[1]), max(a[2], b[2]), max(a[3], b[3]))
+                drawing.box("mim_bottom", min(a[0], b[0]), min(a[1], b[1]), max(a[2], b[2]), max(a[3], b[3]))
 
     for net, (x, y, tab) in landings.items():
         if tab is not None:
             edge, side = tab
-            drawing.box("met3", x - 0.3, edge - side * plate, x + 0.3, edge + side * 0.6)
+            drawing.box("mim_bottom", x - 0.3, edge - side * plate, x + 0.3, edge + side * 0.6)
         drawing.box("via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
-        drawing.box("met2", x - 0.14, y - 0.19, x + 0.14, y + 0.19)
+        drawing.box("metal2", x - 0.14, y - 0.19, x + 0.14, y + 0.19)
 
     for top, cols in plan.columns.items():
-        drawing.box("met4", min(cols) * plan.pitch, 0.0, max(cols) * plan.pitch + unit, plan.height)
+        drawing.box("mim_top", min(cols) * plan.pitch, 0.0, max(cols) * plan.pitch + unit, plan.height)
 
 
 # ------------------------------------------------------------------------------
@@ -479,9 +479,9 @@ def draw_tile(layout, kit, name, params, plan, groups, crossings, beside, quiet,
     for net, pin in exit_pins.items():
         pin.y = _top_exit(tile, pin.x, snap(array_y + unit / 2), landing_y)
 
-    # ring tie on a met3 tab under the ring, clear of its via3 row
+    # ring tie on a metal3 tab under the ring, clear of its via3 row
     ring.y = snap(ring_bottom - 0.45)
-    tile.box("met3", ring.x - 0.3, ring_bottom - 0.8, ring.x + 0.3, ring_bottom + 0.2)
+    tile.box("metal3", ring.x - 0.3, ring_bottom - 0.8, ring.x + 0.3, ring_bottom + 0.2)
     tile.box("via2", ring.x - 0.1, ring.y - 0.1, ring.x + 0.1, ring.y + 0.1)
 
     draw_channel(tile, channel, strip.pins + entries + above, base)
@@ -500,16 +500,16 @@ def _pick(options, array_x, reserved):
 
 
 def _top_exit(drawing, x, row_y, landing_y):
-    """Top plate up through via4, down on met5 past the ring, to a via stack onto met2."""
-    half = drawing.rules["met5_width"] / 2
+    """Top plate up through via4, down on metal5 past the ring, to a via stack onto metal2."""
+    half = drawing.rules["metal5_width"] / 2
     for y in (row_y, landing_y):
         drawing.box("via4", x - 0.4, y - 0.4, x + 0.4, y + 0.4)
-    drawing.box("met5", x - half, landing_y - half, x + half, row_y + half)
-    drawing.box("met4", x - 0.6, landing_y - 0.6, x + 0.6, landing_y + 0.6)
-    drawing.met3_to_met4(x - 0.5, landing_y - 0.5, x + 0.5, landing_y + 0.5)
+    drawing.box("metal5", x - half, landing_y - half, x + half, row_y + half)
+    drawing.box("metal4", x - 0.6, landing_y - 0.6, x + 0.6, landing_y + 0.6)
+    drawing.metal3_to_metal4(x - 0.5, landing_y - 0.5, x + 0.5, landing_y + 0.5)
 
     # The via2 sits below the via3s, not under them
-    drawing.box("met3", x - 0.5, landing_y - 1.3, x + 0.5, landing_y)
+    drawing.box("metal3", x - 0.5, landing_y - 1.3, x + 0.5, landing_y)
     drawing.box("via2", x - 0.1, landing_y - 1.0, x + 0.1, landing_y - 0.8)
     return snap(landing_y - 0.9)
 
@@ -618,16 +618,16 @@ def draw_tree_pump(top, params, module):
 
     half = COLUMN / 2
     for pin in crossings:
-        top.box("met2", pin.x - half, middle_bottom - ROW_GAP - 0.2, pin.x + half, middle_top + ROW_GAP + 0.2)
+        top.box("metal2", pin.x - half, middle_bottom - ROW_GAP - 0.2, pin.x + half, middle_top + ROW_GAP + 0.2)
 
     labels = {}
     for net in list(ports) + list(PROBED):
         if net in placed:
             track = placed[net]
-            labels[net] = ("met3", snap(track.left + 0.2), track.middle)
+            labels[net] = ("metal3", snap(track.left + 0.2), track.middle)
             continue
         column = next((pin for pin in crossings if pin.net == net), None)
         if column is None:
             raise ValueError(f"{params.name}: net {net} has no track or column in the middle row to label")
-        labels[net] = ("met2", column.x, snap((middle_bottom + middle_top) / 2))
+        labels[net] = ("metal2", column.x, snap((middle_bottom + middle_top) / 2))
     return labels

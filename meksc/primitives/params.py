@@ -143,8 +143,8 @@ class PhaseGeneratorParams:
     name:           str   = "meksc_phase_generator"
     logic_wn:       float = 0.42                 # um, input buffer and NANDs
     logic_wp:       float = 0.84
-    # A pfet_01v8 of 0.15 um leaks about 160 nA/um at ff and 125 C, and one of
-    # 0.25 um about 0.03 nA/um, so no PMOS on VDD here is of minimum length
+    # The SKY130 PMOS of 0.15 um leaks about 160 nA/um at ff and 125 C, and one
+    # of 0.25 um about 0.03 nA/um, so no PMOS on VDD here is of minimum length
     logic_lp:       float = 0.25                 # um, PMOS length of every gate and stage
     clock_wn:       float = 1.26                 # um, second clock buffer, which drives the NANDs
     clock_wp:       float = 2.52

@@ -1,0 +1,170 @@
+# ------------------------------------------------------------------------------
+# meksc.layout.pcell_switch
+# Complementary switch of the kit's PCells, with its taps.
+# ------------------------------------------------------------------------------
+
+from dataclasses import dataclass
+
+import klayout.db as db
+
+from .drawing import snap
+from .pcell import pcell, um
+from .wiring import cuts, extent, place
+
+
+@dataclass
+class SwitchOutline:
+    """Port positions of a drawn switch, for a cell that places it."""
+
+    width:   float
+    height:  float
+    nwell:   tuple
+    labels:  dict     # port: (role, x, y)
+
+
+@dataclass
+class Device:
+    """Where a placed PCell's terminals lie, in the drawing's um."""
+
+    columns: list     # source and drain metal boxes, left to right
+    gates:   list     # gate fingers, left to right
+    active:  tuple    # active box
+
+
+def _boxes(layout, cell, role, kit, dx, dy):
+    index = layout.find_layer(*kit.layer(role))
+    if index is None:
+        return []
+    region = db.Region(cell.begin_shapes_rec(index)).merged()
+    found = []
+    for polygon in region.each():
+        box = polygon.bbox().to_dtype(layout.dbu)
+        found.append((snap(box.left + dx), snap(box.bottom + dy), snap(box.right + dx), snap(box.top + dy)))
+    return sorted(found)
+
+
+def device(drawing, kind, voltage, finger, fingers, length, x, y):
+    """One multi-finger PCell with its active area's corner at (x, y)."""
+    cell = pcell(drawing, f"{kind}_{voltage}", w=um(finger * fingers), l=um(length), ng=fingers)
+    place(drawing, cell, x, y)
+    layout, kit = drawing.layout, drawing.kit
+    columns = _boxes(layout, cell, "metal1", kit, x, y)
+    gates = _boxes(layout, cell, "poly", kit, x, y)
+    active = _boxes(layout, cell, "active", kit, x, y)
+    if len(columns) != fingers + 1 or len(gates) != fingers:
+        raise ValueError(f"{kind} PCell of {fingers} fingers drew {len(columns)} source and drain "
+                         f"columns and {len(gates)} gates")
+    whole = (min(box[0] for box in active), min(box[1] for box in active),
+             max(box[2] for box in active), max(box[3] for box in active))
+    return Device(columns, gates, whole)
+
+
+def tap(drawing, kind, left, right, bottom, height):
+    """A tap strip PCell from left to right; returns its metal box."""
+    cell = pcell(drawing, kind, w=um(right - left), l=um(height))
+    place(drawing, cell, left, bottom)
+    found = _boxes(drawing.layout, cell, "metal1", drawing.kit, left, bottom)
+    if not found:
+        raise ValueError(f"{kind} PCell drew no metal")
+    return (min(box[0] for box in found), min(box[1] for box in found),
+            max(box[2] for box in found), max(box[3] for box in found))
+
+
+def gate_bar(drawing, device, side, pad_right):
+    """Poly fingers joined by a contacted bar beyond the active area on one
+    side; returns the metal pad of the bar."""
+    rule = drawing.rules
+    gap, height = rule["bar_gap"], rule["bar_height"]
+    if side == "below":
+        top = device.active[1] - gap
+        bottom = top - height
+    else:
+        bottom = device.active[3] + gap
+        top = bottom + height
+    first, last = device.gates[0], device.gates[-1]
+    for finger in device.gates:
+        drawing.box("poly", finger[0], min(finger[1], bottom), finger[2], max(finger[3], top))
+    drawing.box("poly", first[0], bottom, pad_right, top)
+
+    # contacts on the bar past the last source and drain column
+    start = device.columns[-1][2] + rule["column_clear"]
+    pad = (snap(start), bottom, snap(pad_right), top)
+    if not cuts(drawing, "contact", pad):
+        raise ValueError(f"no contact fits on the gate bar {pad}")
+    drawing.box("metal1", pad[0], pad[1] + rule["pad_inset"], pad[2], pad[3] - rule["pad_inset"])
+    return pad
+
+
+def draw_switch(drawing, params):
+    rule = drawing.rules
+    finger_n, finger_p = params.finger_n, params.finger_p
+    if min(finger_n, finger_p) < drawing.kit.min_width - 1e-9:
+        raise ValueError(f"{params.name}: a finger of {min(finger_n, finger_p)} um is under the "
+                         f"kit's least width of {drawing.kit.min_width} um")
+    tap_height, ntap_height = rule["ptap_width"], rule["tap_width"]
+    bar = rule["bar_gap"] + rule["bar_height"]
+    bus_height, bus_space = rule["bus_height"], rule["bus_space"]
+
+    # rows, bottom to top
+    n_y = snap(tap_height + rule["tap_space"] + bar)
+    nmos = device(drawing, "nmos", params.voltage, finger_n, params.fingers_n, params.length, 0.0, n_y)
+    bus_b = (snap(nmos.active[3] + bus_space), snap(nmos.active[3] + bus_space + bus_height))
+    bus_a = (snap(bus_b[1] + bus_space), snap(bus_b[1] + bus_space + bus_height))
+    p_y = snap(bus_a[1] + bus_space + rule["well_clear"])
+    pmos = device(drawing, "pmos", params.voltage, finger_p, params.fingers_p, params.length, 0.0, p_y)
+
+    span = max(nmos.active[2], pmos.active[2])
+    pad_right = snap(span + rule["column_clear"] + rule["pad_width"])
+    right = snap(pad_right + rule["tap_overhang"])
+    left = -rule["tap_overhang"]
+
+    vss = tap(drawing, "ptap", left, right, 0.0, tap_height)
+    en = gate_bar(drawing, nmos, "below", pad_right)
+    enb = gate_bar(drawing, pmos, "above", pad_right)
+    tap_bottom = snap(enb[3] + rule["tap_space"])
+    vdd = tap(drawing, "ntap", left, right, tap_bottom, ntap_height)
+    # The deck grows a buried layer under any wide well and joins it to the
+    # tap's own, so the well reaches far enough round the tap that the grown
+    # layer covers the tap's and leaves no notch
+    reach = rule["buried_reach"]
+    well = drawing.box("nwell", left - reach, p_y - rule["nwell_enclose"],
+                       right + reach, tap_bottom + ntap_height + reach)
+
+    # one thick oxide over both devices of the high class, which the deck
+    # asks to be merged when closer than its space rule
+    oxide = extent(drawing.cell, drawing.layout, "thick_oxide", drawing.kit)
+    if oxide is not None:
+        drawing.box("thick_oxide", *oxide)
+
+    # Columns alternate between the B bus (even) and the A bus (odd). The
+    # two devices share a column pitch, so a column of each device at one
+    # place is on one net.
+    for devices, toward in ((nmos, "up"), (pmos, "down")):
+        for index, column in enumerate(devices.columns):
+            bus = bus_a if index % 2 else bus_b
+            if toward == "up":
+                drawing.box("metal1", column[0], column[1], column[2], bus[1])
+            else:
+                drawing.box("metal1", column[0], bus[0], column[2], column[3])
+            landing = (column[0] - rule["via_overhang"], bus[0], column[2] + rule["via_overhang"], bus[1])
+            drawing.box("metal1", *landing)
+            if not cuts(drawing, "via1", landing):
+                raise ValueError(f"{params.name}: no via fits on column {index}")
+    for upper, lower in zip(pmos.columns, nmos.columns):
+        if abs(upper[0] - lower[0]) > 1e-6:
+            raise ValueError(f"{params.name}: the PCells' columns do not line up ({upper} against {lower})")
+    ends = (min(nmos.columns[0][0], pmos.columns[0][0]) - rule["via_overhang"],
+            max(nmos.columns[-1][2], pmos.columns[-1][2]) + rule["via_overhang"])
+    drawing.box("metal2", ends[0], bus_a[0], ends[1], bus_a[1])
+    drawing.box("metal2", ends[0], bus_b[0], ends[1], bus_b[1])
+
+    middle = (ends[0] + ends[1]) / 2
+    labels = {
+        "A":   ("metal2", middle, sum(bus_a) / 2),
+        "B":   ("metal2", middle, sum(bus_b) / 2),
+        "EN":  ("metal1", (en[0] + en[2]) / 2, (en[1] + en[3]) / 2),
+        "ENB": ("metal1", (enb[0] + enb[2]) / 2, (enb[1] + enb[3]) / 2),
+        "VDD": ("metal1", (vdd[0] + vdd[2]) / 2, (vdd[1] + vdd[3]) / 2),
+        "VSS": ("metal1", (vss[0] + vss[2]) / 2, (vss[1] + vss[3]) / 2),
+    }
+    return SwitchOutline(right, tap_bottom + ntap_height, well, labels)
