@@ -5,13 +5,20 @@
 
 SHELL   := bash
 PYTHON  := .venv/bin/python
-KITS    := sky130
+KITS    := sky130 sg13g2
 TOOLS   := magic netgen klayout ngspice signoff
-RINGED  := meksc_mim_6x6 meksc_mim_12x12 meksc_guard_ring meksc_tree_pump
 TRIMMED := meksc_tree_pump
 CONFIG  := signoff/tree_pump_sky130_ci.toml
+CONFIGS := signoff/tree_pump_sky130_ci.toml signoff/tree_pump_sg13g2_ci.toml
 STUDY   := signoff/tree_pump_sky130_crossings.toml
 JOBS    ?= 2
+
+# Cells of each kit that the ring check and the kit's own LVS judge
+RINGED_sky130  := meksc_mim_6x6 meksc_mim_12x12 meksc_guard_ring meksc_tree_pump
+RINGED_sg13g2  := meksc_mim_6x6 meksc_mim_12x12 meksc_guard_ring
+KIT_LVS_CELLS  := meksc_switch meksc_switch_hv meksc_guard_ring meksc_mim_6x6 meksc_mim_12x12 meksc_reservoir
+PDK_sky130     := sky130A
+PDK_sg13g2     := ihp-sg13g2
 
 # The crossings study takes the three CI corners and both passives crossings
 CROSSING_CORNERS := tt,ss_cold,ff_hot,ss_cold_low,ff_hot_high
@@ -26,7 +33,7 @@ TRIM_NETLIST := build/extracted/meksc_tree_pump.spice
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
-.PHONY: all tools venv build check-rings check-trim test study-crossings check-study-crossings \
+.PHONY: all tools venv build check-rings check-trim check-kit-lvs check-reservoir test study-crossings check-study-crossings \
         study-wiring check-study-wiring study-power study-settling picture clean
 .DELETE_ON_ERROR:
 
@@ -40,7 +47,8 @@ tools:
 	@for tool in $(TOOLS); do \
 	  command -v $$tool > /dev/null || { echo "make: missing tool: $$tool is not on PATH"; exit 1; }; \
 	done
-	@test -d "$(PDK_ROOT)/sky130A/libs.tech" || { echo "make: missing PDK: sky130A is not under PDK_ROOT=$(PDK_ROOT)"; exit 1; }
+	@$(foreach kit,$(KITS),test -d "$(PDK_ROOT)/$(PDK_$(kit))/libs.tech" \
+	  || { echo "make: missing PDK: $(PDK_$(kit)) is not under PDK_ROOT=$(PDK_ROOT)"; exit 1; };)
 
 # ------------------------------------------------------------------------------
 # Virtual environment
@@ -66,9 +74,29 @@ build: | .venv/meksc.stamp
 	done
 
 check-rings: | .venv/meksc.stamp
-	@status=0; for cell in $(RINGED); do \
-	  $(PYTHON) -m meksc.checks.rings build/sky130/gds/$$cell.gds $$cell || status=1; \
+	@status=0; \
+	$(foreach kit,$(KITS),for cell in $(RINGED_$(kit)); do \
+	  $(PYTHON) -m meksc.checks.rings --kit $(kit) build/$(kit)/gds/$$cell.gds $$cell || status=1; \
+	done;) exit $$status
+
+# The kit's own KLayout LVS deck on every SG13G2 cell, one run folder each
+check-kit-lvs: | .venv/meksc.stamp
+	@status=0; for cell in $(KIT_LVS_CELLS); do \
+	  $(PYTHON) -m meksc.checks.kit_lvs build/sg13g2/gds/$$cell.gds build/sg13g2/spice/$$cell.spice $$cell \
+	    --run-dir build/kit_lvs/$$cell || status=1; \
 	done; exit $$status
+
+# The reservoir's AC capacitance on its extracted netlist against the hand
+# figure. signoff extract writes build/extracted for either kit, so each
+# extraction is copied into its kit's folder before the next one.
+check-reservoir: | .venv/meksc.stamp
+	@status=0; \
+	$(foreach kit,$(KITS),signoff extract signoff/tree_pump_$(kit)_ci.toml meksc_reservoir > /dev/null \
+	  || { echo "make: extraction of meksc_reservoir on $(kit) failed"; exit 2; }; \
+	mkdir -p build/$(kit)/extracted; \
+	cp build/extracted/meksc_reservoir.spice build/$(kit)/extracted/meksc_reservoir.spice; \
+	$(PYTHON) -m meksc.checks.reservoir build/$(kit)/extracted/meksc_reservoir.spice --kit $(kit) \
+	  --out build/reservoir/$(kit) || status=1;) exit $$status
 
 check-trim: | .venv/meksc.stamp
 ifeq ($(origin TRIM_NETLIST),file)
@@ -86,12 +114,18 @@ picture: all
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
+# Sign-off runs on both configurations, and the target fails when either fails
 test: all
 	$(MAKE) --no-print-directory check-rings
 	$(MAKE) --no-print-directory check-trim
+	$(MAKE) --no-print-directory check-kit-lvs
+	$(MAKE) --no-print-directory check-reservoir
 	$(PYTHON) -m pytest -q --durations=10
-	signoff run $(CONFIG) | tee build/signoff.log
-	@tail -n 1 build/signoff.log | grep -q '^SIGNOFF \(PASS\|OPEN\)'
+	@status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  signoff run $$config | tee build/signoff_$$name.log; \
+	  tail -n 1 build/signoff_$$name.log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
+	done; exit $$status
 
 # ------------------------------------------------------------------------------
 # Studies, outside CI

@@ -108,7 +108,7 @@ def _plan(main_units, cols, rows=4):
 
     params = TreePumpParams(array_cols=cols, cap_rows=rows, capacitor=FlyingCapParams(main_units=main_units))
     _, devices = flat_devices(tree_pump(params, KIT))
-    _, mims = device_groups(devices)
+    _, mims = device_groups(devices, KIT)
     return plan_tile(mims["a"], params.capacitor.unit, KIT.rules, NARROW, cols, rows)
 
 
@@ -276,7 +276,7 @@ def test_only_phases_static_nets_and_supplies_cross_to_the_tiles():
     from meksc.layout.tree_pump import crossing_nets, device_groups, flat_devices
 
     _, devices = flat_devices(tree_pump(TreePumpParams(), KIT))
-    regions, _ = device_groups(devices)
+    regions, _ = device_groups(devices, KIT)
     order, near = crossing_nets(regions)
     assert set(order) == {"VSS", "VDD", "VIN", "VOUT"}
     assert set(near) == set(PROBED) | {f"{name}_{bit}" for name in ("EN", "ENB") for bit in range(4)}

@@ -10,10 +10,13 @@ import tomllib
 import pytest
 
 ROOT   = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-CONFIG = os.path.join(ROOT, "signoff", "tree_pump_sky130_ci.toml")
+CONFIGS = [os.path.join(ROOT, "signoff", f"tree_pump_{kit}_ci.toml") for kit in ("sky130", "sg13g2")]
 
-with open(CONFIG, "rb") as file:
-    FAULTS = tomllib.load(file)["fault"]
+FAULTS = []
+for config in CONFIGS:
+    with open(config, "rb") as file:
+        name = os.path.basename(config).removesuffix(".toml")
+        FAULTS += [dict(fault, name=f"{name}:{fault['name']}") for fault in tomllib.load(file)["fault"]]
 
 
 @pytest.mark.parametrize("fault", FAULTS, ids=[fault["name"] for fault in FAULTS])

@@ -117,12 +117,7 @@ def _report(path, hits):
 
 # Files of other owners that named a kit when this test was written. Each
 # entry goes once its file passes, which the strict mark reports.
-MISSES = {
-    "meksc/layout/tree_pump.py":       "device_groups looks for cap_mim in the model name",
-    "meksc/layout/pcell_mim_array.py": "names the SG13G2 layer MIM in a message and two comments",
-    "meksc/studies/leakage.py":        "looks for cap_mim in the model name",
-    "meksc/studies/wiring.py":         "a comment names capm and met3",
-}
+MISSES = {}
 
 FILES = [str(path.relative_to(PACKAGE.parent)) for path in package_files(PACKAGE)]
 

@@ -9,18 +9,19 @@ from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from meksc.checks.netlist import NetlistError, flatten, read_netlist
+from meksc.checks.netlist import Device, NetlistError, flatten, read_netlist
+from meksc.kits import get_kit
 from meksc.studies.corners import corner, header, write_init
 from meksc.studies.leakage import (AVERAGED, PERIOD, SETTLE, LeakageError, Probe, State, block_of, column,
-                                   deck, probes, state, study, table, worst)
+                                   deck, kind_of, probes, state, study, table, worst)
 
 ROOT    = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 NETLIST = os.path.join(ROOT, "build", "sky130", "spice", "meksc_tree_pump.spice")
 CONFIG  = os.path.join(ROOT, "signoff", "tree_pump_sky130_ci.toml")
 LINE    = 0.5e-6        # A, IDD with the clock stopped at ff_hot (plan 3.4)
 
-PROBES = [Probe("probe0", "xphases.xbuffer0.xmp0", "pfet", "phase generator", "clock buffer", "CLK"),
-          Probe("probe1", "xshift0.xmp_set", "pfet", "level shifters", "level shifter", "xshift0.HIGH")]
+PROBES = [Probe("probe0", "xphases.xbuffer0.xmp0", "pmos", "phase generator", "clock buffer", "CLK"),
+          Probe("probe1", "xshift0.xmp_set", "pmos", "level shifters", "level shifter", "xshift0.HIGH")]
 
 
 def printed(total, first, second, gates=(1.8, 0.0)):
@@ -52,6 +53,44 @@ def test_devices_fall_in_their_blocks(path, expected):
 def test_device_of_no_known_block_fails(path):
     with pytest.raises(LeakageError, match="no"):
         block_of(path)
+
+
+# ------------------------------------------------------------------------------
+# Models of each kit
+# ------------------------------------------------------------------------------
+
+def _device(path, kit, kind, voltage="low", nets=("OUT", "IN", "VDD", "VDD")):
+    return Device(path, get_kit(kit).model(kind, voltage), nets, {})
+
+
+@pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
+@pytest.mark.parametrize("voltage", ["low", "high"])
+def test_mos_kind_from_the_kits_models(kit, voltage):
+    assert kind_of(_device("xa.xs1", kit, "nmos", voltage), kit) == "nmos"
+    assert kind_of(_device("xa.xs1", kit, "pmos", voltage), kit) == "pmos"
+
+
+def test_model_of_the_other_kit_is_no_mos():
+    with pytest.raises(LeakageError, match="is not a MOS device"):
+        kind_of(_device("xa.xs1", "sg13g2", "nmos"), "sky130")
+
+
+@pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
+def test_probes_pass_over_the_kits_mim(kit):
+    devices = [_device("xa.xc1.xunit0", kit, "mim", nets=("VDD", "xa.P0")),
+               _device("xa.xs1", kit, "pmos")]
+    assert [probe.device for probe in probes(devices, kit=kit)] == ["xa.xs1"]
+
+
+def test_mim_of_the_other_kit_is_probed_and_fails():
+    devices = [_device("xa.xc1.xunit0", "sg13g2", "mim", nets=("VDD", "xa.P0"))]
+    with pytest.raises(LeakageError, match="is not a MOS device"):
+        probes(devices, kit="sky130")
+
+
+def test_unknown_kit_fails():
+    with pytest.raises(LeakageError, match="unknown kit 'nokit'"):
+        probes([_device("xa.xs1", "sky130", "pmos")], kit="nokit")
 
 
 # ------------------------------------------------------------------------------

@@ -11,7 +11,7 @@ import sys
 import pytest
 
 from meksc.blocks.tree_pump import TreePumpParams
-from meksc.build import ALL_CELLS, module_for, write_netlist
+from meksc.build import kit_cells, module_for, write_netlist
 from meksc.checks.netlist import flatten, read_netlist, size
 from meksc.checks.trim_weight import TrimWeightError, judge
 from meksc.kits import get_kit
@@ -433,7 +433,7 @@ def generated(tmp_path_factory):
     for path in PATHS:
         kit = get_kit("sky130", path=path)
         for name in ("meksc_tree_pump", "meksc_reservoir"):
-            written[path, name] = str(write_netlist(module_for(ALL_CELLS[name], kit), out / path / f"{name}.spice"))
+            written[path, name] = str(write_netlist(module_for(kit_cells(kit)[name], kit), out / path / f"{name}.spice"))
     return written
 
 
@@ -478,6 +478,37 @@ def test_generated_missing_unit_fails(generated, tmp_path):
 def test_generated_reservoir_has_no_trim_ports(generated):
     with pytest.raises(TrimWeightError, match="meksc_reservoir has no TRIM_k port"):
         judge(generated["pdk", "meksc_reservoir"], "meksc_reservoir")
+
+
+# ------------------------------------------------------------------------------
+# Kits
+# ------------------------------------------------------------------------------
+
+def in_sg13g2(text):
+    """A case netlist with the SKY130 models swapped for SG13G2 ones, the
+    enable PMOS of the high class."""
+    sky130, sg13g2 = get_kit("sky130"), get_kit("sg13g2")
+    for kind, voltage in (("nmos", "low"), ("pmos", "high"), ("mim", "low")):
+        text = text.replace(sky130.model(kind, voltage), sg13g2.model(kind, voltage))
+    return text
+
+
+def test_sg13g2_models_are_judged_with_their_kit(tmp_path):
+    path = edited(case("good"), tmp_path / "sg13g2.spice", in_sg13g2)
+    bits = judge(path, SMALL, lsb=1, kit="sg13g2")
+    assert failures(bits) == {}
+    assert units(bits) == {"TRIM_0": [1, 1], "TRIM_1": [2, 2], "TRIM_2": [4, 4], "TRIM_3": [8, 8]}
+
+
+def test_sg13g2_models_under_the_sky130_kit_switch_nothing(tmp_path):
+    path = edited(case("good"), tmp_path / "sg13g2.spice", in_sg13g2)
+    found = failures(judge(path, SMALL, lsb=1))
+    assert found == {f"TRIM_{bit}": ["no trim weight, no switched plate found"] for bit in range(4)}
+
+
+def test_unknown_kit_raises():
+    with pytest.raises(TrimWeightError, match="unknown kit 'nokit'"):
+        judge(case("good"), SMALL, lsb=1, kit="nokit")
 
 
 # ------------------------------------------------------------------------------
@@ -547,6 +578,19 @@ def test_cli_lsb_zero_exits_2():
     result = run(case("lsb2_good"), SMALL, "--lsb", "0")
     assert result.returncode == 2
     assert "0 units for bit 0 asked for" in result.stderr
+    assert result.stdout == ""
+
+
+def test_cli_kit_option(tmp_path):
+    path = edited(case("good"), tmp_path / "sg13g2.spice", in_sg13g2)
+    assert run(path, SMALL, "--lsb", "1", "--kit", "sg13g2").returncode == 0
+    assert run(path, SMALL, "--lsb", "1").returncode == 1
+
+
+def test_cli_unknown_kit_exits_2():
+    result = run(case("good"), SMALL, "--lsb", "1", "--kit", "nokit")
+    assert result.returncode == 2
+    assert result.stderr.startswith("trim_weight: error: trim weight check cannot run, unknown kit 'nokit'")
     assert result.stdout == ""
 
 

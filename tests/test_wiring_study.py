@@ -157,6 +157,11 @@ def test_netlist_without_capacitance_fails(nets, tmp_path):
         remove(bare, "none", nets)
 
 
+def test_unknown_kit_fails(capsys):
+    assert wiring.main([str(CASE), "plates", "--count", "--kit", "nokit"]) == 1
+    assert "unknown kit 'nokit'" in capsys.readouterr().err
+
+
 def test_code_outside_the_bank_fails(capsys):
     assert wiring.main([str(CASE), "trim", "--code", "16", "--count"]) == 1
     assert "code 16 is outside 0 to 15" in capsys.readouterr().err

@@ -9,26 +9,109 @@ from collections import Counter
 
 import klayout.db as db
 
-from ..kits import get_kit
+from ..kits import KITS, UnknownKit, get_kit
 from ..layout.drawing import read_cell
 
 
-# ------------------------------------------------------------------------------
-# Layers
-# ------------------------------------------------------------------------------
-
-KIT         = get_kit("sky130")
-LAYERS      = KIT.layers
-METALS      = ("li1", "met1", "met2", "met3", "met4")
-CONDUCTORS  = ("diff", "tap", "poly", "licon1", "li1", "mcon", "met1", "via",
-               "met2", "via2", "met3", "via3", "met4", "capm")
-IMPLANTS    = ("nwell", "nsdm", "psdm")
+DEFAULT_KIT = "sky130"
 GROUND      = "VSS"
 SUPPLIES    = ("VDD",)
+OPERATORS   = ("&", "-")
 
 
 class RingCheckError(Exception):
     """The check could not run on the given file or cell."""
+
+
+# ------------------------------------------------------------------------------
+# Kit layers
+# ------------------------------------------------------------------------------
+
+class Connectivity:
+    """The kit's ring check description, each role read as the drawn layer
+    that holds it."""
+
+    def __init__(self, kit=DEFAULT_KIT):
+        if isinstance(kit, str):
+            try:
+                kit = get_kit(kit)
+            except UnknownKit as error:
+                raise RingCheckError(str(error)) from None
+        description = getattr(kit, "ring_check", None)
+        if not description:
+            raise RingCheckError(f"kit {kit.name} describes no ring check")
+        self.kit = kit
+
+        try:
+            self.conductors = tuple(description["conductors"])
+            self.implants   = tuple(description["implants"])
+            self.gds        = {role: tuple(self._layer(role)) for role in self.conductors + self.implants}
+            repeated = [role for role, layer in self.gds.items() if list(self.gds.values()).count(layer) > 1]
+            if repeated:
+                raise RingCheckError(f"kit {kit.name}: ring check roles {', '.join(repeated)} "
+                                     "share a layer")
+
+            self.derived = {}
+            for name, text in description["derived"].items():
+                self.derived[name] = self._steps(name, text)
+            self.gate     = self._steps("gate", description["gate"])
+            self.stack    = tuple((self._known(lower), self._known(upper))
+                                  for lower, upper in description["stack"])
+            self.mim      = self._drawn(description["mim"])
+            self.plate    = self._drawn(description["plate"])
+            self.labelled = tuple(self._drawn(role) for role in description["labelled"])
+            self.texts    = {(role, kind): tuple(self._layer(role, kind))
+                             for role in self.labelled for kind in ("label", "pin")}
+            self.nwell    = self._drawn("nwell")
+            for name in ("ptap", "ntap"):
+                if name not in self.derived:
+                    raise KeyError(f"no derived layer {name}")
+        except KeyError as error:
+            raise RingCheckError(f"kit {kit.name}: ring check description incomplete, "
+                                 f"{error.args[0]}") from None
+        except (TypeError, ValueError) as error:
+            raise RingCheckError(f"kit {kit.name}: ring check description garbled, {error}") from None
+
+    def _layer(self, role, purpose="drawing"):
+        try:
+            return self.kit.layer(role, purpose)
+        except KeyError as error:
+            raise KeyError(f"no {purpose} layer for {role}") from None
+
+    def _drawn(self, role):
+        layer = tuple(self._layer(role))
+        for name, drawn in self.gds.items():
+            if drawn == layer:
+                return name
+        raise KeyError(f"{role} is neither a conductor nor an implant")
+
+    def _known(self, name):
+        return name if name in self.derived else self._drawn(name)
+
+    def _steps(self, name, text):
+        tokens = text.split() if isinstance(text, str) else []
+        operators = tokens[1::2]
+        if not tokens or len(tokens) % 2 == 0 or any(op not in OPERATORS for op in operators):
+            raise RingCheckError(f"kit {self.kit.name}: derived layer {name} reads {text!r}, "
+                                 "expected names joined by & or -")
+        if name in self.gds or name in self.derived:
+            raise RingCheckError(f"kit {self.kit.name}: derived layer {name} repeats a name")
+        names = [self._known(operand) for operand in tokens[0::2]]
+        return names[0], tuple(zip(operators, names[1:]))
+
+    def name(self, role):
+        """The kit's own name of a role's layer."""
+        return self.kit.roles.get(role, role)
+
+
+def _derive(steps, layer):
+    first, rest = steps
+
+    # Copied, since LayoutToNetlist takes each layer under one name only
+    region = layer(first).dup()
+    for operator, name in rest:
+        region = region & layer(name) if operator == "&" else region - layer(name)
+    return region
 
 
 # ------------------------------------------------------------------------------
@@ -48,40 +131,27 @@ def _flat_copy(gds_path, cell_name):
 class _Nets:
     """Label names of the nets that a shape is on."""
 
-    def __init__(self, layout, top):
+    def __init__(self, layout, top, connectivity):
+        kit = connectivity
         l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
-        drawn = {name: l2n.make_layer(layout.layer(*LAYERS[name]), name)
-                 for name in CONDUCTORS + IMPLANTS}
-
-        # Split via3 so a via on capm does not short the top plate to met3.
-        derived = {
-            "sd":        drawn["diff"] - drawn["poly"],
-            "ptap":      drawn["tap"] & drawn["psdm"],
-            "ntap":      drawn["tap"] & drawn["nsdm"],
-            "via3_cap":  drawn["via3"] & drawn["capm"],
-            "via3_met":  drawn["via3"] - drawn["capm"],
-        }
+        drawn = {name: l2n.make_layer(layout.layer(*kit.gds[name]), name)
+                 for name in kit.conductors + kit.implants}
+        derived = {}
+        for name, steps in kit.derived.items():
+            derived[name] = _derive(steps, lambda key: derived[key] if key in derived else drawn[key])
         for name, region in derived.items():
             l2n.register(region, name)
         self.layers = {**drawn, **derived}
-        stack = (
-            ("sd", "licon1"), ("ptap", "licon1"), ("ntap", "licon1"),
-            ("poly", "licon1"), ("licon1", "li1"),
-            ("li1", "mcon"), ("mcon", "met1"),
-            ("met1", "via"), ("via", "met2"),
-            ("met2", "via2"), ("via2", "met3"),
-            ("met3", "via3_met"), ("via3_met", "met4"),
-            ("capm", "via3_cap"), ("via3_cap", "met4"),
-        )
+
         for name in self.layers:
-            if name not in IMPLANTS:
+            if name not in kit.implants:
                 l2n.connect(self.layers[name])
-        for lower, upper in stack:
+        for lower, upper in kit.stack:
             l2n.connect(self.layers[lower], self.layers[upper])
 
-        for metal in METALS:
-            for kind, table in (("label", KIT.labels), ("pin", KIT.pins)):
-                texts = l2n.make_text_layer(layout.layer(*table[metal]), f"{metal}_{kind}")
+        for metal in kit.labelled:
+            for kind in ("label", "pin"):
+                texts = l2n.make_text_layer(layout.layer(*kit.texts[metal, kind]), f"{metal}_{kind}")
                 l2n.connect(self.layers[metal], texts)
 
         l2n.extract_netlist()
@@ -117,8 +187,21 @@ def _um(layout, point):
     return f"({value(point.x)}, {value(point.y)})"
 
 
-def _flat(layout, top, name):
-    return db.Region(top.begin_shapes_rec(layout.layer(*LAYERS[name])))
+class _Flat:
+    """Regions of the flat cell, by role or derived name."""
+
+    def __init__(self, layout, top, connectivity):
+        self.layout, self.top, self.kit = layout, top, connectivity
+        self.cache = {}
+
+    def __call__(self, name):
+        if name not in self.cache:
+            if name in self.kit.derived:
+                self.cache[name] = _derive(self.kit.derived[name], self)
+            else:
+                layer = self.layout.layer(*self.kit.gds[name])
+                self.cache[name] = db.Region(self.top.begin_shapes_rec(layer))
+        return self.cache[name]
 
 
 # ------------------------------------------------------------------------------
@@ -143,8 +226,9 @@ def _pitch(starts, fallback):
     return min(steps) if steps else fallback
 
 
-def _mim(layout, top, nets):
-    boxes = [polygon.bbox() for polygon in _flat(layout, top, "capm").merged().each()]
+def _mim(layout, flat, nets):
+    kit = flat.kit
+    boxes = [polygon.bbox() for polygon in flat(kit.mim).merged().each()]
     narrow = min(min(box.width(), box.height()) for box in boxes)
     full = [box for box in boxes if min(box.width(), box.height()) >= 2 * narrow]
     if not full:
@@ -194,12 +278,13 @@ def _mim(layout, top, nets):
 
     # ring units on VSS
     for box in dummies:
-        capm = nets.names("capm", db.Region(box))
-        met3 = nets.names("met3", db.Region(box))
-        if GROUND not in capm or GROUND not in met3:
+        upper = nets.names(kit.mim, db.Region(box))
+        plate = nets.names(kit.plate, db.Region(box))
+        if GROUND not in upper or GROUND not in plate:
             where = position.get(box, _um(layout, box.p1) + " um")
             findings.append(f"dummy at {where} not tied to {GROUND} "
-                            f"(capm on {_shown(capm)}, met3 on {_shown(met3)})")
+                            f"({kit.name(kit.mim)} on {_shown(upper)}, "
+                            f"{kit.name(kit.plate)} on {_shown(plate)})")
     return findings, f"{_count(len(units), 'unit')}, {len(dummies)} dummies on {GROUND}"
 
 
@@ -230,12 +315,11 @@ def _enclosed(rings, region):
     return bounds.contains(region.bbox().p1) and bounds.contains(region.bbox().p2)
 
 
-def _guards(layout, top, nets, supplies):
-    flat = {name: _flat(layout, top, name) for name in
-            ("nwell", "diff", "tap", "poly", "nsdm", "psdm")}
-    gates = (flat["poly"] & flat["diff"]).merged()
-    ptap = (flat["tap"] & flat["psdm"]).merged()
-    ntap = (flat["tap"] & flat["nsdm"] & flat["nwell"]).merged()
+def _guards(layout, flat, nets, supplies):
+    kit = flat.kit
+    gates = _derive(kit.gate, flat).merged()
+    ptap = flat("ptap").merged()
+    ntap = (flat("ntap") & flat(kit.nwell)).merged()
     p_rings = [polygon for polygon in ptap.each() if polygon.holes()]
     n_rings = [polygon for polygon in ntap.each() if polygon.holes()]
     wanted = " or ".join(supplies)
@@ -287,21 +371,23 @@ def _guards(layout, top, nets, supplies):
 # Check
 # ------------------------------------------------------------------------------
 
-def judge(gds_path, cell_name, supplies=SUPPLIES):
-    """Findings and a pass summary for one cell."""
+def judge(gds_path, cell_name, supplies=SUPPLIES, kit=DEFAULT_KIT):
+    """Findings and a pass summary for one cell. `kit` is a kit name or adapter."""
+    connectivity = kit if isinstance(kit, Connectivity) else Connectivity(kit)
     layout, top = _flat_copy(gds_path, cell_name)
-    has_capm = not _flat(layout, top, "capm").is_empty()
-    has_gates = not (_flat(layout, top, "poly") & _flat(layout, top, "diff")).is_empty()
-    if not has_capm and not has_gates:
-        return ["nothing to judge (no capm, no gates)"], ""
+    flat = _Flat(layout, top, connectivity)
+    has_mim = not flat(connectivity.mim).is_empty()
+    has_gates = not _derive(connectivity.gate, flat).is_empty()
+    if not has_mim and not has_gates:
+        return [f"nothing to judge (no {connectivity.name(connectivity.mim)}, no gates)"], ""
 
     try:
-        nets = _Nets(layout, top)
+        nets = _Nets(layout, top, connectivity)
         parts = []
-        if has_capm:
-            parts.append(_mim(layout, top, nets))
+        if has_mim:
+            parts.append(_mim(layout, flat, nets))
         if has_gates:
-            parts.append(_guards(layout, top, nets, tuple(supplies)))
+            parts.append(_guards(layout, flat, nets, tuple(supplies)))
     except RuntimeError as error:
         raise RingCheckError(f"{gds_path}: {cell_name}: {error}") from None
     findings = [finding for found, _ in parts for finding in found]
@@ -309,9 +395,9 @@ def judge(gds_path, cell_name, supplies=SUPPLIES):
     return findings, summary
 
 
-def check(gds_path, cell_name, supplies=SUPPLIES):
+def check(gds_path, cell_name, supplies=SUPPLIES, kit=DEFAULT_KIT):
     """List of findings, empty when the cell passes."""
-    return judge(gds_path, cell_name, supplies)[0]
+    return judge(gds_path, cell_name, supplies, kit)[0]
 
 
 def main(argv=None):
@@ -319,15 +405,23 @@ def main(argv=None):
                                      description="Dummy MiM ring and guard ring check.")
     parser.add_argument("gds")
     parser.add_argument("cells", nargs="+", metavar="CELL")
+    parser.add_argument("--kit", default=DEFAULT_KIT,
+                        help=f"kit of the layout, {' or '.join(KITS)} (default {DEFAULT_KIT})")
     parser.add_argument("--supply", action="append", metavar="NAME",
                         help="n-well ring net, repeatable (default VDD)")
     args = parser.parse_args(argv)
     supplies = tuple(args.supply or SUPPLIES)
 
+    try:
+        connectivity = Connectivity(args.kit)
+    except RingCheckError as error:
+        print(f"rings: error: {error}", file=sys.stderr)
+        return 2
+
     status = 0
     for cell in args.cells:
         try:
-            findings, summary = judge(args.gds, cell, supplies)
+            findings, summary = judge(args.gds, cell, supplies, connectivity)
         except RingCheckError as error:
             print(f"rings: error: {error}", file=sys.stderr)
             status = 2

@@ -10,14 +10,13 @@ import sys
 from collections import Counter
 from dataclasses import dataclass, field, replace
 
-from ..kits.sky130 import DEVICES
+from ..kits import KITS, UnknownKit, get_kit
 from ..primitives.params import TrimBankParams
 from .netlist import NetlistError, flatten_with_parasitics, joined, number, read_netlist
 
 
+DEFAULT_KIT = "sky130"
 PORT        = re.compile(r"^TRIM_(\d+)$", re.IGNORECASE)
-MOS         = re.compile(r"^sky130_fd_pr__[np]fet_\w+$")
-MIM         = DEVICES["mim"]
 SUPPLIES    = ("VDD", "VSS")
 MULTIPLIERS = ("m", "mf", "mult")
 WHOLE       = 0.02          # of the nearest whole unit count
@@ -25,6 +24,23 @@ WHOLE       = 0.02          # of the nearest whole unit count
 
 class TrimWeightError(Exception):
     """The check could not run on the given netlist or cell."""
+
+
+@dataclass(frozen=True)
+class Models:
+    mos: frozenset
+    mim: str
+
+
+def models(kit=DEFAULT_KIT):
+    """MOS and MiM model names of a kit, given by name or adapter."""
+    if isinstance(kit, str):
+        try:
+            kit = get_kit(kit)
+        except UnknownKit as error:
+            raise TrimWeightError(str(error)) from None
+    mos = frozenset(kit.model(kind, voltage) for kind in ("nmos", "pmos") for voltage in ("low", "high"))
+    return Models(mos, kit.model("mim"))
 
 
 @dataclass
@@ -48,7 +64,7 @@ class Bit:
 # Netlist
 # ------------------------------------------------------------------------------
 
-def _devices(netlist_path, cell_name):
+def _devices(netlist_path, cell_name, known):
     """Ports and devices of the cell, each net named for the whole of it."""
     try:
         subcircuits = read_netlist(netlist_path, parasitics=True)
@@ -65,9 +81,9 @@ def _devices(netlist_path, cell_name):
     devices = [replace(device, nets=tuple(whole.get(net, net) for net in device.nets)) for device in devices]
 
     for device in devices:
-        if MOS.match(device.model) and len(device.nets) != 4:
+        if device.model in known.mos and len(device.nets) != 4:
             raise TrimWeightError(f"{device.path}: {device.model} on {len(device.nets)} nets, not 4")
-        if device.model == MIM and len(device.nets) != 2:
+        if device.model == known.mim and len(device.nets) != 2:
             raise TrimWeightError(f"{device.path}: {device.model} on {len(device.nets)} nets, not 2")
     return ports, devices, whole
 
@@ -121,7 +137,7 @@ def _control_nets(port, gated, supplies):
     return marked
 
 
-def _plates(switches, touching, outside):
+def _plates(switches, touching, outside, mim):
     """Channel nets of the switches that only the switches and MiMs touch."""
     own = {id(device) for device in switches}
     plates = []
@@ -129,14 +145,14 @@ def _plates(switches, touching, outside):
         for net in (device.nets[0], device.nets[2]):
             if net in outside or net in plates:
                 continue
-            if all(id(other) in own or other.model == MIM for other in touching[net]):
+            if all(id(other) in own or other.model == mim for other in touching[net]):
                 plates.append(net)
     return plates
 
 
-def _units(plate, touching, unit_area):
+def _units(plate, touching, unit_area, mim):
     # A MiM with both plates on the net holds no charge, so it is not counted
-    mims = [device for device in touching[plate] if device.model == MIM and len(set(device.nets)) == 2]
+    mims = [device for device in touching[plate] if device.model == mim and len(set(device.nets)) == 2]
     return sum(_area(device) for device in mims) / unit_area
 
 
@@ -189,10 +205,10 @@ def _compare_plates(bits, plates):
         bit.findings.append(f"trim weight on {_count(len(bit.plates), 'plate')}, {expected}")
 
 
-def judge(netlist_path, cell_name, unit=None, plates=None, lsb=None):
+def judge(netlist_path, cell_name, unit=None, plates=None, lsb=None, kit=DEFAULT_KIT):
     """Bits of `cell_name` with their plates and findings, lowest bit first.
     Bit k must switch lsb * 2^k units on each plate, lsb from the generator's
-    trim bank unless given."""
+    trim bank unless given. `kit` names the models, by kit name or adapter."""
     side = TrimBankParams().unit if unit is None else unit
     lsb = TrimBankParams().lsb_units if lsb is None else lsb
     if side <= 0:
@@ -202,7 +218,8 @@ def judge(netlist_path, cell_name, unit=None, plates=None, lsb=None):
         raise TrimWeightError(f"{lsb} units for bit 0 asked for, a whole number of at least 1 needed")
     if plates is not None and plates < 1:
         raise TrimWeightError(f"{plates} plates a bit asked for, at least 1 needed")
-    ports, devices, whole = _devices(netlist_path, cell_name)
+    found = models(kit)
+    ports, devices, whole = _devices(netlist_path, cell_name, found)
     trims, supplies = _ports(ports, cell_name)
 
     # A port that a wire joins to another port goes by that port's name
@@ -211,7 +228,7 @@ def judge(netlist_path, cell_name, unit=None, plates=None, lsb=None):
 
     gated, touching = {}, {}
     for device in devices:
-        if MOS.match(device.model):
+        if device.model in found.mos:
             gated.setdefault(device.nets[1], []).append(device)
         for net in set(device.nets):
             touching.setdefault(net, []).append(device)
@@ -223,8 +240,8 @@ def judge(netlist_path, cell_name, unit=None, plates=None, lsb=None):
         controls[index] = _control_nets(whole.get(port, port), gated, supplies)
         switches = [device for net in sorted(controls[index]) for device in gated.get(net, ())
                     if device.nets[0] not in supplies and device.nets[2] not in supplies]
-        for plate in _plates(switches, touching, outside):
-            bit.plates[plate] = _units(plate, touching, side * side)
+        for plate in _plates(switches, touching, outside, found.mim):
+            bit.plates[plate] = _units(plate, touching, side * side, found.mim)
         bits.append(bit)
 
     for bit in bits:
@@ -270,10 +287,12 @@ def main(argv=None):
                         help="plates each bit must switch (default the count most bits share)")
     parser.add_argument("--lsb", type=int, metavar="N",
                         help=f"units of bit 0 (default the generator's {TrimBankParams().lsb_units})")
+    parser.add_argument("--kit", default=DEFAULT_KIT,
+                        help=f"kit of the netlist's models, {' or '.join(KITS)} (default {DEFAULT_KIT})")
     args = parser.parse_args(argv)
 
     try:
-        bits = judge(args.netlist, args.cell, args.unit, args.plates, args.lsb)
+        bits = judge(args.netlist, args.cell, args.unit, args.plates, args.lsb, args.kit)
     except TrimWeightError as error:
         print(f"trim_weight: error: trim weight check cannot run, {error}", file=sys.stderr)
         return 2

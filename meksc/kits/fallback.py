@@ -84,3 +84,25 @@ SG13G2 = {
         paramtype = MetreMimParams,
     ),
 }
+
+
+# ihp-hdl21 7.0.0 has no tap device, so both device paths take these. The
+# first terminal is the tap's diffusion, the second the substrate or well
+# that it ties, as the kit's LVS deck extracts them from the PCells.
+@h.paramclass
+class TapParams:
+    R = h.Param(dtype=h.Scalar, desc="Resistance in ohm")
+    w = h.Param(dtype=h.Scalar, desc="Width in m")
+    l = h.Param(dtype=h.Scalar, desc="Length in m")
+
+
+SG13G2_TAPS = {
+    kind: h.ExternalModule(
+        name      = model,
+        domain    = "sg13g2",
+        desc      = f"sg13g2 {model}",
+        port_list = [h.Port(name="tie"), h.Port(name="well")],
+        paramtype = TapParams,
+    )
+    for kind, model in (("ptap", "ptap1"), ("ntap", "ntap1"))
+}

@@ -43,7 +43,14 @@ DEVICES = {
     "nmos_high": "sg13_hv_nmos",
     "pmos_high": "sg13_hv_pmos",
     "mim":       "cap_cmim",
+    "ptap":      "ptap1",
+    "ntap":      "ntap1",
 }
+
+# The tap PCells carry the labels that make the kit's LVS deck extract a
+# tap device, with the area and edge of its diffusion, so each tap that a
+# drawing places is a device of that size in the schematic too
+TAP_SIZE = 0.78                  # um, least side of a ptap1
 
 # Least drawn length of each class, um, from the PCells' Lmin
 LEAST_LENGTH = {
@@ -220,6 +227,7 @@ RULES = {
     "bus_space":       0.3,
     "well_clear":      0.0,
     "buried_reach":    1.3,      # NWell past an ntap1, so the grown nBuLay covers its own
+    "tap_implant":     0.03,     # pSD of a ptap1 past its active area
     "via_overhang":    0.08,     # metal past a column where a via lands
     "ring_metal_inset": 0.16,    # ring metal inside the tap's edge
     "tie_width":       0.4,
@@ -231,6 +239,20 @@ RULES = {
     "strap_height":    0.6,
     "island_gap":      0.6,      # last column to the output stack
 }
+
+
+# ------------------------------------------------------------------------------
+# Models
+# ------------------------------------------------------------------------------
+
+# Sections of the kit's corner libraries for a plain ngspice run, by
+# process, and the compiled models that the MOS devices need
+MODEL_FOLDER = "ihp-sg13g2/libs.tech/ngspice"
+MODEL_SECTIONS = {
+    "tt": (("models/cornerMOSlv.lib", "mos_tt"), ("models/cornerMOShv.lib", "mos_tt"),
+           ("models/cornerCAP.lib", "cap_typ"), ("models/cornerRES.lib", "res_typ")),
+}
+OSDI = ("osdi/psp103.osdi", "osdi/psp103_nqs.osdi")
 
 
 # ------------------------------------------------------------------------------
@@ -364,6 +386,15 @@ class Sg13g2Kit:
     def pcell_paths(self):
         return pcell_paths()
 
+    def models(self, process, pdk_root=None):
+        """ngspice lines that load the kit's models of one process, and the
+        compiled models to load first."""
+        if process not in MODEL_SECTIONS:
+            raise KeyError(f"kit sg13g2: no model sections for process {process!r}")
+        root = Path(pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk")) / MODEL_FOLDER
+        lines = [f".lib {root / path} {section}" for path, section in MODEL_SECTIONS[process]]
+        return lines, [str(root / path) for path in OSDI]
+
     # Devices, sizes in metres on the package path, since ihp-hdl21 writes the
     # number it is given and the models read metres
 
@@ -396,7 +427,20 @@ class Sg13g2Kit:
 
     def model(self, kind, voltage="low"):
         """Model name of a device class."""
-        return DEVICES[kind if kind == "mim" else f"{kind}_{voltage}"]
+        return DEVICES[kind if kind in ("mim", "ptap", "ntap") else f"{kind}_{voltage}"]
+
+    def tap(self, kind, w, l):
+        """Tap device call of w x l um with terminals tie (diffusion) and
+        well, or None where the kit needs none in a schematic."""
+        if kind not in ("ptap", "ntap"):
+            raise KeyError(f"kit sg13g2: no tap {kind!r}, expected ptap or ntap")
+        if min(w, l) < TAP_SIZE - 1e-9:
+            raise ValueError(f"kit sg13g2: a {kind} of {w} x {l} um is under the least {TAP_SIZE} um")
+
+        # The resistance of the kit's symbol, from the area and the edge
+        area, perimeter = w * l * 1e-12, 2 * (w + l) * 1e-6
+        ohms = 1 / (area / 9.8e-10 + perimeter / 9.8e-4)
+        return fallback.SG13G2_TAPS[kind](fallback.TapParams(R=round(ohms, 6), w=_metres(w), l=_metres(l)))
 
     # Report
 

@@ -266,6 +266,13 @@ RING_CHECK = {
 
 
 # ------------------------------------------------------------------------------
+# Models
+# ------------------------------------------------------------------------------
+
+MODEL_LIBRARY = "sky130A/libs.tech/combined/sky130.lib.spice"
+
+
+# ------------------------------------------------------------------------------
 # Adapter
 # ------------------------------------------------------------------------------
 
@@ -312,6 +319,14 @@ class Sky130Kit:
         w, l = w + MIM_BIAS, l + MIM_BIAS
         return MIM[passives]["area"] * w * l + MIM[passives]["perimeter"] * 2 * (w + l)
 
+    def models(self, process, pdk_root=None):
+        """ngspice lines that load the kit's models of one process, and the
+        compiled models to load first."""
+        import os
+        from pathlib import Path
+        root = Path(pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk"))
+        return [f".lib {root / MODEL_LIBRARY} {process}"], []
+
     def __post_init__(self):
         if self.path not in PATHS:
             raise ValueError(f"kit sky130: unknown device path {self.path!r}, expected one of {', '.join(PATHS)}")
@@ -338,6 +353,12 @@ class Sky130Kit:
     def model(self, kind, voltage="low"):
         """Model name of a device class."""
         return DEVICES[CLASSES[kind if kind == "mim" else f"{kind}_{voltage}"]]
+
+    def tap(self, kind, w, l):
+        """None, since the kit's taps are wires in its schematics."""
+        if kind not in ("ptap", "ntap"):
+            raise KeyError(f"kit sky130: no tap {kind!r}, expected ptap or ntap")
+        return None
 
     def nmos(self, w, l, voltage="low"):
         self._class("nmos", voltage)

@@ -8,6 +8,7 @@ import klayout.db as db
 from .drawing import snap
 from .pcell import pcell, um
 from .pcell_switch import draw_switch
+from .pcell_switch import plan as switch_plan
 from .wiring import cuts, place
 
 
@@ -61,15 +62,10 @@ def _sides(outer, inner):
             (left, inner[1], inner[0], inner[3]), (inner[2], inner[1], right, inner[3])]
 
 
-def guard(drawing, content, width):
-    """A p+ ring on the ground round the content box, inside an n-well ring;
-    returns the p+ ring's outer box, the n-well ring's tap box and its well box."""
-    rule = drawing.rules
-    clear, gap, well = rule["ring_clear"], rule["well_gap"], rule["nwell_enclose"]
-    p_outer = (content[0] - clear - width, content[1] - clear - width,
-               content[2] + clear + width, content[3] + clear + width)
-    tap_outer = (p_outer[0] - gap - well - width, p_outer[1] - gap - well - width,
-                 p_outer[2] + gap + well + width, p_outer[3] + gap + well + width)
+def guard(drawing, p_outer, tap_outer, width):
+    """A p+ ring of tap PCells inside an n-well ring of them, with the well
+    under the outer one."""
+    well = drawing.rules["nwell_enclose"]
     n_outer = (tap_outer[0] - well, tap_outer[1] - well, tap_outer[2] + well, tap_outer[3] + well)
     well_inner = (tap_outer[0] + width + well, tap_outer[1] + width + well,
                   tap_outer[2] - width - well, tap_outer[3] - width - well)
@@ -81,6 +77,19 @@ def guard(drawing, content, width):
     return p_outer, tap_outer, n_outer
 
 
+def rings(params, kit):
+    """The p+ ring's outer box, the n-well ring's tap box and their width."""
+    rule = kit.rules
+    width = max(params.tap, rule["tap_width"])
+    content = switch_plan(params.group, kit).bounds
+    clear, gap, well = rule["ring_clear"], rule["well_gap"], rule["nwell_enclose"]
+    p_outer = (content[0] - clear - width, content[1] - clear - width,
+               content[2] + clear + width, content[3] + clear + width)
+    tap_outer = (p_outer[0] - gap - well - width, p_outer[1] - gap - well - width,
+                 p_outer[2] + gap + well + width, p_outer[3] + gap + well + width)
+    return p_outer, tap_outer, width
+
+
 def draw_guard_ring(drawing, params, group):
     """The group's switch, inside a p+ ring tied to its ground rail, inside
     an n-well ring tied to its supply."""
@@ -88,10 +97,13 @@ def draw_guard_ring(drawing, params, group):
     outline = draw_switch(group, params.group)
     drawing.place(group)
 
-    width = max(params.tap, rule["tap_width"])
+    planned = switch_plan(params.group, drawing.kit).bounds
     bounds = group.cell.dbbox()
-    content = (bounds.left, bounds.bottom, bounds.right, bounds.top)
-    p_outer, tap_outer, _ = guard(drawing, content, width)
+    drawn = (bounds.left, bounds.bottom, bounds.right, bounds.top)
+    if max(abs(a - b) for a, b in zip(drawn, planned)) > 1e-6:
+        raise ValueError(f"{params.name}: the switch spans {drawn}, where its plan gives {planned}")
+    p_outer, tap_outer, width = rings(params, drawing.kit)
+    guard(drawing, p_outer, tap_outer, width)
 
     # p+ ring to the switch's ground rail on the first metal
     vss_y = outline.labels["VSS"][2]

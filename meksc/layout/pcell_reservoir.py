@@ -27,6 +27,8 @@ class ReservoirPlan:
     pitch:    tuple      # finger pitch across, row pitch up
     island:   tuple      # output stack (left, bottom, right, top)
     inner:    tuple      # inside edge of the tap ring
+    outer:    tuple      # outside edge of the tap ring
+    strips:   list       # tap strips between the rows (left, bottom, right, top)
     sites:    tuple      # MiM site region (left, bottom, right, top)
     columns:  int        # MiM sites across
     rows:     int        # MiM sites up
@@ -88,7 +90,13 @@ def plan(params, kit):
     columns = max(0, math.floor((sites[2] - sites[0] - unit) / pitch + 1e-6) + 1)
     site_rows = max(0, math.floor((sites[3] - sites[1] - unit) / pitch + 1e-6) + 1)
 
-    layout = ReservoirPlan(fingers, (across, up), island, inner, sites, columns, site_rows)
+    strips = []
+    for row in range(rows - 1):
+        bottom = snap(row * up + width + rule["bar_gap"] + rule["bar_height"] + rule["tap_space"])
+        strips.append((0.0, bottom, active_right, snap(bottom + rule["ptap_width"])))
+    outer = (inner[0] - tap, inner[1] - tap, inner[2] + tap, inner[3] + tap)
+
+    layout = ReservoirPlan(fingers, (across, up), island, inner, outer, strips, sites, columns, site_rows)
     if params.mim_units > layout.capacity:
         raise ValueError(f"{params.name}: mim_units = {params.mim_units}, only {columns} x {site_rows} = "
                          f"{layout.capacity} MiM sites of {unit} um fit over the rows")
@@ -107,7 +115,7 @@ def draw_reservoir(drawing, params):
     across, up = layout.pitch
     island, inner = layout.island, layout.inner
     tap = rule["tap_width"]
-    outer = (inner[0] - tap, inner[1] - tap, inner[2] + tap, inner[3] + tap)
+    outer = layout.outer
     ring_metal = rule["ring_metal_inset"]
     half = rule["strap_height"] / 2
 
@@ -141,10 +149,8 @@ def draw_reservoir(drawing, params):
 
         # tap strip above every row but the last, tied to the ring on the left
         if row < len(layout.fingers) - 1:
-            bottom = snap(bar_top + rule["tap_space"])
-            left = 0.0
-            right = columns[-1][2]
-            found = _tap_strip(drawing, left, right, bottom)
+            strip = layout.strips[row]
+            found = _tap_strip(drawing, strip[0], strip[2], strip[1])
             drawing.box("metal1", outer[0] + ring_metal, found[1], found[0] + 0.1, found[3])
 
     # one thick oxide over all rows

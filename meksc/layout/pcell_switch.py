@@ -95,40 +95,91 @@ def gate_bar(drawing, device, side, pad_right):
     return pad
 
 
-def draw_switch(drawing, params):
-    rule = drawing.rules
+@dataclass
+class SwitchPlan:
+    """Rows of a switch in um, from its parameters and the kit's rules."""
+
+    n_y:        float
+    p_y:        float
+    bus_a:      tuple
+    bus_b:      tuple
+    left:       float
+    right:      float
+    pad_right:  float
+    tap_bottom: float
+    well:       tuple
+    bounds:     tuple    # everything drawn, implants and wells included
+    heights:    tuple    # of the p+ and the n+ tap strip
+
+    @property
+    def taps(self):
+        """Tap strips as (kind, tied port, width, length)."""
+        width = self.right - self.left
+        return [("ptap", "VSS", width, self.heights[0]), ("ntap", "VDD", width, self.heights[1])]
+
+
+def active_width(kit, fingers, length):
+    """Active width of a multi-finger PCell."""
+    rule = kit.rules
+    return snap(fingers * (length + rule["gate_space"]) + rule["gate_edge"])
+
+
+def plan(params, kit):
+    rule = kit.rules
     finger_n, finger_p = params.finger_n, params.finger_p
-    if min(finger_n, finger_p) < drawing.kit.min_width - 1e-9:
+    if min(finger_n, finger_p) < kit.min_width - 1e-9:
         raise ValueError(f"{params.name}: a finger of {min(finger_n, finger_p)} um is under the "
-                         f"kit's least width of {drawing.kit.min_width} um")
+                         f"kit's least width of {kit.min_width} um")
     tap_height, ntap_height = rule["ptap_width"], rule["tap_width"]
     bar = rule["bar_gap"] + rule["bar_height"]
     bus_height, bus_space = rule["bus_height"], rule["bus_space"]
 
-    # rows, bottom to top
     n_y = snap(tap_height + rule["tap_space"] + bar)
-    nmos = device(drawing, "nmos", params.voltage, finger_n, params.fingers_n, params.length, 0.0, n_y)
-    bus_b = (snap(nmos.active[3] + bus_space), snap(nmos.active[3] + bus_space + bus_height))
+    n_top = n_y + finger_n
+    bus_b = (snap(n_top + bus_space), snap(n_top + bus_space + bus_height))
     bus_a = (snap(bus_b[1] + bus_space), snap(bus_b[1] + bus_space + bus_height))
     p_y = snap(bus_a[1] + bus_space + rule["well_clear"])
-    pmos = device(drawing, "pmos", params.voltage, finger_p, params.fingers_p, params.length, 0.0, p_y)
+    p_top = p_y + finger_p
 
-    span = max(nmos.active[2], pmos.active[2])
+    span = max(active_width(kit, params.fingers_n, params.length),
+               active_width(kit, params.fingers_p, params.length))
     pad_right = snap(span + rule["column_clear"] + rule["pad_width"])
     right = snap(pad_right + rule["tap_overhang"])
     left = -rule["tap_overhang"]
+    tap_bottom = snap(p_top + bar + rule["tap_space"])
 
-    vss = tap(drawing, "ptap", left, right, 0.0, tap_height)
-    en = gate_bar(drawing, nmos, "below", pad_right)
-    enb = gate_bar(drawing, pmos, "above", pad_right)
-    tap_bottom = snap(enb[3] + rule["tap_space"])
-    vdd = tap(drawing, "ntap", left, right, tap_bottom, ntap_height)
     # The deck grows a buried layer under any wide well and joins it to the
     # tap's own, so the well reaches far enough round the tap that the grown
     # layer covers the tap's and leaves no notch
     reach = rule["buried_reach"]
-    well = drawing.box("nwell", left - reach, p_y - rule["nwell_enclose"],
-                       right + reach, tap_bottom + ntap_height + reach)
+    well = (left - reach, p_y - rule["nwell_enclose"], right + reach, tap_bottom + ntap_height + reach)
+    bounds = (well[0], -rule["tap_implant"], well[2], well[3])
+    return SwitchPlan(n_y, p_y, bus_a, bus_b, left, right, pad_right, tap_bottom, well, bounds,
+                      (tap_height, ntap_height))
+
+
+def draw_switch(drawing, params):
+    rule = drawing.rules
+    layout = plan(params, drawing.kit)
+    left, right, pad_right, tap_bottom = layout.left, layout.right, layout.pad_right, layout.tap_bottom
+    bus_a, bus_b = layout.bus_a, layout.bus_b
+    tap_height, ntap_height = rule["ptap_width"], rule["tap_width"]
+
+    # rows, bottom to top
+    nmos = device(drawing, "nmos", params.voltage, params.finger_n, params.fingers_n, params.length, 0.0, layout.n_y)
+    pmos = device(drawing, "pmos", params.voltage, params.finger_p, params.fingers_p, params.length, 0.0, layout.p_y)
+    for found, fingers in ((nmos, params.fingers_n), (pmos, params.fingers_p)):
+        if abs(found.active[2] - found.active[0] - active_width(drawing.kit, fingers, params.length)) > 1e-6:
+            raise ValueError(f"{params.name}: a PCell's active area is {found.active}, "
+                             f"not the planned width")
+
+    vss = tap(drawing, "ptap", left, right, 0.0, tap_height)
+    en = gate_bar(drawing, nmos, "below", pad_right)
+    enb = gate_bar(drawing, pmos, "above", pad_right)
+    if abs(snap(enb[3] + rule["tap_space"]) - tap_bottom) > 1e-6:
+        raise ValueError(f"{params.name}: the gate bar ends at {enb[3]}, off the plan")
+    vdd = tap(drawing, "ntap", left, right, tap_bottom, ntap_height)
+    well = drawing.box("nwell", *layout.well)
 
     # one thick oxide over both devices of the high class, which the deck
     # asks to be merged when closer than its space rule

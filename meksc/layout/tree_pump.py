@@ -45,6 +45,7 @@ class Group:
     block:    str
     kind:     str
     devices:  list = field(default_factory=list)
+    kinds:    dict = field(default_factory=dict)     # device path: "n" or "p"
 
 
 def flat_devices(module):
@@ -65,17 +66,17 @@ def _part(path):
     return second if re.fullmatch(r"c\d+", second) else "power"
 
 
-def device_groups(devices):
+def device_groups(devices, kit):
     """MOS devices by region (middle or a branch) and group, in netlist
     order; the MiM units by branch."""
+    models = {kit.model(kind, voltage): kind[0] for kind in ("nmos", "pmos") for voltage in ("low", "high")}
     regions, mims = {}, {}
     for device in devices:
-        model = device.model.lower()
         block = _block(device.path)
-        if "cap_mim" in model:
+        if device.model == kit.model("mim"):
             mims.setdefault(block, []).append(device)
             continue
-        kind = "n" if "nfet" in model else "p" if "pfet" in model else None
+        kind = models.get(device.model)
         if kind is None:
             raise ValueError(f"{device.path}: no drawing for model {device.model}")
         if kind == "n" and device.nets[3] != "VSS":
@@ -84,8 +85,9 @@ def device_groups(devices):
             region, key = "middle", (block, "mixed")
         else:
             region, key = block, (_part(device.path), kind)
-        groups = regions.setdefault(region, {})
-        groups.setdefault(key, Group(*key)).devices.append(device)
+        group = regions.setdefault(region, {}).setdefault(key, Group(*key))
+        group.devices.append(device)
+        group.kinds[device.path] = kind
     found = {region: list(groups.values()) for region, groups in regions.items()}
     if "middle" not in found:
         raise ValueError("converter: no phase generator or TRIM shifter for the middle row")
@@ -93,8 +95,6 @@ def device_groups(devices):
     if sorted(mims) != branches:
         raise ValueError(f"converter: branches {branches} against capacitors in {sorted(mims)}")
     return found, mims
-def _kind(device):
-    return "n" if "nfet" in device.model.lower() else "p"
 
 
 def _length(order, anchors=None):
@@ -170,10 +170,10 @@ def runs(group):
     for index, members in enumerate(gate_order(list(gates.values()), anchors)):
         kinds = ("p", "n") if index % 2 == 0 else ("n", "p")
         for kind in kinds:
-            ordered += [device for device in members if _kind(device) == kind]
+            ordered += [device for device in members if group.kinds[device.path] == kind]
     found = []
     for device in ordered:
-        kind, bulk = _kind(device), device.nets[3]
+        kind, bulk = group.kinds[device.path], device.nets[3]
         if found and found[-1][0] == kind and found[-1][1] == bulk:
             found[-1][2].append(device)
         else:
@@ -568,7 +568,7 @@ def draw_tree_pump(top, params, module):
     """The converter from its schematic module; returns the port and probe labels."""
     kit = top.kit
     ports, devices = flat_devices(module)
-    regions, mims = device_groups(devices)
+    regions, mims = device_groups(devices, kit)
     branches = sorted(mims)
     if len(branches) != 2:
         raise ValueError(f"converter: {len(branches)} branches, the floorplan has two tiles")

@@ -10,9 +10,11 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ..checks.netlist import NetlistError, flatten, read_netlist
+from ..kits import KITS, UnknownKit, get_kit
 from ..spice import FigureError, RunError, figures, run
 from .corners import CornerError, corner, header, write_init
 
+KIT       = "sky130"
 CELL      = "meksc_tree_pump"
 VLOGIC    = 1.8         # V, logic supply of the benches
 VOUT      = 1.5         # V, output held at the trimmed level
@@ -49,7 +51,7 @@ class LeakageError(RuntimeError):
 class Probe:
     name:   str         # figure printed by the deck
     device: str         # flat path of the device
-    kind:   str         # nfet or pfet
+    kind:   str         # nmos or pmos
     block:  str
     part:   str
     gate:   str         # net of the gate
@@ -74,24 +76,38 @@ def block_of(path):
     raise LeakageError(f"{path}: no part for {steps[1] if len(steps) > 2 else steps[-1]}")
 
 
-def kind_of(device):
+def adapter(kit):
+    """The adapter of a kit given by name or adapter."""
+    if not isinstance(kit, str):
+        return kit
+    try:
+        return get_kit(kit)
+    except UnknownKit as error:
+        raise LeakageError(str(error)) from None
+
+
+def kind_of(device, kit=KIT):
+    """nmos or pmos, from the kit's models of either class."""
+    kit = adapter(kit)
     model = device.model.lower()
-    for kind in ("nfet", "pfet"):
-        if kind in model:
+    for kind in ("nmos", "pmos"):
+        if model in {kit.model(kind, voltage).lower() for voltage in ("low", "high")}:
             return kind
     raise LeakageError(f"{device.path}: model {device.model} is not a MOS device")
 
 
-def probes(devices, supply="VDD"):
+def probes(devices, supply="VDD", kit=KIT):
     """A probe on every terminal of every MOS device that sits on `supply`."""
+    kit = adapter(kit)
+    mim = kit.model("mim").lower()
     found = []
     for device in devices:
-        if "cap_mim" in device.model.lower():
+        if device.model.lower() == mim:
             continue
         if supply not in device.nets:
             continue
         block, part = block_of(device.path)
-        found.append(Probe(f"probe{len(found)}", device.path, kind_of(device), block, part,
+        found.append(Probe(f"probe{len(found)}", device.path, kind_of(device, kit), block, part,
                            device.nets[1]))
     if not found:
         raise LeakageError(f"no MOS device on {supply}")
@@ -197,7 +213,7 @@ def state(output, found, clock, code):
 
 
 def column(probe, chosen):
-    if probe.kind == "nfet":
+    if probe.kind == "nmos":
         return "NMOS"
     if chosen.clock is None:
         return "PMOS"
@@ -251,9 +267,9 @@ def report(found, states):
 # Study
 # ------------------------------------------------------------------------------
 
-def study(netlist, config, corner_name, folder, codes=CODES, clocks=CLOCKS):
+def study(netlist, config, corner_name, folder, codes=CODES, clocks=CLOCKS, kit=KIT):
     devices = flatten(read_netlist(netlist), CELL)
-    found = probes(devices)
+    found = probes(devices, kit=kit)
     model_header = header(corner(config, corner_name))
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -277,7 +293,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m meksc.studies.leakage",
                                      description="Static VDD current of the converter, clock stopped.")
     parser.add_argument("netlist", help="schematic netlist of meksc_tree_pump")
-    parser.add_argument("--config", default="signoff/tree_pump_sky130_ci.toml")
+    parser.add_argument("--kit", default=KIT, help=f"kit of the netlist, {' or '.join(KITS)} (default {KIT})")
+    parser.add_argument("--config", help="configuration that names the corner "
+                                         "(default signoff/tree_pump_KIT_ci.toml)")
     parser.add_argument("--corner", default="ff_hot")
     parser.add_argument("--out", default="build/study/leakage")
     parser.add_argument("--running", action="store_true",
@@ -287,8 +305,9 @@ def main(argv=None):
 
     try:
         chosen = dict(codes=(args.code,), clocks=(None,)) if args.running else {}
-        found, states = study(args.netlist, args.config, args.corner, Path(args.out) / args.corner,
-                              **chosen)
+        config = args.config or f"signoff/tree_pump_{args.kit}_ci.toml"
+        found, states = study(args.netlist, config, args.corner, Path(args.out) / args.corner,
+                              kit=args.kit, **chosen)
     except (LeakageError, NetlistError, CornerError) as error:
         print(f"leakage: {error}", file=sys.stderr)
         return 1

@@ -16,19 +16,19 @@ import hdl21 as h
 from ..blocks.tree_pump import TreePumpParams, tree_pump
 from ..calibrate import LOAD, CalibrationError, ConverterBench
 from ..checks.netlist import GROUND, NetlistError, flatten, flatten_with_parasitics, parse_netlist
-from ..kits import get_kit
+from ..kits import KITS, UnknownKit, get_kit
 from ..primitives.params import ReservoirParams
 from .corners import ROOT, CornerError, corner, header, write_init
 
+KIT      = "sky130"
 CLASSES  = ("none", "all", "logic", "plates", "trim", "bottom_vss", "bottom_top")
 SUPPLIES = ("VIN", "VOUT", "VDD", "VSS")
 CODE     = 4
 
-# Plates of the kit's MiM call, p on capm and n on met3
+# Plates of the kit's MiM call, p the top plate and n the bottom one
 TOP_PLATE    = "p"
 BOTTOM_PLATE = "n"
 
-CONFIG    = ROOT / "signoff/tree_pump_sky130_ci.toml"
 BODY      = ROOT / "benches/converter.sp"
 RESERVOIR = ROOT / "build/extracted/meksc_reservoir.spice"
 OUT       = ROOT / "build/study/wiring"
@@ -94,7 +94,7 @@ def instance_paths(subcircuits, cell, prefix=""):
 
 def schematic_nets(params=None, kit=None):
     """Net classes of the converter, from its generator's own netlist."""
-    kit = kit or get_kit("sky130")
+    kit = kit or get_kit(KIT)
     params = (params or TreePumpParams()).resolved(kit)
     module = tree_pump(params, kit)
     text = io.StringIO()
@@ -333,8 +333,10 @@ def main(argv=None):
     parser.add_argument("netlist", help="Magic's extraction of the converter")
     parser.add_argument("kind", metavar="class", help=", ".join(CLASSES))
     parser.add_argument("--code", type=int, default=CODE, help=f"trim code, {CODE} by default")
+    parser.add_argument("--kit", default=KIT, help=f"kit of the converter, {' or '.join(KITS)} (default {KIT})")
     parser.add_argument("--corner", default="tt")
-    parser.add_argument("--config", default=str(CONFIG), help="configuration that names the corner")
+    parser.add_argument("--config", help="configuration that names the corner, "
+                                         "signoff/tree_pump_KIT_ci.toml by default")
     parser.add_argument("--reservoir", default=str(RESERVOIR), help="netlist of the reservoir")
     parser.add_argument("--body", default=str(BODY), help="converter deck, benches/converter.sp")
     parser.add_argument("--out", help="run folder, build/study/wiring/CLASS by default")
@@ -343,7 +345,9 @@ def main(argv=None):
 
     try:
         check_class(args.kind)
-        nets = schematic_nets()
+        kit = get_kit(args.kit)
+        config = args.config or str(ROOT / f"signoff/tree_pump_{kit.name}_ci.toml")
+        nets = schematic_nets(kit=kit)
         full = 2 ** TreePumpParams().capacitor.trim_bits - 1
         if not 0 <= args.code <= full:
             raise WiringError(f"code {args.code} is outside 0 to {full}")
@@ -357,8 +361,8 @@ def main(argv=None):
             print(f"note: reservoir {args.reservoir}, corner {args.corner}, code {args.code}, "
                   f"{LOAD * 1e6:g} uA", flush=True)
             folder = Path(args.out) if args.out else OUT / args.kind
-            result = point(removal, reservoir, args.code, args.corner, args.config, args.body, folder)
-    except (WiringError, NetlistError, CornerError, CalibrationError, OSError) as error:
+            result = point(removal, reservoir, args.code, args.corner, config, args.body, folder)
+    except (WiringError, UnknownKit, NetlistError, CornerError, CalibrationError, OSError) as error:
         print(f"wiring {args.kind}: {error}", file=sys.stderr)
         return 1
 
