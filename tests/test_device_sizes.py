@@ -13,6 +13,7 @@ import pytest
 
 from meksc.build import kit_cells, module_for
 from meksc.kits import get_kit, sg13g2, sky130
+from meksc.layout.taps import taps
 from meksc.primitives.params import GuardRingParams, MimArrayParams, ReservoirParams, SwitchParams, cells
 
 from meksc.checks.netlist import NetlistError, flatten, number, parse_netlist, size
@@ -45,8 +46,16 @@ MODELS = {
         "nmos_high": "sg13_hv_nmos",
         "pmos_high": "sg13_hv_pmos",
         "mim":       "cap_cmim",
+        "ptap":      "ptap1",
+        "ntap":      "ntap1",
     },
 }
+
+# NMOS and PMOS bulk nets. SKY130's taps are wires to the rails, SG13G2's
+# are devices that tie an internal substrate and well net to them.
+BULKS = {"sky130": ("VSS", "VDD"), "sg13g2": ("substrate", "well")}
+RING_WELL = "ring_well"
+
 
 
 # ------------------------------------------------------------------------------
@@ -58,14 +67,19 @@ def built(kit):
     return {**cells(kit), "meksc_reservoir": kit_cells(kit)["meksc_reservoir"]}
 
 
-def intended(params, kit_name):
+def intended(params, kit):
     """(model, nets, w, l) of every device the parameters ask for, sizes in um."""
-    models = MODELS[kit_name]
+    models = MODELS[kit.name]
+    substrate, well = BULKS[kit.name]
+
+    def tapped(found, nets):
+        return [(models[tap.kind], (tap.tie, nets[tap.kind]), *tap.size()) for tap in found]
 
     if isinstance(params, SwitchParams):
         nmos, pmos = models[f"nmos_{params.voltage}"], models[f"pmos_{params.voltage}"]
-        return ([(nmos, ("A", "EN", "B", "VSS"), params.finger_n, params.length)] * params.fingers_n
-                + [(pmos, ("A", "ENB", "B", "VDD"), params.finger_p, params.length)] * params.fingers_p)
+        return ([(nmos, ("A", "EN", "B", substrate), params.finger_n, params.length)] * params.fingers_n
+                + [(pmos, ("A", "ENB", "B", well), params.finger_p, params.length)] * params.fingers_p
+                + tapped(taps(params, kit), {"ptap": substrate, "ntap": well}))
 
     if isinstance(params, MimArrayParams):
         mim, unit, dummy = models["mim"], params.unit, params.dummy
@@ -74,13 +88,17 @@ def intended(params, kit_name):
                 + [(mim, ("VSS", "VSS"), dummy, unit)] * (2 * params.rows)
                 + [(mim, ("VSS", "VSS"), dummy, dummy)] * 4)
 
+    # the switch flat in the ring's module, the ring's n-well tap on a net of its own
     if isinstance(params, GuardRingParams):
-        return intended(params.group, kit_name)
+        inside = len(taps(params.group, kit))
+        return (intended(params.group, kit)
+                + tapped(taps(params, kit)[inside:], {"ptap": substrate, "ntap": RING_WELL}))
 
     if isinstance(params, ReservoirParams):
         nmos = models[f"nmos_{params.voltage}"]
-        return ([(nmos, ("VSS", "VOUT", "VSS", "VSS"), params.mos_width, params.mos_length)] * params.mos_units
-                + [(models["mim"], ("VOUT", "VSS"), params.unit, params.unit)] * params.mim_units)
+        return ([(nmos, ("VSS", "VOUT", "VSS", substrate), params.mos_width, params.mos_length)] * params.mos_units
+                + [(models["mim"], ("VOUT", "VSS"), params.unit, params.unit)] * params.mim_units
+                + tapped(taps(params, kit), {"ptap": substrate}))
 
     raise TypeError(type(params).__name__)
 
@@ -138,14 +156,38 @@ def netlists():
     return texts
 
 
-def _changed(text, key, factor):
-    """The text with the first `key` value of a device times `factor`."""
+def _model(kit_name, target, voltage="low"):
+    """Model of a target device, nmos, mim, ptap or ntap."""
+    return MODELS[kit_name][f"nmos_{voltage}" if target == "nmos" else target]
+
+
+def _instance(text, model):
+    """Start and end of the first instance of `model` in netlist text."""
+    for match in re.finditer(r"^x\S+\n(\+ [^\n]*\n)+", text, re.MULTILINE):
+        if match.group(0).splitlines()[2] == f"+ {model}":
+            return match.span()
+    raise AssertionError(f"no {model} in the netlist")
+
+
+def _edited(text, model, pattern, replacement):
+    """The text with `pattern` replaced once in the first instance of `model`."""
+    start, end = _instance(text, model)
+    changed, count = re.subn(pattern, replacement, text[start:end], count=1)
+    assert count == 1, f"no {pattern!r} in {text[start:end]!r}"
+    return text[:start] + changed + text[end:]
+
+
+def _changed(text, key, factor, model):
+    """The text with the `key` value of the first `model` device times `factor`."""
     def scaled(match):
         return f"{key}='{number(match.group(1)) * factor!r}'"
 
-    changed, count = re.subn(rf"\b{key}='([^']+)'", scaled, text, count=1)
-    assert count == 1, f"no {key}= in the netlist"
-    return changed
+    return _edited(text, model, rf"\b{key}='([^']+)'", scaled)
+
+
+# Every device class of each kit that the planted faults go into
+TARGETS = ([(kit_name, "nmos") for kit_name in KITS]
+           + [(kit_name, kind) for kit_name in KITS for kind in ("ptap", "ntap") if kind in MODELS[kit_name]])
 
 
 # ------------------------------------------------------------------------------
@@ -163,32 +205,48 @@ def test_every_primitive_and_the_reservoir_is_covered(kit_name):
     assert sorted(built(get_kit(kit_name))) == sorted(CELLS)
 
 
-@pytest.mark.parametrize("cell", CELLS)
-@pytest.mark.parametrize("path", PATHS)
+# Tap kinds that each cell's drawing places as devices
+TAPPED = {
+    "sky130": {cell: set() for cell in CELLS},
+    "sg13g2": {"meksc_switch": {"ptap", "ntap"}, "meksc_switch_hv": {"ptap", "ntap"},
+               "meksc_mim_6x6": set(), "meksc_mim_12x12": set(),
+               "meksc_guard_ring": {"ptap", "ntap"}, "meksc_reservoir": {"ptap"}},
+}
+
+
 @pytest.mark.parametrize("kit_name", KITS)
+def test_tap_devices_of_each_cell(kit_name):
+    kit = get_kit(kit_name)
+    found = {name: {tap.kind for tap in taps(params, kit)} for name, params in built(kit).items()}
+    assert found == TAPPED[kit_name]
+
+
+@pytest.mark.parametrize("kit_name, path, cell",
+                         [(kit_name, path, cell) for kit_name in KITS for path in PATHS for cell in CELLS])
 def test_sizes_match_parameters(netlists, kit_name, path, cell):
     kit = get_kit(kit_name, path=path)
     params = built(kit)[cell]
     found = netlisted(netlists[kit_name, path, cell], cell, kit.netlist_unit)
     assert found
-    assert mismatches(intended(params, kit_name), found) == []
+    assert mismatches(intended(params, kit), found) == []
 
 
-@pytest.mark.parametrize("kit_name, blocked", [("sky130", "without_pdk_package"), ("sg13g2", "without_ihp_package")])
-def test_sizes_match_parameters_without_the_package(request, monkeypatch, kit_name, blocked):
+BLOCKED = {"sky130": "without_pdk_package", "sg13g2": "without_ihp_package"}
+
+
+@pytest.mark.parametrize("kit_name, cell", [(kit_name, cell) for kit_name in KITS for cell in CELLS])
+def test_sizes_match_parameters_without_the_package(request, monkeypatch, kit_name, cell):
     # The module is loaded again with the package blocked, so that its adapter
     # class is new and no generated module of the pdk path is reused
-    request.getfixturevalue(blocked)
+    request.getfixturevalue(BLOCKED[kit_name])
     module = MODULES[kit_name]
     try:
         kit = importlib.reload(module).KIT
         assert kit.path == "fallback"
-        problems = {}
-        for name, params in built(kit).items():
-            found = netlisted(_netlist(params, kit), name, kit.netlist_unit)
-            problems[name] = mismatches(intended(params, kit_name), found)
-        assert sorted(problems) == sorted(CELLS)
-        assert problems == {name: [] for name in CELLS}
+        params = built(kit)[cell]
+        found = netlisted(_netlist(params, kit), cell, kit.netlist_unit)
+        assert found
+        assert mismatches(intended(params, kit), found) == []
     finally:
         monkeypatch.undo()
         importlib.reload(module)
@@ -202,58 +260,87 @@ def test_sizes_match_parameters_without_the_package(request, monkeypatch, kit_na
 @pytest.mark.parametrize("factor", [1e6, 1e-6], ids=["million_over", "million_under"])
 @pytest.mark.parametrize("key", ["w", "l"])
 @pytest.mark.parametrize("path", PATHS)
-@pytest.mark.parametrize("kit_name", KITS)
-def test_size_a_million_off_fails(netlists, kit_name, path, key, factor):
+@pytest.mark.parametrize("kit_name, target", TARGETS)
+def test_size_a_million_off_fails(netlists, kit_name, target, path, key, factor):
     kit = get_kit(kit_name, path=path)
     params = built(kit)["meksc_switch_hv"]
-    bad = _changed(netlists[kit_name, path, "meksc_switch_hv"], key, factor)
-    problems = mismatches(intended(params, kit_name), netlisted(bad, "meksc_switch_hv", kit.netlist_unit))
+    model = _model(kit_name, target, "high")
+    bad = _changed(netlists[kit_name, path, "meksc_switch_hv"], key, factor, model)
+    problems = mismatches(intended(params, kit), netlisted(bad, "meksc_switch_hv", kit.netlist_unit))
     assert len(problems) == 1
-    assert problems[0].startswith(MODELS[kit_name]["nmos_high"])
+    assert problems[0].startswith(f"{model} on ")
 
 
-def test_width_a_million_off_in_a_written_netlist_fails():
+WRITTEN = (".SUBCKT meksc_switch A B EN ENB VDD VSS\n"
+           "xmn0 A EN B substrate sg13_hv_nmos w='{mos}' l='4.5e-07' ng='1'\n"
+           "xmp0 A ENB B well sg13_hv_pmos w='2e-06' l='4.5e-07' ng='1'\n"
+           "xptap0 VSS substrate ptap1 R='110.467345' w='{tap}' l='7.8e-07'\n"
+           "xntap1 VDD well ntap1 R='99.08999' w='2.63e-06' l='1e-06'\n"
+           ".ENDS\n")
+
+
+@pytest.mark.parametrize("mos, tap, problem", [
+    ("2",     "2.63e-06", "sg13_hv_nmos on A EN B substrate: w="),
+    ("2e-06", "2.63",     "ptap1 on VSS substrate: w="),
+], ids=["nmos", "ptap"])
+def test_width_a_million_off_in_a_written_netlist_fails(mos, tap, problem):
     params = SwitchParams(fingers_n=1, fingers_p=1, length=0.45, voltage="high")
-    good = (".SUBCKT meksc_switch A B EN ENB VDD VSS\n"
-            "xmn0 A EN B VSS sg13_hv_nmos w='{w}' l='4.5e-07' ng='1'\n"
-            "xmp0 A ENB B VDD sg13_hv_pmos w='2e-06' l='4.5e-07' ng='1'\n"
-            ".ENDS\n")
-    expected = intended(params, "sg13g2")
-    assert mismatches(expected, netlisted(good.format(w="2e-06"), "meksc_switch", 1e-6)) == []
-    problems = mismatches(expected, netlisted(good.format(w="2"), "meksc_switch", 1e-6))
-    assert len(problems) == 1 and problems[0].startswith("sg13_hv_nmos on A EN B VSS: w=")
+    expected = intended(params, get_kit("sg13g2"))
+    good = WRITTEN.format(mos="2e-06", tap="2.63e-06")
+    assert mismatches(expected, netlisted(good, "meksc_switch", 1e-6)) == []
+    problems = mismatches(expected, netlisted(WRITTEN.format(mos=mos, tap=tap), "meksc_switch", 1e-6))
+    assert len(problems) == 1 and problems[0].startswith(problem)
 
 
 # The other kit's unit reads every size a million off
 @pytest.mark.parametrize("kit_name, other", [("sky130", "sg13g2"), ("sg13g2", "sky130")])
 def test_size_read_in_the_other_kit_unit_fails(netlists, kit_name, other):
-    params = built(get_kit(kit_name))["meksc_switch"]
+    kit = get_kit(kit_name)
+    params = built(kit)["meksc_switch"]
     found = netlisted(netlists[kit_name, "pdk", "meksc_switch"], "meksc_switch", UNITS[other])
-    assert len(mismatches(intended(params, kit_name), found)) == params.fingers_n + params.fingers_p
+    expected = intended(params, kit)
+    assert len(expected) == params.fingers_n + params.fingers_p + len(TAPPED[kit_name]["meksc_switch"])
+    assert len(mismatches(expected, found)) == len(expected)
 
 
 @pytest.mark.parametrize("factor, passes", [(1 + 2e-9, False), (1 - 2e-9, False),
                                             (1 + 0.5e-9, True), (1 - 0.5e-9, True)],
                          ids=["past_over", "past_under", "within_over", "within_under"])
-@pytest.mark.parametrize("kit_name", KITS)
-def test_size_at_the_relative_limit(netlists, kit_name, factor, passes):
+@pytest.mark.parametrize("kit_name, target", TARGETS)
+def test_size_at_the_relative_limit(netlists, kit_name, target, factor, passes):
     kit = get_kit(kit_name, path="pdk")
     params = built(kit)["meksc_switch"]
-    edited = _changed(netlists[kit_name, "pdk", "meksc_switch"], "w", factor)
-    problems = mismatches(intended(params, kit_name), netlisted(edited, "meksc_switch", kit.netlist_unit))
-    assert (problems == []) == passes
+    model = _model(kit_name, target)
+    edited = _changed(netlists[kit_name, "pdk", "meksc_switch"], "w", factor, model)
+    problems = mismatches(intended(params, kit), netlisted(edited, "meksc_switch", kit.netlist_unit))
+    if passes:
+        assert problems == []
+    else:
+        assert len(problems) == 1 and problems[0].startswith(f"{model} on ")
 
 
-@pytest.mark.parametrize("kit_name", KITS)
-def test_device_missing_from_the_netlist_fails(netlists, kit_name):
+# With a MiM gone the SG13G2 reservoir's ptap group keeps its count, so its
+# annular tap is compared by size and fails on its own
+@pytest.mark.parametrize("kit_name, target, cell", [
+    ("sky130", "mim",  "meksc_reservoir"),
+    ("sg13g2", "mim",  "meksc_reservoir"),
+    ("sg13g2", "ptap", "meksc_reservoir"),
+    ("sg13g2", "ntap", "meksc_switch"),
+])
+def test_device_missing_from_the_netlist_fails(netlists, kit_name, target, cell):
     kit = get_kit(kit_name, path="pdk")
-    params = built(kit)["meksc_reservoir"]
-    text = netlists[kit_name, "pdk", "meksc_reservoir"]
-    fewer, count = re.subn(r"xmim0\n(\+ [^\n]*\n)+", "", text, count=1)
-    assert count == 1
-    problems = mismatches(intended(params, kit_name), netlisted(fewer, "meksc_reservoir", kit.netlist_unit))
-    assert problems == [f"{MODELS[kit_name]['mim']} on VOUT VSS: {params.mim_units - 1} devices, "
-                        f"expected {params.mim_units}"]
+    params = built(kit)[cell]
+    model = _model(kit_name, target)
+    text = netlists[kit_name, "pdk", cell]
+    start, end = _instance(text, model)
+    nets = re.search(r"^\+ ([^\n]*?) ?$", text[start:end], re.MULTILINE).group(1)
+    fewer = text[:start] + text[end:]
+
+    expected = intended(params, kit)
+    count = sum(entry[:2] == (model, tuple(nets.split())) for entry in expected)
+    assert count > 0
+    problems = mismatches(expected, netlisted(fewer, cell, kit.netlist_unit))
+    assert problems == [f"{model} on {nets}: {count - 1} devices, expected {count}"]
 
 
 # ------------------------------------------------------------------------------
@@ -262,12 +349,11 @@ def test_device_missing_from_the_netlist_fails(netlists, kit_name):
 
 @pytest.mark.parametrize("replacement", ["", "w='2 um' ", "w='' ", "w='two' "],
                          ids=["missing", "with_a_unit", "empty", "garbled"])
-@pytest.mark.parametrize("kit_name", KITS)
-def test_unreadable_width_raises(netlists, kit_name, replacement):
+@pytest.mark.parametrize("kit_name, target", TARGETS)
+def test_unreadable_width_raises(netlists, kit_name, target, replacement):
     kit = get_kit(kit_name, path="pdk")
     text = netlists[kit_name, "pdk", "meksc_switch"]
-    bad, count = re.subn(r"\bw='[^']+' ", replacement, text, count=1)
-    assert count == 1
+    bad = _edited(text, _model(kit_name, target), r"\bw='[^']+' ", replacement)
     with pytest.raises(NetlistError):
         netlisted(bad, "meksc_switch", kit.netlist_unit)
 

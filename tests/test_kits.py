@@ -5,12 +5,13 @@
 
 import importlib
 import io
+import re
 import sys
 
 import hdl21 as h
 import pytest
 
-from meksc.kits import KITS, UnknownKit, get_kit
+from meksc.kits import KITS, UnknownKit, fallback, get_kit
 from meksc.kits import sg13g2, sky130
 from meksc.primitives.params import SwitchParams, cells
 from meksc.primitives.switch import switch
@@ -195,8 +196,11 @@ def test_sg13g2_import_chooses_fallback_without_the_package(without_ihp_package,
         assert reloaded.KIT.path == "fallback"
         kit = get_kit("sg13g2")
         assert kit.path == "fallback"
-        devices = signature(_devices(cells(kit)["meksc_switch"], kit))
-        assert len(devices) == 6
+        params = cells(kit)["meksc_switch"]
+        devices = signature(_devices(params, kit))
+        models = sorted(model for model, *_ in devices)
+        assert models == sorted(["ntap1", "ptap1"] + ["sg13_lv_nmos"] * params.fingers_n
+                                + ["sg13_lv_pmos"] * params.fingers_p)
     finally:
         monkeypatch.undo()
         importlib.reload(sg13g2)
@@ -274,6 +278,42 @@ CLASS_MODELS = {
 }
 
 
+# Bulks of a switch. SKY130's taps are wires, so its bulks are the rails.
+# SG13G2's are devices, each tying one internal net to its rail.
+RAILS = {"nmos": ("VSS", "ptap1"), "pmos": ("VDD", "ntap1")}
+TAPPED = {"sky130": False, "sg13g2": True}
+
+
+def _bulk_problems(devices, name, voltage, ports):
+    """What is amiss with the bulks and taps of a switch's devices."""
+    problems = []
+    models = dict(zip(("nmos", "pmos"), CLASS_MODELS[name, voltage]))
+    taps = [device for device in devices if device.model in ("ptap1", "ntap1")]
+    if not TAPPED[name] and taps:
+        problems.append(f"tap devices {', '.join(device.path for device in taps)}")
+
+    bulks = {}
+    for kind, (rail, tap) in RAILS.items():
+        nets = sorted({device.nets[3] for device in devices if device.model == models[kind]})
+        if len(nets) != 1:
+            problems.append(f"{kind} bulks on {', '.join(nets) or 'no net'}")
+            continue
+        bulks[kind] = nets[0]
+        tied = [device.nets for device in devices if device.model == tap]
+        if not TAPPED[name]:
+            if nets[0] != rail:
+                problems.append(f"{kind} bulks on {nets[0]}, expected {rail}")
+            continue
+        if nets[0] in ports:
+            problems.append(f"{kind} bulks on the port {nets[0]}")
+        if tied != [(rail, nets[0])]:
+            problems.append(f"{tap} on {tied}, expected one on ({rail}, {nets[0]})")
+
+    if len(bulks) == 2 and bulks["nmos"] == bulks["pmos"]:
+        problems.append(f"nmos and pmos bulks both on {bulks['nmos']}")
+    return problems
+
+
 @pytest.mark.parametrize("path", PATHS)
 @pytest.mark.parametrize("name, voltage", list(CLASS_MODELS))
 def test_switch_models_follow_the_voltage_class(name, voltage, path):
@@ -281,9 +321,79 @@ def test_switch_models_follow_the_voltage_class(name, voltage, path):
     params = SwitchParams(name=f"meksc_switch_{voltage}", length=kit.switch_length[voltage], voltage=voltage)
     devices = _devices(params, kit)
     nmos, pmos = CLASS_MODELS[name, voltage]
-    assert [device.model for device in devices if device.nets[3] == "VSS"] == [nmos] * params.fingers_n
-    assert [device.model for device in devices if device.nets[3] == "VDD"] == [pmos] * params.fingers_p
-    assert len(devices) == params.fingers_n + params.fingers_p
+    assert _bulk_problems(devices, name, voltage, params.ports) == []
+    assert [device.model for device in devices if len(device.nets) == 4] == \
+        [nmos] * params.fingers_n + [pmos] * params.fingers_p
+    assert len(devices) == params.fingers_n + params.fingers_p + 2 * TAPPED[name]
+
+
+# Planted faults the bulk check must catch
+BULK_FAULTS = {
+    "nmos_bulk_on_the_rail":      ("sg13g2", r"(xmn0\n\+ A EN B )substrate", r"\1VSS",
+                                   "nmos bulks on VSS, substrate"),
+    "pmos_bulk_on_the_substrate": ("sg13g2", r"(xmp0\n\+ A ENB B )well", r"\1substrate",
+                                   "pmos bulks on substrate, well"),
+    "ntap_on_the_ground":         ("sg13g2", r"(\n\+ )VDD( well \n\+ ntap1\n)", r"\1VSS\2",
+                                   "ntap1 on [('VSS', 'well')], expected one on (VDD, well)"),
+    "ptap_missing":               ("sg13g2", r"x\w+\n\+ VSS substrate \n\+ ptap1\n(\+ [^\n]*\n)+", "",
+                                   "ptap1 on [], expected one on (VSS, substrate)"),
+    "pfet_bulk_off_the_rail":     ("sky130", r"(xmp0\n\+ A ENB B )VDD", r"\1VSS",
+                                   "pmos bulks on VDD, VSS"),
+}
+
+
+@pytest.mark.parametrize("case", BULK_FAULTS)
+def test_switch_bulk_fault_is_found(case):
+    name, pattern, replacement, problem = BULK_FAULTS[case]
+    kit = get_kit(name)
+    params = cells(kit)["meksc_switch"]
+    text = _netlist(module_for(params, kit))
+    bad, count = re.subn(pattern, replacement, text, count=1)
+    assert count == 1, f"no {pattern!r} in the netlist"
+    devices = flatten(parse_netlist(bad), params.name)
+    assert _bulk_problems(devices, name, "low", params.ports) == [problem]
+
+
+# ------------------------------------------------------------------------------
+# Taps
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("path", PATHS)
+def test_sg13g2_tap_is_the_fallback_module_on_both_paths(path):
+    kit = get_kit("sg13g2", path=path)
+    for kind, model in (("ptap", "ptap1"), ("ntap", "ntap1")):
+        call = kit.tap(kind, 3.84, 0.78)
+        assert call.module is fallback.SG13G2_TAPS[kind]
+        assert call.module.name == kit.model(kind) == model
+        assert [port.name for port in call.module.port_list] == ["tie", "well"]
+        assert (float(call.params.w), float(call.params.l)) == (3.84e-6, 7.8e-7)
+
+
+@pytest.mark.parametrize("path", PATHS)
+def test_sky130_taps_are_wires(path):
+    kit = get_kit("sky130", path=path)
+    assert kit.tap("ptap", 3.84, 0.78) is None
+    assert kit.tap("ntap", 3.84, 0.78) is None
+
+
+@pytest.mark.parametrize("name", KITS)
+def test_unknown_tap_kind_raises(name):
+    with pytest.raises(KeyError, match="nokind"):
+        get_kit(name).tap("nokind", 3.84, 0.78)
+
+
+# 0.78 um is the least side of a ptap1, either side just under it fails
+@pytest.mark.parametrize("w, l, passes", [(0.78, 3.0, True), (3.0, 0.78, True),
+                                          (0.775, 3.0, False), (3.0, 0.775, False)],
+                         ids=["width_at", "length_at", "width_under", "length_under"])
+@pytest.mark.parametrize("kind", ["ptap", "ntap"])
+def test_sg13g2_tap_least_side(kind, w, l, passes):
+    kit = get_kit("sg13g2")
+    if passes:
+        assert kit.tap(kind, w, l).module is fallback.SG13G2_TAPS[kind]
+    else:
+        with pytest.raises(ValueError, match="under the least"):
+            kit.tap(kind, w, l)
 
 
 @pytest.mark.parametrize("name", KITS)

@@ -10,7 +10,7 @@ import subprocess
 import pytest
 
 from meksc.build import module_for, write_netlist
-from meksc.kits import get_kit
+from meksc.kits import KITS, get_kit
 from meksc.primitives.params import GuardRingParams, MimArrayParams, SwitchParams, cells
 
 from meksc.checks.netlist import (TOLERANCE, NetlistError, compare, flatten, flatten_with_parasitics,
@@ -124,14 +124,51 @@ def test_switch_counts(netlists, path):
     assert sum(device.model == PFET for device in devices) == params.fingers_p
 
 
+@pytest.fixture(scope="module")
+def guard_rings(tmp_path_factory):
+    """Written SPICE of the guard ring and of its switch alone, for both kits
+    and both device paths, by (kit, path, cell)."""
+    out = tmp_path_factory.mktemp("guard_rings")
+    written = {}
+    for kit_name in KITS:
+        for path in PATHS:
+            kit = get_kit(kit_name, path=path)
+            ring = cells(kit)["meksc_guard_ring"]
+            for params in (ring, ring.group):
+                written[kit_name, path, params.name] = write_netlist(
+                    module_for(params, kit), out / kit_name / path / f"{params.name}.spice")
+    return written
+
+
+# Devices of the rings themselves. SKY130's taps are wires, SG13G2's p+ ring
+# ties the switch's substrate and its n-well ring a well of its own.
+RING_TAPS = {
+    "sky130": [],
+    "sg13g2": [("ptap1", ("VSS", "substrate")), ("ntap1", ("VDD", "ring_well"))],
+}
+
+
 @pytest.mark.parametrize("path", PATHS)
-def test_guard_ring_holds_one_switch(netlists, path):
-    params = CELLS["meksc_guard_ring"]
-    subcircuits = read_netlist(netlists[path, "meksc_guard_ring"])
-    instances = subcircuits["meksc_guard_ring"].instances
-    assert [instance.model for instance in instances] == [params.group.name]
-    assert instances[0].nets == params.group.ports
-    assert subcircuits[params.group.name].ports == params.group.ports
+@pytest.mark.parametrize("kit_name", KITS)
+def test_guard_ring_is_flat(guard_rings, kit_name, path):
+    params = cells(get_kit(kit_name, path=path))["meksc_guard_ring"]
+    group = params.group
+    subcircuits = read_netlist(guard_rings[kit_name, path, params.name])
+    assert list(subcircuits) == [params.name]
+    ring = subcircuits[params.name]
+    assert ring.ports == params.ports
+
+    # the switch's own devices and taps, renamed
+    alone = read_netlist(guard_rings[kit_name, path, group.name])[group.name]
+    inside = [instance for instance in ring.instances if instance.name.startswith("xswitch_")]
+    assert [(instance.name, instance.model, instance.nets, instance.params) for instance in inside] == \
+        [(f"xswitch_{instance.name[1:]}", instance.model, instance.nets, instance.params)
+         for instance in alone.instances]
+    assert len(inside) >= group.fingers_n + group.fingers_p
+
+    rest = [instance for instance in ring.instances if instance not in inside]
+    assert all(instance.name.startswith("xring_") for instance in rest)
+    assert [(instance.model, instance.nets) for instance in rest] == RING_TAPS[kit_name]
 
 
 # ------------------------------------------------------------------------------

@@ -21,7 +21,7 @@ from ..layout.drawing import read_cell
 
 
 KIT        = get_kit("sg13g2")
-RUNNER     = Path("ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py")
+RUNNER     = Path(KIT.lvs_runner)
 RUN_ROOT   = Path("build/kit_lvs")
 
 # Time-out of one run, from the count of flat shapes in the cell. A 12 x 12

@@ -270,6 +270,9 @@ def pcell_paths(pdk_root=None):
 
 PCELL_PACKAGE = "sg13g2_pycell_lib"
 
+# The kit's own KLayout LVS, under PDK_ROOT
+LVS_RUNNER = "ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py"
+
 # PCells by device class
 PCELLS = {
     "nmos_low":  "nmos",
@@ -346,6 +349,7 @@ class Sg13g2Kit:
     pcells             = PCELLS
     pcell_library      = PCELL_LIBRARY
     pcell_package      = PCELL_PACKAGE
+    lvs_runner         = LVS_RUNNER
     passives           = PASSIVES
     min_width          = MIN_WIDTH
     least_length       = LEAST_LENGTH
@@ -440,7 +444,10 @@ class Sg13g2Kit:
         # The resistance of the kit's symbol, from the area and the edge
         area, perimeter = w * l * 1e-12, 2 * (w + l) * 1e-6
         ohms = 1 / (area / 9.8e-10 + perimeter / 9.8e-4)
-        return fallback.SG13G2_TAPS[kind](fallback.TapParams(R=round(ohms, 6), w=_metres(w), l=_metres(l)))
+        # A ring tap is written as the rectangle of its area and edge, whose
+        # sides lie on no grid, so they are rounded to the attometre only
+        return fallback.SG13G2_TAPS[kind](fallback.TapParams(R=round(ohms, 6), w=round(w * 1e-6, 18),
+                                                             l=round(l * 1e-6, 18)))
 
     # Report
 
