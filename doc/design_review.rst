@@ -31,8 +31,10 @@ once for each corner and Monte Carlo sample. The trim banks take TRIM through
 one static level shifter per bit, and ``make check-trim`` counts the units
 that each bit switches. The device voltage check ``meksc.checks.voltage``
 runs on the startup bench and on the unloaded point of the trim bench.
-Nothing of SG13G2 is built. A finding that depends on SG13G2 names the bench
-or check that will cover it, and that bench or check has not run there.
+The SG13G2 primitives and reservoir are built and signed off since commit
+5720201 (Section 5). The SG13G2 converter is not. A finding that depends on
+the SG13G2 converter names the bench or check that will cover it, and that
+bench or check has not run there.
 
 The converter figures below come from
 ``signoff run signoff/tree_pump_sky130_ci.toml -v -j 6`` in the project
@@ -262,9 +264,11 @@ to R11, with the failing case, its severity, the fix and what covers it.
      - The reservoir is its own cell, and the dummy ring uses narrow units
        from the start.
      - Both SKY130 MiM arrays already use dummy units 3 um wide, as the
-       extracted 6 x 6 netlist shows, and the ring check passes on them. The
-       area row needs the converter layout, and SG13G2 is not drawn. Not
-       measured yet.
+       extracted 6 x 6 netlist shows, and the ring check passes on them. On
+       SG13G2 the dummies are 2.4 um of MIM at a 22.8 um pitch and the
+       reservoir measures 22,323 um2 for 104.1 pF (Section 5). The converter
+       area row needs the SG13G2 converter, which is not drawn. Not measured
+       yet.
    * - R10
      - With a 20 uA load the start-up bench settles at 1.50 V, below 90
        percent of the unloaded output, so t90 never happens.
@@ -500,7 +504,7 @@ The cases and their state are listed below.
      - Study
    * - 2.1
      - S0 and the stage-1 trim and tie switches on SG13G2
-     - not built yet
+     - HV switch built, converter not built (Section 5)
      - benches/studies/x1_peak_sg13g2.sp
    * - 2.2
      - Output limiter and bottom-plate drivers on SKY130
@@ -1179,3 +1183,120 @@ at 62.58, 63.21 and 61.30 percent against 61.16, 61.28 and 60.80 percent,
 because the halved units carry half the met3 over the shield. It stays a
 listed miss with R7, and flying_cap_halved_trimmed with C4. doc/tiles.rst,
 Section 7, gives every figure.
+
+5 SG13G2 primitives
+===================
+
+5.1 Design
+----------
+
+The SG13G2 adapter ``meksc.kits.sg13g2`` sits beside the SKY130 one, and
+``meksc.primitives.params.cells(kit)`` gives every primitive of either kit
+from one call. The cells are drawn with the kit's SG13_dev PCells, which
+``meksc.layout.pcell`` loads into klayout.db from the kit's Python library.
+The switch takes its device class from a parameter of the instance, low for
+sg13_lv_nmos and sg13_lv_pmos and high for sg13_hv_nmos and sg13_hv_pmos,
+with one thick oxide over both devices of the high class. The unit-MiM arrays
+place cmim units of 21 um at a 22.8 um pitch, with their Metal5 bottom plates
+joined into one plate and a TopMetal1 plate over the tops, inside a ring of
+cmim dummies of 2.4 um on VSS. The shield under each array is Metal1, drawn as
+strips under the unit columns, because a plate wider than 30 um would need
+slits. The reservoir stacks 36 units over seven rows of sg13_hv_nmos gates.
+
+The kit's tap PCells carry labels that make the kit's own LVS deck extract
+each tap as a device with the area and edge of its diffusion. Every tap that
+an SG13G2 drawing places is therefore a ptap1 or ntap1 of the same size in
+the schematic, from ``meksc.layout.taps``, with the NMOS bulks on the
+substrate net that the ptap1 ties to VSS and the PMOS bulks on the well that
+the ntap1 ties to VDD. signoff's LVS reads the taps as wires. The guard ring
+is flat in both kits' schematics, because its p+ ring ties the same substrate
+as the switch's own tap strip.
+
+5.2 Findings on SG13G2
+----------------------
+
+The findings of the plan reviews that concern the SG13G2 primitives are
+listed below with what covers them so far. The figures come from ``signoff
+run signoff/tree_pump_sg13g2_ci.toml -v`` at commit 977268c, 2026-12-24,
+which ended in SIGNOFF OPEN with drc, lvs, pex, lock and faults passing, and
+from ``make check-reservoir`` and ``make check-kit-lvs`` at commit 5720201.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 46 46
+
+   * - Finding
+     - Rule
+     - Coverage on SG13G2
+   * - R9
+     - The reservoir is its own cell of about 100 pF within 23,000 um2, and
+       the dummy rings use narrow units.
+     - The reservoir measures 22,323 um2. Its extracted netlist reads
+       104.07 pF in an AC run at tt with VOUT at 1.5 V, 4.1 percent under
+       the hand figure of 108.57 pF from the oxide of 91 gates of 20 x 10 um
+       (84.63 pF) and 36 units (23.94 pF). The arrays use dummies of 2.4 um
+       and the ring check passes on both. The converter area needs the
+       converter.
+   * - S1
+     - Device classes are chosen at VIN = 0.72 V, so S0 and the stage-1 trim
+       and tie switches are HV on SG13G2.
+     - The switch's class is a parameter of the instance, and
+       meksc_switch_hv is built with sg13_hv_nmos and sg13_hv_pmos of
+       0.45 um and signed off on DRC, both LVS decks and extraction. The
+       choice for each switch of the converter and the device voltage check
+       at VIN = 0.72 V come with the converter, and the pending row
+       meksc:study:x1_peak_sg13g2 stands for them.
+   * - F3
+     - A pitch of at least 22.8 um and dummies of at least 2.4 um of MIM.
+     - The adapter holds a unit of 21 um, a pitch of 22.8 um and dummies of
+       2.4 um. The drawing refuses a smaller pitch or dummy, and the kit's
+       DRC deck passes on both arrays.
+
+5.3 Cells
+---------
+
+The cells and their figures from the same signoff run are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 16 16 46
+
+   * - Cell
+     - Area (um2)
+     - Wiring (fF)
+     - Kit's LVS at 5720201
+   * - meksc_switch
+     - 69.1
+     - 4.93
+     - match, 4 devices, 8 nets
+   * - meksc_switch_hv
+     - 82.8
+     - 5.61
+     - match, 4 devices, 8 nets
+   * - meksc_guard_ring
+     - 265.2
+     - 9.49
+     - match, 5 devices, 9 nets
+   * - meksc_mim_6x6
+     - 22,082
+     - 1,186
+     - match, 1 device, 2 nets
+   * - meksc_mim_12x12
+     - 81,453
+     - 4,283
+     - match, 1 device, 2 nets
+   * - meksc_reservoir
+     - 22,323
+     - 2,593
+     - match, 3 devices, 3 nets
+
+The kit's LVS combines parallel devices before it counts them, so an array's
+units and dummies count as one device. The wiring of an array is mostly its
+bottom plate over the Metal1 shield, 1,186 fF over the 36 units of the 6 x 6
+array.
+
+Four faults of the SG13G2 configuration were caught in that run. With the
+plates shorted by a column of top vias, lvs reported TOP and BOT shorted on
+meksc_mim_12x12 and the kit's LVS printed a fail for meksc_mim_6x6. The ring
+check reported the deleted dummy ring and the deleted guard ring.
+

@@ -384,3 +384,53 @@ def test_converter_within_rating_at_0p6(converter):
 
     # The logic swings rail to rail at VDD = 1.8 V
     assert 1.8 <= result.worst.volts < RATING
+
+
+# ------------------------------------------------------------------------------
+# SG13G2 ratings, 1.32 V on the low class and 3.6 V on the high class
+# ------------------------------------------------------------------------------
+
+SG13G2 = get_kit("sg13g2")
+
+
+def _sg13g2_case(folder, high, nmos="sg13_lv_nmos"):
+    """The small case on SG13G2 devices, with xm1 of the given model and
+    HIGH at `high` volts at 1 us."""
+    models = {NFET: "sg13_lv_nmos", PFET: "sg13_lv_pmos", MIM: "cap_cmim"}
+    cells = CELLS.read_text()
+    for old, new in models.items():
+        cells = cells.replace(old, new)
+    cells = cells.replace("xm1 HIGH LOW VSS VSS sg13_lv_nmos", f"xm1 HIGH LOW VSS VSS {nmos}")
+    deck = DECK.read_text().replace(NFET, "sg13_lv_nmos")
+    raw = UNDER.read_text().replace("\t1.949000000000000e+00", f"\t{high:.15e}")
+    paths = folder / "deck.sp", folder / "cells.spice", folder / "voltages.raw"
+    for path, text in zip(paths, (deck, cells, raw)):
+        path.write_text(text)
+    return check_run(*paths, SG13G2)
+
+
+def test_sg13g2_rates_both_classes():
+    volts = {model: rating["volts"] for model, rating in SG13G2.ratings.items()}
+    assert volts == {"sg13_lv_nmos": 1.32, "sg13_lv_pmos": 1.32, "sg13_hv_nmos": 3.6, "sg13_hv_pmos": 3.6}
+    assert list(SG13G2.unrated) == ["cap_cmim"]
+
+
+@pytest.mark.parametrize("high, nmos, passes", [
+    (1.319, "sg13_lv_nmos", True),
+    (1.321, "sg13_lv_nmos", False),
+    (3.599, "sg13_hv_nmos", True),
+    (3.601, "sg13_hv_nmos", False),
+    (1.5,   "sg13_hv_nmos", True),
+    (1.5,   "sg13_lv_nmos", False),
+])
+def test_sg13g2_limits(tmp_path, high, nmos, passes):
+    result = _sg13g2_case(tmp_path, high, nmos)
+    assert result.passed is passes
+    assert (result.worst.device, result.worst.pair) == ("xdut.xm1", "ds")
+    assert result.worst.volts == pytest.approx(high)
+    assert result.unrated == {"cap_cmim": 1}
+
+
+def test_sky130_model_fails_under_the_sg13g2_kit(tmp_path):
+    with pytest.raises(VoltageError, match="no rating in kit sg13g2"):
+        _sg13g2_case(tmp_path, 1.0, NFET)

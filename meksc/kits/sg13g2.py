@@ -210,6 +210,8 @@ RULES = {
     "ring_clear":      0.5,      # device group to its p+ ring
     "well_gap":        0.8,      # p+ ring to the n-well ring's well
     "mim_enclose":     0.6,      # Metal5 past MIM, as the PCell draws it
+    "top_inset":       0.42,     # TopMetal1 inside a full unit, as the PCell draws it
+    "top_overhang":    0.06,     # TopMetal1 past a narrow dummy, as the PCell draws it
     "plate_space":     0.6,
     "ring_tie":        2.0,      # width of the dummy ring's plates
     "wide_metal":      30.0,     # Slt.c, widest metal outside a MIM with no slit

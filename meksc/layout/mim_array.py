@@ -60,20 +60,8 @@ def dummy_ring(drawing, rows, cols, unit, pitch, narrow):
     width = (cols - 1) * pitch + unit
     height = (rows - 1) * pitch + unit
 
-    # dummy ring, one narrow unit facing each outer unit and one per corner
     gap = plate + rule["plate_space"] + plate
-    inner = (-gap - narrow, -gap - narrow, width + gap + narrow, height + gap + narrow)
-    positions = []
-    for col in range(cols):
-        x = col * pitch
-        positions += [(x, inner[1], x + unit, inner[1] + narrow), (x, height + gap, x + unit, inner[3])]
-    for row in range(rows):
-        y = row * pitch
-        positions += [(inner[0], y, inner[0] + narrow, y + unit), (width + gap, y, inner[2], y + unit)]
-    positions += [(inner[0], inner[1], inner[0] + narrow, inner[1] + narrow),
-                  (width + gap, inner[1], inner[2], inner[1] + narrow),
-                  (inner[0], height + gap, inner[0] + narrow, inner[3]),
-                  (width + gap, height + gap, inner[2], inner[3])]
+    inner, positions = ring_boxes(rows, cols, unit, pitch, narrow, gap)
     for box in positions:
         drawing.box("mim", *box)
         drawing.mim_vias(*box, rule["mim_via_in_mim"])
@@ -95,6 +83,26 @@ def dummy_ring(drawing, rows, cols, unit, pitch, narrow):
     drawing.metal1_to_metal2(stack[0], stack[1], stack[2], stack[3])
     drawing.metal2_to_metal3(stack[0], stack[1], stack[2], stack[3])
     return outer, ring_in
+
+
+def ring_boxes(rows, cols, unit, pitch, narrow, gap):
+    """The dummy ring's inner edge and its narrow units, one facing each
+    outer unit at the given gap and one in each corner."""
+    width = (cols - 1) * pitch + unit
+    height = (rows - 1) * pitch + unit
+    inner = (-gap - narrow, -gap - narrow, width + gap + narrow, height + gap + narrow)
+    positions = []
+    for col in range(cols):
+        x = col * pitch
+        positions += [(x, inner[1], x + unit, inner[1] + narrow), (x, height + gap, x + unit, inner[3])]
+    for row in range(rows):
+        y = row * pitch
+        positions += [(inner[0], y, inner[0] + narrow, y + unit), (width + gap, y, inner[2], y + unit)]
+    positions += [(inner[0], inner[1], inner[0] + narrow, inner[1] + narrow),
+                  (width + gap, inner[1], inner[2], inner[1] + narrow),
+                  (inner[0], height + gap, inner[0] + narrow, inner[3]),
+                  (width + gap, height + gap, inner[2], inner[3])]
+    return inner, positions
 
 
 def _ring(drawing, layer, outer, inner):

@@ -4,6 +4,7 @@
 # ------------------------------------------------------------------------------
 
 from .drawing import snap
+from .mim_array import _ring, _sides, ring_boxes
 from .pcell import pcell, um
 from .wiring import cuts, place, stack
 
@@ -59,7 +60,7 @@ def draw_mim_array(drawing, params):
 
     # The PCells' bottom plates are joined into one, across the gaps
     bottom_plate = drawing.box("mim_bottom", -enclose, -enclose, width + enclose, height + enclose)
-    top_inset = _top_inset(kit)
+    top_inset = rule["top_inset"]
     top_plate = drawing.box("mim_top", top_inset, top_inset, width - top_inset, height - top_inset)
     outer, ring_inner = dummy_ring(drawing, params.rows, params.cols, params.unit, pitch, params.dummy)
 
@@ -70,11 +71,6 @@ def draw_mim_array(drawing, params):
     }, bottom_plate, top_plate
 
 
-def _top_inset(kit):
-    # the PCell's top metal starts this far inside a full unit
-    return 0.42
-
-
 # ------------------------------------------------------------------------------
 # Dummy ring and shield
 # ------------------------------------------------------------------------------
@@ -83,25 +79,11 @@ def dummy_ring(drawing, rows, cols, unit, pitch, narrow):
     """Narrow grounded units round the array, their plates joined into rings
     on both metals, and the shield under it all; returns the tie ring's
     outer box and the dummy ring's inner edge."""
-    kit, rule = drawing.kit, drawing.rules
+    rule = drawing.rules
     enclose, space = rule["mim_enclose"], rule["wide_space"]
-    width = (cols - 1) * pitch + unit
-    height = (rows - 1) * pitch + unit
 
-    # dummy MiM boxes, one facing each outer unit and one in each corner
-    gap = 2 * enclose + space
-    inner = (-gap - narrow, -gap - narrow, width + gap + narrow, height + gap + narrow)
-    boxes = []
-    for col in range(cols):
-        x = col * pitch
-        boxes += [(x, inner[1], x + unit, inner[1] + narrow), (x, height + gap, x + unit, inner[3])]
-    for row in range(rows):
-        y = row * pitch
-        boxes += [(inner[0], y, inner[0] + narrow, y + unit), (width + gap, y, inner[2], y + unit)]
-    boxes += [(inner[0], inner[1], inner[0] + narrow, inner[1] + narrow),
-              (width + gap, inner[1], inner[2], inner[1] + narrow),
-              (inner[0], height + gap, inner[0] + narrow, inner[3]),
-              (width + gap, height + gap, inner[2], inner[3])]
+    # dummies clear of the bottom plate by the wide-plate space
+    inner, boxes = ring_boxes(rows, cols, unit, pitch, narrow, 2 * enclose + space)
     cells = {}
     for box in boxes:
         size = (round(box[2] - box[0], 4), round(box[3] - box[1], 4))
@@ -117,7 +99,8 @@ def dummy_ring(drawing, rows, cols, unit, pitch, narrow):
                 inner[2] - narrow - enclose, inner[3] - narrow - enclose)
     outer = (plate_out[0] - tie, plate_out[1] - tie, plate_out[2] + tie, plate_out[3] + tie)
     _ring(drawing, "mim_bottom", outer, plate_in)
-    top_in = (inner[0] + narrow + 0.06, inner[1] + narrow + 0.06, inner[2] - narrow - 0.06, inner[3] - narrow - 0.06)
+    over = rule["top_overhang"]
+    top_in = (inner[0] + narrow + over, inner[1] + narrow + over, inner[2] - narrow - over, inner[3] - narrow - over)
     _ring(drawing, "mim_top", outer, top_in)
     for side in _sides(outer, tie):
         cuts(drawing, "top_via", side)
@@ -149,14 +132,3 @@ def shield(drawing, box, pitch, spine):
     drawing.box("shield", left, top - spine, right, top)
 
 
-def _ring(drawing, role, outer, inner):
-    drawing.box(role, outer[0], outer[1], outer[2], inner[1])
-    drawing.box(role, outer[0], inner[3], outer[2], outer[3])
-    drawing.box(role, outer[0], inner[1], inner[0], inner[3])
-    drawing.box(role, inner[2], inner[1], outer[2], inner[3])
-
-
-def _sides(outer, tie):
-    left, bottom, right, top = outer
-    return [(left, bottom, right, bottom + tie), (left, top - tie, right, top),
-            (left, bottom + tie, left + tie, top - tie), (right - tie, bottom + tie, right, top - tie)]

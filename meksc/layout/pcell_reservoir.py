@@ -225,6 +225,6 @@ def _mim_units(drawing, params, layout):
     for index in range(params.mim_units):
         place(drawing, cell, left + (index % layout.columns) * pitch, bottom + (index // layout.columns) * pitch)
 
-    inset = 0.42
+    inset = drawing.rules["top_inset"]
     return (left + inset, bottom + inset, left + (used_columns - 1) * pitch + unit - inset,
             bottom + (used_rows - 1) * pitch + unit - inset)
