@@ -1300,3 +1300,39 @@ plates shorted by a column of top vias, lvs reported TOP and BOT shorted on
 meksc_mim_12x12 and the kit's LVS printed a fail for meksc_mim_6x6. The ring
 check reported the deleted dummy ring and the deleted guard ring.
 
+
+5.4 The kit's LVS deck
+----------------------
+
+``meksc.checks.kit_lvs`` runs the kit's run_lvs.py in flat mode, one run
+folder a cell, and reads its verdict from the result database that the run
+writes, where every circuit, net, device and pin pair must match. It does not
+trust the script's exit code, because run_lvs.py exits 0 on a mismatch and
+says so only in its log. The behaviours of the deck below were seen in runs
+of the check on 2026-12-24, and the check meets each of them as the table
+says. The deck is the kit's and was not changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Behaviour of the deck
+     - What the check does
+   * - The reader takes M, C, R, Q, L and D elements only, and keeps an
+       Hdl21 subcircuit call of a kit device as an empty black box.
+     - A prepared copy beside the run writes each kit device as its element,
+       and the input netlist is left as it is.
+   * - The RF MOS mapping purges the layout netlist of every device whose
+       terminals are all on one net, and never purges the schematic.
+     - The prepared copy leaves such devices out too, so the kit's LVS does
+       not see the grounded dummies. The ring check holds the dummy ring.
+   * - A port with no label gives a pin pair with one side empty whose status
+       is a match.
+     - Missing ports are flagged on the top circuit, and a one-sided pair
+       fails.
+   * - A cell whose devices are all purged, such as an array with its plates
+       shorted, extracts no circuit at all.
+     - A report with no circuit pair fails as a mismatch.
+   * - The tap PCells carry labels that make each tap a device with the area
+       and edge of its diffusion.
+     - The schematics carry those taps (Section 5.1).

@@ -11,9 +11,6 @@ from meksc.checks.reservoir import ReservoirError, hand_farad, judge, main, meas
 from meksc.kits import get_kit
 from meksc.primitives.params import ReservoirParams
 
-KITS = ("sky130", "sg13g2")
-
-
 def _known(tmp_path, farad="100p"):
     path = tmp_path / "known.spice"
     path.write_text(f".subckt meksc_reservoir VOUT VSS\nc1 VOUT VSS {farad}\n.ends\n")
@@ -73,10 +70,10 @@ def test_hand_figure_of_sky130_by_hand():
 # ------------------------------------------------------------------------------
 
 # A plain capacitor through the same deck, which a swapped sign or a lost
-# factor of two pi would show
-@pytest.mark.parametrize("kit", KITS)
-def test_run_reads_a_known_capacitor(tmp_path, kit):
-    measured = measure(_known(tmp_path), get_kit(kit), tmp_path / "run")
+# factor of two pi would show. The SKY130 deck differs in its model lines
+# only, and make check-reservoir runs it.
+def test_run_reads_a_known_capacitor(tmp_path):
+    measured = measure(_known(tmp_path), get_kit("sg13g2"), tmp_path / "run")
     assert measured == pytest.approx(100e-12, rel=1e-3)
 
 

@@ -53,17 +53,25 @@ def library(kit):
     # KLAYOUT selects the branch of the PCell code that KLayout itself runs
     os.environ.setdefault("KLAYOUT", "1")
 
-    stderr = os.dup(2)
+    # KLayout's logger writes to the standard output, Python to the error
+    # stream, so both are caught while the library loads
+    sys.stdout.flush()
+    sys.stderr.flush()
+    saved = {stream: os.dup(stream) for stream in (1, 2)}
     with tempfile.TemporaryFile(mode="w+") as captured:
-        os.dup2(captured.fileno(), 2)
+        for stream in saved:
+            os.dup2(captured.fileno(), stream)
         try:
             importlib.import_module(kit.pcell_package)
             failure = None
         except BaseException as error:
             failure = error
         finally:
-            os.dup2(stderr, 2)
-            os.close(stderr)
+            sys.stdout.flush()
+            sys.stderr.flush()
+            for stream, copy in saved.items():
+                os.dup2(copy, stream)
+                os.close(copy)
             tempfile.tempdir = previous
             shutil.rmtree(private, ignore_errors=True)
         captured.seek(0)

@@ -345,3 +345,25 @@ The slowest ten own tests of this run are listed below. The two slowest settle o
 | test_device_voltage::test_output_node_against_hand[0.72-2.0-2.2]     | call  |      5.5 |
 
 The run meets the 28 minutes of the plan with 30 s to spare, and the faults check lies 125 s over its line while the spec check lies 103 s under its own. The two trim entries of the halved capacitance run the same search on the same build and take 861 s of the 1,405 s that the nine fault folders span, counted from the first to the last file of each. The ff_hot point at code 0 of the halved pump takes 10 blocks, because its flying nodes are preset along a line drawn through codes 14 and 15. For SG13G2 the cost per simulated microsecond of this table, about 7 s of one core, is the figure that its first extraction is to be compared with.
+
+## 16 CI of commit 7e205b4 on two cores, both kits
+
+Commit 7e205b4 builds the SG13G2 primitives and reservoir beside SKY130 and runs their checks and sign-off in `make test` (README, Section 2). `git clone . /tmp/ci-b && cd /tmp/ci-b && HOME=$(mktemp -d) taskset -c 2,3 bash .ci/run` took 2,450 s (40 min 50 s) on 2026-12-24 and ended with exit 0, SIGNOFF OPEN on both configurations, with every output line stamped with its second from the start. A clean-clone CI of the earlier commit 5720201 ran on cores 0 and 1 during its first 2,240 s, so the two runs shared the machine for nearly all of this one, and the SKY130 spec and fault checks ran about a third slower than in Section 15. The table gives each step, the new ones marked.
+
+| Step                                                        | Time (s) |
+|-------------------------------------------------------------|---------:|
+| venv                                                        |       40 |
+| build, SKY130 then SG13G2 (SG13G2 about 2 s)                |       13 |
+| ring check, both kits (SG13G2 6 s, new)                     |       18 |
+| trim weight check                                           |       18 |
+| kit's LVS on the six SG13G2 cells, 4.1 to 6.7 s a cell, new |       42 |
+| reservoir AC checks, SKY130 21 s and SG13G2 35 s, new       |       56 |
+| pytest, 1,154 tests and 3 listed misses                     |      234 |
+| SKY130 sign-off, drc, lvs and pex                           |       29 |
+| SKY130 sign-off, spec                                       |      872 |
+| SKY130 sign-off, faults, 9 faults                           |      988 |
+| SG13G2 sign-off, drc, lvs and pex, new                      |       40 |
+| SG13G2 sign-off, faults, 4 faults, new                      |       97 |
+| whole of .ci/run                                            |    2,450 |
+
+The SG13G2 steps take 235 s in all, 196 s of them new checks outside signoff. Each reservoir check extracts its cell with `signoff extract`, which takes most of its time. pytest grew by 43 s over Section 15 with the SG13G2 tests, and stands over the plan's 180 s. The SG13G2 converter's benches, which the plan expects to cost about 2.5 times SKY130's per simulated microsecond, are not in this run.
