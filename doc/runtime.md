@@ -348,7 +348,7 @@ The run meets the 28 minutes of the plan with 30 s to spare, and the faults chec
 
 ## 16 CI of commit 7e205b4 on two cores, both kits
 
-Commit 7e205b4 builds the SG13G2 primitives and reservoir beside SKY130 and runs their checks and sign-off in `make test` (README, Section 2). `git clone . /tmp/ci-b && cd /tmp/ci-b && HOME=$(mktemp -d) taskset -c 2,3 bash .ci/run` took 2,450 s (40 min 50 s) on 2026-12-24 and ended with exit 0, SIGNOFF OPEN on both configurations, with every output line stamped with its second from the start. A clean-clone CI of the earlier commit 5720201 ran on cores 0 and 1 during its first 2,240 s, so the two runs shared the machine for nearly all of this one, and the SKY130 spec and fault checks ran about a third slower than in Section 15. The table gives each step, the new ones marked.
+Commit 7e205b4 builds the SG13G2 primitives and reservoir beside SKY130 and runs their checks and sign-off in `make test` (README, Section 2). `git clone . /tmp/ci-b && cd /tmp/ci-b && HOME=$(mktemp -d) taskset -c 2,3 bash .ci/run` took 2,450 s (40 min 50 s) on 2026-12-24 and ended with exit 0, SIGNOFF OPEN on both configurations, with every output line stamped with its second from the start. A clean-clone CI of the earlier commit 5720201 ran on cores 0 and 1 during its first 2,240 s, so the two runs shared the machine for nearly all of this one, and the SKY130 spec and fault checks ran about a third slower than in Section 15. The table gives each step, the new ones marked. The sign-off checks give their own times, and drc, lvs and pex overlap, so a row of them is the longest of the three.
 
 | Step                                                        | Time (s) |
 |-------------------------------------------------------------|---------:|
@@ -360,10 +360,10 @@ Commit 7e205b4 builds the SG13G2 primitives and reservoir beside SKY130 and runs
 | reservoir AC checks, SKY130 21 s and SG13G2 35 s, new       |       56 |
 | pytest, 1,154 tests and 3 listed misses                     |      234 |
 | SKY130 sign-off, drc, lvs and pex                           |       29 |
-| SKY130 sign-off, spec                                       |      872 |
-| SKY130 sign-off, faults, 9 faults                           |      988 |
+| SKY130 sign-off, spec                                       |      901 |
+| SKY130 sign-off, faults, 9 faults                           |      989 |
 | SG13G2 sign-off, drc, lvs and pex, new                      |       40 |
-| SG13G2 sign-off, faults, 4 faults, new                      |       97 |
+| SG13G2 sign-off, faults, 4 faults, new                      |       96 |
 | whole of .ci/run                                            |    2,450 |
 
 The SG13G2 steps take 235 s in all, 196 s of them new checks outside signoff. Each reservoir check extracts its cell with `signoff extract`, which takes most of its time. pytest grew by 43 s over Section 15 with the SG13G2 tests, and stands over the plan's 180 s. The SG13G2 converter's benches, which the plan expects to cost about 2.5 times SKY130's per simulated microsecond, are not in this run.
