@@ -367,3 +367,22 @@ Commit 7e205b4 builds the SG13G2 primitives and reservoir beside SKY130 and runs
 | whole of .ci/run                                            |    2,450 |
 
 The SG13G2 steps take 235 s in all, 196 s of them new checks outside signoff. Each reservoir check extracts its cell with `signoff extract`, which takes most of its time. pytest grew by 43 s over Section 15 with the SG13G2 tests, and stands over the plan's 180 s. The SG13G2 converter's benches, which the plan expects to cost about 2.5 times SKY130's per simulated microsecond, are not in this run.
+
+The same command on a clean clone of commit c0dc6b0, which changes documents, one test and where the PCell library's messages go, ran alone on the machine on cores 0 and 1 on 2026-12-24. It took 1,718 s (28 min 38 s), exit 0, SIGNOFF OPEN on both configurations. The table gives its steps beside those above.
+
+| Step                                           | 7e205b4, shared (s) | c0dc6b0, alone (s) |
+|------------------------------------------------|--------------------:|-------------------:|
+| venv and build of both kits                    |                  53 |                 32 |
+| ring check, both kits                          |                  18 |                 11 |
+| trim weight check                              |                  18 |                 10 |
+| kit's LVS on the six SG13G2 cells              |                  42 |                 26 |
+| reservoir AC checks, both kits                 |                  56 |                 44 |
+| pytest                                         |                 234 |                172 |
+| SKY130 sign-off, drc, lvs and pex              |                  29 |                 23 |
+| SKY130 sign-off, spec                          |                 901 |                559 |
+| SKY130 sign-off, faults                        |                 989 |                749 |
+| SG13G2 sign-off, drc, lvs and pex              |                  40 |                 33 |
+| SG13G2 sign-off, faults                        |                  96 |                 80 |
+| whole of .ci/run                               |               2,450 |              1,718 |
+
+Alone, the SG13G2 steps take 194 s. The whole run is 38 s over the plan's 28 minutes, which the meksc architecture, Section 6.5, set for SKY130 alone, and pytest at 172 s meets its 180 s.
