@@ -198,36 +198,26 @@ CUTS = {
 # Drawing rules in um. The drawings pass the kit's DRC deck at these values,
 # so change one only with a run.
 RULES = {
-    "metal_width":     0.2,      # Metal1 to Metal5, wires of the cells
-    "metal_space":     0.21,
     "wide_space":      0.6,      # Mn.f, wide plates with a long run
-    "top_metal_width": 1.64,     # TM1.a
-    "top_metal_space": 1.64,
     "tap_width":       1.0,      # ntap1 at 1 um for NBL.a
     "ptap_width":      0.78,
     "nwell_enclose":   0.31,     # NWell past the p+ of a pmos
-    "nwell_space":     0.62,     # NWell to n+ Activ outside it
     "ring_clear":      0.5,      # device group to its p+ ring
     "well_gap":        0.8,      # p+ ring to the n-well ring's well
     "mim_enclose":     0.6,      # Metal5 past MIM, as the PCell draws it
     "top_inset":       0.42,     # TopMetal1 inside a full unit, as the PCell draws it
     "top_overhang":    0.06,     # TopMetal1 past a narrow dummy, as the PCell draws it
-    "plate_space":     0.6,
     "ring_tie":        2.0,      # width of the dummy ring's plates
     "wide_metal":      30.0,     # Slt.c, widest metal outside a MIM with no slit
     "shield_gap":      1.0,      # between the shield's strips
-    "activ_space":     0.21,
-    "poly_space":      0.18,
     "bar_gap":         0.3,      # gate bar to the active area
     "bar_height":      0.36,
-    "pad_inset":       0.0,
     "pad_width":       0.6,
     "column_clear":    0.3,      # last source and drain column to a gate pad
     "tap_space":       0.3,      # tap strip to a gate bar
     "tap_overhang":    0.3,      # tap strips past the devices
     "bus_height":      0.4,
     "bus_space":       0.3,
-    "well_clear":      0.0,
     "buried_reach":    1.3,      # NWell past an ntap1, so the grown nBuLay covers its own
     "tap_implant":     0.03,     # pSD of a ptap1 past its active area
     "via_overhang":    0.08,     # metal past a column where a via lands

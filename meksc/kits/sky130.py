@@ -4,7 +4,9 @@
 # ------------------------------------------------------------------------------
 
 import importlib
+import os
 from dataclasses import dataclass, field
+from pathlib import Path
 
 from . import fallback
 
@@ -53,9 +55,9 @@ SWITCH_LENGTH = {"low": 0.15, "high": 0.15}
 
 LOGIC_SUPPLY = 1.8               # V
 
-# Unit capacitor of the arrays, side, pitch and dummy width in um
+# Unit capacitor of the arrays, side and dummy width in um, the pitch below
+# the rules
 MIM_UNIT  = 18.1
-MIM_PITCH = 18.94
 MIM_DUMMY = 3.0
 
 # Output reservoir, nfet_01v8 gates under unit MiMs (plan 2.6)
@@ -161,6 +163,9 @@ RULES = {
     "via4_space":           0.8,
     "metal5_width":         1.6,
 }
+
+
+MIM_PITCH = round(MIM_UNIT + RULES["mim_space"], 6)
 
 
 # Switch on-resistance times width, ohm um, by role and corner. Each role is
@@ -322,8 +327,6 @@ class Sky130Kit:
     def models(self, process, pdk_root=None):
         """ngspice lines that load the kit's models of one process, and the
         compiled models to load first."""
-        import os
-        from pathlib import Path
         root = Path(pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk"))
         return [f".lib {root / MODEL_LIBRARY} {process}"], []
 

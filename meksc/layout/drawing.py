@@ -31,6 +31,13 @@ def read_cell(path, name, error):
     return layout, cell
 
 
+def ring_sides(outer, inner):
+    """The four boxes of a closed ring between the box outer and the box inner."""
+    left, bottom, right, top = outer
+    return [(left, bottom, right, inner[1]), (left, inner[3], right, top),
+            (left, inner[1], inner[0], inner[3]), (inner[2], inner[1], right, inner[3])]
+
+
 def down(value):
     return math.floor(value / GRID + 1e-6) * GRID
 

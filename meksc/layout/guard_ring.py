@@ -3,7 +3,7 @@
 # p+ tap ring and n-well ring around a device group.
 # ------------------------------------------------------------------------------
 
-from .drawing import snap
+from .drawing import ring_sides, snap
 from .switch import draw_switch
 
 
@@ -14,28 +14,22 @@ def ring(drawing, kind, outer, width):
     inner = (left + width, bottom + width, right - width, top - width)
     select = "pplus" if kind == "p" else "nplus"
     enclose = rule["sd_enclose"]
-    for box in _sides(outer, inner):
+    for box in ring_sides(outer, inner):
         drawing.box("tap", *box)
-    for box in _sides((left - enclose, bottom - enclose, right + enclose, top + enclose),
+    for box in ring_sides((left - enclose, bottom - enclose, right + enclose, top + enclose),
                       (inner[0] + enclose, inner[1] + enclose, inner[2] - enclose, inner[3] - enclose)):
         drawing.box(select, *box)
 
     # contacts along each side, local interconnect and metal1 over the ring
     margin = rule["contact_in_tap"]
-    for box in _sides(outer, inner):
+    for box in ring_sides(outer, inner):
         drawing.contacts(*box, margin)
-    for box in _sides(outer, inner):
+    for box in ring_sides(outer, inner):
         drawing.box("local", *box)
-    for box in _sides(outer, inner):
+    for box in ring_sides(outer, inner):
         drawing.local_contacts(*box, 0.06)
         drawing.box("metal1", *box)
     return inner
-
-
-def _sides(outer, inner):
-    left, bottom, right, top = outer
-    return [(left, bottom, right, inner[1]), (left, inner[3], right, top),
-            (left, inner[1], inner[0], inner[3]), (inner[2], inner[1], right, inner[3])]
 
 
 def guard(drawing, content, width):
@@ -54,7 +48,7 @@ def guard(drawing, content, width):
     # p+ ring, then the n-well ring with its tap inside the well
     ring(drawing, "p", p_outer, width)
     ring(drawing, "n", tap_outer, width)
-    for box in _sides(n_outer, well_inner):
+    for box in ring_sides(n_outer, well_inner):
         drawing.box("nwell", *box)
     return p_outer, tap_outer, n_outer
 

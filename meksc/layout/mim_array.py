@@ -3,7 +3,7 @@
 # Unit-MiM array with dummy ring and shield.
 # ------------------------------------------------------------------------------
 
-from .drawing import snap
+from .drawing import ring_sides, snap
 
 
 def unit_pitch(drawing, params):
@@ -106,10 +106,8 @@ def ring_boxes(rows, cols, unit, pitch, narrow, gap):
 
 
 def _ring(drawing, layer, outer, inner):
-    drawing.box(layer, outer[0], outer[1], outer[2], inner[1])
-    drawing.box(layer, outer[0], inner[3], outer[2], outer[3])
-    drawing.box(layer, outer[0], inner[1], inner[0], inner[3])
-    drawing.box(layer, inner[2], inner[1], outer[2], inner[3])
+    for box in ring_sides(outer, inner):
+        drawing.box(layer, *box)
 
 
 def _sides(outer, tie):

@@ -98,7 +98,7 @@ def library(kit):
 
 def um(value):
     """A PCell length parameter, as the kit's CDF writes it."""
-    return f"{round(value, 6):g}u"
+    return f"{round(value, 6):.12g}u"
 
 
 def pcell(drawing, device, **parameters):

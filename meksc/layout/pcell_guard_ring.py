@@ -5,7 +5,7 @@
 
 import klayout.db as db
 
-from .drawing import snap
+from .drawing import ring_sides, snap
 from .pcell import pcell, um
 from .pcell_switch import draw_switch
 from .pcell_switch import plan as switch_plan
@@ -19,12 +19,8 @@ def ring(drawing, kind, outer, width):
     inner = (left + width, bottom + width, right - width, top - width)
     sides = [(inner[0], bottom, inner[2], inner[1]), (inner[0], inner[3], inner[2], top),
              (left, inner[1], inner[0], inner[3]), (inner[2], inner[1], right, inner[3])]
-    cells = {}
     for box in sides:
-        size = (round(box[2] - box[0], 4), round(box[3] - box[1], 4))
-        if size not in cells:
-            cells[size] = pcell(drawing, kind, w=um(size[0]), l=um(size[1]))
-        place(drawing, cells[size], box[0], box[1])
+        place(drawing, pcell(drawing, kind, w=um(box[2] - box[0]), l=um(box[3] - box[1])), box[0], box[1])
 
     # The PCells set their contacts close to their ends, so two that met at
     # a corner would break the contact space. Each corner is the tap's
@@ -37,7 +33,7 @@ def ring(drawing, kind, outer, width):
     inset = drawing.rules["ring_metal_inset"]
     metal = (left + inset, bottom + inset, right - inset, top - inset)
     metal_in = (inner[0] - inset, inner[1] - inset, inner[2] + inset, inner[3] + inset)
-    for box in _sides(metal, metal_in):
+    for box in ring_sides(metal, metal_in):
         drawing.box("metal1", *box)
     return inner
 
@@ -56,12 +52,6 @@ def _copy_base(drawing, cell, x, y):
             drawing.cell.shapes(index).insert(region.transformed(move))
 
 
-def _sides(outer, inner):
-    left, bottom, right, top = outer
-    return [(left, bottom, right, inner[1]), (left, inner[3], right, top),
-            (left, inner[1], inner[0], inner[3]), (inner[2], inner[1], right, inner[3])]
-
-
 def guard(drawing, p_outer, tap_outer, width):
     """A p+ ring of tap PCells inside an n-well ring of them, with the well
     under the outer one."""
@@ -72,7 +62,7 @@ def guard(drawing, p_outer, tap_outer, width):
 
     ring(drawing, "ptap", p_outer, width)
     ring(drawing, "ntap", tap_outer, width)
-    for box in _sides(n_outer, well_inner):
+    for box in ring_sides(n_outer, well_inner):
         drawing.box("nwell", *box)
     return p_outer, tap_outer, n_outer
 

@@ -84,12 +84,8 @@ def dummy_ring(drawing, rows, cols, unit, pitch, narrow):
 
     # dummies clear of the bottom plate by the wide-plate space
     inner, boxes = ring_boxes(rows, cols, unit, pitch, narrow, 2 * enclose + space)
-    cells = {}
     for box in boxes:
-        size = (round(box[2] - box[0], 4), round(box[3] - box[1], 4))
-        if size not in cells:
-            cells[size] = pcell(drawing, "mim", w=um(size[0]), l=um(size[1]))
-        place(drawing, cells[size], box[0], box[1])
+        place(drawing, pcell(drawing, "mim", w=um(box[2] - box[0]), l=um(box[3] - box[1])), box[0], box[1])
 
     # Bottom plates joined into one ring, top metals likewise, and an outer
     # tie ring of both metals with top vias between them

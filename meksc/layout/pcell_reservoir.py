@@ -9,8 +9,10 @@ from dataclasses import dataclass
 from .drawing import GRID, snap
 from .pcell import pcell, um
 from .pcell_guard_ring import ring
-from .pcell_switch import _boxes
-from .wiring import cuts, place, stack
+from .pcell_mim_array import unit_pitch
+from .pcell_switch import tap as tap_strip
+from .reservoir import check_sizes
+from .wiring import bounds, boxes, cuts, extent, place, stack
 
 ASPECT   = 0.9      # device array width over height
 ISLAND   = 2.0      # um, width of the output stack
@@ -39,26 +41,11 @@ class ReservoirPlan:
 
 
 def _check(params, kit):
-    for name in ("mos_units", "mim_units"):
-        value = getattr(params, name)
-        if isinstance(value, bool) or not isinstance(value, int):
-            raise ValueError(f"{params.name}: {name} = {value!r} is not a whole number")
-    if params.mos_units < 1:
-        raise ValueError(f"{params.name}: mos_units = {params.mos_units}, at least one device is drawn")
-    if params.mim_units < 0:
-        raise ValueError(f"{params.name}: mim_units = {params.mim_units} is negative")
-    ranges = {
+    check_sizes(params, {
         "mos_width":  (kit.min_width, MOST_WIDTH),
         "mos_length": (kit.least_length[f"nmos_{params.voltage}"], math.inf),
         "unit":       (kit.mim_dummy, math.inf),
-    }
-    for name, (least, most) in ranges.items():
-        value = getattr(params, name)
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not least <= value <= most:
-            span = f"at least {least} um" if most == math.inf else f"{least} to {most} um"
-            raise ValueError(f"{params.name}: {name} = {value!r} um, the drawing takes {span}")
-        if abs(value / GRID - round(value / GRID)) > 1e-6:
-            raise ValueError(f"{params.name}: {name} = {value!r} um is off the {GRID} um grid")
+    })
 
 
 def plan(params, kit):
@@ -82,7 +69,7 @@ def plan(params, kit):
     inner = (-clear, -clear, island[2] + clear, top + clear)
 
     # MiM sites over the rows, their bottom plate clear of the island
-    unit, pitch = params.unit, kit.mim_pitch
+    unit, pitch = params.unit, unit_pitch(kit, params)
     enclose, space = rule["mim_enclose"], rule["wide_space"]
     tap = rule["tap_width"]
     sites = (inner[0] - tap + enclose, inner[1] - tap + enclose,
@@ -123,8 +110,8 @@ def draw_reservoir(drawing, params):
         y = row * up
         cell = pcell(drawing, f"nmos_{params.voltage}", w=um(width * fingers), l=um(length), ng=fingers)
         place(drawing, cell, 0.0, y)
-        columns = _boxes(drawing.layout, cell, "metal1", kit, 0.0, y)
-        gates = _boxes(drawing.layout, cell, "poly", kit, 0.0, y)
+        columns = boxes(drawing.layout, cell, "metal1", kit, 0.0, y)
+        gates = boxes(drawing.layout, cell, "poly", kit, 0.0, y)
 
         # gate bar above the row, contacted along its length, its metal
         # running on to the output stack
@@ -150,11 +137,11 @@ def draw_reservoir(drawing, params):
         # tap strip above every row but the last, tied to the ring on the left
         if row < len(layout.fingers) - 1:
             strip = layout.strips[row]
-            found = _tap_strip(drawing, strip[0], strip[2], strip[1])
+            found = tap_strip(drawing, "ptap", strip[0], strip[2], strip[1], strip[3] - strip[1])
             drawing.box("metal1", outer[0] + ring_metal, found[1], found[0] + 0.1, found[3])
 
     # one thick oxide over all rows
-    oxide = _oxide(drawing)
+    oxide = extent(drawing.cell, drawing.layout, "thick_oxide", kit)
     if oxide is not None:
         drawing.box("thick_oxide", *oxide)
 
@@ -177,9 +164,7 @@ def draw_reservoir(drawing, params):
 
     # MiM units on the sites, the top metal joining them to the stack
     top_plate = _mim_units(drawing, params, layout)
-    boxes = [island] + ([top_plate] if top_plate else [])
-    drawing.box("top_metal", min(box[0] for box in boxes), min(box[1] for box in boxes),
-                max(box[2] for box in boxes), max(box[3] for box in boxes))
+    drawing.box("top_metal", *bounds([island] + ([top_plate] if top_plate else [])))
 
     return {
         "VOUT": ("top_metal", (island[0] + island[2]) / 2, (island[1] + island[3]) / 2),
@@ -187,32 +172,11 @@ def draw_reservoir(drawing, params):
     }
 
 
-def _tap_strip(drawing, left, right, bottom):
-    cell = pcell(drawing, "ptap", w=um(right - left), l=um(drawing.rules["ptap_width"]))
-    place(drawing, cell, left, bottom)
-    found = _boxes(drawing.layout, cell, "metal1", drawing.kit, left, bottom)
-    return (min(box[0] for box in found), min(box[1] for box in found),
-            max(box[2] for box in found), max(box[3] for box in found))
-
-
-def _oxide(drawing):
-    boxes = []
-    for instance in drawing.cell.each_inst():
-        found = _boxes(drawing.layout, instance.cell, "thick_oxide", drawing.kit,
-                       instance.dcplx_trans.disp.x, instance.dcplx_trans.disp.y)
-        boxes += found
-    if not boxes:
-        return None
-    return (min(box[0] for box in boxes), min(box[1] for box in boxes),
-            max(box[2] for box in boxes), max(box[3] for box in boxes))
-
-
 def _mim_units(drawing, params, layout):
     """Place the unit PCells; returns the box of their top metal, or None."""
     if not params.mim_units:
         return None
-    kit = drawing.kit
-    unit, pitch = params.unit, kit.mim_pitch
+    unit, pitch = params.unit, unit_pitch(drawing.kit, params)
     region = layout.sites
     span_x = (layout.columns - 1) * pitch + unit
     span_y = (layout.rows - 1) * pitch + unit

@@ -5,11 +5,9 @@
 
 from dataclasses import dataclass
 
-import klayout.db as db
-
 from .drawing import snap
 from .pcell import pcell, um
-from .wiring import cuts, extent, place
+from .wiring import bounds, boxes, cuts, extent, place
 
 
 @dataclass
@@ -31,43 +29,28 @@ class Device:
     active:  tuple    # active box
 
 
-def _boxes(layout, cell, role, kit, dx, dy):
-    index = layout.find_layer(*kit.layer(role))
-    if index is None:
-        return []
-    region = db.Region(cell.begin_shapes_rec(index)).merged()
-    found = []
-    for polygon in region.each():
-        box = polygon.bbox().to_dtype(layout.dbu)
-        found.append((snap(box.left + dx), snap(box.bottom + dy), snap(box.right + dx), snap(box.top + dy)))
-    return sorted(found)
-
-
 def device(drawing, kind, voltage, finger, fingers, length, x, y):
     """One multi-finger PCell with its active area's corner at (x, y)."""
     cell = pcell(drawing, f"{kind}_{voltage}", w=um(finger * fingers), l=um(length), ng=fingers)
     place(drawing, cell, x, y)
     layout, kit = drawing.layout, drawing.kit
-    columns = _boxes(layout, cell, "metal1", kit, x, y)
-    gates = _boxes(layout, cell, "poly", kit, x, y)
-    active = _boxes(layout, cell, "active", kit, x, y)
+    columns = boxes(layout, cell, "metal1", kit, x, y)
+    gates = boxes(layout, cell, "poly", kit, x, y)
+    active = boxes(layout, cell, "active", kit, x, y)
     if len(columns) != fingers + 1 or len(gates) != fingers:
         raise ValueError(f"{kind} PCell of {fingers} fingers drew {len(columns)} source and drain "
                          f"columns and {len(gates)} gates")
-    whole = (min(box[0] for box in active), min(box[1] for box in active),
-             max(box[2] for box in active), max(box[3] for box in active))
-    return Device(columns, gates, whole)
+    return Device(columns, gates, bounds(active))
 
 
 def tap(drawing, kind, left, right, bottom, height):
     """A tap strip PCell from left to right; returns its metal box."""
     cell = pcell(drawing, kind, w=um(right - left), l=um(height))
     place(drawing, cell, left, bottom)
-    found = _boxes(drawing.layout, cell, "metal1", drawing.kit, left, bottom)
+    found = boxes(drawing.layout, cell, "metal1", drawing.kit, left, bottom)
     if not found:
         raise ValueError(f"{kind} PCell drew no metal")
-    return (min(box[0] for box in found), min(box[1] for box in found),
-            max(box[2] for box in found), max(box[3] for box in found))
+    return bounds(found)
 
 
 def gate_bar(drawing, device, side, pad_right):
@@ -81,7 +64,7 @@ def gate_bar(drawing, device, side, pad_right):
     else:
         bottom = device.active[3] + gap
         top = bottom + height
-    first, last = device.gates[0], device.gates[-1]
+    first = device.gates[0]
     for finger in device.gates:
         drawing.box("poly", finger[0], min(finger[1], bottom), finger[2], max(finger[3], top))
     drawing.box("poly", first[0], bottom, pad_right, top)
@@ -91,7 +74,7 @@ def gate_bar(drawing, device, side, pad_right):
     pad = (snap(start), bottom, snap(pad_right), top)
     if not cuts(drawing, "contact", pad):
         raise ValueError(f"no contact fits on the gate bar {pad}")
-    drawing.box("metal1", pad[0], pad[1] + rule["pad_inset"], pad[2], pad[3] - rule["pad_inset"])
+    drawing.box("metal1", *pad)
     return pad
 
 
@@ -138,7 +121,7 @@ def plan(params, kit):
     n_top = n_y + finger_n
     bus_b = (snap(n_top + bus_space), snap(n_top + bus_space + bus_height))
     bus_a = (snap(bus_b[1] + bus_space), snap(bus_b[1] + bus_space + bus_height))
-    p_y = snap(bus_a[1] + bus_space + rule["well_clear"])
+    p_y = snap(bus_a[1] + bus_space)
     p_top = p_y + finger_p
 
     span = max(active_width(kit, params.fingers_n, params.length),

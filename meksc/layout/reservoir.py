@@ -55,6 +55,16 @@ def _on_grid(value):
 
 
 def _check(params, kit):
+    check_sizes(params, {
+        "mos_width":  (kit.min_width, MOST_WIDTH),
+        "mos_length": (LEAST_LENGTH,  math.inf),
+        "unit":       (LEAST_UNIT,    math.inf),
+    })
+
+
+def check_sizes(params, ranges):
+    """Raise ValueError naming the parameter that is no whole count, out of
+    its range in um, or off the grid."""
     for name in ("mos_units", "mim_units"):
         value = getattr(params, name)
         if isinstance(value, bool) or not isinstance(value, int):
@@ -64,11 +74,6 @@ def _check(params, kit):
     if params.mim_units < 0:
         raise ValueError(f"{params.name}: mim_units = {params.mim_units} is negative")
 
-    ranges = {
-        "mos_width":  (kit.min_width, MOST_WIDTH),
-        "mos_length": (LEAST_LENGTH,  math.inf),
-        "unit":       (LEAST_UNIT,    math.inf),
-    }
     for name, (least, most) in ranges.items():
         value = getattr(params, name)
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not least <= value <= most:

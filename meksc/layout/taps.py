@@ -48,10 +48,7 @@ def taps(params, kit):
         from .pcell_switch import plan
         return [strip(*found) for found in plan(params, kit).taps]
     if isinstance(params, GuardRingParams):
-        from .pcell_guard_ring import rings
-        p_outer, tap_outer, width = rings(params, kit)
-        return taps(params.group, kit) + [annulus("ptap", "VSS", p_outer, width),
-                                          annulus("ntap", "VDD", tap_outer, width)]
+        return taps(params.group, kit) + ring_taps(params, kit)
     if isinstance(params, ReservoirParams):
         from .pcell_reservoir import plan
         layout = plan(params, kit)
@@ -61,3 +58,12 @@ def taps(params, kit):
     if isinstance(params, MimArrayParams):
         return []
     raise TypeError(f"no tap plan for {type(params).__name__}")
+
+
+def ring_taps(params, kit):
+    """The p+ ring and the n-well ring of a guard ring, without its group's taps."""
+    if kit.drawing != "pcell":
+        return []
+    from .pcell_guard_ring import rings
+    p_outer, tap_outer, width = rings(params, kit)
+    return [annulus("ptap", "VSS", p_outer, width), annulus("ntap", "VDD", tap_outer, width)]

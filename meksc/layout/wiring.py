@@ -50,6 +50,24 @@ def place(drawing, cell, x=0.0, y=0.0, rotation=0):
     drawing.cell.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(rotation // 90, False, snap(x), snap(y))))
 
 
+def boxes(layout, cell, role, kit, dx=0.0, dy=0.0):
+    """Boxes of a cell's merged shapes on one role, moved by (dx, dy), in um."""
+    index = layout.find_layer(*kit.layer(role))
+    if index is None:
+        return []
+    found = []
+    for polygon in db.Region(cell.begin_shapes_rec(index)).merged().each():
+        box = polygon.bbox().to_dtype(layout.dbu)
+        found.append((snap(box.left + dx), snap(box.bottom + dy), snap(box.right + dx), snap(box.top + dy)))
+    return sorted(found)
+
+
+def bounds(found):
+    """The box round a list of boxes."""
+    return (min(box[0] for box in found), min(box[1] for box in found),
+            max(box[2] for box in found), max(box[3] for box in found))
+
+
 def extent(cell, layout, role, kit):
     """Bounding box of a cell's shapes on one role, in um."""
     index = layout.find_layer(*kit.layer(role))

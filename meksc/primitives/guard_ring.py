@@ -7,7 +7,8 @@ import hdl21 as h
 
 from .cell import build_params, named_module, ported_module
 from .params import GuardRingParams
-from .switch import add_switch, add_taps, bulk_nets, drawn_taps
+from .switch import add_switch
+from .taps import add_taps, bulk_nets, drawn_taps, drawn_ring_taps
 
 
 # ------------------------------------------------------------------------------
@@ -26,12 +27,11 @@ def GuardRing(build: GuardRingBuild) -> h.Module:
     # devices, since the p+ ring ties the same substrate as the switch's
     # own tap strip and the layout has one substrate
     group_taps = drawn_taps(params.group, kit)
-    found = drawn_taps(params, kit)
     substrate, well = bulk_nets(module, group_taps)
     add_switch(module, params.group, kit, substrate, well, prefix="switch_")
     add_taps(module, kit, group_taps, {"ptap": substrate, "ntap": well}, prefix="switch_")
 
-    ring_taps = found[len(group_taps):]
+    ring_taps = drawn_ring_taps(params, kit)
     ring_well = module.add(h.Signal(), name="ring_well") if ring_taps else None
     add_taps(module, kit, ring_taps, {"ptap": substrate, "ntap": ring_well}, prefix="ring_")
 

@@ -7,7 +7,7 @@ import hdl21 as h
 
 from .cell import build_params, named_module, ported_module
 from .params import ReservoirParams
-from .switch import add_taps, bulk_nets, drawn_taps
+from .taps import add_taps, bulk_nets, drawn_taps
 
 
 # ------------------------------------------------------------------------------
