@@ -25,16 +25,19 @@ CROSSING_CORNERS := tt,ss_cold,ff_hot,ss_cold_low,ff_hot_high
 comma            := ,
 STUDY_OUT        ?= build/study
 
-# check-trim reads Magic's extraction of the converter, which signoff writes.
-# A TRIM_NETLIST given on the command line is checked as it stands, and
-# nothing is extracted.
-TRIM_NETLIST := build/extracted/meksc_tree_pump.spice
+# check-trim reads Magic's extraction of the SKY130 converter, which signoff
+# writes, and the SG13G2 schematic, as that kit has no converter layout yet.
+# A TRIM_NETLIST given on the command line is checked alone as it stands,
+# with the models of the first kit in KITS, and nothing is extracted.
+TRIM_NETLIST_sky130 := build/extracted/meksc_tree_pump.spice
+TRIM_NETLIST_sg13g2 := build/sg13g2/spice/meksc_tree_pump.spice
+TRIM_NETLIST        := $(TRIM_NETLIST_sky130)
 
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
-.PHONY: all tools venv build check-rings check-trim check-kit-lvs check-reservoir test study-crossings check-study-crossings \
-        study-wiring check-study-wiring study-power study-settling picture clean
+.PHONY: all tools venv build check-rings check-trim check-kit-lvs check-reservoir check-sizing test study-crossings check-study-crossings \
+        study-wiring check-study-wiring study-power study-power-sg13g2 study-crossings-sg13g2 study-settling picture clean
 .DELETE_ON_ERROR:
 
 all: tools build
@@ -100,10 +103,25 @@ check-reservoir: | .venv/meksc.stamp
 
 check-trim: | .venv/meksc.stamp
 ifeq ($(origin TRIM_NETLIST),file)
+ifneq ($(filter sky130,$(KITS)),)
 	@signoff extract $(CONFIG) $(TRIMMED) > /dev/null || { echo "make: extraction of $(TRIMMED) failed"; exit 2; }
 endif
+	@status=0; \
+	$(foreach kit,$(KITS),for cell in $(TRIMMED); do \
+	  $(PYTHON) -m meksc.checks.trim_weight $(TRIM_NETLIST_$(kit)) $$cell --kit $(kit) || status=1; \
+	done;) exit $$status
+else
 	@status=0; for cell in $(TRIMMED); do \
-	  $(PYTHON) -m meksc.checks.trim_weight $(TRIM_NETLIST) $$cell || status=1; \
+	  $(PYTHON) -m meksc.checks.trim_weight $(TRIM_NETLIST) $$cell --kit $(firstword $(KITS)) || status=1; \
+	done; exit $$status
+endif
+
+# The named switch sizes of each kit's converter against the sizing that
+# its flying capacitance and crossings give
+check-sizing: | .venv/meksc.stamp
+	@mkdir -p build/sizing
+	@status=0; for kit in $(KITS); do \
+	  $(PYTHON) -m meksc.studies.sizing --kit $$kit --out build/sizing/$$kit.md || status=1; \
 	done; exit $$status
 
 # Floorplan picture of the converter, drawn from the built GDS
@@ -114,16 +132,24 @@ picture: all
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
-# Sign-off runs on both configurations, and the target fails when either fails
+# Sign-off runs on both configurations at once, the second a minute after the
+# first, since each leaves a core idle through much of its faults check. Each
+# log is printed whole when both have ended, and the target fails when either
+# fails.
 test: all
 	$(MAKE) --no-print-directory check-rings
 	$(MAKE) --no-print-directory check-trim
 	$(MAKE) --no-print-directory check-kit-lvs
 	$(MAKE) --no-print-directory check-reservoir
 	$(PYTHON) -m pytest -q --durations=10
+	@delay=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  (sleep $$delay; signoff run $$config > build/signoff_$$name.log 2>&1) & \
+	  delay=$$((delay + 60)); \
+	done; wait
 	@status=0; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  signoff run $$config | tee build/signoff_$$name.log; \
+	  cat build/signoff_$$name.log; \
 	  tail -n 1 build/signoff_$$name.log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
 	done; exit $$status
 
@@ -140,6 +166,21 @@ study-crossings: all
 	-signoff sim $(STUDY) load trim --corner $(CROSSING_CORNERS) --samples 0 -j $(JOBS) \
 	  --out $(STUDY_OUT)/crossings_extracted | tee $(STUDY_OUT)/crossings_extracted.txt
 	@$(MAKE) --no-print-directory check-study-crossings
+
+# The SG13G2 crossings on the converter's schematic, until its layout exists
+SG13G2_STUDY     := signoff/tree_pump_sg13g2_crossings.toml
+SG13G2_CROSSINGS := ss_cold_bcs,ss_hot_bcs,ff_cold_wcs,ff_hot_wcs
+
+study-crossings-sg13g2: all
+	@mkdir -p $(STUDY_OUT)
+	-signoff sim $(SG13G2_STUDY) load trim --corner $(SG13G2_CROSSINGS) --samples 0 --schematic -j $(JOBS) \
+	  --out $(STUDY_OUT)/sg13g2_crossings | tee $(STUDY_OUT)/sg13g2_crossings.txt
+	@status=0; for corner in $(subst $(comma), ,$(SG13G2_CROSSINGS)); do \
+	  grep -q "^load $$corner: .*rout_kohm=" $(STUDY_OUT)/sg13g2_crossings.txt \
+	    || { echo "make: no rout_kohm at $$corner"; status=1; }; \
+	  grep -q "^trim $$corner: code=.*vout_20u=" $(STUDY_OUT)/sg13g2_crossings.txt \
+	    || { echo "make: no calibrated code at $$corner"; status=1; }; \
+	done; exit $$status
 
 check-study-crossings:
 	@status=0; for view in schematic extracted; do \
@@ -184,6 +225,30 @@ study-power: all
 	  --code 3 --out $(STUDY_OUT)/running | tee $(STUDY_OUT)/running.txt
 	$(PYTHON) -m meksc.studies.gap --corner tt,ss_cold,ff_hot --samples 3 --jobs $(JOBS) \
 	  --out $(STUDY_OUT)/gap | tee $(STUDY_OUT)/gap.txt
+
+# The same studies on the SG13G2 schematic, where the static current of VHI
+# is what its loads draw with VHI held at its running level. A study that
+# misses a line still prints its figures, so the target fails only where a
+# figure or a point is missing.
+SG13G2_OUT       := $(STUDY_OUT)/sg13g2
+SG13G2_CONVERTER := build/sg13g2/spice/meksc_tree_pump.spice
+
+study-power-sg13g2: all
+	@mkdir -p $(SG13G2_OUT)
+	$(PYTHON) -m meksc.studies.leakage $(SG13G2_CONVERTER) --kit sg13g2 --corner ff_hot \
+	  --out $(SG13G2_OUT)/leakage | tee $(SG13G2_OUT)/leakage.txt
+	$(PYTHON) -m meksc.studies.leakage $(SG13G2_CONVERTER) --kit sg13g2 --corner tt --running \
+	  --code 3 --out $(SG13G2_OUT)/running | tee $(SG13G2_OUT)/running.txt
+	$(PYTHON) -m meksc.studies.gap --kit sg13g2 --config signoff/tree_pump_sg13g2_ci.toml \
+	  --corner tt,ss_cold,ff_hot --samples 3 --jobs $(JOBS) --out $(SG13G2_OUT)/gap | tee $(SG13G2_OUT)/gap.txt
+	@status=0; \
+	for figure in leakage:idd_static_ua leakage:ihi_static_ua running:idd_running_ua running:ihi_running_ua; do \
+	  grep -q "^$${figure#*:} = " $(SG13G2_OUT)/$${figure%%:*}.txt \
+	    || { echo "make: no $${figure#*:} in $(SG13G2_OUT)/$${figure%%:*}.txt"; status=1; }; \
+	done; \
+	grep -q "^least gap_ns = " $(SG13G2_OUT)/gap.txt || { echo "make: no least gap in $(SG13G2_OUT)/gap.txt"; status=1; }; \
+	! grep -q " failed, " $(SG13G2_OUT)/gap.txt || { echo "make: a gap point failed, see $(SG13G2_OUT)/gap.txt"; status=1; }; \
+	exit $$status
 
 # The trim search against a walk over all sixteen codes, and the trim
 # bench's points each run on for 40 us, on the extracted converter at tt.

@@ -4,11 +4,9 @@
 * ------------------------------------------------------------------------------
 
 * meksc.settle writes the run deck, with the header and cells of the run and
-* .param lines for code, load and preset after the title, and the flying
-* node presets for the netlist before .end. The trim and load commands then
-* step it through their points.
-
-.param vlogic = 1.8
+* .param lines for the logic supply, code, load and preset after the title,
+* and the flying node presets for the netlist before .end. The trim and load
+* commands then step it through their points.
 
 * ------------------------------------------------------------------------------
 * Supplies, clock and code

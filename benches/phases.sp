@@ -3,7 +3,10 @@
 * Non-overlap gap at the power-switch gates, 20 uA.
 * ------------------------------------------------------------------------------
 
-.param vlogic = 1.8
+* meksc.phases writes the run deck, with the header and cells of the run and
+* the kit's logic supply vlogic after the title, and the control block for
+* the kit's switch gates before .end.
+
 .param code   = 8
 
 * ------------------------------------------------------------------------------
@@ -29,57 +32,9 @@ iload   vout    0    dc 20u
 
 .ic v(vout)=1.57
 
-* A tight truncation error keeps the gate edges fine at a coarse step. At
-* tt it read 4.06 ns at this step against 4.01 ns at a 0.05 ns step.
+* A tight truncation error keeps the gate edges fine at the coarse 1 ns
+* step of the run. At tt it read 4.06 ns at that step against 4.01 ns at a
+* 0.05 ns step.
 .option trtol=1
-
-* ------------------------------------------------------------------------------
-* Warm-up, then the gap
-* ------------------------------------------------------------------------------
-
-* The gap belongs to the phase generator in the VDD domain, and VOUT starts
-* near its loaded level, so five cycles of warm-up stand in for the settled
-* point. On the extracted converter this keeps a run near 1 us of simulated
-* time. The gap is read on the sixth cycle. It runs from the opening gate's
-* 90 percent point toward off to the closing gate's 10 percent point toward
-* on. NMOS gates (PH1, PH2) are on high, PMOS gates (PH1B, PH2B) on low, and
-* all swing 0 to VDD.
-
-.control
-set num_threads = 1
-
-let period = 200e-9
-let start  = 5 * period
-let stop   = start + period
-tran 1n $&stop
-
-let rail = v(vlogic)
-let low  = 0.1 * rail[length(rail) - 1]
-let high = 0.9 * rail[length(rail) - 1]
-
-* CLK rises at the cycle start, phase 2 opens and phase 1 closes
-meas tran p2_off   when v(xdut.ph2)=$&low   fall=1 from=$&start
-meas tran p2b_off  when v(xdut.ph2b)=$&high rise=1 from=$&start
-meas tran p1_on    when v(xdut.ph1)=$&low   rise=1 from=$&start
-meas tran p1b_on   when v(xdut.ph1b)=$&high fall=1 from=$&start
-
-* CLK falls half a cycle later, phase 1 opens and phase 2 closes
-let half = start + period / 2
-meas tran p1_off   when v(xdut.ph1)=$&low   fall=1 from=$&half
-meas tran p1b_off  when v(xdut.ph1b)=$&high rise=1 from=$&half
-meas tran p2_on    when v(xdut.ph2)=$&low   rise=1 from=$&half
-meas tran p2b_on   when v(xdut.ph2b)=$&high fall=1 from=$&half
-
-* Least and greatest of two by (a + b -/+ |a - b|) / 2, on vectors, since
-* a substituted time keeps only six digits
-let closed  = (p1_on + p1b_on - abs(p1_on - p1b_on)) / 2
-let opened  = (p2_off + p2b_off + abs(p2_off - p2b_off)) / 2
-let rising  = closed - opened
-let closed  = (p2_on + p2b_on - abs(p2_on - p2b_on)) / 2
-let opened  = (p1_off + p1b_off + abs(p1_off - p1b_off)) / 2
-let falling = closed - opened
-let gap_ns  = (rising + falling - abs(rising - falling)) / 2 * 1e9
-echo "gap_ns = $&gap_ns"
-.endc
 
 .end

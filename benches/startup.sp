@@ -3,13 +3,13 @@
 * Start from all nodes at 0 V, code 0, no load.
 * ------------------------------------------------------------------------------
 
-.param vlogic = 1.8
 .param code   = 0
 
 * ------------------------------------------------------------------------------
 * Supplies, clock and code
 * ------------------------------------------------------------------------------
 
+* vlogic is the kit's VDD, from the supplies.sp that the configuration includes
 * VIN and VDD rise together over 1 us; the clock starts once VDD is up
 vin     vin     0    pwl(0 0 1u {vdd})
 vlogic  vlogic  0    pwl(0 0 1u {vlogic})

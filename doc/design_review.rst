@@ -1336,3 +1336,118 @@ says. The deck is the kit's and was not changed.
    * - The tap PCells carry labels that make each tap a device with the area
        and edge of its diffusion.
      - The schematics carry those taps (Section 5.1).
+
+
+6 SG13G2 converter schematic
+============================
+
+6.1 State of the design
+-----------------------
+
+The SG13G2 converter ``meksc_tree_pump`` is built from the same generator
+call as SKY130's, as a schematic, with the drive rail ``meksc_drive_rail``,
+two phase shifters and three HV gate drivers in each branch, and the TRIM
+level shifters in the middle row. The SG13G2 converter note
+(doc/sg13g2_converter.md) gives its design and figures. The figures below
+come from ``signoff run signoff/tree_pump_sg13g2_ci.toml -j 7 -v`` in the
+project folder on 2026-12-24, on the working tree of the commit that adds
+this section, where signoff judged the item ROW/schematic of every binding
+row at tt, ss_cold and ff_hot and at three Monte Carlo samples at tt. The
+run ended in SIGNOFF OPEN. Its trim bench at ss_cold and at sample 3 and its
+phases bench at sample 2 ran again after a step too small, and those three
+items gave no value in that run only because the retry's note quoted
+ngspice's words, which the commit no longer does.
+
+6.2 Findings on the SG13G2 converter
+------------------------------------
+
+The findings of the plan reviews that the SG13G2 converter schematic
+answers are listed below with the runs that cover them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 36 56
+
+   * - Finding
+     - Rule
+     - Coverage on SG13G2
+   * - R1
+     - VHI is 2 VDD from a VDD-fed doubler, and the wells of S1 and S2
+       follow the higher terminal.
+     - ``meksc_drive_rail`` makes VHI, which sat at 2.27 to 2.30 V in the
+       running converter. The load bench at code 15 read 8.313, 8.495 and
+       9.047 kOhm at tt, ss_cold and ff_hot against 12, and 9.887 and
+       10.326 kOhm at the slow crossings in the model of the sizing sheet.
+   * - R2
+     - The schematic shows its efficiency at the three CI corners before
+       its layout starts.
+     - The trim bench read 68.59, 69.02 and 66.39 percent at tt, ss_cold
+       and ff_hot. With the shield line of 2.201 uW the gate reads 65.30
+       percent at tt against 67, not met, and 63.29 percent at ff_hot
+       against 63, met. The loss budget and four attempts are in the SG13G2
+       converter note, Section 4, and meksc:gate:efficiency_sg13g2 stands
+       on the pending list.
+   * - R3
+     - starts_from_empty at every corner.
+     - The startup bench from all nodes at 0 V, code 0, no load, read
+       1.7837, 1.7864 and 1.7788 V at 20 us, and t90 of 8.71, 8.83 and
+       8.91 us, at tt, ss_cold and ff_hot.
+   * - R4
+     - TRIM[3:0] is shifted once, statically, to VHI, and code 0 is
+       simulated at the fast corner.
+     - Four shifters in the middle row drive the HV enable and tie
+       switches of both branches. The trim bench at ff_hot read 1.1310 V at
+       code 0 and 20 uA, and at ss_cold 1.6287 V at code 15, so the window
+       lies inside the trim range. ``make check-trim KITS=sg13g2`` counts
+       2, 4, 8 and 16 units for the four bits on the schematic netlist.
+   * - S1
+     - Device classes are chosen at VIN = 0.72 V, and the device voltage
+       check runs on SG13G2 at 0.72 V too.
+     - S0, S1, S2, the bulk switches and every trim and tie switch are HV,
+       each with its reason in the generator. At VIN = 0.6 V the CI rows
+       read at most 1.2926 V on the LV devices and 2.5763 V on the HV
+       devices. The runs at VIN = 0.72 V are in the SG13G2 converter note,
+       Section 6.
+   * - F1
+     - 10 main units and a bank of 2, 4, 8 and 16 for each capacitor, with
+       code 0 at ff, -40 C, cap wcs.
+     - The generator builds that split, 160 units at code 15 and 40 at
+       code 0. The sizing sheet gives 1.243 V at code 0 and 20 uA at
+       ff_cold_wcs, and ``make study-crossings-sg13g2`` runs the trim bench
+       there on the schematic (the SG13G2 converter note, Section 3).
+   * - F2
+     - Sizing at ss, cap bcs, at both -40 C and 125 C, and a crossings study
+       with ff at both temperatures and cap wcs.
+     - ``sizing_corners`` of the adapter names ss_cold_bcs and ss_hot_bcs,
+       and every width is the larger of the two. The model gives 9.887
+       and 10.326 kOhm against 10.7. signoff/tree_pump_sg13g2_crossings.toml
+       holds the four crossings.
+   * - F3
+     - A pitch of at least 22.8 um and dummies of at least 2.4 um.
+     - Unchanged from Section 5.2. The area sheet measures the ring of
+       5.9 um a side on the built arrays.
+   * - F4
+     - The area from the drawn pitch and the sized devices before the
+       layout starts, against 25,000 and 115,200 um2.
+     - ``python -m meksc.studies.area --kit sg13g2`` gives 93,138 um2 of
+       arrays and 31,639 um2 for the rest, 124,778 um2 in all, over both
+       budgets and the 120,000 um2 row. meksc:budget:area_sg13g2 stands on
+       the pending list.
+   * - F5
+     - The tile code derives its shape from the units and groups of each
+       capacitor.
+     - The SKY130 tiles hold their units, which the LVS of the extracted
+       converter in the SKY130 CI sign-off and
+       tests/test_converter_layout.py hold. The SG13G2 tile shape is taken
+       from the same code by the area sheet, 10 by 8 slots a tile.
+
+6.3 Faults on the SG13G2 converter
+----------------------------------
+
+The four faults of the SG13G2 converter were each caught in the sign-off run
+of Section 6.1. flying_cap_halved and switches_minimum were caught by
+``make check-sizing KITS=sg13g2``, whose sizing arithmetic no longer gives
+the named widths. delay_chain_removed was caught by nonoverlap_gap/schematic
+at -0.882 to -0.848 ns, and trim_weights_reversed by ``make check-trim
+KITS=sg13g2``. The load bench on the patched copies, outside CI, is in the
+SG13G2 converter note, Section 8.

@@ -12,7 +12,7 @@ from pathlib import Path
 
 import hdl21 as h
 
-from meksc.blocks.tree_pump import TreePumpParams, tree_pump
+from meksc.blocks.tree_pump import TreePumpParams, converter_params, tree_pump
 from meksc.kits import KITS, get_kit
 from meksc.primitives import params as cell_params
 from meksc.primitives.guard_ring import guard_ring
@@ -30,25 +30,29 @@ GENERATORS = {
     ReservoirParams: reservoir,
 }
 
-# Cells with a schematic and no layout yet
-SCHEMATICS = {}
+# Cells of a kit with a schematic and no layout yet, with the reason
+SCHEMATICS = {
+    "sg13g2": {"meksc_tree_pump": "the SG13G2 converter is held to its rows on the schematic "
+                                  "before its layout starts"},
+}
+
+# Bench parameters of the kit, beside the cells
+SUPPLIES = "supplies.sp"
 
 # Cells of the plan that a kit does not build yet, with the reason
-NOT_YET = {
-    "sg13g2": {"meksc_tree_pump": "the SG13G2 converter comes after its primitives"},
-}
+NOT_YET = {}
 
 
 def kit_cells(kit):
     """Every cell that `kit` builds, by name."""
     found = {
         **cell_params.cells(kit),
-        "meksc_tree_pump": TreePumpParams(),
+        "meksc_tree_pump": converter_params(kit),
         "meksc_reservoir": ReservoirParams(**kit.reservoir),
     }
     for name in NOT_YET.get(kit.name, {}):
         found.pop(name)
-    return {**found, **SCHEMATICS}
+    return found
 
 
 class BuildError(RuntimeError):
@@ -122,21 +126,33 @@ def write_layout(draw, kit, params, path):
     return path
 
 
+def write_supplies(kit, out):
+    """Bench parameters of the kit, which the sign-off configurations include."""
+    path = Path(out) / SUPPLIES
+    lines = [f"* Supplies of kit {kit.name}, written by meksc.build from its adapter",
+             f".param vlogic = {kit.logic_supply:g}"]
+    if getattr(kit, "bench_options", ""):
+        lines.append(f".option {kit.bench_options}")
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
 # ------------------------------------------------------------------------------
 # Build
 # ------------------------------------------------------------------------------
 
-def outputs(out, name):
+def outputs(out, name, kit):
     spice = Path(out) / "spice" / f"{name}.spice"
-    if name in SCHEMATICS:
+    if name in SCHEMATICS.get(kit.name, {}):
         return (spice,)
     return (spice, Path(out) / "gds" / f"{name}.gds")
 
 
 def build(kit, out, cells=None, log=print):
-    # Every cell is built into a staging directory first. Only when all of them
-    # are whole do they replace the old files; on a failure the chosen cells'
-    # old files are removed too, so that no stale cell looks finished.
+    # Every cell and the supplies are written into a staging directory first.
+    # Only when all of them are whole do they replace the old files; on a
+    # failure the chosen cells' old files and the supplies are removed too, so
+    # that no stale cell looks finished.
     out = Path(out)
     chosen = select_cells(kit, cells)
 
@@ -150,28 +166,32 @@ def build(kit, out, cells=None, log=print):
     try:
         draw = layout_drawer()
         for name, params in chosen.items():
-            spice, *gds = outputs(staging, name)
+            spice, *gds = outputs(staging, name, kit)
             try:
                 write_netlist(module_for(params, kit), spice)
-                if name in SCHEMATICS:
-                    log(f"note:    {name} has a schematic and no layout yet")
+                if name in SCHEMATICS.get(kit.name, {}):
+                    log(f"note:    {name} has a schematic and no layout yet, {SCHEMATICS[kit.name][name]}")
                     continue
                 write_layout(draw, kit, params, gds[0])
             except Exception as error:
                 raise BuildError(f"cell {name}: {type(error).__name__}: {error}") from error
 
-        written = []
+        moves = [(write_supplies(kit, staging), out / SUPPLIES)]
         for name in chosen:
-            for staged, path in zip(outputs(staging, name), outputs(out, name)):
-                path.parent.mkdir(parents=True, exist_ok=True)
-                os.replace(staged, path)
-                written.append(path)
-                log(f"wrote    {path}")
+            moves += zip(outputs(staging, name, kit), outputs(out, name, kit))
+
+        written = []
+        for staged, path in moves:
+            path.parent.mkdir(parents=True, exist_ok=True)
+            os.replace(staged, path)
+            written.append(path)
+            log(f"wrote    {path}")
         return written
 
     except BaseException:
+        (out / SUPPLIES).unlink(missing_ok=True)
         for name in chosen:
-            for path in outputs(out, name):
+            for path in outputs(out, name, kit):
                 path.unlink(missing_ok=True)
         raise
 

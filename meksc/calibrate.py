@@ -8,18 +8,18 @@ import math
 import os
 import sys
 from dataclasses import dataclass, field
+from typing import Optional
 from pathlib import Path
 
 from .blocks.sizing import output_resistance, path_resistances, transfer_ohm_um
-from .blocks.tree_pump import TreePumpParams
+from .blocks.tree_pump import TreePumpParams, converter_params
 from .checks.voltage import VoltageError, check_run, report
 from .kits import get_kit
 from .settle import RULE, TIMEOUT, NotSettled, Rule, SettleError, Transient, predicted_levels
-from .spice import FigureError, RunError
+from .spice import FigureError, RunError, retried
 
 TARGET   = 1.50         # V, output at the calibration load
 LOAD     = 20e-6        # A
-VLOGIC   = 1.8          # V, logic supply of the benches
 NODES    = "nodes.raw"
 
 # The loaded prediction scales the hand resistance from a source of 3 VIN
@@ -119,15 +119,25 @@ class ConverterBench:
     vin:     float
     corner:  str = "tt"
     kit:     str = "sky130"
-    params:  TreePumpParams = field(default_factory=TreePumpParams)
+    params:  Optional[TreePumpParams] = None
+    options: str = ""
     rule:    Rule = RULE
     timeout: float = TIMEOUT
     points:  list = field(default_factory=list)
 
+    def __post_init__(self):
+        if self.params is None:
+            self.params = converter_params(get_kit(self.kit))
+
+    @property
+    def logic(self):
+        """Logic supply VDD of the kit, V."""
+        return get_kit(self.kit).logic_supply
+
     def transient(self, name, damped=False):
         return Transient(body=self.body, header=self.header, netlist=self.netlist,
-                         folder=Path(self.folder) / name, logic=VLOGIC, damped=damped,
-                         rule=self.rule, timeout=self.timeout, name=name)
+                         folder=Path(self.folder) / name, logic=self.logic, damped=damped,
+                         options=self.options, rule=self.rule, timeout=self.timeout, name=name)
 
     def point(self, run, code, load):
         """Settled point of `run` at `code` and `load`, preset from the
@@ -149,7 +159,7 @@ class ConverterBench:
 
     def efficiency(self, point):
         """VOUT*IOUT / (VIN*IIN + VDD*IDD) of a point, in percent."""
-        drawn = self.vin * point.iin + VLOGIC * point.idd
+        drawn = self.vin * point.iin + self.logic * point.idd
         if drawn <= 0:
             raise CalibrationError(f"code {point.code}: input power {drawn:g} W is not positive")
         return 100 * point.vout * point.load / drawn
@@ -238,20 +248,22 @@ def trim(bench, process, bits=4, target=TARGET, load=LOAD):
 
 
 def voltages(bench, unloaded):
-    """Device voltage check of the unloaded run from its second block on.
-    The first block holds the preset, which forces the flying nodes and is
-    not a state of the converter, and the startup bench checks the start
-    from empty."""
+    """Report lines of the device voltage check of the unloaded run from its
+    second block on. The first block holds the preset, which forces the
+    flying nodes and is not a state of the converter, and the startup bench
+    checks the start from empty."""
     run, point = unloaded
     raw = run.folder / NODES
+    kit = get_kit(bench.kit)
     try:
-        result = check_run(run.folder / f"{run.name}.sp", bench.netlist, raw, get_kit(bench.kit),
+        result = check_run(run.folder / f"{run.name}.sp", bench.netlist, raw, kit,
                            start=point.start + bench.rule.block)
+        lines = report(result, kit)
     except VoltageError as error:
         raise CalibrationError(f"device voltage check: {error}") from None
     if result.passed:
         raw.unlink()
-    return result
+    return lines
 
 
 # ------------------------------------------------------------------------------
@@ -270,33 +282,48 @@ def environment(name):
     return value
 
 
+def signoff_bench(body, kit, options="", index=0):
+    """Bench of a command run by signoff. A run after the first has a folder
+    of its own, so the logs of the runs before it stay."""
+    folder = Path(environment("SIGNOFF_DIR"))
+    return ConverterBench(body=Path(body).resolve(strict=True),
+                          header=Path(environment("SIGNOFF_HEADER")),
+                          netlist=Path(environment("SIGNOFF_NETLIST")),
+                          folder=folder / f"retry{index}" if index else folder,
+                          vin=float(environment("SIGNOFF_VDD")),
+                          corner=environment("SIGNOFF_CORNER"),
+                          kit=kit, options=options)
+
+
+def retries(kit):
+    return getattr(get_kit(kit), "bench_retries", ())
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m meksc.calibrate",
                                      description="Trim search and trimmed figures at one corner or sample.")
     parser.add_argument("body", help="the converter deck, benches/converter.sp")
     parser.add_argument("--target", type=float, default=TARGET, help="V at 20 uA")
+    parser.add_argument("--kit", default="sky130", help="kit of the converter, sky130 by default")
     args = parser.parse_args(argv)
 
-    try:
-        folder = Path(environment("SIGNOFF_DIR"))
-        bench = ConverterBench(body=Path(args.body).resolve(strict=True),
-                          header=Path(environment("SIGNOFF_HEADER")),
-                          netlist=Path(environment("SIGNOFF_NETLIST")),
-                          folder=folder,
-                          vin=float(environment("SIGNOFF_VDD")),
-                          corner=environment("SIGNOFF_CORNER"))
+    def attempt(options, index):
+        bench = signoff_bench(args.body, args.kit, options, index)
         found, note, unloaded = trim(bench, environment("SIGNOFF_PROCESS"), target=args.target)
-        checked = voltages(bench, unloaded)
-    except (CalibrationError, OSError, ValueError) as error:
+        return bench, found, note, voltages(bench, unloaded)
+
+    try:
+        (bench, found, note, checked), notes = retried(attempt, retries(args.kit), (CalibrationError,))
+    except (CalibrationError, OSError, ValueError, KeyError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
 
     for name, value in found:
         print(f"{name} = {value:d}" if isinstance(value, int) else f"{name} = {value:.6g}")
-    if note:
-        print(f"note: {note}")
+    for line in ([note] if note else []) + notes:
+        print(f"note: {line}")
     print_points(bench.points)
-    print("\n".join(report(checked)))
+    print("\n".join(checked))
 
     # A device past its rating is judged by the device_voltage rows on
     # vdevice_max, so the trimmed figures of the run are kept with it

@@ -5,9 +5,9 @@
 
 import argparse
 import sys
-from pathlib import Path
 
-from .calibrate import CalibrationError, ConverterBench, Unsettled, environment, print_points
+from .calibrate import CalibrationError, Unsettled, print_points, retries, signoff_bench
+from .spice import retried
 
 CODE  = 15
 LOADS = (10e-6, 30e-6)      # A
@@ -30,30 +30,33 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m meksc.load",
                                      description="Output resistance at code 15 between 10 and 30 uA.")
     parser.add_argument("body", help="the converter deck, benches/converter.sp")
+    parser.add_argument("--kit", default="sky130", help="kit of the converter, sky130 by default")
     args = parser.parse_args(argv)
 
+    benches = []
+
+    def attempt(options, index):
+        benches.append(signoff_bench(args.body, args.kit, options, index))
+        return load(benches[-1])
+
     try:
-        bench = ConverterBench(body=Path(args.body).resolve(strict=True),
-                               header=Path(environment("SIGNOFF_HEADER")),
-                               netlist=Path(environment("SIGNOFF_NETLIST")),
-                               folder=Path(environment("SIGNOFF_DIR")),
-                               vin=float(environment("SIGNOFF_VDD")),
-                               corner=environment("SIGNOFF_CORNER"))
-        found = load(bench)
+        found, notes = retried(attempt, retries(args.kit), (CalibrationError,))
     except Unsettled as error:
         # A converter that does not settle within the count has no output
         # resistance. The run itself went well, so the row is left without
         # its figure and fails, as the load deck's did before this command.
         print(f"load: {error}")
-        print_points(bench.points)
+        print_points(benches[-1].points)
         return 0
-    except (CalibrationError, OSError, ValueError) as error:
+    except (CalibrationError, OSError, ValueError, KeyError) as error:
         print(f"load: {error}", file=sys.stderr)
         return 1
 
     for name, value in found:
         print(f"{name} = {value:.6g}")
-    print_points(bench.points)
+    for line in notes:
+        print(f"note: {line}")
+    print_points(benches[-1].points)
     return 0
 
 

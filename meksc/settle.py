@@ -213,6 +213,7 @@ class Transient:
     folder:  Path
     logic:   float = 1.8
     damped:  bool  = False
+    options: str   = ""
     rule:    Rule  = RULE
     timeout: float = TIMEOUT
     name:    str   = "run"
@@ -225,6 +226,7 @@ class Transient:
             raise SettleError(f"{self.body} does not end in .end")
         head = [f".include {self.header}",
                 f".include {self.netlist}",
+                f".param vlogic = {self.logic:g}",
                 f".param code   = {self.code}",
                 f".param load   = {self.load:g}",
                 f".param preset = {self.levels['vout']:.6f}"]
@@ -235,6 +237,8 @@ class Transient:
         # moved IIN by 1.7 percent.
         if self.damped:
             head.append(".option xmu=0.4")
+        if self.options:
+            head.append(f".option {self.options}")
 
         presets = ["* Flying node presets, written by meksc.settle for this netlist"]
         for name, node in self.nodes.items():

@@ -12,7 +12,10 @@ import time
 from pathlib import Path
 
 FIGURE  = re.compile(r"^(\w+) = (\S+)$")
-TROUBLE = re.compile(r"error|warning", re.IGNORECASE)
+
+# A transient that gives up on its step says so without either word, and a
+# measure that follows then reads the points before it
+TROUBLE = re.compile(r"error|warning|timestep too small|simulation aborted", re.IGNORECASE)
 
 # BSIM range notices on the kit's own model cards, such as at ff and 125 C,
 # and Pscbe2 of the 0.42 x 0.25 um PMOS bin at ss and -40 C
@@ -20,7 +23,18 @@ MODEL   = re.compile(r"^Warning: \w+ = \S+ is (negative|not positive|larger than
 
 # Steps of the operating point search that gave way to the next one. A search
 # that fails in the end prints an error, which is still caught.
-HOMOTOPY = re.compile(r"^Warning: (Dynamic gmin stepping|gmin stepping|source stepping) failed$")
+HOMOTOPY = re.compile(r"^Warning: (Dynamic gmin stepping|True gmin stepping|gmin stepping|source stepping) failed$")
+
+# The first Newton step of an operating point on a node that only off
+# devices reach, such as an SG13G2 flying node inside the PSP model. gmin
+# stepping follows, and a search that fails in the end prints an error.
+SINGULAR = re.compile(r"^Warning: singular matrix:\s+check node \S+$")
+
+NOTICES = (MODEL, HOMOTOPY, SINGULAR)
+
+# A transient that gave up on its step, which a bench may run again with
+# other integration options
+STEP    = re.compile(r"timestep too small", re.IGNORECASE)
 
 
 class FigureError(RuntimeError):
@@ -49,7 +63,9 @@ def run(deck, timeout, log=None):
     if log is not None:
         Path(log).write_text(result.stdout + result.stderr)
     if result.returncode != 0:
-        raise RunError(f"ngspice failed on {deck}: {result.stderr[-400:]}")
+        # A step too small leaves its error to what follows, so it is named first
+        stopped = [line.strip() for line in (result.stdout + "\n" + result.stderr).splitlines() if STEP.search(line)]
+        raise RunError(f"ngspice failed on {deck}: {' '.join(stopped[:1] + [result.stderr[-400:]])}")
 
     # ngspice drops a bad instance line with only a warning and runs on
     trouble = _troubled((result.stdout + "\n" + result.stderr).splitlines())
@@ -60,7 +76,7 @@ def run(deck, timeout, log=None):
 
 def _troubled(lines):
     return [line.strip() for line in lines
-            if TROUBLE.search(line) and not (MODEL.match(line.strip()) or HOMOTOPY.match(line.strip()))]
+            if TROUBLE.search(line) and not any(notice.match(line.strip()) for notice in NOTICES)]
 
 
 # ------------------------------------------------------------------------------
@@ -156,6 +172,35 @@ class Session:
 
     def __exit__(self, *exception):
         self.close()
+
+
+# ------------------------------------------------------------------------------
+# Retries
+# ------------------------------------------------------------------------------
+
+def where(message):
+    """' at T s on node N' of an ngspice step message, or what of it is there.
+    sign-off voids a run whose output quotes ngspice's own words, so a note
+    names only the time and node."""
+    time = re.search(r"time = (\S+?),", message)
+    node = re.search(r'trouble with node "([^"]+)"', message)
+    return (f" at {time.group(1)} s" if time else "") + (f" on node {node.group(1)}" if node else "")
+
+
+def retried(attempt, retries, errors=(RuntimeError,)):
+    """Result of attempt(options, index) and the notes of the attempts that
+    stopped on a step too small. The first attempt has no options, each one
+    after it the next of `retries`. Any other error, or the last attempt's,
+    is raised."""
+    notes = []
+    for index, options in enumerate(("", *retries)):
+        try:
+            return attempt(options, index), notes
+        except errors as error:
+            if index == len(retries) or not STEP.search(str(error)):
+                raise
+            notes.append(f"run {index + 1} ended early{where(str(error))} and ran again with "
+                         f".option {retries[index]}")
 
 
 # ------------------------------------------------------------------------------

@@ -36,3 +36,35 @@ def models(process):
     if not any(line.startswith(".include") for line in found):
         raise ValueError(f"{LIBRARY}: section {process} includes no model file")
     return found
+
+
+# ------------------------------------------------------------------------------
+# SG13G2
+# ------------------------------------------------------------------------------
+
+SG13G2_MODELS    = Path(PDK_ROOT) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+SG13G2_LIBRARIES = ("models/cornerMOSlv.lib", "models/cornerMOShv.lib")
+SG13G2_COMPILED  = ("osdi/psp103.osdi", "osdi/psp103_nqs.osdi")
+
+
+def sg13g2_models(process):
+    """.lib lines of the LV and HV MOS sections of one process, and the lines
+    of a .spiceinit that load their compiled models."""
+    lines = []
+    for name in SG13G2_LIBRARIES:
+        library = SG13G2_MODELS / name
+        if not library.is_file():
+            raise FileNotFoundError(f"{library}: no such model library")
+        sections = {line.split()[1].lower() for line in library.read_text().splitlines()
+                    if line.lower().startswith(".lib ") and len(line.split()) == 2}
+        if f"mos_{process}" not in sections:
+            raise ValueError(f"{library}: no section mos_{process}")
+        lines.append(f".lib {library} mos_{process}")
+
+    init = []
+    for name in SG13G2_COMPILED:
+        compiled = SG13G2_MODELS / name
+        if not compiled.is_file():
+            raise FileNotFoundError(f"{compiled}: no such compiled model")
+        init.append(f"osdi '{compiled}'")
+    return lines, init

@@ -10,9 +10,13 @@ from pathlib import Path
 import pytest
 
 from figures import MODEL, TROUBLE, FigureError, RunError, figures, run_deck, stand_in_bench
+from meksc.blocks.tree_pump import switch_gates
+from meksc.build import write_supplies
 from meksc.calibrate import CalibrationError
+from meksc.kits import get_kit
 from meksc import load as load_command
 from meksc.load import load
+from meksc.phases import PhasesError, measure
 
 ROOT    = Path(__file__).resolve().parent.parent
 CASES   = ROOT / "tests" / "cases"
@@ -44,9 +48,21 @@ def stand_in(name, tmp_path, **values):
 
 
 def run(deck, cells, tmp_path):
-    """Output of a bench deck with the stand-in cells after its title line."""
-    head = [f".param vdd={VIN}", f".include {cells}"]
+    """Output of a bench deck with the SKY130 supplies and the stand-in cells
+    after its title line, as the sign-off configuration includes them."""
+    supplies = write_supplies(get_kit("sky130"), tmp_path)
+    head = [f".param vdd={VIN}", f".include {supplies}", f".include {cells}"]
     return run_deck(head, ROOT / "benches" / deck, tmp_path, TIMEOUT)
+
+
+def phases(cells, tmp_path):
+    """Least gap of the phases bench on the stand-in cells, at the SKY130
+    switch gates and logic supply."""
+    header = tmp_path / "header.spice"
+    header.write_text(f".param vdd={VIN}\n")
+    kit = get_kit("sky130")
+    return measure(ROOT / "benches" / "phases.sp", header, cells, tmp_path / "phases", switch_gates(kit),
+                   kit.logic_supply, timeout=TIMEOUT)
 
 
 # ------------------------------------------------------------------------------
@@ -164,6 +180,36 @@ def test_load_command_without_signoff_fails(monkeypatch, capsys):
     assert "is not set" in capsys.readouterr().err
 
 
+def kit_environment(monkeypatch, tmp_path):
+    for name, value in (("SIGNOFF_DIR", tmp_path / "run"), ("SIGNOFF_HEADER", tmp_path / "header.spice"),
+                        ("SIGNOFF_NETLIST", tmp_path / "cells.spice"), ("SIGNOFF_VDD", "0.6"),
+                        ("SIGNOFF_CORNER", "tt")):
+        monkeypatch.setenv(name, str(value))
+
+
+@pytest.mark.parametrize("arguments, kit, logic", [([], "sky130", 1.8), (["--kit", "sky130"], "sky130", 1.8),
+                                                   (["--kit", "sg13g2"], "sg13g2", 1.2)])
+def test_load_command_kit_reaches_the_bench(tmp_path, monkeypatch, capsys, arguments, kit, logic):
+    kit_environment(monkeypatch, tmp_path)
+    benches = []
+
+    def measured(bench):
+        benches.append(bench)
+        return [("rout_kohm", 10.0)]
+
+    monkeypatch.setattr(load_command, "load", measured)
+    assert load_command.main([*arguments, str(ROOT / "benches" / "converter.sp")]) == 0
+    assert [(bench.kit, bench.logic) for bench in benches] == [(kit, logic)]
+    assert "rout_kohm = 10" in capsys.readouterr().out.splitlines()
+
+
+def test_load_command_with_an_unknown_kit_fails(tmp_path, monkeypatch, capsys):
+    kit_environment(monkeypatch, tmp_path)
+    monkeypatch.setattr(load_command, "load", lambda bench: pytest.fail("load ran"))
+    assert load_command.main(["--kit", "nokit", str(ROOT / "benches" / "converter.sp")]) == 1
+    assert "load: unknown kit 'nokit'" in capsys.readouterr().err
+
+
 # ------------------------------------------------------------------------------
 # Phases bench
 # ------------------------------------------------------------------------------
@@ -174,7 +220,7 @@ def test_load_command_without_signoff_fails(monkeypatch, capsys):
 
 def gap(tmp_path, **edges):
     cells = stand_in("stand_in_phase_pump.spice", tmp_path, **edges)
-    return figures(run("phases.sp", cells, tmp_path), ["gap_ns"])["gap_ns"]
+    return phases(cells, tmp_path).ns
 
 
 def test_gap_rising_edge_smaller_pmos_late(tmp_path):
@@ -226,6 +272,14 @@ def test_startup_reads_rc_charge(tmp_path):
     assert found["t90_us"] == pytest.approx(t90_us, rel=0.02)
 
 
+# The bench takes vlogic from the supplies that the configuration includes
+def test_startup_without_the_supplies_fails(tmp_path):
+    cells = stand_in("stand_in_linear_pump.spice", tmp_path)
+    head = [f".param vdd={VIN}", f".include {cells}"]
+    with pytest.raises(RunError, match=r"Undefined parameter \[vlogic\]"):
+        run_deck(head, ROOT / "benches" / "startup.sp", tmp_path, TIMEOUT)
+
+
 # ------------------------------------------------------------------------------
 # Garbled stand-in
 # ------------------------------------------------------------------------------
@@ -233,7 +287,23 @@ def test_startup_reads_rc_charge(tmp_path):
 def test_garbled_stand_in_fails(tmp_path):
     cells = stand_in("stand_in_garbled_pump.spice", tmp_path)
     with pytest.raises(RunError, match="not a valid resistor"):
-        run("phases.sp", cells, tmp_path)
+        run("startup.sp", cells, tmp_path)
+
+
+# The phase stand-in with its resistor line cut short, as in the garbled pump
+def test_garbled_stand_in_fails_the_phases_bench(tmp_path):
+    cells = stand_in("stand_in_phase_pump.spice", tmp_path)
+    text = cells.read_text()
+    assert text.count("rseries  source  VOUT  10k\n") == 1
+    cells.write_text(text.replace("rseries  source  VOUT  10k\n", "rseries  source  VOUT\n"))
+    with pytest.raises(PhasesError, match="not a valid resistor"):
+        phases(cells, tmp_path)
+
+
+def test_stand_in_without_the_gates_fails_the_phases_bench(tmp_path):
+    cells = stand_in("stand_in_garbled_pump.spice", tmp_path)
+    with pytest.raises(PhasesError, match="meksc_tree_pump has no net ph1"):
+        phases(cells, tmp_path)
 
 
 def test_model_notices_pass_and_other_warnings_fail():

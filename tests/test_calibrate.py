@@ -6,11 +6,14 @@
 import math
 import os
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
 from meksc import calibrate
-from meksc.calibrate import CalibrationError, search, trim
+from meksc.blocks.tree_pump import converter_params
+from meksc.calibrate import CalibrationError, ConverterBench, search, trim
+from meksc.kits import UnknownKit, get_kit
 from meksc.settle import Transient
 
 from figures import stand_in_bench
@@ -335,3 +338,85 @@ def test_reversed_weights_end_the_search(guessed):
     result = search(counted, target=1.50, guess=lambda measured: guessed)
     assert len(set(counted.calls)) == len(counted.calls) <= 16
     assert result.code in counted.calls
+
+
+# ------------------------------------------------------------------------------
+# Kit of the bench
+# ------------------------------------------------------------------------------
+
+def kit_bench(tmp_path, kit):
+    return calibrate.ConverterBench(body=BODY, header=tmp_path / "header.spice", netlist=tmp_path / "cells.spice",
+                                    folder=tmp_path / "run", vin=0.6, kit=kit)
+
+
+@pytest.mark.parametrize("kit, logic", [("sky130", 1.8), ("sg13g2", 1.2)])
+def test_bench_takes_the_logic_supply_and_converter_of_its_kit(tmp_path, kit, logic):
+    bench = kit_bench(tmp_path, kit)
+    assert bench.logic == get_kit(kit).logic_supply == logic
+    assert bench.params == converter_params(get_kit(kit))
+
+
+def test_bench_is_sky130_by_default(tmp_path):
+    bench = calibrate.ConverterBench(body=BODY, header=tmp_path / "header.spice", netlist=tmp_path / "cells.spice",
+                                     folder=tmp_path / "run", vin=0.6)
+    assert (bench.kit, bench.logic) == ("sky130", 1.8)
+
+
+# Only the input power from VDD follows the kit's supply
+@pytest.mark.parametrize("kit, logic", [("sky130", 1.8), ("sg13g2", 1.2)])
+def test_efficiency_draws_vdd_at_the_kits_supply(tmp_path, kit, logic):
+    point = SimpleNamespace(code=5, load=20e-6, vout=1.5, iin=60e-6, idd=2e-6)
+    expected = 100 * 1.5 * 20e-6 / (0.6 * 60e-6 + logic * 2e-6)
+    assert kit_bench(tmp_path, kit).efficiency(point) == pytest.approx(expected, rel=1e-12)
+
+
+def test_run_deck_carries_the_kits_logic_supply(tmp_path):
+    run = kit_bench(tmp_path, "sg13g2").transient("trim")
+    run.code, run.load, run.levels, run.nodes = 0, 20e-6, {"vout": 1.5}, {}
+    lines = run.deck().splitlines()
+    assert ".param vlogic = 1.2" in lines
+    assert not any(line.startswith(".param vlogic") and line != ".param vlogic = 1.2" for line in lines)
+
+
+def test_bench_of_an_unknown_kit_fails(tmp_path):
+    with pytest.raises(UnknownKit, match="unknown kit 'nokit'"):
+        kit_bench(tmp_path, "nokit")
+
+
+def kit_environment(monkeypatch, tmp_path):
+    for name, value in (("SIGNOFF_DIR", tmp_path / "run"), ("SIGNOFF_HEADER", tmp_path / "header.spice"),
+                        ("SIGNOFF_NETLIST", tmp_path / "cells.spice"), ("SIGNOFF_VDD", "0.6"),
+                        ("SIGNOFF_PROCESS", "tt"), ("SIGNOFF_CORNER", "tt")):
+        monkeypatch.setenv(name, str(value))
+
+
+@pytest.mark.parametrize("arguments, kit, logic", [([], "sky130", 1.8), (["--kit", "sky130"], "sky130", 1.8),
+                                                   (["--kit", "sg13g2"], "sg13g2", 1.2)])
+def test_command_kit_reaches_the_bench(tmp_path, monkeypatch, capsys, arguments, kit, logic):
+    kit_environment(monkeypatch, tmp_path)
+    benches = []
+
+    def trimmed(bench, process, target):
+        benches.append(bench)
+        return [("code", 5)], "", None
+
+    monkeypatch.setattr(calibrate, "trim", trimmed)
+    monkeypatch.setattr(calibrate, "voltages", lambda bench, unloaded: ["voltage: pass"])
+    assert calibrate.main([*arguments, str(BODY)]) == 0
+    assert [(bench.kit, bench.logic) for bench in benches] == [(kit, logic)]
+    assert "code = 5" in capsys.readouterr().out.splitlines()
+
+
+def test_command_with_an_unknown_kit_fails(tmp_path, monkeypatch, capsys):
+    kit_environment(monkeypatch, tmp_path)
+    monkeypatch.setattr(calibrate, "trim", lambda *arguments, **options: pytest.fail("trim ran"))
+    assert calibrate.main(["--kit", "nokit", str(BODY)]) == 1
+    assert "trim: unknown kit 'nokit'" in capsys.readouterr().err
+
+
+def test_bench_options_reach_each_transient(tmp_path):
+    bench = ConverterBench(body=tmp_path / "converter.sp", header=tmp_path / "header.spice",
+                           netlist=tmp_path / "cells.spice", folder=tmp_path, vin=0.6, kit="sg13g2",
+                           options="trtol=1")
+    assert bench.transient("load").options == "trtol=1"
+    assert bench.transient("unloaded", damped=True).options == "trtol=1"

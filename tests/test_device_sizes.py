@@ -11,7 +11,8 @@ import re
 import hdl21 as h
 import pytest
 
-from meksc.build import kit_cells, module_for
+from meksc.blocks.tree_pump import converter_params
+from meksc.build import kit_cells, module_for, write_netlist
 from meksc.kits import get_kit, sg13g2, sky130
 from meksc.layout.taps import taps
 from meksc.primitives.params import GuardRingParams, MimArrayParams, ReservoirParams, SwitchParams, cells
@@ -341,6 +342,208 @@ def test_device_missing_from_the_netlist_fails(netlists, kit_name, target, cell)
     assert count > 0
     problems = mismatches(expected, netlisted(fewer, cell, kit.netlist_unit))
     assert problems == [f"{model} on {nets}: {count - 1} devices, expected {count}"]
+
+
+# ------------------------------------------------------------------------------
+# Converter of each kit
+# ------------------------------------------------------------------------------
+
+# The converter's sizes are compared device by device, by instance path, as
+# (model, (path,), w, l) in um. Its gates take the NMOS length of gate(),
+# 0.15 um, where a block gives them none.
+GATE_LENGTH = 0.15
+
+
+def _inverter(models, prefix, wn, wp, length, length_p, voltage="low"):
+    return [(models[f"pmos_{voltage}"], f"{prefix}.xmp0", wp, length_p),
+            (models[f"nmos_{voltage}"], f"{prefix}.xmn0", wn, length)]
+
+
+def _nand2(models, prefix, wn, wp, length, length_p, stack):
+    nmos, pmos = models["nmos_low"], models["pmos_low"]
+    return ([(pmos, f"{prefix}.xmp{index}", wp, length_p) for index in range(2)]
+            + [(nmos, f"{prefix}.xmn{index}", wn, length) for index in range(2)]
+            + ([(nmos, f"{prefix}.xmload0", stack, stack)] if stack else []))
+
+
+def _delay_stage(models, prefix, phases, slow):
+    nmos, pmos = models["nmos_low"], models["pmos_low"]
+    width, load = phases.delay_width, phases.delay_load
+    limiter = ((nmos, f"{prefix}.xmlimit", width, phases.limiter_n) if slow == "fall"
+               else (pmos, f"{prefix}.xmlimit", width, phases.limiter_p))
+    return [(pmos, f"{prefix}.xmp", width, phases.logic_lp), (nmos, f"{prefix}.xmn", width, GATE_LENGTH), limiter,
+            (nmos, f"{prefix}.xmload_n", load, load), (pmos, f"{prefix}.xmload_p", load, load)]
+
+
+def _phase_generator(models, prefix, phases):
+    lp = phases.logic_lp
+    found = (_inverter(models, f"{prefix}.xbuffer0", phases.logic_wn, phases.logic_wp, GATE_LENGTH, lp)
+             + _inverter(models, f"{prefix}.xbuffer1", phases.clock_wn, phases.clock_wp, GATE_LENGTH, lp))
+    for chain in (1, 2):
+        for stage in range(phases.delay_stages):
+            slow = "fall" if stage % 2 == 0 else "rise"
+            found += _delay_stage(models, f"{prefix}.xdelay{chain}_stage{stage}", phases, slow)
+        found += _nand2(models, f"{prefix}.xnand{chain}", phases.logic_wn, phases.logic_wp, GATE_LENGTH, lp,
+                        phases.nand_stack)
+    for phase in (1, 2):
+        found += _inverter(models, f"{prefix}.xphase{phase}_true0", phases.logic_wn, phases.logic_wp,
+                           GATE_LENGTH, lp)
+        for index, (wn, wp) in enumerate(zip(phases.driver_wn, phases.driver_wp)):
+            found += _inverter(models, f"{prefix}.xphase{phase}_true{index + 1}", wn, wp, GATE_LENGTH, lp)
+        if phases.complements:
+            for index, (wn, wp) in enumerate(zip(phases.driver_wn, phases.driver_wp)):
+                found += _inverter(models, f"{prefix}.xphase{phase}_bar{index}", wn, wp, GATE_LENGTH, lp)
+    return found
+
+
+def _level_shifter(models, prefix, shifter):
+    high = shifter.voltage
+    nmos, pmos = models[f"nmos_{high}"], models[f"pmos_{high}"]
+    return (_inverter(models, f"{prefix}.xinput", shifter.buffer_wn, shifter.buffer_wp, shifter.length,
+                      shifter.length_p)
+            + [(nmos, f"{prefix}.xmn_{side}", shifter.pull_down, shifter.high_n) for side in ("set", "reset")]
+            + [(pmos, f"{prefix}.xmp_{side}", shifter.load, shifter.load_length) for side in ("set", "reset")]
+            + _inverter(models, f"{prefix}.xout", shifter.buffer_wn, shifter.buffer_wp, shifter.high_n,
+                        shifter.high_p, high)
+            + _inverter(models, f"{prefix}.xoutb", shifter.buffer_wn, shifter.buffer_wp, shifter.high_n,
+                        shifter.high_p, high))
+
+
+def _drive_rail(models, prefix, rail):
+    nmos, pmos = models["nmos_high"], models["pmos_high"]
+    found = (_inverter(models, f"{prefix}.xclock0", rail.clock_wn, rail.clock_wp, rail.length, rail.length)
+             + _inverter(models, f"{prefix}.xclock1", rail.clock_wn, rail.clock_wp, rail.length, rail.length))
+    for side in ("left", "right"):
+        found += [(models["mim"], f"{prefix}.xpump_{side}", rail.pump_side, rail.pump_side),
+                  (models["mim"], f"{prefix}.xload_{side}", rail.clock_load, rail.clock_load),
+                  (nmos, f"{prefix}.xrefill_{side}", rail.switch_n, rail.high_n),
+                  (nmos, f"{prefix}.xstart_{side}", rail.start_width, rail.high_n),
+                  (pmos, f"{prefix}.xdeliver_{side}", rail.switch_p, rail.high_p)]
+    found += [(nmos, f"{prefix}.xhold{index}", rail.hold_width, rail.hold_length) for index in range(rail.hold_count)]
+    return found
+
+
+def _flying_cap(models, prefix, capacitor, kit):
+    bank, unit = capacitor.bank, capacitor.unit
+    nmos, pmos = models[f"nmos_{bank.voltage}"], models[f"pmos_{bank.voltage}"]
+    length_p = bank.length if bank.length_p is None else bank.length_p
+    found = [(models["mim"], f"{prefix}.xmain{index}", unit, unit) for index in range(capacitor.main_units)]
+    for bit in range(bank.bits):
+        width = max(kit.min_width, bank.enable_per_unit * bank.weight(bit))
+        found += [(models["mim"], f"{prefix}.xbank.xunit{bit}_{index}", unit, unit) for index in range(bank.weight(bit))]
+        found += [(nmos, f"{prefix}.xbank.xenable_n{bit}", width, bank.length),
+                  (pmos, f"{prefix}.xbank.xenable_p{bit}", width, length_p),
+                  (pmos, f"{prefix}.xbank.xtie{bit}", bank.tie_width, length_p)]
+    return found
+
+
+def _branch(models, prefix, params, kit):
+    sizes = params.sizes
+    high_n, high_p = sizes.length_of("nmos", "high"), sizes.length_of("pmos", "high")
+    nmos, pmos = models["nmos_high"], models["pmos_high"]
+    found = []
+    if kit.drive_rail != "VDD":
+        found += _level_shifter(models, f"{prefix}.xshift1", params.shifter)
+        found += _level_shifter(models, f"{prefix}.xshift2", params.shifter)
+        for switch in ("s0", "s1", "s2"):
+            found += _inverter(models, f"{prefix}.xdrive_{switch}", getattr(params.drivers, f"{switch}_n"),
+                               getattr(params.drivers, f"{switch}_p"), high_n, high_p, "high")
+    found += [(nmos, f"{prefix}.xs0", sizes.s0, high_n), (pmos, f"{prefix}.xs1", sizes.s1, high_p),
+              (pmos, f"{prefix}.xs2", sizes.s2, high_p)]
+    found += [(pmos, f"{prefix}.xwell{well}_{side}", sizes.bulk, high_p) for well in (1, 2) for side in ("low", "high")]
+    for index, up, down in ((1, sizes.up1, sizes.down1), (2, sizes.up2, sizes.down2)):
+        found += [(models["nmos_low"], f"{prefix}.xdriver{index}.xmup", up, sizes.length),
+                  (models["nmos_low"], f"{prefix}.xdriver{index}.xmdown", down, sizes.length),
+                  (models["pmos_low"], f"{prefix}.xload{index}", params.plate_load, params.plate_load)]
+    for capacitor in ("c1", "c2"):
+        found += _flying_cap(models, f"{prefix}.x{capacitor}", params.capacitor, kit)
+    return found
+
+
+def intended_converter(params, kit):
+    """(model, (path,), w, l) of every device of the converter, sizes in um."""
+    models = MODELS[kit.name]
+    params = params.resolved(kit)
+    found = _phase_generator(models, "xphases", params.phases)
+    if kit.drive_rail != "VDD":
+        found += _drive_rail(models, "xrail", params.rail)
+    for bit in range(params.capacitor.trim_bits):
+        found += _level_shifter(models, f"xshift{bit}", params.shifter)
+    for branch in ("xa", "xb"):
+        found += _branch(models, branch, params, kit)
+    return [(model, (path,), w, l) for model, path, w, l in found]
+
+
+def netlisted_by_path(text, cell, unit):
+    """(model, (path,), w, l) of every device of `cell`, sizes in um."""
+    found = []
+    for device in flatten(parse_netlist(text, cell), cell):
+        w, l = size(device)
+        found.append((device.model, (device.path,), w / unit, l / unit))
+    return found
+
+
+@pytest.fixture(scope="module")
+def converters(tmp_path_factory):
+    """Written converter netlist of both kits on both device paths, by (kit, path)."""
+    out = tmp_path_factory.mktemp("converters")
+    written = {}
+    for kit_name in KITS:
+        for path in PATHS:
+            kit = get_kit(kit_name, path=path)
+            written[kit_name, path] = write_netlist(module_for(converter_params(kit), kit),
+                                                    out / kit_name / path / "meksc_tree_pump.spice")
+    return written
+
+
+@pytest.mark.parametrize("kit_name, path", [(kit_name, path) for kit_name in KITS for path in PATHS])
+def test_converter_sizes_match_parameters(converters, kit_name, path):
+    kit = get_kit(kit_name, path=path)
+    found = netlisted_by_path(converters[kit_name, path].read_text(), "meksc_tree_pump", kit.netlist_unit)
+    expected = intended_converter(converter_params(kit), kit)
+    assert len(found) == len(expected) > 300
+    assert mismatches(expected, found) == []
+
+
+# Switch widths of SG13G2 in metres, from the sizing at its two slow corners
+def test_sg13g2_switch_widths_in_metres(converters):
+    kit = get_kit("sg13g2")
+    sizes = converter_params(kit).resolved(kit).sizes
+    devices = {device.path: device for device in
+               flatten(parse_netlist(converters["sg13g2", "pdk"].read_text()), "meksc_tree_pump")}
+    for branch in ("xa", "xb"):
+        for role, length in (("s0", 0.45), ("s1", 0.40), ("s2", 0.40)):
+            w, l = size(devices[f"{branch}.x{role}"])
+            assert math.isclose(w, sizes.width(role) * 1e-6, rel_tol=RELATIVE), (branch, role)
+            assert math.isclose(l, length * 1e-6, rel_tol=RELATIVE), (branch, role)
+            assert 1e-6 < w < 1e-4
+
+
+@pytest.mark.parametrize("factor", [1 + 2e-9, 1 - 2e-9, 1e-6], ids=["past_over", "past_under", "in_um"])
+@pytest.mark.parametrize("model", ["sg13_hv_nmos", "sg13_lv_pmos", "cap_cmim"])
+def test_converter_size_off_fails(converters, model, factor):
+    kit = get_kit("sg13g2")
+    text = _changed(converters["sg13g2", "pdk"].read_text(), "w", factor, model)
+    problems = mismatches(intended_converter(converter_params(kit), kit),
+                          netlisted_by_path(text, "meksc_tree_pump", kit.netlist_unit))
+    assert problems and all(problem.startswith(f"{model} on ") for problem in problems)
+
+
+def test_converter_size_within_the_limit_passes(converters):
+    kit = get_kit("sg13g2")
+    text = _changed(converters["sg13g2", "pdk"].read_text(), "w", 1 + 0.5e-9, "sg13_hv_nmos")
+    assert mismatches(intended_converter(converter_params(kit), kit),
+                      netlisted_by_path(text, "meksc_tree_pump", kit.netlist_unit)) == []
+
+
+def test_converter_device_missing_fails(converters):
+    kit = get_kit("sg13g2")
+    text = converters["sg13g2", "pdk"].read_text()
+    start, end = _instance(text, "sg13_hv_pmos")
+    problems = mismatches(intended_converter(converter_params(kit), kit),
+                          netlisted_by_path(text[:start] + text[end:], "meksc_tree_pump", kit.netlist_unit))
+    assert problems and all(problem.startswith("sg13_hv_pmos on ") and problem.endswith("0 devices, expected 1")
+                            for problem in problems)
 
 
 # ------------------------------------------------------------------------------

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import pytest
 
-from meksc.checks.voltage import VoltageError, check_run, parse_deck, read_deck, read_raw
+from meksc.checks.voltage import VoltageError, by_class, check_run, parse_deck, read_deck, read_raw, report
 from meksc.kits import get_kit
 
 from figures import run_deck
@@ -301,6 +301,26 @@ def test_command_passes_and_prints_figures(tmp_path):
     assert any("xdut.xm1" in line and " ds " in line for line in lines)
 
 
+# The SKY130 sign-off reads these lines, so the class figures come in
+# beside them and change none
+@pytest.mark.parametrize("raw, volts, tail", [
+    (UNDER, "1.949", ["devices_over = 0", "vdevice_at_us = 1.000",
+                      f"voltage: worst pair ds of xdut.xm1 ({NFET}), 1.949 V at 1.000 us, rated 1.95 V",
+                      f"voltage: 1 devices of {MIM} not rated",
+                      "voltage: pass"]),
+    (OVER,  "1.951", ["devices_over = 1", "vdevice_at_us = 1.000",
+                      f"voltage: worst pair ds of xdut.xm1 ({NFET}), 1.951 V at 1.000 us, rated 1.95 V",
+                      f"voltage: 1 devices of {MIM} not rated",
+                      "voltage: fail, xdut.xm1 pair ds reaches 1.951 V, rated 1.95 V",
+                      "voltage: fail, 1 devices past their rating"]),
+], ids=["under", "over"])
+def test_sky130_report_keeps_its_lines(raw, volts, tail):
+    lines = report(check_run(DECK, CELLS, raw, KIT), KIT)
+    assert lines == [f"vdevice_max = {volts}", "vdevice_rating = 1.950",
+                     f"vdevice_low = {volts}0", f"vdevice_high = {volts}0",
+                     "devices_checked = 3", *tail]
+
+
 def test_command_reports_a_device_over_its_rating(tmp_path):
     result = _command(["--remove"], _folder(tmp_path, OVER))
     assert result.returncode == 0, result.stdout
@@ -412,7 +432,16 @@ def _sg13g2_case(folder, high, nmos="sg13_lv_nmos"):
 def test_sg13g2_rates_both_classes():
     volts = {model: rating["volts"] for model, rating in SG13G2.ratings.items()}
     assert volts == {"sg13_lv_nmos": 1.32, "sg13_lv_pmos": 1.32, "sg13_hv_nmos": 3.6, "sg13_hv_pmos": 3.6}
-    assert list(SG13G2.unrated) == ["cap_cmim"]
+    assert list(SG13G2.unrated) == ["cap_cmim", "ptap1", "ntap1"]
+    assert "LV and HV MOS devices only" in SG13G2.unrated["cap_cmim"]
+
+
+# The kit models its taps as two-terminal resistors that tie the substrate
+# and the wells to the rails, so they carry no MOS rating
+def test_sg13g2_taps_are_unrated_ties():
+    assert "substrate tie" in SG13G2.unrated["ptap1"]
+    assert "well tie" in SG13G2.unrated["ntap1"]
+    assert not {"ptap1", "ntap1"} & set(SG13G2.ratings)
 
 
 @pytest.mark.parametrize("high, nmos, passes", [
@@ -434,3 +463,129 @@ def test_sg13g2_limits(tmp_path, high, nmos, passes):
 def test_sky130_model_fails_under_the_sg13g2_kit(tmp_path):
     with pytest.raises(VoltageError, match="no rating in kit sg13g2"):
         _sg13g2_case(tmp_path, 1.0, NFET)
+
+
+# ------------------------------------------------------------------------------
+# SG13G2 class figures
+# ------------------------------------------------------------------------------
+
+LV_NMOS, LV_PMOS = "sg13_lv_nmos", "sg13_lv_pmos"
+HV_NMOS, HV_PMOS = "sg13_hv_nmos", "sg13_hv_pmos"
+
+
+def _sg13g2_folder(folder, xm1, xm2, xguard, high, mid=1.2, cells=CELLS, raw=UNDER):
+    """Run folder of the small case on SG13G2 devices, with HIGH at `high`
+    and the mid node at `mid` volts at 1 us. xm1 sees HIGH, xm2 the mid
+    node and xguard LOW, 0.3 V."""
+    text = cells.read_text().replace(NFET, xm1).replace(PFET, xm2).replace(MIM, "cap_cmim")
+    (folder / "cells.spice").write_text(text)
+    (folder / "run.sp").write_text(DECK.read_text().replace(NFET, xguard))
+    if raw is not None:
+        values = raw.read_text().replace("\t1.949000000000000e+00", f"\t{high:.15e}")
+        values = values.replace("\t1.200000000000000e+00", f"\t{mid:.15e}")
+        (folder / "voltages.raw").write_text(values)
+    return folder
+
+
+def _sg13g2_check(folder, *models, **values):
+    folder = _sg13g2_folder(folder, *models, **values)
+    return check_run(folder / "run.sp", folder / "cells.spice", folder / "voltages.raw", SG13G2)
+
+
+def _figures(lines):
+    return {name: float(value) for name, _, value in (line.partition(" = ") for line in lines) if value}
+
+
+@pytest.mark.parametrize("high, passes", [(1.31, True), (1.33, False)])
+def test_sg13g2_low_class_at_its_rating(tmp_path, high, passes):
+    result = _sg13g2_check(tmp_path, LV_NMOS, HV_PMOS, LV_NMOS, high=high)
+    assert result.passed is passes
+    assert [stress.device for stress in result.over] == ([] if passes else ["xdut.xm1"])
+    assert result.stresses["xdut.xm1"].rating == 1.32
+
+    figures = _figures(report(result, SG13G2))
+    assert figures["vdevice_low"] == pytest.approx(high)
+    assert figures["vdevice_high"] == pytest.approx(1.2)
+
+
+@pytest.mark.parametrize("high, passes", [(3.59, True), (3.61, False)])
+def test_sg13g2_high_class_at_its_rating(tmp_path, high, passes):
+    result = _sg13g2_check(tmp_path, HV_NMOS, LV_PMOS, LV_NMOS, high=high, mid=1.2)
+    assert result.passed is passes
+    assert [stress.device for stress in result.over] == ([] if passes else ["xdut.xm1"])
+    assert result.stresses["xdut.xm1"].rating == 3.6
+
+    figures = _figures(report(result, SG13G2))
+    assert figures["vdevice_high"] == pytest.approx(high)
+    assert figures["vdevice_low"] == pytest.approx(1.2)
+
+
+# 2.0 V is past the LV rating and well under the HV one
+def test_sg13g2_high_class_is_not_held_to_the_low_rating(tmp_path):
+    high = _sg13g2_check(tmp_path, HV_NMOS, LV_PMOS, LV_NMOS, high=2.0)
+    assert high.passed
+    assert high.worst.rating == 3.6
+
+    low = _sg13g2_check(tmp_path, LV_NMOS, HV_PMOS, HV_NMOS, high=2.0)
+    assert not low.passed
+    assert [stress.device for stress in low.over] == ["xdut.xm1"]
+
+
+@pytest.mark.parametrize("cells", [CELLS, REVERSED], ids=["forward", "reversed"])
+@pytest.mark.parametrize("name, models, high, mid, device", [
+    ("low",  (LV_NMOS, LV_PMOS, HV_NMOS), 1.25, 0.9,  "xdut.xm1"),
+    ("low",  (LV_NMOS, LV_PMOS, HV_NMOS), 0.9,  1.25, "xdut.xm2"),
+    ("high", (HV_NMOS, HV_PMOS, LV_NMOS), 3.0,  2.0,  "xdut.xm1"),
+    ("high", (HV_NMOS, HV_PMOS, LV_NMOS), 2.0,  3.0,  "xdut.xm2"),
+], ids=["low_xm1", "low_xm2", "high_xm1", "high_xm2"])
+def test_sg13g2_class_figure_is_the_largest(tmp_path, cells, name, models, high, mid, device):
+    result = _sg13g2_check(tmp_path, *models, high=high, mid=mid, cells=cells)
+    worst = by_class(result, SG13G2)
+    assert worst[name].device == device
+    assert worst[name].volts == pytest.approx(max(high, mid))
+
+    # xguard alone holds the other class, at LOW
+    other = "high" if name == "low" else "low"
+    assert (worst[other].device, worst[other].volts) == ("xguard", pytest.approx(0.3))
+
+    figures = _figures(report(result, SG13G2))
+    assert figures[f"vdevice_{name}"] == pytest.approx(max(high, mid))
+    assert figures["vdevice_max"] == pytest.approx(max(high, mid))
+
+
+@pytest.mark.parametrize("models, missing", [
+    ((LV_NMOS, LV_PMOS, LV_NMOS), "high"),
+    ((HV_NMOS, HV_PMOS, HV_NMOS), "low"),
+])
+def test_sg13g2_run_without_a_class_fails(tmp_path, models, missing):
+    result = _sg13g2_check(tmp_path, *models, high=1.0)
+    with pytest.raises(VoltageError, match=f"no device of the {missing} class"):
+        report(result, SG13G2)
+
+    command = _command(["--kit", "sg13g2"], tmp_path)
+    assert command.returncode == 2
+    assert f"no device of the {missing} class" in command.stdout
+    assert "vdevice_" not in command.stdout
+
+
+def test_sg13g2_command_prints_both_classes(tmp_path):
+    _sg13g2_folder(tmp_path, HV_NMOS, LV_PMOS, LV_NMOS, high=3.0, mid=1.1)
+    result = _command(["--kit", "sg13g2", "--remove"], tmp_path)
+    assert result.returncode == 0, result.stdout
+    lines = result.stdout.splitlines()
+    assert "vdevice_low = 1.1000" in lines
+    assert "vdevice_high = 3.0000" in lines
+    assert "voltage: pass" in lines
+    assert not (tmp_path / "voltages.raw").exists()
+
+
+@pytest.mark.parametrize("raw, message", [
+    (None,                               "no such file"),
+    (CASES / "voltage_garbled.raw.txt",  "not a number"),
+], ids=["missing", "garbled"])
+def test_sg13g2_command_fails_on_a_bad_raw_file(tmp_path, raw, message):
+    _sg13g2_folder(tmp_path, HV_NMOS, LV_PMOS, LV_NMOS, high=1.0, raw=raw)
+    result = _command(["--kit", "sg13g2"], tmp_path)
+    assert result.returncode == 2
+    assert message in result.stdout
+    assert "vdevice_" not in result.stdout

@@ -9,13 +9,13 @@ import subprocess
 import pytest
 
 from meksc.blocks.sizing import output_resistance, path_resistances, transfer_ohm_um
-from meksc.calibrate import VLOGIC, ConverterBench
+from meksc.calibrate import ConverterBench
 from meksc.blocks.tree_pump import TreePumpParams
 from meksc.kits import get_kit
 from meksc.primitives.params import PhaseGeneratorParams, ReservoirParams
 
 from figures import RunError, figures, run_deck
-from kit_models import models
+from kit_models import models, sg13g2_models
 
 ROOT      = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CONFIG    = "signoff/tree_pump_sky130_ci.toml"
@@ -24,6 +24,10 @@ NETLIST   = os.path.join(ROOT, "build", "sky130", "spice", "meksc_tree_pump.spic
 RESERVOIR = os.path.join(ROOT, "build", "sky130", "spice", "meksc_reservoir.spice")
 
 CORNERS   = {"tt": ("tt", 27), "ss_cold": ("ss", -40), "ff_hot": ("ff", 125)}
+
+# Process and temperature of each SG13G2 crossing, as its configurations set them
+SG13G2_CORNERS = {"tt": ("tt", 27), "ss_cold": ("ss", -40), "ff_hot": ("ff", 125), "ss_hot": ("ss", 125),
+                  "ff_cold": ("ff", -40)}
 
 
 # ------------------------------------------------------------------------------
@@ -56,7 +60,7 @@ def bench_logs(tmp_path_factory):
                              "--samples", "0", "--out", str(out), "-j", "2"],
                             cwd=ROOT, capture_output=True, text=True, timeout=1800)
     logs = {}
-    for bench, name in (("load", "command.log"), ("phases", "run.log")):
+    for bench, name in (("load", "command.log"), ("phases", "command.log")):
         log = out / "spec" / bench / "tt" / name
         assert log.is_file(), f"signoff sim wrote no log for {bench}:\n{result.stdout[-2000:]}"
         logs[bench] = log.read_text()
@@ -117,7 +121,7 @@ def test_efficiency_against_loss_budget(tmp_path):
     # Ideal input at the ratio of three, then the losses on each supply
     ideal     = 3 * load * bench.vin
     vin_loss  = bench.vin * (point.iin - 3 * load)
-    vdd_loss  = VLOGIC * point.idd
+    vdd_loss  = bench.logic * point.idd
     hand = 100 * point.vout * load / (ideal + vin_loss + vdd_loss)
     assert measured == pytest.approx(hand, abs=0.2)
 
@@ -163,6 +167,48 @@ def test_switch_table_matches_study(corner, tmp_path):
     measured = figures(output, list(table))
     for role, value in table.items():
         assert measured[role] == pytest.approx(value, rel=0.01), role
+
+
+# ------------------------------------------------------------------------------
+# SG13G2 switch table against its study deck
+# ------------------------------------------------------------------------------
+
+def sg13g2_study(deck, corner, tmp_path, init=True):
+    """Run a plain deck on the SG13G2 MOS models of a crossing, with the
+    compiled PSP models loaded from the run folder's .spiceinit."""
+    process, temperature = SG13G2_CORNERS[corner]
+    lines, compiled = sg13g2_models(process)
+    if init:
+        (tmp_path / ".spiceinit").write_text("\n".join(compiled) + "\n")
+    return run_deck([*lines, f".temp {temperature}"], os.path.join(ROOT, deck), tmp_path, 300)
+
+
+@pytest.mark.parametrize("corner", list(SG13G2_CORNERS))
+def test_sg13g2_switch_table_matches_study(corner, tmp_path):
+    table = get_kit("sg13g2").switch_ohm_um[corner]
+    assert sorted(table) == ["down", "s0", "s1", "s2", "up"]
+    output = sg13g2_study("benches/hand/switch_resistance_sg13g2.sp", corner, tmp_path)
+    measured = figures(output, list(table))
+    for role, value in table.items():
+        assert measured[role] == pytest.approx(value, rel=0.01), role
+
+
+# The sign-off corners of SG13G2 take the transistors of their crossing
+@pytest.mark.parametrize("corner, crossing", [("ss_cold_bcs", "ss_cold"), ("ss_hot_bcs", "ss_hot"),
+                                              ("ff_cold_wcs", "ff_cold"), ("ff_hot_wcs", "ff_hot")])
+def test_sg13g2_switch_table_of_each_signoff_corner(corner, crossing):
+    table = get_kit("sg13g2").switch_ohm_um
+    assert table[corner] == table[crossing]
+
+
+def test_sg13g2_study_without_compiled_models_fails(tmp_path):
+    with pytest.raises(RunError):
+        sg13g2_study("benches/hand/switch_resistance_sg13g2.sp", "tt", tmp_path, init=False)
+
+
+def test_sg13g2_models_of_an_unknown_process_fail():
+    with pytest.raises(ValueError, match="no section mos_nokit"):
+        sg13g2_models("nokit")
 
 
 # ------------------------------------------------------------------------------

@@ -147,7 +147,7 @@ def test_garbled_value_fails_and_names_itself(tmp_path, field, value):
 # ------------------------------------------------------------------------------
 
 def _stale(out):
-    paths = builder.outputs(out, CELL)
+    paths = builder.outputs(out, CELL, KIT)
     for path in paths:
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text("old build\n")

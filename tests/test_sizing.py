@@ -9,9 +9,10 @@ from types import SimpleNamespace
 
 import pytest
 
-from meksc.blocks.sizing import (SIZING_CORNER, cap_factor, device_width, output_resistance,
-                                 path_budget, path_resistances, switch_sizes, transfer_ohm_um)
-from meksc.blocks.tree_pump import SIZES, TreePumpParams
+from meksc.blocks.sizing import (PATHS, SIZING_CORNER, SwitchSizes, cap_factor, device_width,
+                                 output_resistance, path_budget, path_resistances, sizing_corners,
+                                 switch_sizes, transfer_ohm_um, widest)
+from meksc.blocks.tree_pump import SIZES, TreePumpParams, converter_params
 from meksc.kits import get_kit
 from meksc.primitives.params import FlyingCapParams, TrimBankParams
 
@@ -25,8 +26,11 @@ ROLES   = ("s0", "s1", "s2", "up", "down")
 DEVICES = ("s0", "s1", "s2", "up1", "down1", "up2", "down2")
 
 
+LENGTHS = ("length", "high_n", "high_p")
+
+
 def widths(sizes):
-    return {field.name: getattr(sizes, field.name) for field in fields(sizes) if field.name != "length"}
+    return {field.name: getattr(sizes, field.name) for field in fields(sizes) if field.name not in LENGTHS}
 
 
 def coth(x):
@@ -230,3 +234,205 @@ def test_code_past_the_bank_raises(code):
 def test_bad_lsb_units_raise(lsb):
     with pytest.raises(ValueError, match="lsb_units"):
         TrimBankParams(lsb_units=lsb)
+
+
+# ------------------------------------------------------------------------------
+# Sizing corners
+# ------------------------------------------------------------------------------
+
+def test_kit_without_sizing_corners_takes_the_slow_crossing():
+    assert not hasattr(KIT, "sizing_corners")
+    assert sizing_corners(KIT) == (SIZING_CORNER,)
+
+
+def test_kit_with_sizing_corners_takes_its_own():
+    assert sizing_corners(get_kit("sg13g2")) == ("ss_cold_bcs", "ss_hot_bcs")
+    stub = SimpleNamespace(sizing_corners=["ss_hot_bcs", "ss_cold_bcs"])
+    assert sizing_corners(stub) == ("ss_hot_bcs", "ss_cold_bcs")
+
+
+# ------------------------------------------------------------------------------
+# Weights of a path
+# ------------------------------------------------------------------------------
+
+# A stand-in kit whose charge path holds S0 at four times the ohm um of the
+# pull-down. A transfer factor of one leaves the table as it is.
+HAND_TABLE = {"s0": 4000.0, "down": 1000.0, "s1": 2000.0, "s2": 2000.0, "up": 1000.0}
+
+
+def hand_kit(energy=None):
+    kit = SimpleNamespace(min_width=0.1, switch_ohm_um={SIZING_CORNER: HAND_TABLE}, switch_transfer=1.0)
+    if energy is not None:
+        kit.gate_energy = energy
+    return kit
+
+
+def hand_widths(kit, weights):
+    """Widths of the charge path by hand, each device taking the share of the
+    path budget that its weight gives it."""
+    budget = path_budget(FLYING, FREQUENCY, EXCESS)["charge"]
+    total = sum(weights.values())
+    return {device: device_width(kit, HAND_TABLE[role], budget * weights[device] / total)
+            for device, role in (("s0", "s0"), ("down1", "down"))}
+
+
+def test_without_gate_energy_each_role_weighs_by_the_root_of_its_ohm_um():
+    kit = hand_kit()
+    sizes = switch_sizes(kit, FLYING, FREQUENCY, EXCESS)
+
+    # sqrt(4000) against sqrt(1000), so S0 is twice as wide as the pull-down
+    hand = hand_widths(kit, {"s0": math.sqrt(4000), "down1": math.sqrt(1000)})
+    assert (sizes.s0, sizes.down1) == pytest.approx((hand["s0"], hand["down1"]), abs=1e-12)
+    assert sizes.down1 > 2 and sizes.s0 / sizes.down1 == pytest.approx(2, rel=5e-3)
+
+
+# Gate energies of 1 and 4 give both devices the same weight of sqrt(4000),
+# so each takes half the budget and S0 is four times as wide. The other way
+# round S0 weighs four times the pull-down and both come out the same width.
+@pytest.mark.parametrize("energy, ratio", [({"s0": 1.0, "down": 4.0}, 4.0), ({"s0": 4.0, "down": 1.0}, 1.0)],
+                         ids=["pull_down_costly", "s0_costly"])
+def test_gate_energy_weighs_by_the_root_of_ohm_um_times_energy(energy, ratio):
+    kit = hand_kit(energy)
+    sizes = switch_sizes(kit, FLYING, FREQUENCY, EXCESS)
+
+    hand = hand_widths(kit, {"s0": math.sqrt(4000 * energy["s0"]), "down1": math.sqrt(1000 * energy["down"])})
+    assert (sizes.s0, sizes.down1) == pytest.approx((hand["s0"], hand["down1"]), abs=1e-12)
+    assert sizes.s0 / sizes.down1 == pytest.approx(ratio, rel=5e-3)
+
+    # The deliver path holds neither role, and its roles without an energy
+    # weigh one, as without the table
+    plain = switch_sizes(hand_kit(), FLYING, FREQUENCY, EXCESS)
+    for device in PATHS["deliver"]:
+        assert sizes.width(device) == plain.width(device), device
+
+
+def test_gate_energy_leaves_each_path_within_its_budget():
+    kit = hand_kit({"s0": 1.0, "down": 4.0, "s1": 3.0, "s2": 0.5, "up": 2.0})
+    sizes = switch_sizes(kit, FLYING, FREQUENCY, EXCESS)
+    budget = path_budget(FLYING, FREQUENCY, EXCESS)
+    found = path_resistances(sizes, transfer_ohm_um(kit, SIZING_CORNER))
+    assert all(budget[path] * 0.99 < found[path] <= budget[path] * (1 + 1e-12) for path in budget)
+
+
+def test_sg13g2_charge_path_follows_its_gate_energy():
+    kit = get_kit("sg13g2")
+    corner = "ss_cold_bcs"
+    sizes = switch_sizes(kit, FLYING, FREQUENCY, EXCESS, length=0.13, corner=corner)
+    table, energy = kit.switch_ohm_um[corner], kit.gate_energy
+    hand = math.sqrt(table["s0"] / table["down"]) * math.sqrt(energy["down"] / energy["s0"])
+    assert sizes.length == 0.13
+    assert sizes.s0 / sizes.down1 == pytest.approx(hand, rel=5e-3)
+
+
+# ------------------------------------------------------------------------------
+# Widest of several sizings
+# ------------------------------------------------------------------------------
+
+FIRST  = SwitchSizes(s0=1.0, s1=5.0, s2=2.0, up1=7.0, down1=0.5, up2=3.0, down2=4.0, bulk=0.84, length=0.13,
+                     high_n=0.45, high_p=0.4)
+SECOND = SwitchSizes(s0=3.0, s1=2.0, s2=2.5, up1=1.0, down1=0.9, up2=3.0, down2=1.5, bulk=1.0, length=0.15)
+WIDEST = {"s0": 3.0, "s1": 5.0, "s2": 2.5, "up1": 7.0, "down1": 0.9, "up2": 3.0, "down2": 4.0}
+
+
+@pytest.mark.parametrize("order", [(FIRST, SECOND), (SECOND, FIRST)], ids=["first_second", "second_first"])
+def test_widest_takes_each_largest_width_in_either_order(order):
+    found = widest(list(order))
+    assert {device: found.width(device) for device in WIDEST} == WIDEST
+
+    # Well switches and lengths are those of the first
+    first = order[0]
+    assert (found.bulk, found.length, found.high_n, found.high_p) == \
+        (first.bulk, first.length, first.high_n, first.high_p)
+
+
+def test_widest_of_one_is_itself():
+    assert widest([FIRST]) == FIRST
+
+
+def test_widest_of_none_fails():
+    with pytest.raises(IndexError):
+        widest([])
+
+
+def test_sg13g2_sizes_are_the_widest_of_its_corners():
+    kit = get_kit("sg13g2")
+    params = converter_params(kit)
+    each = [switch_sizes(kit, params.flying_farad(kit, params.capacitor.full_code, kit.passives[corner]),
+                         params.frequency, params.excess, length=params.length, corner=corner)
+            for corner in kit.sizing_corners]
+    resolved = params.resolved(kit).sizes
+    assert widths(resolved) == widths(widest(each))
+    assert (resolved.length, resolved.high_n, resolved.high_p) == (0.13, 0.45, 0.40)
+
+    # Each corner sets at least one width, or the second corner sizes nothing
+    for index, sizes in enumerate(each):
+        assert any(resolved.width(device) == sizes.width(device) > each[1 - index].width(device)
+                   for device in WIDEST), kit.sizing_corners[index]
+
+
+# ------------------------------------------------------------------------------
+# Lengths by device class
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("kind", ["nmos", "pmos"])
+def test_low_class_takes_the_length(kind):
+    assert FIRST.length_of(kind, "low") == 0.13
+    assert SECOND.length_of(kind, "low") == 0.15
+
+
+@pytest.mark.parametrize("kind, length", [("nmos", 0.45), ("pmos", 0.4)])
+def test_high_class_takes_its_own_length(kind, length):
+    assert FIRST.length_of(kind, "high") == length
+
+
+@pytest.mark.parametrize("kind", ["nmos", "pmos"])
+def test_high_class_without_its_length_takes_the_length(kind):
+    assert SECOND.length_of(kind, "high") == 0.15
+
+
+@pytest.mark.parametrize("high_n, high_p, kind, length", [
+    (0.45, None, "nmos", 0.45),
+    (0.45, None, "pmos", 0.15),
+    (None, 0.4,  "nmos", 0.15),
+    (None, 0.4,  "pmos", 0.4),
+])
+def test_high_class_with_one_length_set(high_n, high_p, kind, length):
+    sizes = SwitchSizes(s0=1, s1=1, s2=1, up1=1, down1=1, up2=1, down2=1, high_n=high_n, high_p=high_p)
+    assert sizes.length_of(kind, "high") == length
+
+
+@pytest.mark.parametrize("high_n, high_p, kind, voltage, length", [
+    (None, None, "nmos", "low",  0.15),
+    (None, None, "pmos", "low",  0.15),
+    (None, None, "nmos", "high", 0.15),
+    (None, None, "pmos", "high", 0.15),
+    (0.45, None, "nmos", "low",  0.15),
+    (0.45, None, "pmos", "low",  0.15),
+    (0.45, None, "nmos", "high", 0.45),
+    (0.45, None, "pmos", "high", 0.15),
+    (None, 0.4,  "nmos", "low",  0.15),
+    (None, 0.4,  "pmos", "low",  0.15),
+    (None, 0.4,  "nmos", "high", 0.15),
+    (None, 0.4,  "pmos", "high", 0.4),
+    (0.45, 0.4,  "nmos", "low",  0.15),
+    (0.45, 0.4,  "pmos", "low",  0.15),
+    (0.45, 0.4,  "nmos", "high", 0.45),
+    (0.45, 0.4,  "pmos", "high", 0.4),
+])
+def test_every_class_gives_its_length(high_n, high_p, kind, voltage, length):
+    sizes = SwitchSizes(s0=1, s1=1, s2=1, up1=1, down1=1, up2=1, down2=1, high_n=high_n, high_p=high_p)
+    assert sizes.length_of(kind, voltage) == length
+
+
+@pytest.mark.parametrize("kind", ["NMOS", "nfet", "pmos ", "mim", "", None])
+@pytest.mark.parametrize("voltage", ["low", "high"])
+def test_misspelt_kind_fails(kind, voltage):
+    with pytest.raises(ValueError, match="no device kind"):
+        FIRST.length_of(kind, voltage)
+
+
+@pytest.mark.parametrize("voltage", ["HIGH", "hv", "medium", "high ", "", None])
+@pytest.mark.parametrize("kind", ["nmos", "pmos"])
+def test_misspelt_class_fails(kind, voltage):
+    with pytest.raises(ValueError, match="no device class"):
+        FIRST.length_of(kind, voltage)

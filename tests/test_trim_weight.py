@@ -3,17 +3,19 @@
 # Trim weight check on case and generated netlists.
 # ------------------------------------------------------------------------------
 
+import copy
 import os
 import re
+import shutil
 import subprocess
 import sys
 
 import pytest
 
-from meksc.blocks.tree_pump import TreePumpParams
+from meksc.blocks.tree_pump import TreePumpParams, converter_params
 from meksc.build import kit_cells, module_for, write_netlist
 from meksc.checks.netlist import flatten, read_netlist, size
-from meksc.checks.trim_weight import TrimWeightError, judge
+from meksc.checks.trim_weight import TrimWeightError, bank, judge
 from meksc.kits import get_kit
 from meksc.primitives.params import TrimBankParams
 
@@ -486,16 +488,17 @@ def test_generated_reservoir_has_no_trim_ports(generated):
 
 def in_sg13g2(text):
     """A case netlist with the SKY130 models swapped for SG13G2 ones, the
-    enable PMOS of the high class."""
+    enable PMOS of the high class, and its sizes in metres as SG13G2 writes
+    them. Its units stay 18.1 um on a side."""
     sky130, sg13g2 = get_kit("sky130"), get_kit("sg13g2")
     for kind, voltage in (("nmos", "low"), ("pmos", "high"), ("mim", "low")):
         text = text.replace(sky130.model(kind, voltage), sg13g2.model(kind, voltage))
-    return text
+    return re.sub(r"\b([wl])=([\d.]+)\b", r"\1=\2u", text)
 
 
 def test_sg13g2_models_are_judged_with_their_kit(tmp_path):
     path = edited(case("good"), tmp_path / "sg13g2.spice", in_sg13g2)
-    bits = judge(path, SMALL, lsb=1, kit="sg13g2")
+    bits = judge(path, SMALL, unit=UNIT, lsb=1, kit="sg13g2")
     assert failures(bits) == {}
     assert units(bits) == {"TRIM_0": [1, 1], "TRIM_1": [2, 2], "TRIM_2": [4, 4], "TRIM_3": [8, 8]}
 
@@ -509,6 +512,131 @@ def test_sg13g2_models_under_the_sky130_kit_switch_nothing(tmp_path):
 def test_unknown_kit_raises():
     with pytest.raises(TrimWeightError, match="unknown kit 'nokit'"):
         judge(case("good"), SMALL, lsb=1, kit="nokit")
+
+
+def test_default_bank_is_the_kits_converters():
+    assert (bank("sky130").unit, bank("sky130").lsb_units) == (18.1, 2)
+    assert (bank("sg13g2").unit, bank("sg13g2").lsb_units) == (21.0, 2)
+    assert bank("sg13g2") == converter_params(get_kit("sg13g2")).capacitor.bank
+
+
+# ------------------------------------------------------------------------------
+# SG13G2 converter
+# ------------------------------------------------------------------------------
+
+REVERSED = os.path.join(ROOT, "tests", "faults", "trim_weights_reversed.patch")
+BUILD    = ("import sys; from meksc.kits import get_kit; from meksc import build as b; k = get_kit('sg13g2'); "
+            "b.write_netlist(b.module_for(b.kit_cells(k)['meksc_tree_pump'], k), sys.argv[1])")
+SG13G2   = {f"TRIM_{bit}": [2 * 2 ** bit] * 4 for bit in range(4)}
+
+
+def stand_in(**changes):
+    """The SG13G2 adapter with some of its attributes changed."""
+    kit = copy.copy(get_kit("sg13g2"))
+    for name, value in changes.items():
+        object.__setattr__(kit, name, value)
+    return kit
+
+
+@pytest.fixture(scope="module")
+def sg13g2(tmp_path_factory):
+    """The SG13G2 converter as built, and as built by a copy of meksc with
+    the fault patch that reverses the trim weights."""
+    out = tmp_path_factory.mktemp("trim_weight_sg13g2")
+    kit = get_kit("sg13g2")
+    built = str(write_netlist(module_for(kit_cells(kit)[PUMP], kit), out / "built" / f"{PUMP}.spice"))
+
+    copied = out / "copy"
+    shutil.copytree(os.path.join(ROOT, "meksc"), copied / "meksc", ignore=shutil.ignore_patterns("__pycache__"))
+    with open(REVERSED) as file:
+        patched = subprocess.run(["patch", "-p1", "--force"], stdin=file, cwd=copied,
+                                 capture_output=True, text=True, timeout=60)
+    assert patched.returncode == 0, patched.stdout + patched.stderr
+
+    # The copy goes first on the path, ahead of the installed meksc
+    reversed_path = out / "reversed" / f"{PUMP}.spice"
+    result = subprocess.run([sys.executable, "-c", BUILD, str(reversed_path)], capture_output=True, text=True,
+                            cwd=copied, env=dict(os.environ, PYTHONPATH=str(copied)), timeout=300)
+    assert result.returncode == 0, result.stderr
+    return {"built": built, "reversed": str(reversed_path)}
+
+
+def test_sg13g2_converter_passes(sg13g2):
+    bits = judge(sg13g2["built"], PUMP, kit="sg13g2")
+    assert failures(bits) == {}
+    assert units(bits) == SG13G2
+
+
+def test_sg13g2_reversed_weights_fail_on_every_bit(sg13g2):
+    found = failures(judge(sg13g2["reversed"], PUMP, kit="sg13g2"))
+    assert sorted(found) == ["TRIM_0", "TRIM_1", "TRIM_2", "TRIM_3"]
+    assert all(len(text) == 1 and text[0].startswith("wrong trim weight") for text in found.values())
+    assert found["TRIM_0"] == ["wrong trim weight, 16 units on 4 of 4 plates, expected 2 (the weight of TRIM_3)"]
+    assert found["TRIM_3"] == ["wrong trim weight, 2 units on 4 of 4 plates, expected 16 (the weight of TRIM_0)"]
+
+
+def test_sg13g2_unit_side_in_metres_fails(sg13g2):
+    found = failures(judge(sg13g2["built"], PUMP, unit=21e-6, kit="sg13g2"))
+    assert sorted(found) == ["TRIM_0", "TRIM_1", "TRIM_2", "TRIM_3"]
+    assert all(text[0].startswith("wrong trim weight") for text in found.values())
+
+
+# The SKY130 side on the SG13G2 converter reads each unit as 1.346
+def test_sg13g2_with_the_sky130_side_is_garbled(sg13g2):
+    found = failures(judge(sg13g2["built"], PUMP, unit=UNIT, kit="sg13g2"))
+    assert sorted(found) == ["TRIM_0", "TRIM_1", "TRIM_2", "TRIM_3"]
+    assert all(text.startswith("trim weight garbled") for texts in found.values() for text in texts)
+
+
+# One unit counts as `ratio` units, bit 3 as 16 ratio
+@pytest.mark.parametrize("ratio, passes", [(1.019, True), (1.021, False), (0.981, True), (0.979, False)])
+def test_sg13g2_whole_count_limit(sg13g2, ratio, passes):
+    found = failures(judge(sg13g2["built"], PUMP, unit=21.0 / ratio ** 0.5, kit="sg13g2"))
+    if passes:
+        assert found == {}
+    else:
+        assert sorted(found) == ["TRIM_0", "TRIM_1", "TRIM_2", "TRIM_3"]
+        assert all(text[0].startswith("trim weight garbled") for text in found.values())
+
+
+# Sizes in metres read as um, the check's reading before it took the
+# kit's netlist unit
+def test_sg13g2_sizes_read_as_um_are_garbled(sg13g2):
+    found = failures(judge(sg13g2["built"], PUMP, kit=stand_in(netlist_unit=1.0)))
+    assert sorted(found) == ["TRIM_0", "TRIM_1", "TRIM_2", "TRIM_3"]
+    assert all(re.fullmatch(r"trim weight garbled, \S+ holds 0\.000 units, not a whole number", text)
+               for texts in found.values() for text in texts)
+
+
+def test_sg13g2_unit_of_one_and_a_half_areas_is_garbled(sg13g2, tmp_path):
+    path = edited(sg13g2["built"], tmp_path / "wide.spice",
+                  lambda text: bank_edited(text, lambda body: re.sub(
+                      r"^(xunit0_0\n\+[^\n]*\n\+[^\n]*\n\+ )w='0.000021'", r"\1w='0.0000315'", body,
+                      flags=re.MULTILINE)))
+    found = failures(judge(path, PUMP, kit="sg13g2"))
+    assert list(found) == ["TRIM_0"]
+    assert found["TRIM_0"][0] == "trim weight garbled, xa.xc1.xbank.plate0 holds 2.500 units, not a whole number"
+    assert len(found["TRIM_0"]) == 4
+
+
+def test_sg13g2_under_the_sky130_kit_switches_nothing(sg13g2):
+    found = failures(judge(sg13g2["built"], PUMP))
+    assert found == {f"TRIM_{bit}": ["no trim weight, no switched plate found"] for bit in range(4)}
+
+
+@pytest.mark.parametrize("options", [dict(), dict(unit=21.0, lsb=2)], ids=["defaults", "given"])
+def test_sg13g2_netlist_with_an_unknown_kit_raises(sg13g2, options):
+    with pytest.raises(TrimWeightError, match="unknown kit 'nokit'"):
+        judge(sg13g2["built"], PUMP, kit="nokit", **options)
+
+
+def test_kit_without_a_converter_needs_unit_and_lsb(sg13g2):
+    kit = stand_in(name="nokit")
+    with pytest.raises(TrimWeightError, match="no converter parameters for kit nokit"):
+        judge(sg13g2["built"], PUMP, kit=kit)
+    with pytest.raises(TrimWeightError, match="no converter parameters for kit nokit"):
+        judge(sg13g2["built"], PUMP, unit=21.0, kit=kit)
+    assert failures(judge(sg13g2["built"], PUMP, unit=21.0, lsb=2, kit=kit)) == {}
 
 
 # ------------------------------------------------------------------------------
@@ -583,8 +711,24 @@ def test_cli_lsb_zero_exits_2():
 
 def test_cli_kit_option(tmp_path):
     path = edited(case("good"), tmp_path / "sg13g2.spice", in_sg13g2)
-    assert run(path, SMALL, "--lsb", "1", "--kit", "sg13g2").returncode == 0
+    assert run(path, SMALL, "--lsb", "1", "--unit", f"{UNIT:g}", "--kit", "sg13g2").returncode == 0
     assert run(path, SMALL, "--lsb", "1").returncode == 1
+
+
+def test_cli_sg13g2_converter(sg13g2):
+    passed = run(sg13g2["built"], PUMP, "--kit", "sg13g2")
+    assert passed.returncode == 0, passed.stdout + passed.stderr
+    assert passed.stdout.splitlines()[-1] == f"trim_weight: {PUMP} pass (4 bits, 4 plates each)"
+    assert "trim weight" not in passed.stdout
+
+    reversed_run = run(sg13g2["reversed"], PUMP, "--kit", "sg13g2")
+    assert reversed_run.returncode == 1
+    assert reversed_run.stdout.count("wrong trim weight") == 4
+    assert reversed_run.stdout.splitlines()[-1] == f"trim_weight: {PUMP} fail, trim weight of TRIM_0, TRIM_1, TRIM_2, TRIM_3"
+
+    metres = run(sg13g2["built"], PUMP, "--kit", "sg13g2", "--unit", "21e-6")
+    assert metres.returncode == 1
+    assert metres.stdout.count("wrong trim weight") == 4
 
 
 def test_cli_unknown_kit_exits_2():
@@ -608,9 +752,10 @@ def test_cli_unusable_input_exits_2(name, cell):
 # ------------------------------------------------------------------------------
 
 # The existing stamp stands, so make does not reinstall the environment here
-def make_check_trim(netlist):
+def make_check_trim(netlist, *variables):
     return subprocess.run(["make", "--no-print-directory", "-o", ".venv/meksc.stamp", "check-trim",
-                           f"TRIM_NETLIST={netlist}"], capture_output=True, text=True, cwd=ROOT, timeout=120)
+                           f"TRIM_NETLIST={netlist}", *variables], capture_output=True, text=True, cwd=ROOT,
+                          timeout=120)
 
 
 def doubled(text):
@@ -633,3 +778,17 @@ def test_make_fails_on_a_missing_netlist(tmp_path):
     result = make_check_trim(tmp_path / "absent.spice")
     assert result.returncode == 2
     assert "no such file" in result.stderr
+
+
+# A netlist given to make is judged with the models of the first kit in KITS
+def test_make_checks_a_given_netlist_with_the_first_kit(sg13g2):
+    passed = make_check_trim(sg13g2["built"], "KITS=sg13g2")
+    assert passed.returncode == 0, passed.stdout + passed.stderr
+    assert passed.stdout.splitlines()[-1] == f"trim_weight: {PUMP} pass (4 bits, 4 plates each)"
+
+    reversed_run = make_check_trim(sg13g2["reversed"], "KITS=sg13g2")
+    assert reversed_run.returncode == 2
+    assert reversed_run.stdout.count("wrong trim weight") == 4
+
+    # Under SKY130, the first by default, the SG13G2 models switch nothing
+    assert make_check_trim(sg13g2["built"]).returncode == 2

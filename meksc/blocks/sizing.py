@@ -4,7 +4,8 @@
 # ------------------------------------------------------------------------------
 
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
+from typing import Optional
 
 
 # Each branch has three charge paths. The first charges C1 from VIN, the
@@ -37,9 +38,39 @@ class SwitchSizes:
     down2:  float
     bulk:   float = 0.84        # um, each well switch of S1 and S2
     length: float = 0.15        # um
+    high_n: Optional[float] = None   # um, HV NMOS length where the kit has one
+    high_p: Optional[float] = None   # um, HV PMOS length where the kit has one
 
     def width(self, device):
         return getattr(self, device)
+
+    def length_of(self, kind, voltage):
+        """Channel length of a device of kind nmos or pmos and class low or high."""
+        if kind not in ("nmos", "pmos"):
+            raise ValueError(f"switch sizes: no device kind {kind!r}, expected nmos or pmos")
+        if voltage not in ("low", "high"):
+            raise ValueError(f"switch sizes: no device class {voltage!r}, expected low or high")
+        if voltage == "high":
+            found = self.high_n if kind == "nmos" else self.high_p
+            if found is not None:
+                return found
+        return self.length
+
+
+@dataclass(frozen=True)
+class DriverSizes:
+    """NMOS and PMOS widths in um of the final driver of each switch gate,
+    where the gates swing to a drive rail above VDD."""
+
+    s0_n: float = 0.6
+    s0_p: float = 1.2
+    s1_n: float = 0.6
+    s1_p: float = 1.2
+    s2_n: float = 0.6
+    s2_p: float = 1.2
+
+    def of(self, switch):
+        return getattr(self, f"{switch}_n"), getattr(self, f"{switch}_p")
 
 
 # ------------------------------------------------------------------------------
@@ -105,18 +136,27 @@ def path_budget(capacitance, frequency, excess):
     return {"charge": tau / capacitance, "transfer": 2 * tau / capacitance, "deliver": tau / capacitance}
 
 
-def switch_sizes(kit, capacitance, frequency, excess, length=0.15):
-    """Widths that meet the path budget at the sizing corner.
+def sizing_corners(kit):
+    """Corners at which the switches are sized, the kit's own or SKY130's one."""
+    return tuple(getattr(kit, "sizing_corners", (SIZING_CORNER,)))
+
+
+def switch_sizes(kit, capacitance, frequency, excess, length=0.15, corner=SIZING_CORNER):
+    """Widths that meet the path budget at one sizing corner.
 
     Within a path the resistance is shared in proportion to the square root
-    of each role's ohm um, which gives the least total width.
+    of each role's ohm um times its gate energy, which gives the least gate
+    energy for the path. A kit without gate energies weighs every role
+    alike, which gives the least total width.
     """
-    ohm_um = transfer_ohm_um(kit, SIZING_CORNER)
+    ohm_um = transfer_ohm_um(kit, corner)
+    energy = getattr(kit, "gate_energy", None) or {}
     budget = path_budget(capacitance, frequency, excess)
 
     widths = {}
     for path, devices in PATHS.items():
-        weights = {device: math.sqrt(ohm_um[ROLES[device]]) for device in devices}
+        weights = {device: math.sqrt(ohm_um[ROLES[device]] * energy.get(ROLES[device], 1.0))
+                   for device in devices}
         total = sum(weights.values())
         for device in devices:
             resistance = budget[path] * weights[device] / total
@@ -128,3 +168,10 @@ def switch_sizes(kit, capacitance, frequency, excess, length=0.15):
 def device_width(kit, ohm_um, resistance):
     """Width for `resistance`, rounded up to 0.01 um and at least the kit's minimum."""
     return max(kit.min_width, math.ceil(100 * ohm_um / resistance) / 100)
+
+
+def widest(sizes):
+    """Sizes with each width the largest of the given sets, lengths of the first."""
+    first = sizes[0]
+    widths = {device: max(found.width(device) for found in sizes) for device in ROLES}
+    return replace(first, **widths)

@@ -10,7 +10,8 @@ import sys
 from collections import Counter
 from dataclasses import dataclass, field, replace
 
-from ..kits import KITS, UnknownKit, get_kit
+from ..blocks.tree_pump import CONVERTERS, converter_params
+from ..kits import KITS, as_kit
 from ..primitives.params import TrimBankParams
 from .netlist import NetlistError, flatten_with_parasitics, joined, number, read_netlist
 
@@ -32,15 +33,23 @@ class Models:
     mim: str
 
 
+def adapter(kit):
+    return as_kit(kit, TrimWeightError)
+
+
 def models(kit=DEFAULT_KIT):
     """MOS and MiM model names of a kit, given by name or adapter."""
-    if isinstance(kit, str):
-        try:
-            kit = get_kit(kit)
-        except UnknownKit as error:
-            raise TrimWeightError(str(error)) from None
+    kit = adapter(kit)
     mos = frozenset(kit.model(kind, voltage) for kind in ("nmos", "pmos") for voltage in ("low", "high"))
     return Models(mos, kit.model("mim"))
+
+
+def bank(kit=DEFAULT_KIT):
+    """Trim bank of the converter that the kit builds."""
+    try:
+        return converter_params(adapter(kit)).capacitor.bank
+    except KeyError as error:
+        raise TrimWeightError(f"{error.args[0]}, give the unit side and the units of bit 0") from None
 
 
 @dataclass
@@ -109,9 +118,10 @@ def _ports(ports, cell_name):
     return dict(sorted(trims.items())), supplies
 
 
-def _area(device):
+def _area(device, scale):
+    """Area in um2, the netlist giving `scale` for one um."""
     try:
-        area = number(device.params["w"]) * number(device.params["l"])
+        area = number(device.params["w"]) / scale * number(device.params["l"]) / scale
         for key in MULTIPLIERS:
             area *= number(device.params.get(key, "1"))
     except (KeyError, NetlistError) as error:
@@ -150,10 +160,10 @@ def _plates(switches, touching, outside, mim):
     return plates
 
 
-def _units(plate, touching, unit_area, mim):
+def _units(plate, touching, unit_area, mim, scale):
     # A MiM with both plates on the net holds no charge, so it is not counted
     mims = [device for device in touching[plate] if device.model == mim and len(set(device.nets)) == 2]
-    return sum(_area(device) for device in mims) / unit_area
+    return sum(_area(device, scale) for device in mims) / unit_area
 
 
 # ------------------------------------------------------------------------------
@@ -207,12 +217,16 @@ def _compare_plates(bits, plates):
 
 def judge(netlist_path, cell_name, unit=None, plates=None, lsb=None, kit=DEFAULT_KIT):
     """Bits of `cell_name` with their plates and findings, lowest bit first.
-    Bit k must switch lsb * 2^k units on each plate, lsb from the generator's
-    trim bank unless given. `kit` names the models, by kit name or adapter."""
-    side = TrimBankParams().unit if unit is None else unit
-    lsb = TrimBankParams().lsb_units if lsb is None else lsb
-    if side <= 0:
-        raise TrimWeightError(f"unit side {side:g} um is not positive")
+    Bit k must switch lsb * 2^k units on each plate. `kit`, by name or
+    adapter, gives the models, the netlist's length unit and, unless given,
+    the unit side in um and lsb of its own converter's trim bank."""
+    kit = adapter(kit)
+    if unit is None or lsb is None:
+        own = bank(kit)
+        unit = own.unit if unit is None else unit
+        lsb = own.lsb_units if lsb is None else lsb
+    if unit <= 0:
+        raise TrimWeightError(f"unit side {unit:g} um is not positive")
     # NaN and infinity fail is_integer, so they raise here and not in int()
     if not isinstance(lsb, numbers.Real) or not float(lsb).is_integer() or lsb < 1:
         raise TrimWeightError(f"{lsb} units for bit 0 asked for, a whole number of at least 1 needed")
@@ -241,7 +255,7 @@ def judge(netlist_path, cell_name, unit=None, plates=None, lsb=None, kit=DEFAULT
         switches = [device for net in sorted(controls[index]) for device in gated.get(net, ())
                     if device.nets[0] not in supplies and device.nets[2] not in supplies]
         for plate in _plates(switches, touching, outside, found.mim):
-            bit.plates[plate] = _units(plate, touching, side * side, found.mim)
+            bit.plates[plate] = _units(plate, touching, unit * unit, found.mim, kit.netlist_unit)
         bits.append(bit)
 
     for bit in bits:
@@ -277,16 +291,18 @@ def line(bit):
 
 
 def main(argv=None):
+    sides = ", ".join(f"{params.capacitor.unit:g} on {name}" for name, params in CONVERTERS.items())
+    lsbs  = ", ".join(f"{params.capacitor.bank.lsb_units} on {name}" for name, params in CONVERTERS.items())
     parser = argparse.ArgumentParser(prog="python -m meksc.checks.trim_weight",
                                      description="Units switched by each TRIM bit of a converter netlist.")
     parser.add_argument("netlist")
     parser.add_argument("cell")
     parser.add_argument("--unit", type=float, metavar="UM",
-                        help=f"side of one unit MiM (default {TrimBankParams().unit:g})")
+                        help=f"side of one unit MiM in um (default the kit's converter's, {sides})")
     parser.add_argument("--plates", type=int, metavar="N",
                         help="plates each bit must switch (default the count most bits share)")
     parser.add_argument("--lsb", type=int, metavar="N",
-                        help=f"units of bit 0 (default the generator's {TrimBankParams().lsb_units})")
+                        help=f"units of bit 0 (default the kit's converter's, {lsbs})")
     parser.add_argument("--kit", default=DEFAULT_KIT,
                         help=f"kit of the netlist's models, {' or '.join(KITS)} (default {DEFAULT_KIT})")
     args = parser.parse_args(argv)

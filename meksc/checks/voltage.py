@@ -486,13 +486,32 @@ def check_run(deck_path, cells_path, raw_path, kit, start=None):
 # Report
 # ------------------------------------------------------------------------------
 
-def report(result):
+CLASSES = ("low", "high")
+
+
+def by_class(result, kit):
+    """Worst Stress of each device class of the kit, over its nmos and pmos models."""
+    worst = {}
+    for name in CLASSES:
+        models = {kit.model(kind, name).lower() for kind in ("nmos", "pmos")}
+        found = [stress for stress in result.stresses.values() if stress.model.lower() in models]
+
+        # A zero for a class the run lacks would pass its row
+        if not found:
+            raise VoltageError(f"no device of the {name} class ({', '.join(sorted(models))}) in the run")
+        worst[name] = max(found, key=lambda stress: (stress.volts, stress.device))
+    return worst
+
+
+def report(result, kit):
     """Lines for a run log, figures as 'name = number'."""
     worst = result.worst
+    classes = by_class(result, kit)
     at = f" at {worst.time * 1e6:.3f} us" if worst.time is not None else f" in plot {worst.plot!r}"
     lines = [
         f"vdevice_max = {worst.volts:.3f}",
         f"vdevice_rating = {worst.rating:.3f}",
+        *(f"vdevice_{name} = {stress.volts:.4f}" for name, stress in classes.items()),
         f"devices_checked = {result.checked}",
         f"devices_over = {len(result.over)}",
     ]
@@ -540,13 +559,14 @@ def main(argv=None):
             raise VoltageError(f"kit {args.kit} has no voltage ratings")
         folder = Path(folder)
         result = check_run(folder / args.deck, folder / args.cells, folder / args.raw, kit)
+        lines = report(result, kit)
     except VoltageError as error:
         print(f"voltage: error: {error}")
         return 2
 
-    # The rating is judged by the device_voltage rows on vdevice_max, so a
-    # run past it keeps its other figures. The raw file stays for a look.
-    print("\n".join(report(result)))
+    # The rating is judged by the device_voltage rows on the vdevice figures,
+    # so a run past it keeps its other figures. The raw file stays for a look.
+    print("\n".join(lines))
     if result.passed and args.remove:
         (folder / args.raw).unlink()
     return 0

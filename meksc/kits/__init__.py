@@ -22,3 +22,14 @@ def get_kit(name, path=None):
     if path is None:
         return module.KIT
     return module.Kit(path=path)
+
+
+def as_kit(kit, error=UnknownKit):
+    """Adapter of a kit given by name or adapter. An unknown name raises
+    `error`, so that each check fails in its own terms."""
+    if not isinstance(kit, str):
+        return kit
+    try:
+        return get_kit(kit)
+    except UnknownKit as found:
+        raise error(str(found)) from None

@@ -70,6 +70,22 @@ GATE_FARAD_PER_UM2 = 3.9 * 8.854e-18 / 7.4256e-3
 
 LOGIC_SUPPLY = 1.2               # V
 
+# Simulator options of the benches. Every node gets 1 TOhm to ground, since
+# the converter's operating point met a singular matrix at a flying node
+# that only off PSP devices reach; the shunts draw 2 pA a node. The
+# trapezoidal rule, damped or not, stopped on a step too small at a phase
+# generator clock node within a few ns of a clock edge, at a place that moved
+# with any change of the netlist or the run. Tighter or looser abstol,
+# vntol, chgtol, gmin, itl4, cshunt, KLU and the MiM arrays without their
+# series resistance did not help. Gear's rule with a truncation error limit
+# of 1 stopped in 3 of 18 bench runs, and at 7 in 5 of 9.
+BENCH_OPTIONS = "rshunt=1e12 trtol=1 method=gear"
+
+# A bench command that still stops on a step too small runs again from the
+# start with each of these added in turn. A slightly tighter reltol moves the
+# steps, and the backward Euler rule takes about four times the points.
+BENCH_RETRIES = ("reltol=8e-4", "maxord=1")
+
 # Device voltage ratings, V, the largest voltage between any two terminals
 MOS_TERMINALS = ("d", "g", "s", "b")
 MOS_PAIRS     = ("gs", "gd", "gb", "ds", "db", "sb")
@@ -83,6 +99,8 @@ RATINGS = {
 
 UNRATED = {
     "cap_cmim": "the plan's ratings name the LV and HV MOS devices only",
+    "ptap1":    "a substrate tie, the kit's resistor between a p+ diffusion and the substrate",
+    "ntap1":    "a well tie, the kit's resistor between an n+ diffusion and its well",
 }
 
 
@@ -92,9 +110,13 @@ UNRATED = {
 
 # Passives of each corner, as the sign-off configurations set cap
 PASSIVES = {
-    "tt":      "typical",
-    "ss_cold": "high",
-    "ff_hot":  "low",
+    "tt":          "typical",
+    "ss_cold":     "high",
+    "ff_hot":      "low",
+    "ss_cold_bcs": "low",
+    "ss_hot_bcs":  "low",
+    "ff_cold_wcs": "high",
+    "ff_hot_wcs":  "high",
 }
 
 # cap_cmim of the kit's corner library: the area term is scaled by 0.9 at
@@ -104,6 +126,42 @@ MIM = {
     "typical": {"area": 1.5e-15,       "perimeter": 40e-18},
     "high":    {"area": 1.1 * 1.5e-15, "perimeter": 40e-18},
 }
+
+# Switch on-resistance times width, ohm um, by role and corner, as each role
+# conducts in the converter with 10 mV across (S0 HV NMOS with its gate at
+# VHI = 2.4 V, S1 and S2 HV PMOS of 0.4 um with their gates at 0 V, the LV
+# plate drivers with their gates at VDD). From
+# benches/hand/switch_resistance_sg13g2.sp, w = 10 um. The crossings take
+# the transistors of their process and temperature.
+SWITCH_OHM_UM = {
+    "tt":          {"s0": 2607, "s1": 14412, "s2":  9100, "up": 3859, "down": 600},
+    "ss_cold":     {"s0": 2212, "s1": 16570, "s2":  9579, "up": 7486, "down": 557},
+    "ff_hot":      {"s0": 3335, "s1": 13348, "s2":  9106, "up": 2527, "down": 741},
+    "ss_hot":      {"s0": 4099, "s1": 18196, "s2": 12133, "up": 4592, "down": 765},
+    "ff_cold":     {"s0": 1795, "s1": 11238, "s2":  6956, "up": 3080, "down": 538},
+}
+SWITCH_OHM_UM["ss_cold_bcs"] = SWITCH_OHM_UM["ss_cold"]
+SWITCH_OHM_UM["ss_hot_bcs"]  = SWITCH_OHM_UM["ss_hot"]
+SWITCH_OHM_UM["ff_cold_wcs"] = SWITCH_OHM_UM["ff_cold"]
+SWITCH_OHM_UM["ff_hot_wcs"]  = SWITCH_OHM_UM["ff_hot"]
+
+# A switch carries a transfer with its source moving and reads more than
+# the table's figure. The load bench at code 15 on the schematic sized with
+# a factor of 2, as SKY130 measured, read 8.78 and 9.10 kOhm at ss_cold_bcs
+# and ss_hot_bcs, which the charge transfer expression meets with 1.28 and
+# 1.38. The larger, rounded up, sizes the switches.
+SWITCH_TRANSFER = 1.4
+
+# The HV switches lose conductance when hot and the LV pull-up when cold,
+# so the switches are sized at both slow crossings (plan 3.1, design
+# review F2)
+SIZING_CORNERS = ("ss_cold_bcs", "ss_hot_bcs")
+
+# Gate energy drawn each cycle for one um of switch width, fJ, from the gate
+# charge of a device of 10 um taken through its swing (HV NMOS 1.69 fF/um and
+# HV PMOS 1.27 fF/um over 2.4 V from VHI, LV NMOS 1.69 fF/um over 1.2 V).
+# The sizing shares each path's resistance by these weights.
+GATE_ENERGY = {"s0": 9.73, "s1": 7.32, "s2": 7.32, "up": 2.43, "down": 2.43}
 
 # Unit capacitor of the arrays (plan 3.5, design review F3). The cmim PCell
 # draws Metal5 0.6 um past the MIM, and Mn.f asks 0.6 um between wide
@@ -316,6 +374,25 @@ RING_CHECK = {
 
 
 # ------------------------------------------------------------------------------
+# Shield line
+# ------------------------------------------------------------------------------
+
+# Stack data of meksc.studies.shield, under PDK_ROOT. The typical
+# interconnect stack gives the thickness and permittivity of every
+# dielectric, and the typical variant "()" of Magic's extraction rules the
+# edge term of one metal over another, read by each layer's Magic type.
+# Metal1 and Metal5 lie 3.59 um apart through ox1 to ox4, all of
+# permittivity 4.1, and a Metal5 edge over Metal1 adds 29.935 aF/um.
+SHIELD_SOURCES = {
+    "stack":   "ihp-sg13g2/libs.tech/parasitics/itf/sg13g2_typ.itf",
+    "rules":   "ihp-sg13g2/libs.tech/magic/ihp-sg13g2-extract.tech",
+    "variant": "()",
+    "types":   {"Metal1": "allm1", "Metal2": "allm2", "Metal3": "allm3", "Metal4": "allm4",
+                "Metal5": "allm5", "TopMetal1": "allm6"},
+}
+
+
+# ------------------------------------------------------------------------------
 # Adapter
 # ------------------------------------------------------------------------------
 
@@ -343,14 +420,21 @@ class Sg13g2Kit:
     pcell_package      = PCELL_PACKAGE
     lvs_runner         = LVS_RUNNER
     passives           = PASSIVES
+    switch_ohm_um      = SWITCH_OHM_UM
+    switch_transfer    = SWITCH_TRANSFER
+    sizing_corners     = SIZING_CORNERS
+    gate_energy        = GATE_ENERGY
     min_width          = MIN_WIDTH
     least_length       = LEAST_LENGTH
     switch_length      = SWITCH_LENGTH
     gate_farad_per_um2 = GATE_FARAD_PER_UM2
     logic_supply       = LOGIC_SUPPLY
+    bench_options      = BENCH_OPTIONS
+    bench_retries      = BENCH_RETRIES
     ratings            = RATINGS
     unrated            = UNRATED
     ring_check         = RING_CHECK
+    shield_sources     = SHIELD_SOURCES
     mim_unit           = MIM_UNIT
     mim_pitch          = MIM_PITCH
     mim_dummy          = MIM_DUMMY

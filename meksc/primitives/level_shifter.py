@@ -25,7 +25,7 @@ def LevelShifter(build: LevelShifterBuild) -> h.Module:
     def node(name):
         return module.add(h.Signal(), name=name)
 
-    low_bar, high, high_bar = node("INB"), node("HIGH"), node("HIGHB")
+    low_bar, high_node, high_bar = node("INB"), node("HIGH"), node("HIGHB")
 
     # Input inverter in the VDD domain
     inverter = gate_module(gate(1, params.buffer_wn, params.buffer_wp, params.length,
@@ -33,16 +33,19 @@ def LevelShifter(build: LevelShifterBuild) -> h.Module:
     module.add(inverter(A=module.IN, Y=low_bar, VDD=module.VDD, VSS=module.VSS), name="input")
 
     # Cross-coupled pair on VHI
-    pull_down = kit.nmos(w=params.pull_down, l=params.length)
-    load      = kit.pmos(w=params.load, l=params.length_p)
+    high      = params.voltage
+    pull_down = kit.nmos(w=params.pull_down, l=params.high_n, voltage=high)
+    load      = kit.pmos(w=params.load, l=params.load_length, voltage=high)
     module.add(pull_down(d=high_bar, g=module.IN, s=module.VSS, b=module.VSS), name="mn_set")
-    module.add(pull_down(d=high, g=low_bar, s=module.VSS, b=module.VSS), name="mn_reset")
-    module.add(load(d=high_bar, g=high, s=module.VHI, b=module.VHI), name="mp_set")
-    module.add(load(d=high, g=high_bar, s=module.VHI, b=module.VHI), name="mp_reset")
+    module.add(pull_down(d=high_node, g=low_bar, s=module.VSS, b=module.VSS), name="mn_reset")
+    module.add(load(d=high_bar, g=high_node, s=module.VHI, b=module.VHI), name="mp_set")
+    module.add(load(d=high_node, g=high_bar, s=module.VHI, b=module.VHI), name="mp_reset")
 
     # Output inverters on VHI
-    module.add(inverter(A=high_bar, Y=module.OUT, VDD=module.VHI, VSS=module.VSS), name="out")
-    module.add(inverter(A=high, Y=module.OUTB, VDD=module.VHI, VSS=module.VSS), name="outb")
+    output = gate_module(gate(1, params.buffer_wn, params.buffer_wp, params.high_n,
+                              length_p=params.high_p, voltage=high), kit)
+    module.add(output(A=high_bar, Y=module.OUT, VDD=module.VHI, VSS=module.VSS), name="out")
+    module.add(output(A=high_node, Y=module.OUTB, VDD=module.VHI, VSS=module.VSS), name="outb")
 
     return module
 

@@ -22,8 +22,8 @@ def Gate(build: GateBuild) -> h.Module:
     module = ported_module(params)
     inputs = [getattr(module, name) for name in params.ports[:params.inputs]]
 
-    nmos = kit.nmos(w=params.wn, l=params.length)
-    pmos = kit.pmos(w=params.wp, l=params.length_p)
+    nmos = kit.nmos(w=params.wn, l=params.length, voltage=params.voltage)
+    pmos = kit.pmos(w=params.wp, l=params.length_p, voltage=params.voltage)
 
     # Pull-ups in parallel
     for index, node in enumerate(inputs):
@@ -40,7 +40,7 @@ def Gate(build: GateBuild) -> h.Module:
     # A stack node floats while both its devices are off, and a gate edge
     # then lifts it past VDD. Its load cuts that step.
     if params.stack and params.inputs > 1:
-        load = kit.nmos(w=params.stack, l=params.stack)
+        load = kit.nmos(w=params.stack, l=params.stack, voltage=params.voltage)
         for index in range(params.inputs - 1):
             stack = module.get(f"stack{index}")
             module.add(load(d=module.VSS, g=stack, s=module.VSS, b=module.VSS), name=f"mload{index}")

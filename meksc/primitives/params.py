@@ -92,6 +92,7 @@ class GateParams:
     length:   float = 0.15      # um, NMOS
     stack:    float = 0.0       # um, side of an NMOS load on each stack node, 0 for none
     length_p: float = 0.15      # um, PMOS
+    voltage:  str   = "low"     # device class, "high" for a gate on VHI
 
     @property
     def ports(self):
@@ -99,7 +100,7 @@ class GateParams:
         return (*names, "Y", "VDD", "VSS")
 
 
-def gate(inputs, wn, wp, length=0.15, stack=0.0, length_p=None):
+def gate(inputs, wn, wp, length=0.15, stack=0.0, length_p=None, voltage="low"):
     """Gate parameters with a name made from the kind and sizes. The PMOS
     takes the NMOS length unless it is given its own."""
     kind = "inverter" if inputs == 1 else f"nand{inputs}"
@@ -108,8 +109,10 @@ def gate(inputs, wn, wp, length=0.15, stack=0.0, length_p=None):
     size = "_".join(f"{value:g}".replace(".", "p") for value in sizes)
     if length_p != length:
         size += f"_lp{length_p:g}".replace(".", "p")
+    if voltage != "low":
+        size += f"_{voltage}"
     return GateParams(name=f"meksc_{kind}_{size}", inputs=inputs, wn=wn, wp=wp, length=length,
-                      stack=stack, length_p=length_p)
+                      stack=stack, length_p=length_p, voltage=voltage)
 
 
 # ------------------------------------------------------------------------------
@@ -159,8 +162,13 @@ class PhaseGeneratorParams:
     # its faster phases saved.
     driver_wn:      tuple = (0.42, 1.0)          # um, driver stages after the first
     driver_wp:      tuple = (0.84, 1.0)
+    complements:    bool  = True                 # P1B and P2B driven, for PMOS gates at VDD
 
-    ports = ("CLK", "P1", "P1B", "P2", "P2B", "VDD", "VSS")
+    @property
+    def ports(self):
+        if self.complements:
+            return ("CLK", "P1", "P1B", "P2", "P2B", "VDD", "VSS")
+        return ("CLK", "P1", "P2", "VDD", "VSS")
 
     def __post_init__(self):
         # An odd chain inverts the feedback and holds both NANDs high
@@ -205,6 +213,10 @@ class LevelShifterParams:
     buffer_wp: float = 0.84
     length:    float = 0.15         # um, NMOS
     length_p:  float = 0.25         # um, PMOS
+    voltage:   str   = "low"        # class of the devices on VHI
+    high_n:    float = 0.15         # um, NMOS length on VHI
+    high_p:    float = 0.25         # um, PMOS length of the outputs on VHI
+    load_length: float = 0.25       # um, cross-coupled PMOS
 
     ports = ("IN", "OUT", "OUTB", "VDD", "VHI", "VSS")
 
@@ -224,6 +236,8 @@ class TrimBankParams:
     enable_per_unit: float = 0.3                   # um of enable switch for each unit
     tie_width:       float = 0.42                  # um, tie PMOS of each bit
     length:          float = 0.15                  # um
+    voltage:         str   = "low"                 # class of the enable and tie switches
+    length_p:        float = None                  # um, PMOS, the NMOS length when None
 
     def __post_init__(self):
         if self.bits < 1:
@@ -278,6 +292,32 @@ class FlyingCapParams:
         return self.main_units + self.bank.lsb_units * code
 
     ports = ("TOP", "BOT", "EN", "ENB", "VHI", "VSS")
+
+
+# ------------------------------------------------------------------------------
+# Drive rail
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class DriveRailParams:
+    """Cross-coupled doubler that lifts VHI to 2 VDD, clocked by CLK."""
+
+    name:         str   = "meksc_drive_rail"
+    pump_side:    float = 36.0      # um, side of the MiM pump capacitor on each side
+    hold_width:   float = 20.0      # um, MOS capacitor of the rail, one of hold_count
+    hold_length:  float = 10.0      # um
+    hold_count:   int   = 2
+    switch_n:     float = 2.0       # um, cross-coupled NMOS from VDD
+    switch_p:     float = 2.0       # um, cross-coupled PMOS to VHI
+    start_width:  float = 0.6       # um, diode from VDD to each pumped node
+    clock_wn:     float = 1.0       # um, inverters that drive the pump capacitors
+    clock_wp:     float = 2.0
+    clock_load:   float = 2.6       # um, side of the MiM from each pump clock to VSS
+    length:       float = 0.13      # um, LV devices
+    high_n:       float = 0.45      # um, HV NMOS
+    high_p:       float = 0.40      # um, HV PMOS
+
+    ports = ("CLK", "VHI", "VDD", "VSS")
 
 
 # ------------------------------------------------------------------------------

@@ -73,6 +73,8 @@ def PhaseGenerator(build: PhaseGeneratorBuild) -> h.Module:
             module.add(driver(A=stages[-1], Y=target, **supply), name=f"{prefix}_true{index + 1}")
             stages.append(target)
 
+        if complement is None:
+            return
         source_bar = source
         for index, driver in enumerate(drivers):
             last = index == len(drivers) - 1
@@ -80,8 +82,10 @@ def PhaseGenerator(build: PhaseGeneratorBuild) -> h.Module:
             module.add(driver(A=source_bar, Y=target, **supply), name=f"{prefix}_bar{index}")
             source_bar = target
 
-    drive(first, module.P1, module.P1B, "phase1")
-    drive(second, module.P2, module.P2B, "phase2")
+    # Where no PMOS gate takes a phase at VDD, the complements are not built
+    complements = params.complements
+    drive(first, module.P1, module.P1B if complements else None, "phase1")
+    drive(second, module.P2, module.P2B if complements else None, "phase2")
 
     return module
 

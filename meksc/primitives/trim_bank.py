@@ -28,8 +28,10 @@ def TrimBank(build: TrimBankBuild) -> h.Module:
     module.VHI = h.Port()
     module.VSS = h.Port()
 
-    unit = kit.mim(w=params.unit, l=params.unit)
-    tie  = kit.pmos(w=params.tie_width, l=params.length)
+    unit     = kit.mim(w=params.unit, l=params.unit)
+    voltage  = params.voltage
+    length_p = params.length if params.length_p is None else params.length_p
+    tie      = kit.pmos(w=params.tie_width, l=length_p, voltage=voltage)
 
     # Bit k holds lsb_units * 2^k units between TOP and its own plate. An enabled bit
     # joins the plate to BOT through a complementary switch. A cleared bit
@@ -42,9 +44,11 @@ def TrimBank(build: TrimBankBuild) -> h.Module:
 
         width  = round(max(kit.min_width, params.enable_per_unit * params.weight(bit)), 3)
         enable, enable_bar = module.EN[bit], module.ENB[bit]
-        module.add(kit.nmos(w=width, l=params.length)(d=plate, g=enable, s=module.BOT, b=module.VSS),
+        module.add(kit.nmos(w=width, l=params.length, voltage=voltage)(d=plate, g=enable, s=module.BOT,
+                                                                         b=module.VSS),
                    name=f"enable_n{bit}")
-        module.add(kit.pmos(w=width, l=params.length)(d=plate, g=enable_bar, s=module.BOT, b=module.VHI),
+        module.add(kit.pmos(w=width, l=length_p, voltage=voltage)(d=plate, g=enable_bar, s=module.BOT,
+                                                                  b=module.VHI),
                    name=f"enable_p{bit}")
         module.add(tie(d=plate, g=enable, s=module.TOP, b=module.VHI), name=f"tie{bit}")
 

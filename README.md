@@ -9,7 +9,7 @@ Two commands set up and check the project from a clean clone.
 | Command     | What it does |
 |-------------|--------------|
 | `make`      | Checks the tools and kits, creates the venv `.venv` if it is missing (hdl21 7.0.0, sky130-hdl21, ihp-hdl21 and klayout from PyPI), and builds every layout and netlist from source into `build/KIT/gds` and `build/KIT/spice`. |
-| `make test` | Runs the project's own checks and the pytest suite, then `signoff run` on `signoff/tree_pump_sky130_ci.toml` and `signoff/tree_pump_sg13g2_ci.toml` on what was just built, and fails when either sign-off fails. |
+| `make test` | Runs the project's own checks and the pytest suite, then `signoff run` on `signoff/tree_pump_sky130_ci.toml` and `signoff/tree_pump_sg13g2_ci.toml` side by side on what was just built, prints each sign-off's output when both have ended, and fails when either sign-off fails. |
 
 `make` stops with an error that names a missing tool, or a kit that is not under `PDK_ROOT`. The cells of a kit are built in a staging folder and replace the old files only when all of them are whole. When one cell fails, the old files of every cell in that build are removed, so that no stale cell looks finished. `make build KITS=sg13g2` builds one kit alone.
 
@@ -42,7 +42,9 @@ Both kits are built from the same generator calls. `meksc.primitives.params.cell
 
 The devices come from the Hdl21 PDK package of each kit (sky130-hdl21, ihp-hdl21) through its own device modules. When a package does not import, the adapter falls back to its own SPICE wrappers, and the build report says which path was taken. ihp-hdl21 writes the number it is given, while the SG13G2 models read metres, so the SG13G2 adapter passes metres. tests/test_device_sizes.py reads every device size back from the netlists of both kits and compares it with the size the generator meant.
 
-The SG13G2 cells are drawn with the kit's SG13_dev PCells (nmos, pmos, nmosHV, pmosHV, cmim, ptap1, ntap1), which `meksc.layout.pcell` loads into klayout.db from the kit's Python library under `PDK_ROOT/ihp-sg13g2/libs.tech/klayout/python`, with the kit's pycell4klayout-api and pypreprocessor packages put on the path. The pya module comes from the klayout wheel of the venv. Each process loads the library with a temporary folder of its own, because the library writes its preprocessed modules under fixed names there. When the library cannot load, the build stops with an error that names the missing folder or package, and no GDS is left. The SG13G2 converter is not built yet, and its rows stand on the pending list.
+The SG13G2 cells are drawn with the kit's SG13_dev PCells (nmos, pmos, nmosHV, pmosHV, cmim, ptap1, ntap1), which `meksc.layout.pcell` loads into klayout.db from the kit's Python library under `PDK_ROOT/ihp-sg13g2/libs.tech/klayout/python`, with the kit's pycell4klayout-api and pypreprocessor packages put on the path. The pya module comes from the klayout wheel of the venv. Each process loads the library with a temporary folder of its own, because the library writes its preprocessed modules under fixed names there. When the library cannot load, the build stops with an error that names the missing folder or package, and no GDS is left.
+
+The SG13G2 converter `meksc_tree_pump` is built from the same generator call as SKY130's, as a schematic only, with `converter_params(kit)` in `meksc.blocks.tree_pump` giving its sizes. Its stage, trim and tie switches are of the high class, and its bottom-plate drivers and logic of the low class. The PMOS switches need gates at 2 VDD to turn off, so a cross-coupled doubler `meksc_drive_rail` makes VHI = 2.4 V from VDD, and each branch lifts its two phases to VHI and drives its own switch gates. The SG13G2 converter note (doc/sg13g2_converter.md) gives its design, sizing and figures, and its layout rows stand on the pending list.
 
 The SG13G2 cells are listed below with their areas from `signoff run signoff/tree_pump_sg13g2_ci.toml` at commit 31079fa.
 
@@ -96,6 +98,8 @@ The trim command `python -m meksc.calibrate benches/converter.sp` runs once for 
 
 `make study-settling` compares the search with a walk over all sixteen codes on the same extracted netlist at tt, and runs every point of the trim bench on for 40 us to show how far its figure would still move. tests/cases/study_walk_tt.txt and tests/cases/study_long_tt.txt hold the output of one such run, and tests/test_settling_study.py holds them to one trim step and 1 mV.
 
+On SG13G2 every bench is a command, and runs on the converter's schematic until its layout exists. The kit's bench options, which `make build` writes to build/sg13g2/supplies.sp with the logic supply, set Gear's rule with a truncation error limit of 1, since the trapezoidal rule stopped on steps too small at the phase generator's clock nodes. A run that still stops so runs again from the start with a slightly tighter reltol, and then with the backward Euler rule, in a folder retryN of its own, and the bench prints a `note:` line for each retry. `meksc.startup` runs benches/startup.sp that way and then the device voltage check.
+
 The decks under benches/hand/ are not sign-off benches. The tests in tests/test_hand_figures.py run them in ngspice to compare bench figures with hand calculations.
 
 ## 6 Passives crossings
@@ -107,6 +111,8 @@ The CI corner ss_cold pairs slow transistors with high capacitance, and ff_hot f
 | ss_cold_low | ss      | -40 C       | low      | least flying capacitance on the slowest switches, the sizing corner |
 | ff_hot_high | ff      | 125 C       | high     | most flying capacitance on the fastest switches, the lowest code |
 
+On SG13G2, `signoff/tree_pump_sg13g2_crossings.toml` holds the four crossings of the sizing: ss_cold_bcs and ss_hot_bcs (slow transistors, low capacitance, at -40 C and 125 C) and ff_cold_wcs and ff_hot_wcs (fast transistors, high capacitance). `make study-crossings-sg13g2` runs the load and trim benches there on the schematic and writes build/study/sg13g2_crossings.txt.
+
 `make study-crossings` runs the load and trim benches at these two corners and the three CI corners, first on the schematic and then on the extracted netlists, and writes build/study/crossings_schematic.txt and build/study/crossings_extracted.txt. `JOBS=N` sets the cores. signoff sim exits 1 when a row misses, so the target fails only where a corner printed no output resistance or calibrated code, which `make check-study-crossings` checks in the two files. doc/design_review.rst, Section 3, keeps the figures with their run.
 
 ## 7 Power studies
@@ -116,6 +122,7 @@ Three studies of `meksc.studies` look at where the converter's power goes. They 
 | Command | Study |
 |---------|-------|
 | `make study-power` | The static VDD current at ff_hot with the clock held at either level (`meksc.studies.leakage`), the VDD current of every block with the clock running at tt (`--running`), and the non-overlap gap of the phases bench at the three CI corners with three mismatch samples each (`meksc.studies.gap`), all on the schematic. |
+| `make study-power-sg13g2` | The same three studies on the SG13G2 schematic, where the static current of VHI is what its loads draw with VHI held at its running level. |
 | `make study-wiring` | One trim point of the extracted converter at tt, 20 uA and a fixed code (`WIRING_CODE`, 4 by default) for each class of wiring capacitance removed (`meksc.studies.wiring`), with IIN, IDD and the efficiency. `make check-study-wiring` fails when a class printed no efficiency. |
 
 The leakage study flattens the schematic netlist and feeds every VDD pin of every MOS device through its own 0 V source, so that each block's share comes from the same operating point. It fails when the sources do not add up to the supply within 1 percent. The wiring study finds its classes from the generator's own nets: bottom plates are the nets under the main MiM units, trim plates the nets under the bank units, and logic nets every net of the phase generator and the level shifters but the supplies. Each study writes its runs under build/study/ and starts ngspice with signoff's settings.

@@ -386,3 +386,32 @@ The same command on a clean clone of commit c0dc6b0, which changes documents, on
 | whole of .ci/run                               |               2,450 |              1,718 |
 
 Alone, the SG13G2 steps take 194 s. The whole run is 38 s over the plan's 28 minutes, which the meksc architecture, Section 6.5, set for SKY130 alone, and pytest at 172 s meets its 180 s.
+
+## 17 SG13G2 converter benches on the schematic
+
+The SG13G2 converter's benches were timed in `signoff run signoff/tree_pump_sg13g2_ci.toml -j 7 -v` in the project folder on 2026-12-24, on the working tree of the commit that adds this section, with Gear's rule and a truncation error limit of 1. Each ngspice run used one thread on one of the eight cores. A run's time is taken from the times of its header and its log in the run folder, and the simulated time is what the bench printed, or 1.2 us for the phases bench and 20 us for the startup bench. A run that ended early on a step too small and ran again counts both runs.
+
+The table gives each bench run.
+
+| Bench   | Corner      | Simulated (us) | Wall (s) | s per simulated us | Runs |
+|---------|-------------|---------------:|---------:|-------------------:|-----:|
+| load    | tt          |          10.45 |      159 |               15.2 |    1 |
+| load    | ss_cold     |          11.45 |      167 |               14.6 |    1 |
+| load    | ff_hot      |           7.45 |      109 |               14.6 |    1 |
+| phases  | tt          |            1.2 |       24 |               20.0 |    1 |
+| phases  | ss_cold     |            1.2 |       22 |               18.3 |    1 |
+| phases  | ff_hot      |            1.2 |       21 |               17.5 |    1 |
+| phases  | tt sample 1 |            1.2 |       22 |               18.3 |    1 |
+| phases  | tt sample 2 |            1.2 |       43 |                    |    2 |
+| phases  | tt sample 3 |            1.2 |       22 |               18.3 |    1 |
+| startup | tt          |           20.0 |      279 |               14.0 |    1 |
+| startup | ss_cold     |           20.0 |      277 |               13.9 |    1 |
+| startup | ff_hot      |           20.0 |      261 |               13.1 |    1 |
+| trim    | tt          |           17.5 |      273 |               15.6 |    1 |
+| trim    | ss_cold     |           22.9 |      686 |                    |    2 |
+| trim    | ff_hot      |           27.9 |      388 |               13.9 |    1 |
+| trim    | tt sample 1 |           17.5 |      266 |               15.2 |    1 |
+| trim    | tt sample 2 |           16.5 |      232 |               14.1 |    1 |
+| trim    | tt sample 3 |           17.5 |      433 |                    |    2 |
+
+The SG13G2 schematic costs 13 to 16 s of one core per simulated microsecond, against 0.8 to 1.4 s for the SKY130 schematic (Sections 5 and 7), about twelve times as much, where the plan expected 2.5 times. In a phases run at tt, 18.3 s of the 22.7 s of analysis went to loading the matrix, that is to the PSP models' own evaluations, and the factor and solve took 3.3 s, so KLU would gain little. The 18 runs took 3,684 s of one core, 803 s of wall time on seven. The faults of the configuration took 88 s, since only delay_chain_removed simulates.
