@@ -39,6 +39,13 @@ SCHEMATICS = {
 # Bench parameters of the kit, beside the cells
 SUPPLIES = "supplies.sp"
 
+# Shield capacitance of the flying bottom plates, for a kit whose converter
+# is still a schematic. The kit's MiM model carries none, and without it the
+# plates and their top plates floated together on a few fF, which stopped
+# the SG13G2 benches on steps too small. The extraction gives it once the
+# layout exists, and the file then goes.
+PRELAYOUT = "prelayout.sp"
+
 # Cells of the plan that a kit does not build yet, with the reason
 NOT_YET = {}
 
@@ -126,6 +133,21 @@ def write_layout(draw, kit, params, path):
     return path
 
 
+def write_prelayout(kit, out):
+    """The converter's bottom plates to the shield, for the benches of a kit
+    whose converter has no layout yet, or None for a kit whose has."""
+    from meksc.studies.shield import prelayout_lines
+
+    if "meksc_tree_pump" not in SCHEMATICS.get(kit.name, {}):
+        return None
+    path = Path(out) / PRELAYOUT
+    lines = [f"* Bottom plates of meksc_tree_pump as xdut to the shield, kit {kit.name}, written by",
+             "* meksc.build from meksc.studies.shield until the converter's layout exists",
+             *prelayout_lines(kit)]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
 def write_supplies(kit, out):
     """Bench parameters of the kit, which the sign-off configurations include."""
     path = Path(out) / SUPPLIES
@@ -177,6 +199,9 @@ def build(kit, out, cells=None, log=print):
                 raise BuildError(f"cell {name}: {type(error).__name__}: {error}") from error
 
         moves = [(write_supplies(kit, staging), out / SUPPLIES)]
+        prelayout = write_prelayout(kit, staging)
+        if prelayout is not None:
+            moves.append((prelayout, out / PRELAYOUT))
         for name in chosen:
             moves += zip(outputs(staging, name, kit), outputs(out, name, kit))
 
@@ -190,6 +215,7 @@ def build(kit, out, cells=None, log=print):
 
     except BaseException:
         (out / SUPPLIES).unlink(missing_ok=True)
+        (out / PRELAYOUT).unlink(missing_ok=True)
         for name in chosen:
             for path in outputs(out, name, kit):
                 path.unlink(missing_ok=True)

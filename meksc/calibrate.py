@@ -26,7 +26,8 @@ NODES    = "nodes.raw"
 # less DROP, which gave codes 2 and 4 within 1 mV from code 3 on the
 # extracted converter at tt. The unloaded output lies lower, by the charge
 # that the wiring takes each cycle, 29.8 to 33.8 mV at the CI corners on the
-# extracted converter of commit d60afbc.
+# extracted converter of commit d60afbc. A kit may set its own pair, as
+# bench_drops (loaded, unloaded) in its adapter.
 DROP     = 2e-3         # V
 UNLOADED = 30e-3        # V
 
@@ -185,9 +186,10 @@ class ConverterBench:
     def predict(self, code, load):
         """Mean VOUT expected at `code`. The hand output resistance is scaled
         to the settled point at this load nearest in code, once there is one."""
+        drop, unloaded_drop = getattr(get_kit(self.kit), "bench_drops", (DROP, UNLOADED))
         if load == 0:
-            return 3 * self.vin - UNLOADED
-        unloaded = 3 * self.vin - DROP
+            return 3 * self.vin - unloaded_drop
+        unloaded = 3 * self.vin - drop
         resistance = self.resistance(code)
         measured = [point for point in self.points if point.load == load]
         if measured:

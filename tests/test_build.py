@@ -90,8 +90,13 @@ def test_report_and_files_with_layout_stub(tmp_path, monkeypatch, name):
     drawn = [cell for cell in builder.kit_cells(kit) if cell not in schematics]
     assert {"meksc_reservoir", *cells(kit)} <= set(drawn)
     assert "meksc_tree_pump" in set(drawn) | set(schematics)
-    assert len(written) == 2 * len(drawn) + len(schematics) + 1
+    # The supplies, and the pre-layout shield capacitance where the converter
+    # is a schematic
+    prelayout = "meksc_tree_pump" in schematics
+    assert len(written) == 2 * len(drawn) + len(schematics) + 1 + prelayout
     assert written[0] == tmp_path / "supplies.sp" and f"wrote    {written[0]}" in lines
+    assert (tmp_path / "prelayout.sp" in written) is prelayout
+    assert (tmp_path / "prelayout.sp").exists() is prelayout
     for cell in drawn:
         for path in (tmp_path / "spice" / f"{cell}.spice", tmp_path / "gds" / f"{cell}.gds"):
             assert path in written

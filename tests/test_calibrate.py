@@ -420,3 +420,14 @@ def test_bench_options_reach_each_transient(tmp_path):
                            options="trtol=1")
     assert bench.transient("load").options == "trtol=1"
     assert bench.transient("unloaded", damped=True).options == "trtol=1"
+
+
+def test_kit_drops_set_the_predictions(tmp_path):
+    # 3 x 0.6 V less the SG13G2 pair of 19 mV, and less SKY130's 30 mV unloaded
+    def bench(kit):
+        return ConverterBench(body=tmp_path / "converter.sp", header=tmp_path / "header.spice",
+                              netlist=tmp_path / "cells.spice", folder=tmp_path, vin=0.6, kit=kit)
+    assert bench("sg13g2").predict(5, 0.0) == pytest.approx(1.781, abs=1e-9)
+    assert bench("sky130").predict(5, 0.0) == pytest.approx(1.770, abs=1e-9)
+    sg13g2 = bench("sg13g2")
+    assert sg13g2.predict(5, 20e-6) == pytest.approx(1.781 - 20e-6 * sg13g2.resistance(5), abs=1e-9)

@@ -28,12 +28,15 @@ def log(found):
     return "\n".join(lines + ["search_points = 4", "point: code 9 at 20 uA, 1.50012 V after 5 blocks"]) + "\n"
 
 
-def run_folder(tmp_path, corners):
-    """A sign-off run folder with a trim log of text at each named corner."""
+def run_folder(tmp_path, corners, header="* header\n.include build/sg13g2/supplies.sp\n"):
+    """A sign-off run folder with a trim log of text and a header at each
+    named corner."""
     for name, text in corners.items():
         folder = tmp_path / "spec" / "trim" / name
         folder.mkdir(parents=True)
         (folder / "command.log").write_text(text)
+        if header is not None:
+            (folder / "header.spice").write_text(header)
     return tmp_path
 
 
@@ -188,3 +191,39 @@ def test_command_with_unknown_kit_errs(tmp_path, capsys):
 def test_command_never_passes_figures_not_finite(tmp_path, vout, iin, eta):
     text = f"vout_20u = {vout}\niin_20u_ua = {iin}\nidd_20u_ua = 5\neta_20u_pct = {eta}\n"
     assert main([str(run_folder(tmp_path, {"tt": text, "ff_hot": text}))]) != 0
+
+
+# ------------------------------------------------------------------------------
+# Shield capacitance in the bench
+# ------------------------------------------------------------------------------
+
+SHIELDED = "* header\n.include build/sg13g2/supplies.sp\n.include build/sg13g2/prelayout.sp\n"
+
+
+def trim_text(vout, iin, idd):
+    eta = 100 * vout * 20e-6 / (0.6 * iin * 1e-6 + 1.2 * idd * 1e-6)
+    return f"vout_20u = {vout}\niin_20u_ua = {iin}\nidd_20u_ua = {idd}\neta_20u_pct = {eta:.6f}\n"
+
+
+def test_shield_in_the_bench_is_not_added_again(tmp_path):
+    # 1.5 V at 20 uA against 0.6 V x 63.668 uA and 1.2 V x 5 uA is 30 uW of
+    # 44.2008 uW, 67.872 percent, with the shield's 3.668 uA already in IIN
+    text = trim_text(1.5, 63.668, 5.0)
+    corners = gate(get_kit("sg13g2"), run_folder(tmp_path, {"tt": text, "ff_hot": text}, SHIELDED))
+    assert all(found.in_bench for found in corners)
+    assert corners[0].gated == pytest.approx(67.872, abs=1e-3)
+    assert corners[0].gated == pytest.approx(corners[0].schematic, rel=1e-12)
+    assert "in the bench" in report(corners)[0]
+
+
+def test_shield_added_where_the_bench_had_none(tmp_path):
+    text = trim_text(1.5, 60.0, 5.0)
+    corners = gate(get_kit("sg13g2"), run_folder(tmp_path, {"tt": text, "ff_hot": text}))
+    assert not any(found.in_bench for found in corners)
+    assert corners[0].gated < corners[0].schematic - 3
+
+
+def test_run_without_its_header_fails(tmp_path):
+    text = trim_text(1.5, 60.0, 5.0)
+    with pytest.raises(GateError, match="no header of the trim run"):
+        gate(get_kit("sg13g2"), run_folder(tmp_path, {"tt": text, "ff_hot": text}, header=None))

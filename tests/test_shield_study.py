@@ -192,3 +192,43 @@ def test_command_with_unknown_kit_fails(capsys):
 def test_kit_without_stack_data_fails():
     with pytest.raises(ShieldError, match="no stack data"):
         unit_farad(get_kit("sky130"))
+
+
+# ------------------------------------------------------------------------------
+# Pre-layout capacitance of the bottom plates
+# ------------------------------------------------------------------------------
+
+def test_bottom_plates_hold_every_unit_by_bit():
+    from meksc.studies.shield import bottom_plates
+    plates = bottom_plates(KIT, converter_params(KIT))
+    assert sum(plates.values()) == 160
+    for branch in ("xa", "xb"):
+        for capacitor, bottom in (("xc1", "B1"), ("xc2", "B2")):
+            assert plates[f"{branch}.{bottom}"] == 10
+            assert [plates[f"{branch}.{capacitor}.xbank.plate{bit}"] for bit in range(4)] == [2, 4, 8, 16]
+
+
+def test_prelayout_lines_sum_to_the_shield_of_160_units():
+    from meksc.studies.shield import prelayout_lines, unit_farad
+    lines = prelayout_lines(KIT)
+    assert len(lines) == 20
+    total = sum(float(line.split()[-1]) for line in lines)
+    assert total == pytest.approx(160 * unit_farad(KIT), rel=1e-5)
+    assert total == pytest.approx(1.2227e-12, rel=1e-3)
+
+
+def test_prelayout_nodes_are_nets_of_the_built_schematic():
+    from meksc.checks.netlist import flatten_with_parasitics, read_netlist
+    from meksc.studies.shield import prelayout_lines
+    netlist = Path(__file__).resolve().parents[1] / "build" / "sg13g2" / "spice" / "meksc_tree_pump.spice"
+    devices, _ = flatten_with_parasitics(read_netlist(netlist), "meksc_tree_pump")
+    nets = {net.lower() for device in devices for net in device.nets}
+    for line in prelayout_lines(KIT):
+        assert line.split()[1].removeprefix("xdut.") in nets, line
+
+
+def test_kit_with_a_drawn_converter_writes_no_prelayout(tmp_path):
+    from meksc.build import write_prelayout
+    assert write_prelayout(get_kit("sky130"), tmp_path) is None
+    path = write_prelayout(KIT, tmp_path)
+    assert path.name == "prelayout.sp" and len(path.read_text().splitlines()) == 22

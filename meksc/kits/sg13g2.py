@@ -78,13 +78,21 @@ LOGIC_SUPPLY = 1.2               # V
 # with any change of the netlist or the run. Tighter or looser abstol,
 # vntol, chgtol, gmin, itl4, cshunt, KLU and the MiM arrays without their
 # series resistance did not help. Gear's rule with a truncation error limit
-# of 1 stopped in 3 of 18 bench runs, and at 7 in 5 of 9.
+# of 1 stopped in 3 of 18 bench runs, and at 7 in 5 of 9. The bottom plates'
+# shield capacitance, which build/sg13g2/prelayout.sp adds to the benches,
+# let a trim run through that had stopped under every setting.
 BENCH_OPTIONS = "rshunt=1e12 trtol=1 method=gear"
 
 # A bench command that still stops on a step too small runs again from the
 # start with each of these added in turn. A slightly tighter reltol moves the
 # steps, and the backward Euler rule takes about four times the points.
 BENCH_RETRIES = ("reltol=8e-4", "maxord=1")
+
+# Output under 3 VIN from which the benches predict a point, loaded and
+# unloaded, V. The schematic with the shield capacitance of its bottom plates
+# read 1.7815 V unloaded at tt and 1.7800 V at ff_cold_wcs, where the SKY130
+# pair was set on the extracted converter.
+BENCH_DROPS = (19e-3, 19e-3)
 
 # Device voltage ratings, V, the largest voltage between any two terminals
 MOS_TERMINALS = ("d", "g", "s", "b")
@@ -431,6 +439,7 @@ class Sg13g2Kit:
     logic_supply       = LOGIC_SUPPLY
     bench_options      = BENCH_OPTIONS
     bench_retries      = BENCH_RETRIES
+    bench_drops        = BENCH_DROPS
     ratings            = RATINGS
     unrated            = UNRATED
     ring_check         = RING_CHECK

@@ -12,6 +12,7 @@ from pathlib import Path
 from ..blocks.tree_pump import converter_params
 from ..kits import UnknownKit, get_kit
 from ..spice import FigureError, figures
+from ..build import PRELAYOUT
 from .shield import ShieldError, shield_power
 
 LOAD    = 20e-6                                 # A, output current of the trim bench
@@ -40,6 +41,7 @@ class Corner:
     shield:   float     # W, shield line of every unit
     logic:    float     # V, VDD
     limit:    float     # percent
+    in_bench: bool = False      # the bench's cells carried the shield capacitance
 
     @property
     def drawn(self):
@@ -52,8 +54,9 @@ class Corner:
 
     @property
     def gated(self):
-        """Efficiency with the shield line added to the input power, percent."""
-        return 100 * self.vout * LOAD / (self.drawn + self.shield)
+        """Efficiency with the shield line in the input power, percent. A
+        bench that carried the shield capacitance drew it already."""
+        return 100 * self.vout * LOAD / (self.drawn + (0 if self.in_bench else self.shield))
 
     @property
     def met(self):
@@ -71,7 +74,15 @@ def read_trim(log):
         raise GateError(f"{path}: {error}") from None
 
 
-def corner(kit, name, found, shield):
+def in_bench(header):
+    """Whether a trim run's header includes the pre-layout shield capacitance."""
+    path = Path(header)
+    if not path.is_file():
+        raise GateError(f"{path}: no header of the trim run")
+    return PRELAYOUT in path.read_text()
+
+
+def corner(kit, name, found, shield, shielded=False):
     limits = GATE.get(kit.name)
     if limits is None or name not in limits:
         raise GateError(f"kit {kit.name} has no efficiency gate at {name}")
@@ -80,7 +91,7 @@ def corner(kit, name, found, shield):
         raise GateError(f"{name}: " + ", ".join(f"{figure} {found[figure]:g}" for figure in figures)
                         + " are not all finite")
     result = Corner(name, found["vout_20u"], found["iin_20u_ua"] * 1e-6, found["idd_20u_ua"] * 1e-6,
-                    found["eta_20u_pct"], shield, kit.logic_supply, limits[name])
+                    found["eta_20u_pct"], shield, kit.logic_supply, limits[name], shielded)
     if result.iin <= 0 or result.idd < 0 or result.vout <= 0:
         raise GateError(f"{name}: IIN {result.iin:g} A, IDD {result.idd:g} A, VOUT {result.vout:g} V "
                         "are not the figures of a running converter")
@@ -97,17 +108,22 @@ def gate(kit, run, params=None):
     """The gate at each of its corners, from the trim logs of a sign-off run folder."""
     params = params or converter_params(kit)
     shield = shield_power(kit, params, vin=VIN)
-    return [corner(kit, name, read_trim(Path(run) / "spec" / "trim" / name / "command.log"), shield)
-            for name in GATE.get(kit.name, {})]
+    folders = {name: Path(run) / "spec" / "trim" / name for name in GATE.get(kit.name, {})}
+    return [corner(kit, name, read_trim(folder / "command.log"), shield, in_bench(folder / "header.spice"))
+            for name, folder in folders.items()]
 
 
 def report(corners):
     lines = []
     for found in corners:
         verdict = "met" if found.met else "not met"
-        lines.append(f"gate {found.name}: schematic {found.schematic:.2f} %, shield line "
-                     f"{found.shield * 1e6:.3f} uW, with the shield {found.gated:.2f} % against "
-                     f"{found.limit:.0f} %, {verdict}")
+        if found.in_bench:
+            lines.append(f"gate {found.name}: schematic {found.schematic:.2f} % with the shield line of "
+                         f"{found.shield * 1e6:.3f} uW in the bench, against {found.limit:.0f} %, {verdict}")
+        else:
+            lines.append(f"gate {found.name}: schematic {found.schematic:.2f} %, shield line "
+                         f"{found.shield * 1e6:.3f} uW, with the shield {found.gated:.2f} % against "
+                         f"{found.limit:.0f} %, {verdict}")
     lines.append("gate: met" if all(found.met for found in corners) else "gate: not met")
     return lines
 

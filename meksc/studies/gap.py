@@ -8,7 +8,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from ..build import write_supplies
+from ..build import write_prelayout, write_supplies
 from ..kits import KITS, as_kit
 from ..phases import PhasesError, measure_retried
 from .corners import CornerError, corner, header, write_init
@@ -50,9 +50,10 @@ def gap(config, corner_name, sample, folder, netlists=None, body=BENCH, kit=KIT)
 
         # The header and cells files that signoff hands a bench command, with
         # the kit's bench parameters and options as the configurations include them
-        supplies = write_supplies(kit, folder).resolve()
+        includes = [write_supplies(kit, folder), write_prelayout(kit, folder)]
         model_header = folder / "header.spice"
-        model_header.write_text(header(corner(config, corner_name), sample, kit=kit) + f".include {supplies}\n")
+        model_header.write_text(header(corner(config, corner_name), sample, kit=kit)
+                                + "".join(f".include {path.resolve()}\n" for path in includes if path))
         netlist = folder / "cells.spice"
         netlist.write_text("".join(f".include {Path(path).resolve()}\n" for path in netlists))
 

@@ -229,6 +229,34 @@ def flying_units(kit, params):
     return count
 
 
+def bottom_plates(kit, params):
+    """{net: units} of the flying units' bottom plates in the flattened
+    converter, every unit of the kit's side."""
+    try:
+        _, devices = flat_devices(tree_pump(params, kit))
+    except NetlistError as error:
+        raise ShieldError(f"{params.name}: {error}") from None
+    plates = {}
+    for device in devices:
+        if device.model == kit.model("mim") and _block(device.path) in BRANCHES:
+            plates[device.nets[1]] = plates.get(device.nets[1], 0) + 1
+    if not plates:
+        raise ShieldError(f"{params.name}: no flying units")
+    return plates
+
+
+def prelayout_lines(kit, params=None, instance="xdut", stack=None, rules=None):
+    """Deck lines of a capacitor from each flying bottom plate of `instance`
+    to ground, the shield capacitance of its units."""
+    params = params or converter_params(kit)
+    farad = unit_farad(kit, stack, rules)
+    lines = []
+    for net, units in sorted(bottom_plates(kit, params).items()):
+        label = re.sub(r"\W", "_", net).lower()
+        lines.append(f"cshield_{label:<20} {instance}.{net.lower():<24} 0  {units * farad:.6g}")
+    return lines
+
+
 def shield_power(kit, params=None, vin=VIN, frequency=CLOCK, stack=None, rules=None):
     """Power of the shield line in W. Every unit's bottom plate swings by
     VIN each cycle whether its bit is set or not, since a cleared unit

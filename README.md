@@ -98,7 +98,7 @@ The trim command `python -m meksc.calibrate benches/converter.sp` runs once for 
 
 `make study-settling` compares the search with a walk over all sixteen codes on the same extracted netlist at tt, and runs every point of the trim bench on for 40 us to show how far its figure would still move. tests/cases/study_walk_tt.txt and tests/cases/study_long_tt.txt hold the output of one such run, and tests/test_settling_study.py holds them to one trim step and 1 mV.
 
-On SG13G2 every bench is a command, and runs on the converter's schematic until its layout exists. The kit's bench options, which `make build` writes to build/sg13g2/supplies.sp with the logic supply, set Gear's rule with a truncation error limit of 1, since the trapezoidal rule stopped on steps too small at the phase generator's clock nodes. A run that still stops so runs again from the start with a slightly tighter reltol, and then with the backward Euler rule, in a folder retryN of its own, and the bench prints a `note:` line for each retry. `meksc.startup` runs benches/startup.sp that way and then the device voltage check.
+On SG13G2 every bench is a command, and runs on the converter's schematic until its layout exists. The kit's MiM model carries no capacitance from a bottom plate to the shield under it, so `make build` writes build/sg13g2/prelayout.sp with a capacitor from each flying bottom plate to ground, 7.642 fF for each unit on it from `meksc.studies.shield`, and the SG13G2 configurations include it. The shield line is then part of IIN, and the extraction will give it once the layout exists. The kit's bench options, which `make build` writes to build/sg13g2/supplies.sp with the logic supply, set Gear's rule with a truncation error limit of 1, since the trapezoidal rule stopped on steps too small at the phase generator's clock nodes. A run that still stops so runs again from the start with a slightly tighter reltol, and then with the backward Euler rule, in a folder retryN of its own, and the bench prints a `note:` line for each retry. `meksc.startup` runs benches/startup.sp that way and then the device voltage check.
 
 The decks under benches/hand/ are not sign-off benches. The tests in tests/test_hand_figures.py run them in ngspice to compare bench figures with hand calculations.
 
@@ -138,6 +138,6 @@ The repository holds the sources below.
 | signoff/        | sign-off configurations, locked limits, pending list |
 | tests/          | pytest, with tests/cases/ and tests/fixtures/ |
 | tests/faults/   | the fault patches |
-| doc/            | design review table, power studies, branch tiles, run times |
+| doc/            | design review table, power studies, branch tiles, run times, the SG13G2 converter note with its generated sizing and area sheets |
 | benches/hand/   | decks behind the hand calculations of the tests |
 | benches/studies/ | study decks of the plan review, not signed off |
