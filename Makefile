@@ -227,7 +227,8 @@ study-power: all
 	  --out $(STUDY_OUT)/gap | tee $(STUDY_OUT)/gap.txt
 
 # The same studies on the SG13G2 schematic, where the static current of VHI
-# is what its loads draw with VHI held at its running level. A study that
+# is what its loads draw with VHI held at its running level, and the running
+# shares are taken at code 5, the calibrated code at tt. A study that
 # misses a line still prints its figures, so the target fails only where a
 # figure or a point is missing.
 SG13G2_OUT       := $(STUDY_OUT)/sg13g2
@@ -238,7 +239,7 @@ study-power-sg13g2: all
 	$(PYTHON) -m meksc.studies.leakage $(SG13G2_CONVERTER) --kit sg13g2 --corner ff_hot \
 	  --out $(SG13G2_OUT)/leakage | tee $(SG13G2_OUT)/leakage.txt
 	$(PYTHON) -m meksc.studies.leakage $(SG13G2_CONVERTER) --kit sg13g2 --corner tt --running \
-	  --code 3 --out $(SG13G2_OUT)/running | tee $(SG13G2_OUT)/running.txt
+	  --code 5 --out $(SG13G2_OUT)/running | tee $(SG13G2_OUT)/running.txt
 	$(PYTHON) -m meksc.studies.gap --kit sg13g2 --config signoff/tree_pump_sg13g2_ci.toml \
 	  --corner tt,ss_cold,ff_hot --samples 3 --jobs $(JOBS) --out $(SG13G2_OUT)/gap | tee $(SG13G2_OUT)/gap.txt
 	@status=0; \

@@ -1349,14 +1349,14 @@ call as SKY130's, as a schematic, with the drive rail ``meksc_drive_rail``,
 two phase shifters and three HV gate drivers in each branch, and the TRIM
 level shifters in the middle row. The SG13G2 converter note
 (doc/sg13g2_converter.md) gives its design and figures. The figures below
-come from ``signoff run signoff/tree_pump_sg13g2_ci.toml -j 7 -v`` in the
-project folder on 2026-12-24, on the working tree of the commit that adds
-this section, where signoff judged the item ROW/schematic of every binding
-row at tt, ss_cold and ff_hot and at three Monte Carlo samples at tt. The
-run ended in SIGNOFF OPEN. Its trim bench at ss_cold and at sample 3 and its
-phases bench at sample 2 ran again after a step too small, and those three
-items gave no value in that run only because the retry's note quoted
-ngspice's words, which the commit no longer does.
+come from ``signoff run signoff/tree_pump_sg13g2_ci.toml -j 6 -v`` in the
+project folder on 2026-12-24 at commit 09aaac9, where signoff judged the
+item ROW/schematic of every binding row at tt, ss_cold and ff_hot and at
+three Monte Carlo samples at tt, and met each of them. The run ended in
+SIGNOFF OPEN, with each main item on the pending list until the layout
+exists. The benches carry the shield capacitance of the flying bottom
+plates (the SG13G2 converter note, Section 9). The trim bench of sample 1
+ran again after a step too small.
 
 6.2 Findings on the SG13G2 converter
 ------------------------------------
@@ -1375,29 +1375,28 @@ answers are listed below with the runs that cover them.
      - VHI is 2 VDD from a VDD-fed doubler, and the wells of S1 and S2
        follow the higher terminal.
      - ``meksc_drive_rail`` makes VHI, which sat at 2.27 to 2.30 V in the
-       running converter. The load bench at code 15 read 8.313, 8.495 and
-       9.047 kOhm at tt, ss_cold and ff_hot against 12, and 9.887 and
+       running converter. The load bench at code 15 read 8.264, 8.375 and
+       9.009 kOhm at tt, ss_cold and ff_hot against 12, and 9.887 and
        10.326 kOhm at the slow crossings in the model of the sizing sheet.
    * - R2
      - The schematic shows its efficiency at the three CI corners before
        its layout starts.
-     - The trim bench read 68.59, 69.02 and 66.39 percent at tt, ss_cold
-       and ff_hot. With the shield line of 2.201 uW the gate reads 65.30
-       percent at tt against 67, not met, and 63.29 percent at ff_hot
-       against 63, met. The loss budget and four attempts are in the SG13G2
-       converter note, Section 4, and meksc:gate:efficiency_sg13g2 stands
-       on the pending list.
+     - With the shield line of 2.201 uW in the bench, the trim bench read
+       65.22, 66.56 and 63.97 percent at tt, ss_cold and ff_hot, so the gate
+       is not met at tt against 67 and met at ff_hot against 63. The loss
+       budget and four attempts are in the SG13G2 converter note, Section 4,
+       and meksc:gate:efficiency_sg13g2 stands on the pending list.
    * - R3
      - starts_from_empty at every corner.
      - The startup bench from all nodes at 0 V, code 0, no load, read
-       1.7837, 1.7864 and 1.7788 V at 20 us, and t90 of 8.71, 8.83 and
-       8.91 us, at tt, ss_cold and ff_hot.
+       1.7454, 1.7512 and 1.7370 V at 20 us, and t90 of 8.52, 8.71 and
+       8.71 us, at tt, ss_cold and ff_hot.
    * - R4
      - TRIM[3:0] is shifted once, statically, to VHI, and code 0 is
        simulated at the fast corner.
      - Four shifters in the middle row drive the HV enable and tie
-       switches of both branches. The trim bench at ff_hot read 1.1310 V at
-       code 0 and 20 uA, and at ss_cold 1.6287 V at code 15, so the window
+       switches of both branches. The trim bench at ff_hot read 1.1124 V at
+       code 0 and 20 uA, and at ss_cold 1.6302 V at code 15, so the window
        lies inside the trim range. ``make check-trim KITS=sg13g2`` counts
        2, 4, 8 and 16 units for the four bits on the schematic netlist.
    * - S1
@@ -1405,7 +1404,7 @@ answers are listed below with the runs that cover them.
        check runs on SG13G2 at 0.72 V too.
      - S0, S1, S2, the bulk switches and every trim and tie switch are HV,
        each with its reason in the generator. At VIN = 0.6 V the CI rows
-       read at most 1.2926 V on the LV devices and 2.5763 V on the HV
+       read at most 1.2922 V on the LV devices and 2.5763 V on the HV
        devices. The runs at VIN = 0.72 V are in the SG13G2 converter note,
        Section 6.
    * - F1
@@ -1448,6 +1447,6 @@ The four faults of the SG13G2 converter were each caught in the sign-off run
 of Section 6.1. flying_cap_halved and switches_minimum were caught by
 ``make check-sizing KITS=sg13g2``, whose sizing arithmetic no longer gives
 the named widths. delay_chain_removed was caught by nonoverlap_gap/schematic
-at -0.882 to -0.848 ns, and trim_weights_reversed by ``make check-trim
+at -0.892 to -0.857 ns, and trim_weights_reversed by ``make check-trim
 KITS=sg13g2``. The load bench on the patched copies, outside CI, is in the
 SG13G2 converter note, Section 8.

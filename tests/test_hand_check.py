@@ -19,11 +19,16 @@ def trim_log(vout=1.4961, iin=61.18, idd=6.1596, eta=67.851):
             f"eta_20u_pct = {eta}\n")
 
 
-def run_folder(tmp_path, text, trim=None):
+PLAIN    = "* header\n.include build/sg13g2/supplies.sp\n"
+SHIELDED = PLAIN + ".include build/sg13g2/prelayout.sp\n"
+
+
+def run_folder(tmp_path, text, trim=None, header=PLAIN):
     for bench, body in (("load", text), ("trim", trim_log() if trim is None else trim)):
         folder = tmp_path / "spec" / bench / "tt"
         folder.mkdir(parents=True)
         (folder / "command.log").write_text(body)
+        (folder / "header.spice").write_text(header)
     return tmp_path
 
 
@@ -183,6 +188,14 @@ def test_budget_above_the_bench(eta, held):
     assert any("budget stands outside" in line for line in lines) is not held
 
 
+@pytest.mark.parametrize("offset, held", [(2.99, True), (3.01, False), (-2.99, True), (-3.01, False)])
+def test_shielded_budget_on_either_side(offset, held):
+    shield = 3.66809e-6
+    hand = hand_efficiency(1.5, 6e-6, 1.2, shield=shield)
+    found_held, lines = judge_efficiency(figures(iin=63.6681, eta=hand - offset), 1.2, shield=shield)
+    assert found_held is held
+
+
 def test_doubled_input_and_swapped_logic_current_fail():
     assert not judge_efficiency(figures(iin=120.0, eta=39.0), 1.2)[0]
     with pytest.raises(HandError, match="not the figures of a running converter"):
@@ -203,6 +216,40 @@ def test_missing_trim_log_fails(tmp_path):
     (folder / "command.log").write_text(load_log("8.3704"))
     with pytest.raises(HandError, match="no bench log"):
         check_efficiency(KIT, tmp_path)
+
+
+def test_trim_run_without_its_header_fails(tmp_path):
+    run = run_folder(tmp_path, load_log("8.3704"))
+    (run / "spec" / "trim" / "tt" / "header.spice").unlink()
+    with pytest.raises(HandError, match="no header of the trim run"):
+        check_efficiency(KIT, run)
+
+
+# The CI run of the shielded bench at tt: 63.5093 uA against 60 uA and the
+# shield's 160 x 7.642 fF x 0.6 V x 5 MHz = 3.668 uA, ratio 0.9975, and
+# 29.731 uW over 0.6 x 63.668 + 1.2 x 6.234 uW, 65.08 percent
+SHIELDED_TRIM = trim_log(vout=1.48653, iin=63.5093, idd=6.23406, eta=65.218)
+
+
+def test_shielded_bench_against_its_shield_current(tmp_path):
+    held, lines = check_efficiency(KIT, run_folder(tmp_path, load_log("8.2644"), SHIELDED_TRIM, SHIELDED))
+    assert held, lines
+    assert "ratio 0.9975" in lines[0] and "65.0820" in lines[1]
+
+
+def test_shielded_reading_taken_as_plain_fails(tmp_path):
+    held, lines = check_efficiency(KIT, run_folder(tmp_path, load_log("8.2644"), SHIELDED_TRIM))
+    assert not held
+    assert any("IIN lies outside 1 to 1.05" in line for line in lines)
+
+
+@pytest.mark.parametrize("iin, held", [(60.4847, True), (60.48, False), (66.851, True), (66.86, False)])
+def test_shielded_input_current_band(iin, held):
+    # 0.95 and 1.05 of 63.6681 uA are 60.4847 and 66.8515 uA
+    shield = 3.66809e-6
+    found = figures(iin=iin, eta=hand_efficiency(1.5, 6e-6, 1.2, shield=shield))
+    found_held, lines = judge_efficiency(found, 1.2, shield=shield)
+    assert any("IIN lies outside" in line for line in lines) is not held
 
 
 def test_garbled_trim_log_fails(tmp_path):

@@ -12,6 +12,8 @@ from ..blocks.sizing import output_resistance, path_resistances, transfer_ohm_um
 from ..blocks.tree_pump import converter_params
 from ..kits import UnknownKit, get_kit
 from ..spice import FigureError, figures
+from ..studies.efficiency import GateError, in_bench
+from ..studies.shield import ShieldError, shield_power
 
 CORNER = "tt"
 CODE   = 15         # the load bench's code
@@ -35,6 +37,12 @@ EXCESS = 0.05
 # The ideal transfer with the measured IDD leaves out that charge, so its
 # efficiency may stand above the bench's by this many points, never under it
 POINTS = 3.0
+
+# A bench that carries the bottom plates' shield capacitance draws the shield
+# current from VIN too. The hand figure takes it at the full VIN swing, an
+# upper bound, so IIN may stand on either side of it by SHIELDED, and the
+# efficiency by POINTS.
+SHIELDED = 0.05
 
 
 class HandError(RuntimeError):
@@ -82,32 +90,36 @@ def read_figure(log, name):
 # Efficiency
 # ------------------------------------------------------------------------------
 
-def hand_efficiency(vout, idd, vdd, vin=VIN, load=LOAD):
+def hand_efficiency(vout, idd, vdd, vin=VIN, load=LOAD, shield=0.0):
     """Efficiency in percent of an ideal RATIO x transfer from VIN with the
-    logic supply's measured current added."""
-    return 100 * vout * load / (vin * RATIO * load + vdd * idd)
+    shield current, in A, and the logic supply's measured current added."""
+    return 100 * vout * load / (vin * (RATIO * load + shield) + vdd * idd)
 
 
-def judge_efficiency(found, vdd, vin=VIN, load=LOAD):
+def judge_efficiency(found, vdd, vin=VIN, load=LOAD, shield=0.0):
     """Lines of the comparison of the trim bench's point with the budget and
-    whether it holds. `found` holds the bench's figures as it prints them."""
+    whether it holds. `found` holds the bench's figures as it prints them,
+    and `shield` the shield current in A of a bench that carries it."""
     vout, iin, idd, eta = (found["vout_20u"], found["iin_20u_ua"] * 1e-6, found["idd_20u_ua"] * 1e-6,
                            found["eta_20u_pct"])
     if not all(math.isfinite(value) for value in (vout, iin, idd, eta)) or vout <= 0 or iin <= 0 or idd < 0:
         raise HandError(f"VOUT {vout:g} V, IIN {iin:g} A, IDD {idd:g} A are not the figures of a running converter")
     # Ratios in uA, as the bench prints them, so that a limit is exact
-    ideal = round(RATIO * load * 1e6, 9)
+    ideal = round((RATIO * load + shield) * 1e6, 9)
     ratio = found["iin_20u_ua"] / ideal
-    hand  = hand_efficiency(vout, idd, vdd, vin, load)
-    lines = [f"hand: iin_20u_ua {iin * 1e6:.4f} against {ideal:.4f} from {RATIO} x IOUT, ratio {ratio:.4f}",
+    hand  = hand_efficiency(vout, idd, vdd, vin, load, shield)
+    source = f"{RATIO} x IOUT" + (f" and the shield's {shield * 1e6:.4f} uA" if shield else "")
+    lines = [f"hand: iin_20u_ua {iin * 1e6:.4f} against {ideal:.4f} from {source}, ratio {ratio:.4f}",
              f"hand: eta_20u_pct {eta:.4f} against {hand:.4f} from the ideal transfer and IDD, "
              f"{hand - eta:+.4f} points"]
+    ratios = (1 - SHIELDED, 1 + SHIELDED) if shield else (1, 1 + EXCESS)
+    points = (-POINTS, POINTS) if shield else (0, POINTS)
     held = True
-    if not 1 <= ratio <= 1 + EXCESS:
-        lines.append(f"hand: fail, IIN lies outside 1 to {1 + EXCESS:g} of {RATIO} x IOUT")
+    if not ratios[0] <= ratio <= ratios[1]:
+        lines.append(f"hand: fail, IIN lies outside {ratios[0]:g} to {ratios[1]:g} of {source}")
         held = False
-    if not 0 <= hand - eta <= POINTS:
-        lines.append(f"hand: fail, the budget stands outside 0 to {POINTS:g} points above the bench")
+    if not points[0] <= hand - eta <= points[1]:
+        lines.append(f"hand: fail, the budget stands outside {points[0]:g} to {points[1]:g} points of the bench")
         held = False
     return held, lines
 
@@ -125,9 +137,15 @@ def check(kit, run, corner=CORNER):
 
 
 def check_efficiency(kit, run, corner=CORNER):
-    log = Path(run) / "spec" / "trim" / corner / "command.log"
-    found = {name: read_figure(log, name) for name in ("vout_20u", "iin_20u_ua", "idd_20u_ua", "eta_20u_pct")}
-    return judge_efficiency(found, kit.logic_supply)
+    folder = Path(run) / "spec" / "trim" / corner
+    found = {name: read_figure(folder / "command.log", name)
+             for name in ("vout_20u", "iin_20u_ua", "idd_20u_ua", "eta_20u_pct")}
+    try:
+        shielded = in_bench(folder / "header.spice")
+        shield = shield_power(kit, vin=VIN) / VIN if shielded else 0.0
+    except (GateError, ShieldError) as error:
+        raise HandError(str(error)) from None
+    return judge_efficiency(found, kit.logic_supply, shield=shield)
 
 
 # ------------------------------------------------------------------------------

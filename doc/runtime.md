@@ -389,29 +389,31 @@ Alone, the SG13G2 steps take 194 s. The whole run is 38 s over the plan's 28 min
 
 ## 17 SG13G2 converter benches on the schematic
 
-The SG13G2 converter's benches were timed in `signoff run signoff/tree_pump_sg13g2_ci.toml -j 7 -v` in the project folder on 2026-12-24, on the working tree of the commit that adds this section, with Gear's rule and a truncation error limit of 1. Each ngspice run used one thread on one of the eight cores. A run's time is taken from the times of its header and its log in the run folder, and the simulated time is what the bench printed, or 1.2 us for the phases bench and 20 us for the startup bench. A run that ended early on a step too small and ran again counts both runs.
+The SG13G2 converter's benches were timed in `taskset -c 2-7 signoff run signoff/tree_pump_sg13g2_ci.toml -j 6 -v` in the project folder on 2026-12-24 at commit 09aaac9, with Gear's rule, a truncation error limit of 1 and the shield capacitance of the bottom plates. Each ngspice run used one thread on one of six cores. A run's time is taken from the times of its header and its log in the run folder, and the simulated time is what the bench printed, or 1.2 us for the phases bench and 20 us for the startup bench. A run that ended early on a step too small and ran again counts both runs.
 
 The table gives each bench run.
 
 | Bench   | Corner      | Simulated (us) | Wall (s) | s per simulated us | Runs |
 |---------|-------------|---------------:|---------:|-------------------:|-----:|
-| load    | tt          |          10.45 |      159 |               15.2 |    1 |
-| load    | ss_cold     |          11.45 |      167 |               14.6 |    1 |
-| load    | ff_hot      |           7.45 |      109 |               14.6 |    1 |
-| phases  | tt          |            1.2 |       24 |               20.0 |    1 |
-| phases  | ss_cold     |            1.2 |       22 |               18.3 |    1 |
-| phases  | ff_hot      |            1.2 |       21 |               17.5 |    1 |
-| phases  | tt sample 1 |            1.2 |       22 |               18.3 |    1 |
-| phases  | tt sample 2 |            1.2 |       43 |                    |    2 |
-| phases  | tt sample 3 |            1.2 |       22 |               18.3 |    1 |
-| startup | tt          |           20.0 |      279 |               14.0 |    1 |
-| startup | ss_cold     |           20.0 |      277 |               13.9 |    1 |
-| startup | ff_hot      |           20.0 |      261 |               13.1 |    1 |
-| trim    | tt          |           17.5 |      273 |               15.6 |    1 |
-| trim    | ss_cold     |           22.9 |      686 |                    |    2 |
-| trim    | ff_hot      |           27.9 |      388 |               13.9 |    1 |
-| trim    | tt sample 1 |           17.5 |      266 |               15.2 |    1 |
-| trim    | tt sample 2 |           16.5 |      232 |               14.1 |    1 |
-| trim    | tt sample 3 |           17.5 |      433 |                    |    2 |
+| load    | tt          |          10.45 |      126 |               12.1 |    1 |
+| load    | ss_cold     |          12.45 |      147 |               11.8 |    1 |
+| load    | ff_hot      |          11.45 |      126 |               11.0 |    1 |
+| phases  | tt          |            1.2 |       21 |               17.5 |    1 |
+| phases  | ss_cold     |            1.2 |       23 |               19.2 |    1 |
+| phases  | ff_hot      |            1.2 |       20 |               16.7 |    1 |
+| phases  | tt sample 1 |            1.2 |       17 |               14.2 |    1 |
+| phases  | tt sample 2 |            1.2 |       16 |               13.3 |    1 |
+| phases  | tt sample 3 |            1.2 |       16 |               13.3 |    1 |
+| startup | tt          |           20.0 |      259 |               13.0 |    1 |
+| startup | ss_cold     |           20.0 |      247 |               12.4 |    1 |
+| startup | ff_hot      |           20.0 |      228 |               11.4 |    1 |
+| trim    | tt          |           13.5 |      176 |               13.0 |    1 |
+| trim    | ss_cold     |           24.9 |      319 |               12.8 |    1 |
+| trim    | ff_hot      |           28.9 |      351 |               12.1 |    1 |
+| trim    | tt sample 1 |           13.5 |      286 |                    |    2 |
+| trim    | tt sample 2 |           14.5 |      166 |               11.4 |    1 |
+| trim    | tt sample 3 |           13.5 |      148 |               11.0 |    1 |
 
-The SG13G2 schematic costs 13 to 16 s of one core per simulated microsecond, against 0.8 to 1.4 s for the SKY130 schematic (Sections 5 and 7), about twelve times as much, where the plan expected 2.5 times. In a phases run at tt, 18.3 s of the 22.7 s of analysis went to loading the matrix, that is to the PSP models' own evaluations, and the factor and solve took 3.3 s, so KLU would gain little. The 18 runs took 3,684 s of one core, 803 s of wall time on seven. The faults of the configuration took 88 s, since only delay_chain_removed simulates.
+The SG13G2 schematic costs 11 to 13 s of one core per simulated microsecond in the load, startup and trim benches, against 0.8 to 1.4 s for the SKY130 schematic (Sections 5 and 7), about ten times as much, where the plan expected 2.5 times. In a phases run at tt, 18.3 s of the 22.7 s of analysis went to loading the matrix, that is to the PSP models' own evaluations, and the factor and solve took 3.3 s, so KLU gains little. The 18 runs took 2,692 s of one core, 520 s of wall time on six. The faults of the configuration took 81 s, since only delay_chain_removed simulates.
+
+An earlier run of the same benches without the shield capacitance, at commit e3cb4c9's working tree, took 3,684 s of one core, with three runs that ran twice and 3 to 5 more blocks in each trim search, because the unloaded and first loaded points were preset 30 mV under 3 VIN where the schematic settled 5 mV under it. The presets from the kit's own drops of 19 mV and the shield capacitance took 27 percent off.

@@ -39,69 +39,68 @@ The charge-transfer expression with these widths gives 9.887 kOhm at ss_cold_bcs
 
 ## 3 Figures on the schematic
 
-The figures below come from `signoff run signoff/tree_pump_sg13g2_ci.toml -j 7 -v` in the project folder on 2026-12-24, on the working tree that became the commit of this note, with the converter's schematic and the reservoir's extraction. The table gives the trim, load, phases and startup benches at the three CI corners.
+The figures below come from `signoff run signoff/tree_pump_sg13g2_ci.toml -j 6 -v` in the project folder on 2026-12-24 at commit 09aaac9, with the converter's schematic, the shield capacitance of its bottom plates from build/sg13g2/prelayout.sp (Section 9) and the reservoir's extraction. The run ended in SIGNOFF OPEN, with every schematic item met and each main item on the pending list. The table gives the trim, load, phases and startup benches at the three CI corners.
 
 | Figure               | tt      | ss_cold | ff_hot  |
 |----------------------|--------:|--------:|--------:|
-| code                 |       5 |       4 |       6 |
-| vout_nl (V)          |  1.7953 |  1.7952 |  1.7949 |
-| vout_20u (V)         |  1.4964 |  1.4877 |  1.4928 |
-| eta_20u_pct          |  68.592 |  69.020 |  66.392 |
-| IIN at 20 uA (uA)    |  60.312 |  60.263 |  60.682 |
-| IDD at 20 uA (uA)    |   6.203 |   5.793 |   7.133 |
-| rout_kohm, code 15   |   8.313 |   8.495 |   9.047 |
-| rout_trim_kohm       |  14.947 |  15.374 |  15.104 |
-| ripple_mv            |  10.127 |   9.245 |  10.140 |
-| gap_ns               |   3.179 |   2.813 |   4.034 |
-| vout_end (V)         |  1.7837 |  1.7864 |  1.7788 |
-| t90_us               |   8.711 |   8.834 |   8.915 |
-| vdevice_low (V)      |  1.2651 |  1.2926 |  1.2665 |
-| vdevice_high (V)     |  2.5592 |  2.5763 |  2.5150 |
+| code                 |       5 |       5 |       7 |
+| vout_nl (V)          |  1.7825 |  1.7839 |  1.7851 |
+| vout_20u (V)         |  1.4865 |  1.5063 |  1.5087 |
+| eta_20u_pct          |  65.218 |  66.564 |  63.967 |
+| IIN at 20 uA (uA)    |  63.509 |  63.788 |  64.269 |
+| IDD at 20 uA (uA)    |   6.234 |   5.822 |   7.175 |
+| rout_kohm, code 15   |   8.264 |   8.375 |   9.009 |
+| rout_trim_kohm       |  14.796 |  13.881 |  13.820 |
+| ripple_mv            |  10.044 |   8.686 |   9.698 |
+| gap_ns               |   3.165 |   2.814 |   4.043 |
+| vout_end (V)         |  1.7454 |  1.7512 |  1.7370 |
+| t90_us               |   8.516 |   8.714 |   8.710 |
+| vdevice_low (V)      |  1.2646 |  1.2922 |  1.2451 |
+| vdevice_high (V)     |  2.5595 |  2.5763 |  2.5149 |
 
-The device voltages are the larger of the unloaded trim point and the start from empty. At ss_cold the trim bench also printed 1.6287 V at code 15 and 20 uA, and at ff_hot 1.1310 V at code 0, so the calibrated code lies inside the trim range at every corner. The three Monte Carlo samples at tt all calibrated to code 5, with vout_20u of 1.4964, 1.4967 and 1.4964 V, eta_20u_pct of 68.57, 68.66 and 68.57, and gap_ns of 3.105, 3.118 and 3.162.
+The device voltages are the larger of the unloaded trim point and the start from empty, and vdevice_max is vdevice_high at every corner. At ss_cold the trim bench also printed 1.6302 V at code 15 and 20 uA, and at ff_hot 1.1124 V at code 0, so the calibrated code lies inside the trim range at every corner. The three Monte Carlo samples at tt all calibrated to code 5, with vout_20u of 1.4866, 1.4867 and 1.4865 V, eta_20u_pct of 65.19, 65.26 and 65.23, and gap_ns of 3.104, 3.110 and 3.176. The trim bench of sample 1 ended early on a step too small and ran again with reltol = 8e-4 (Section 9).
 
-In that run the trim bench at ss_cold and at sample 3 and the phases bench at sample 2 ended early on a step too small and ran again with reltol = 8e-4, as Section 9 says. A run of the phases bench at sample 2 in another folder ran through at once and read 3.115 ns.
+`make study-power-sg13g2` gives the leakage and the gap over mismatch on the schematic. The static current at ff_hot with the clock held at either level and code 0 or 15 read at most 0.177 uA on VDD and 0.008 uA on VHI, against 0.5 uA each (finding T1). The gap over three samples at each CI corner read 3.103 to 3.180 ns at tt, 2.763 to 2.813 ns at ss_cold and 3.922 to 4.045 ns at ff_hot, against about 3 ns at tt and at least 1 ns (finding T2). Both runs were made on 2026-12-24 on the netlist of commit e3cb4c9, whose converter equals that of 09aaac9, and the gap run without the shield capacitance of Section 9.
+
+{{CROSSINGS}}
 
 ## 4 Efficiency gate
 
-The gate of the architecture, Section 3.4, adds to the schematic's input power at 20 uA the shield line of its units, computed by `meksc.studies.shield` from the kit's layer stack: 7.642 fF from each unit's bottom plate to the Metal1 shield, swung by VIN at 5 MHz, 2.201 uW for the 160 units. Every unit's bottom plate swings, set or not, because a cleared unit's tie switch holds it to its top plate. `python -m meksc.studies.efficiency RUN --kit sg13g2` on the run of Section 3 gave the figures below.
+The gate of the architecture, Section 3.4, takes the schematic's input power at 20 uA with the shield line of its units, computed by `meksc.studies.shield` from the kit's layer stack: 7.642 fF from each unit's bottom plate to the Metal1 shield, swung by VIN at 5 MHz, 2.201 uW for the 160 units. Every unit's bottom plate swings, set or not, because a cleared unit's tie switch holds it to its top plate. The benches carry that capacitance (Section 9), so the shield line is part of IIN and is not added again. `python -m meksc.studies.efficiency RUN --kit sg13g2` on the run of Section 3 gave the figures below.
 
-| Corner | Schematic (%) | With the shield line (%) | Gate (%) | Verdict |
-|--------|--------------:|-------------------------:|---------:|---------|
-| tt     |         68.59 |                    65.30 |       67 | not met |
-| ff_hot |         66.39 |                    63.29 |       63 | met     |
+| Corner | eta_20u_pct with the shield in the bench | Gate (%) | Verdict |
+|--------|-----------------------------------------:|---------:|---------|
+| tt     |                                    65.22 |       67 | not met |
+| ff_hot |                                    63.97 |       63 | met     |
 
-The gate is not met at tt. The loss budget below accounts for the input power at tt, code 5 and 20 uA, from the measured currents.
+The gate is not met at tt. The loss budget below accounts for the input power at tt, code 5 and 20 uA, from the measured currents. The currents come from the trim bench at tt of Section 3 and the split of IDD and of the VHI current over the blocks from `python -m meksc.studies.leakage build/sg13g2/spice/meksc_tree_pump.spice --kit sg13g2 --corner tt --running --code 5`, run on 2026-12-24 on the netlist of commit e3cb4c9. That study holds VOUT at 1.5 V, runs the converter's own drive rail without the shield capacitance, and read IDD at 6.275 uA, 0.7 percent above the bench, with VHI at 2.282 V and 1.987 uA drawn from it. The table gives each part of the input power.
 
-The currents come from the trim bench at tt (IIN 60.312 uA, IDD 6.203 uA, VOUT 1.4964 V) and the split of IDD and of the VHI current over the blocks from `python -m meksc.studies.leakage build/sg13g2/spice/meksc_tree_pump.spice --kit sg13g2 --corner tt --running --code 5`, run on 2026-12-24 on the same working tree. That study holds VOUT at 1.5 V, runs the converter's own drive rail, and read IDD at 6.275 uA, 1.2 percent above the bench, with VHI at 2.282 V and 1.987 uA drawn from it. The table gives each part of the input power.
+| Part                                                      | Current           | Power (uW) | Share of input (%) |
+|-----------------------------------------------------------|-------------------|-----------:|-------------------:|
+| Output, 1.4865 V at 20 uA                                 |                   |     29.731 |              65.22 |
+| Charge transfer, 3 VIN IOUT less the output               | 60 uA from VIN    |      6.269 |              13.75 |
+| VIN above 3 IOUT: shield line, plate drivers and loads, bulk | 3.509 uA from VIN |   2.105 |               4.62 |
+| Branch phase shifters on VHI                              | 1.187 uA at VHI   |      2.709 |               5.94 |
+| S0, S1, S2 gate drivers on VHI, the HV switch gate charge | 0.800 uA at VHI   |      1.825 |               4.00 |
+| Drive rail, its own loss                                  | 4.358 uA from VDD |      0.700 |               1.54 |
+| Phase drivers, the LV plate-driver gates                  | 0.836 uA from VDD |      1.003 |               2.20 |
+| Delay chain, NAND latch and clock buffer of the phases    | 0.943 uA from VDD |      1.132 |               2.48 |
+| Branch phase shifters on VDD                              | 0.145 uA from VDD |      0.173 |               0.38 |
+| Leakage, TRIM shifters and hold capacitors                | under 0.01 uA     |      0.01  |               0.02 |
+| Input, VIN IIN + VDD IDD of the bench                     |                   |     45.586 |             100.00 |
 
-| Part                                                    | Current           | Power (uW) | Share of input (%) |
-|---------------------------------------------------------|-------------------|-----------:|-------------------:|
-| Output, 1.4964 V at 20 uA                               |                   |     29.927 |              65.30 |
-| Charge transfer, 3 VIN IOUT less the output             | 60 uA from VIN    |      6.073 |              13.25 |
-| VIN above 3 IOUT: plate drivers, plate loads, bulk      | 0.312 uA from VIN |      0.187 |               0.41 |
-| Shield line, 160 bottom plates                          | 3.668 uA from VIN |      2.201 |               4.80 |
-| Branch phase shifters on VHI                            | 1.187 uA at VHI   |      2.709 |               5.91 |
-| S0, S1, S2 gate drivers on VHI, the HV switch gate charge | 0.800 uA at VHI |      1.825 |               3.98 |
-| Drive rail, its own loss                                | 4.358 uA from VDD |      0.700 |               1.53 |
-| Phase drivers, the LV plate-driver gates                | 0.836 uA from VDD |      1.003 |               2.19 |
-| Delay chain, NAND latch and clock buffer of the phases  | 0.943 uA from VDD |      1.132 |               2.47 |
-| Branch phase shifters on VDD                            | 0.145 uA from VDD |      0.173 |               0.38 |
-| Leakage, TRIM shifters and hold capacitors              | under 0.01 uA     |     0.01   |               0.02 |
-| Input, the bench's VIN IIN + VDD IDD and the shield line |                  |     45.832 |             100.00 |
+The VDD parts come from the study's split and sum to 7.54 uW against the bench's 7.481 uW. The shield line takes 3.2 of the 3.509 uA above 3 IOUT, from the difference with the same bench without the shield capacitance (0.312 uA), a little under the 3.668 uA of a full VIN swing. The gate at tt asks for at most 44.37 uW of input, 1.21 uW under this design. The branch phase shifters are the largest part of the gate drive. Each pulls its cross-coupled PMOS pair down against itself at every edge, and together they take more than the gate charge of all six HV switches. A shifter that cuts its pull-downs once the latch has turned, or smaller pull-downs against longer loads, is where the next attempt lies, with the drive rail's clock inverters next.
 
-The VDD parts come from the study's split, and sum to 7.54 uW against the bench's 7.444 uW. The gate at tt asks for at most 44.67 uW of input, 1.16 uW under this design. The branch phase shifters are the largest part of the gate drive. Each pulls its cross-coupled PMOS pair down against itself at every edge, and together they take more than the gate charge of all six HV switches. A shifter that cuts its pull-downs once the latch has turned, or smaller pull-downs against longer loads, is where the next attempt lies, with the drive rail's clock inverters next.
-
-Three designs were run before this one, each through the trim bench at tt or ff_hot on its schematic, with the trapezoidal rule damped (xmu = 0.4, trtol = 1). Their figures are listed below with those of this design. The first three runs were made with `signoff sim` on working trees that were not committed.
+Three designs were run before this one, each through the trim bench at tt or ff_hot on its schematic without the shield capacitance, with the trapezoidal rule damped (xmu = 0.4, trtol = 1), and the shield line added to their input power. They were run with `signoff sim` on working trees that were not committed. Their figures are listed below with those of this design.
 
 | Attempt | Change                                                                    | Corner | Code | eta_20u_pct | IIN (uA) | IDD (uA) | With the shield (%) |
 |---------|---------------------------------------------------------------------------|--------|-----:|------------:|---------:|---------:|--------------------:|
 | 1       | switches sized with a transfer factor of 2 on the switch table (S0 5.01, S1 12.87, S2 16.51 um), phase generator with complements and the SKY130 two-stage chain | tt | 5 | 66.25 | 61.30 | 7.04 | 63.18 |
 | 2       | transfer factor 1.4 (Section 2), no complements, four delay stages of 1.0 and 0.5 um | ff_hot | 6 | 64.57 | 61.43 | 7.78 | 61.6 |
 | 3       | two delay stages with limiters of 4.0 and 1.6 um                          | tt     |    5 |       67.85 |    61.18 |     6.16 | 64.6 |
-| 4       | clock loads on the drive rail, Gear's rule in the benches (this design)  | tt     |    5 |       68.59 |    60.31 |     6.20 | 65.30 |
+| 4       | clock loads on the drive rail, Gear's rule, the shield in the bench (this design) | tt | 5 | 65.22 | 63.51 | 6.23 | 65.22 |
 
-Attempt 4 differs from attempt 3 by 0.15 uW of clock loads and by the integration rule. On the same netlist the three rules read eta_20u_pct of 67.85 (trapezoidal, damped), 68.59 (Gear, trtol = 1) and 68.90 (Gear, trtol = 7) at tt, so the efficiency figure of the schematic is known to about 1 point. The best figure with the shield line is 65.30 percent at tt, 1.7 points under the gate.
+On the netlist of attempt 4 without the shield capacitance, the three rules read eta_20u_pct of 67.85 (trapezoidal, damped, before the clock loads), 68.59 (Gear, trtol = 1) and 68.90 (Gear, trtol = 7) at tt, and the first of those with the shield line added gives 64.6 percent, so the efficiency figure of the schematic is known to about 1 point. Gear's rule with trtol = 1 and the shield line added read 65.30 percent, against 65.22 percent with the shield capacitance in the bench. The best figure is 65.30 percent at tt, 1.7 points under the gate.
 
 ## 5 Area
 
@@ -118,7 +117,7 @@ The converter does not fit. The arrays take 2,938 um2 over their share, from the
 
 ## 6 Device voltages
 
-The device voltage check `meksc.checks.voltage` holds every LV device to 1.32 V and every HV device to 3.6 V, on every terminal pair, with the ratings from the adapter. At VIN = 0.6 V it runs in CI on the unloaded trim point and on the start from empty, and the rows device_voltage_lv, device_voltage_hv and their _startup pairs read the figures of Section 3. The largest LV pair is 1.2926 V at ss_cold and the largest HV pair 2.5763 V, the gate of a level shifter's PMOS, at ss_cold. tests/test_device_voltage.py holds both ratings with cases just past each.
+The device voltage check `meksc.checks.voltage` holds every LV device to 1.32 V and every HV device to 3.6 V, on every terminal pair, with the ratings from the adapter. At VIN = 0.6 V it runs in CI on the unloaded trim point and on the start from empty, and the rows device_voltage_lv, device_voltage_hv and their _startup pairs read the figures of Section 3. The largest LV pair is 1.2922 V at ss_cold and the largest HV pair 2.5763 V, the gate of a level shifter's PMOS, at ss_cold. tests/test_device_voltage.py holds both ratings with cases just past each.
 
 {{VIN_072}}
 
@@ -128,11 +127,11 @@ The device voltage check `meksc.checks.voltage` holds every LV device to 1.32 V 
 
 | Figure                   | Bench    | Hand     | Hand calculation                                                     | Band            |
 |--------------------------|---------:|---------:|----------------------------------------------------------------------|-----------------|
-| rout_kohm at tt, code 15 | 8.313    | 8.639    | 4/(C f) = 7.520 kOhm plus the switch part of the kit's switch table  | 0.85 to 1.15    |
-| IIN at tt, 20 uA (uA)    | 60.312   | 60.000   | 3 x IOUT                                                             | 1 to 1.05       |
-| eta_20u_pct at tt        | 68.592   | 68.888   | VOUT IOUT / (3 VIN IOUT + VDD IDD) with the bench's IDD             | 0 to 3 points above |
+| rout_kohm at tt, code 15 | 8.264    | 8.639    | 4/(C f) = 7.520 kOhm plus the switch part of the kit's switch table  | 0.85 to 1.15    |
+| IIN at tt, 20 uA (uA)    | 63.509   | 63.668   | 3 x IOUT and the shield current of 160 x 7.642 fF at 0.6 V, 5 MHz     | 0.95 to 1.05    |
+| eta_20u_pct at tt        | 65.218   | 65.082   | VOUT IOUT / (VIN (3 IOUT + shield) + VDD IDD) with the bench's IDD   | within 3 points |
 
-The bench reads 0.962 of the expression, and IIN stands 0.5 percent above three times the load, the charge of the plate drivers, plate loads and bulk switches. A flying capacitance halved or doubled, a slope read with its sign swapped, an IIN read at twice its value or an IDD with its sign swapped falls outside these bands, which tests/test_hand_check.py holds with cases just past each edge.
+The bench reads 0.957 of the resistance expression and 0.998 of the input current. Without the shield capacitance in the bench, the check holds IIN to 1 to 1.05 of 3 x IOUT and the efficiency to 0 to 3 points under the budget, which the bench of commit e3cb4c9 met at 1.005 and 0.30 points. A flying capacitance halved or doubled, a slope read with its sign swapped, an IIN read at twice its value or an IDD with its sign swapped falls outside these bands, which tests/test_hand_check.py holds with cases just past each edge.
 
 ## 8 Faults
 
@@ -142,11 +141,15 @@ The configuration carries four faults on the SG13G2 converter, each a patch unde
 |-----------------------|-----------------------------------------|--------------------------------------------------------|
 | flying_cap_halved     | flying_cap_halved_sg13g2.patch          | `make check-sizing`, the named sizes differ from the sizing |
 | switches_minimum      | switches_minimum_sg13g2.patch           | `make check-sizing`, the named sizes differ from the sizing |
-| delay_chain_removed   | delay_chain_removed_sg13g2.patch        | nonoverlap_gap/schematic, -0.882 to -0.848 ns         |
+| delay_chain_removed   | delay_chain_removed_sg13g2.patch        | nonoverlap_gap/schematic, -0.892 to -0.857 ns         |
 | trim_weights_reversed | trim_weights_reversed.patch             | `make check-trim KITS=sg13g2`, wrong trim weight       |
 
 The converter's benches take most of the CI time on this kit (doc/runtime.md), so the first two faults are caught in CI by the sizing arithmetic rather than by the load bench. {{FAULT_LOAD}}
 
 ## 9 Simulation settings
 
-The SG13G2 benches run ngspice with the kit's bench options from the adapter, `rshunt=1e12 trtol=1 method=gear`, which `make build` writes to build/sg13g2/supplies.sp. With the trapezoidal rule, damped or not, runs stopped on a step too small at a phase generator clock node within a few ns of a clock edge, at a place that moved with any change of the netlist or of the run. Tighter or looser abstol, vntol, chgtol, gmin and itl4, cshunt, KLU and the MiM arrays without their 55 mOhm series resistance did not stop it. Gear's rule with a truncation error limit of 1 ran through 15 of 18 bench runs of one sign-off, and with the default limit of 7 only 4 of 9. Every SG13G2 bench is therefore a command that runs again from the start after a step too small, first with reltol = 8e-4 and then with the backward Euler rule, in a folder retryN of its own, and prints a `note:` line that names the time and node. The cost of each bench is in doc/runtime.md.
+The kit's MiM model has no capacitance from a bottom plate to the Metal1 shield under it. In the schematic, each flying bottom plate and its top plate were therefore joined by up to 16 units of MiM and held to ground by a few fF of junction, and so were the drive rail's pump clocks and pumped nodes. With the trapezoidal rule, damped or not, bench runs stopped on a step too small at a phase generator clock node within a few ns of a clock edge, at a place that moved with any change of the netlist or of the run. Tighter or looser abstol, vntol, chgtol, gmin and itl4, cshunt, KLU and the MiM arrays without their 55 mOhm series resistance did not stop it. Gear's rule with a truncation error limit of 1 ran through 15 of 18 bench runs of one sign-off, and with the default limit of 7 only 4 of 9. The trim bench at ff_cold_wcs stopped on a bank plate under all three settings of the retries below.
+
+`make build` therefore writes build/sg13g2/prelayout.sp, a capacitor from each of the 20 flying bottom-plate nets to ground of 7.642 fF for each unit on it, 1.223 pF in all, from the same shield figure as the efficiency gate. The SG13G2 configurations include it, so the shield line is drawn from VIN in the benches, and the trim bench at ff_cold_wcs then ran through at once. The file stands in for the extraction and goes once the layout exists. The drive rail's clock loads of Section 1 are drawn devices and stay.
+
+The kit's bench options from the adapter are `rshunt=1e12 trtol=1 method=gear`, which `make build` writes to build/sg13g2/supplies.sp. Every SG13G2 bench is a command that runs again from the start after a step too small, first with reltol = 8e-4 and then with the backward Euler rule, in a folder retryN of its own, and prints a `note:` line that names the time and the node. Each bench names its presets from 3 VIN less 19 mV, the drop that the schematic with its shield capacitance showed unloaded. The cost of each bench is in doc/runtime.md.
