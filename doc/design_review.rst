@@ -1405,21 +1405,25 @@ answers are listed below with the runs that cover them.
      - S0, S1, S2, the bulk switches and every trim and tie switch are HV,
        each with its reason in the generator. At VIN = 0.6 V the CI rows
        read at most 1.2922 V on the LV devices and 2.5763 V on the HV
-       devices. The runs at VIN = 0.72 V are in the SG13G2 converter note,
-       Section 6.
+       devices. At VIN = 0.72 V the start from empty read at most 1.2920
+       and 2.5739 V over the three corners and the unloaded point at tt
+       1.2645 and 2.5513 V (the SG13G2 converter note, Section 6). The
+       unloaded points at ss_cold and ff_hot at 0.72 V have not run to
+       their end, and meksc:study:x1_peak_sg13g2 stands for them.
    * - F1
      - 10 main units and a bank of 2, 4, 8 and 16 for each capacitor, with
        code 0 at ff, -40 C, cap wcs.
      - The generator builds that split, 160 units at code 15 and 40 at
        code 0. The sizing sheet gives 1.243 V at code 0 and 20 uA at
-       ff_cold_wcs, and ``make study-crossings-sg13g2`` runs the trim bench
-       there on the schematic (the SG13G2 converter note, Section 3).
+       ff_cold_wcs, and ``make study-crossings-sg13g2`` read 1.2332 V there
+       on the schematic (the SG13G2 converter note, Section 3).
    * - F2
      - Sizing at ss, cap bcs, at both -40 C and 125 C, and a crossings study
        with ff at both temperatures and cap wcs.
      - ``sizing_corners`` of the adapter names ss_cold_bcs and ss_hot_bcs,
        and every width is the larger of the two. The model gives 9.887
-       and 10.326 kOhm against 10.7. signoff/tree_pump_sg13g2_crossings.toml
+       and 10.326 kOhm against 10.7, and the load bench on the schematic
+       read 9.605 and 10.066 kOhm. signoff/tree_pump_sg13g2_crossings.toml
        holds the four crossings.
    * - F3
      - A pitch of at least 22.8 um and dummies of at least 2.4 um.
