@@ -132,26 +132,18 @@ picture: all
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
-# Sign-off runs on both configurations at once, and beside pytest, since
-# pytest holds one core and each sign-off leaves a core idle through much of
-# its faults check. The second starts half a minute after the first. Each
-# log is printed whole when all have ended, and the target fails when pytest
-# or either sign-off fails.
+# Sign-off runs on one configuration after the other, each on every core.
+# Run side by side with each other or with pytest, four ngspice runs shared
+# two cores and took about half as long again in all.
 test: all
 	$(MAKE) --no-print-directory check-rings
 	$(MAKE) --no-print-directory check-trim
 	$(MAKE) --no-print-directory check-kit-lvs
 	$(MAKE) --no-print-directory check-reservoir
-	@delay=0; for config in $(CONFIGS); do \
+	$(PYTHON) -m pytest -q --durations=10
+	@status=0; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  (sleep $$delay; signoff run $$config > build/signoff_$$name.log 2>&1) & \
-	  delay=$$((delay + 30)); \
-	done; \
-	status=0; $(PYTHON) -m pytest -q --durations=10 || status=1; \
-	wait; \
-	for config in $(CONFIGS); do \
-	  name=$$(basename $$config .toml); \
-	  cat build/signoff_$$name.log; \
+	  signoff run $$config | tee build/signoff_$$name.log; \
 	  tail -n 1 build/signoff_$$name.log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
 	done; exit $$status
 

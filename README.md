@@ -9,7 +9,7 @@ Two commands set up and check the project from a clean clone.
 | Command     | What it does |
 |-------------|--------------|
 | `make`      | Checks the tools and kits, creates the venv `.venv` if it is missing (hdl21 7.0.0, sky130-hdl21, ihp-hdl21 and klayout from PyPI), and builds every layout and netlist from source into `build/KIT/gds` and `build/KIT/spice`. |
-| `make test` | Runs the project's own checks, then the pytest suite and `signoff run` on `signoff/tree_pump_sky130_ci.toml` and `signoff/tree_pump_sg13g2_ci.toml` side by side on what was just built, prints each sign-off's output when all have ended, and fails when pytest or either sign-off fails. |
+| `make test` | Runs the project's own checks and the pytest suite, then `signoff run` on `signoff/tree_pump_sky130_ci.toml` and then on `signoff/tree_pump_sg13g2_ci.toml` on what was just built, and fails when either sign-off fails. |
 
 `make` stops with an error that names a missing tool, or a kit that is not under `PDK_ROOT`. The cells of a kit are built in a staging folder and replace the old files only when all of them are whole. When one cell fails, the old files of every cell in that build are removed, so that no stale cell looks finished. `make build KITS=sg13g2` builds one kit alone.
 
