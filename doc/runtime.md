@@ -417,3 +417,16 @@ The table gives each bench run.
 The SG13G2 schematic costs 11 to 13 s of one core per simulated microsecond in the load, startup and trim benches, against 0.8 to 1.4 s for the SKY130 schematic (Sections 5 and 7), about ten times as much, where the plan expected 2.5 times. In a phases run at tt, 18.3 s of the 22.7 s of analysis went to loading the matrix, that is to the PSP models' own evaluations, and the factor and solve took 3.3 s, so KLU gains little. The 18 runs took 2,692 s of one core, 520 s of wall time on six. The faults of the configuration took 81 s, since only delay_chain_removed simulates.
 
 An earlier run of the same benches without the shield capacitance, at commit e3cb4c9's working tree, took 3,684 s of one core, with three runs that ran twice and 3 to 5 more blocks in each trim search, because the unloaded and first loaded points were preset 30 mV under 3 VIN where the schematic settled 5 mV under it. The presets from the kit's own drops of 19 mV and the shield capacitance took 27 percent off.
+
+## 18 CI with the SG13G2 converter on two cores
+
+Four clean-clone runs of `.ci/run` on cores 0 and 1 with an empty HOME were made on 2026-12-24 while the SG13G2 converter joined CI. Each output line was stamped with its second from the start. The first three were stopped before their end, because they showed that they would not end within the 60 minutes. The fourth ended within them, 2 minutes inside, so the next change to a bench must come with its own saving. The table gives what each showed.
+
+| Commit  | make test                                         | Other load on the machine    | Seen when stopped                                                                 |
+|---------|---------------------------------------------------|------------------------------|------------------------------------------------------------------------------------|
+| 09aaac9 | sign-offs side by side after pytest               | studies on the other 6 cores | at 54 min: pytest 235 s, SKY130 spec ended after 1,742 s, SG13G2 at 13 of 18 runs |
+| 68a2463 | the same                                          | none                          | at 23 min: pytest 250 s, SKY130 at 11 and SG13G2 at 3 of 18 runs                  |
+| de7f711 | sign-offs side by side with pytest                | none                          | at 30 min: pytest 734 s, SKY130 at 13 and SG13G2 at 5 of 18 runs started          |
+| 1ad5ae6 | sign-offs one after the other, after pytest       | none                          | ended at 3,480 s (58 min 0 s), exit 0, SIGNOFF OPEN on both; SKY130 spec 704 s and faults 751 s, SG13G2 spec 1,504 s and faults 141 s                                                                            |
+
+With four ngspice runs on two cores the SKY130 spec check took 1,742 s, against 559 s with two runs alone (Section 16), about half as long again as the two cores' share would give. The runs of the extracted SKY130 converter hold about 790 MB each, and four of them on two cores lose more to each other than they gain from overlap. make test therefore runs the two sign-offs one after the other again.
