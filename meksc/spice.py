@@ -182,9 +182,9 @@ def where(message):
     """' at T s on node N' of an ngspice step message, or what of it is there.
     sign-off voids a run whose output quotes ngspice's own words, so a note
     names only the time and node."""
-    time = re.search(r"time = (\S+?),", message)
-    node = re.search(r'trouble with node "([^"]+)"', message)
-    return (f" at {time.group(1)} s" if time else "") + (f" on node {node.group(1)}" if node else "")
+    moment = re.search(r"time = (\S+?),", message)
+    node   = re.search(r'trouble with node "([^"]+)"', message)
+    return (f" at {moment.group(1)} s" if moment else "") + (f" on node {node.group(1)}" if node else "")
 
 
 def retried(attempt, retries, errors=(RuntimeError,)):
