@@ -197,11 +197,11 @@ to R11, with the failing case, its severity, the fix and what covers it.
        figures span 173 mV at 20 uA from code 0 at ff_hot to code 15 at
        ss_cold. The SG13G2 case has not run.
    * - R5
-     - At VIN = 0.72 V with no load, X2, VOUT and the reservoir reach 2.16 V,
-       above the 1.95 V rating of the SKY130 01v8 devices.
+     - At VIN = 0.72 V, unloaded or under load, devices on X2 and VOUT pass
+       the 1.95 V rating of the SKY130 01v8 devices.
      - serious
      - An output limiter stops the clock near 1.85 V. Until it exists, the
-       SKY130 case at 0.72 V stays pending and the datasheet rates SKY130 to
+       SKY130 case at 0.72 V stays pending and the README rates SKY130 to
        VIN = 0.65 V. Case 2.2 below shows that a 1.85 V limiter is not enough.
      - The device voltage check at VIN = 0.72 V, no load and code 0, in
        tests/test_device_voltage.py, fails as expected. Its worst pair is
@@ -626,8 +626,9 @@ VIN = 0.60 V the clamp does not act, so the binding rows are unchanged.
 
 The rule is that every SKY130 bottom-plate driver has its high level clamped
 to about 0.61 V, so that X2, VOUT and the reservoir stay below
-0.72 + 2 x 0.61 = 1.94 V. The device voltage check runs at VIN = 0.72 V both
-loaded and unloaded.
+0.72 + 2 x 0.61 = 1.94 V, and that the device voltage check runs at
+VIN = 0.72 V both loaded and unloaded. Neither is built yet, and the check
+runs at 0.72 V unloaded only.
 
 2.3 Definition of the non-overlap gap
 -------------------------------------

@@ -15,6 +15,8 @@ Two commands set up and check the project from a clean clone.
 
 The converter `meksc_tree_pump` is laid out whole from the netlist of its own schematic generator. Each flying capacitor has 14 main units and a 4-bit trim bank of 2, 4, 8 and 16 units, so the four capacitors hold 176 units at code 15 and 56 at code 0. The switches are sized at the slow crossing of Section 6, where the flying capacitance is least and the switches slowest. Every PMOS of the phase generator and the level shifters is 0.25 um long, because a minimum-length PMOS leaks about 160 nA/um at ff and 125 C, and the delay chain gives about 3 ns of non-overlap at tt on the schematic. The reservoir `meksc_reservoir` is a cell of its own. A parameter set that cannot be drawn, such as a trim bank larger than the array or a switch under the kit's least width, stops the build with an error that names the parameter, and no GDS is left.
 
+Until the bottom-plate clamp exists, the SKY130 converter is rated to VIN = 0.65 V. Above it, devices pass the 1.95 V rating both unloaded and under load (VIN = 0.72 V at code 15 and 20 uA fails). VDD must be 1.8 V. At 1.89 V, 5 percent high, devices of the phase generator pass the 1.95 V rating.
+
 The converter is drawn as two branch tiles with the phase generator and the TRIM level shifters in a middle row between them. Branch B stands above the middle row and branch A below it, mirrored, so that both switch rows face the middle. Each tile holds its C1 and C2 side by side as arrays of four rows of 11 units under one ring of narrow dummy units on VSS, with the li shield below. Each capacitor fills its columns from its outer edge, trim groups first and the main group toward the middle of the tile, so that every group has a unit on the row next to the switches and reaches its switch by a straight met2 landing. The branch's switches, bulk switches, bottom-plate drivers, plate loads and trim switches stand in guard-ringed groups along that row, with a met3 channel of their own between them and the array. Only the phases, EN and ENB and the supplies cross from the middle row to the tiles, each on a met2 column of its own, and no net of one branch enters the other tile. In every channel the static nets (TRIM, EN, ENB and the shifters' nodes) run between the VSS and VDD tracks, and each delay-stage node has a VSS shield track against any other net beside it. `make picture` draws the floorplan from the built GDS into build/sky130/meksc_tree_pump.png with KLayout (`meksc.layout.picture`).
 
 `make check-rings` runs the ring rule check of `meksc.checks.rings` on the built MiM arrays and guard ring of both kits and on the SKY130 converter, with each kit's layers from its adapter. It fails when a MiM array lacks a complete dummy ring on VSS or a device group lacks a closed guard ring tied to its net.
